@@ -1,0 +1,39 @@
+# extract.tcl -- LVS and PEX netlists of one flat cell (Magic batch script).
+# Run through checks/extract.sh, which sets EX_MAGDIR EX_CELL and runs Magic
+# with the output folder as cwd: that is where .ext/.res.ext/.sim/.nodes go
+# (`extract path` / `ext2spice -p` broke netlist output in 8.3.629).
+# Netlists are written as *.tmp; extract.sh checks and renames them.
+
+proc die {msg} { puts stderr "extract.tcl: ERROR: $msg" ; exit 1 }   ;# not quit: quit exits 0
+foreach v {EX_MAGDIR EX_CELL} {
+    if {![info exists ::env($v)] || $::env($v) eq ""} { die "env $v not set" }
+}
+set cell $::env(EX_CELL)
+
+if {[catch {
+    addpath [file normalize $::env(EX_MAGDIR)]
+    load $cell
+    if {[property FIXED_BBOX] eq ""} { die "$cell not found (or has no FIXED_BBOX)" }
+    select top cell
+
+    # ---- LVS netlist: devices and connectivity only, no parasitics
+    extract do local
+    extract all
+    ext2spice lvs
+    ext2spice -o $cell.lvs.spice.tmp
+
+    # ---- PEX netlist: R (extresist) and C, every value kept (thresholds 0)
+    extract do resistance
+    extract all
+    ext2sim labels on
+    ext2sim
+    extresist tolerance 10
+    extresist all
+    ext2spice lvs
+    ext2spice format ngspice
+    ext2spice cthresh 0
+    ext2spice rthresh 0
+    ext2spice extresist on
+    ext2spice -o $cell.pex.spice.tmp
+} e]} { die $e }
+quit -noprompt

@@ -1,0 +1,127 @@
+# plant_fault.tcl -- write a deliberately damaged copy of a built cell, to prove
+# that drc_magic / drc_klayout / lvs actually catch faults (Magic batch script).
+#
+#   PF_MAGDIR=dir PF_CELL=cell PF_OUT=build/... FAULT="spacing" \
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc checks/plant_fault.tcl
+#
+# FAULT is one of
+#   spacing          met1 square 0.07 um above the VGND rail (m1.2 needs 0.14)
+#   cut_contact NODE replace every licon/mcon on net NODE (found from its label)
+#                    by its two layers without the cut: the net is opened
+#   swap_pins A B    swap the texts of pin labels A and B (ports keep position)
+# Output: PF_OUT/CELL.mag and PF_OUT/CELL.gds, same cell name as the clean one.
+# Magic's exit code means nothing: we exit 1 on any error.
+
+# exit, not quit: quit always exits 0. Leaves no temp folder behind.
+proc die {msg} {
+    puts stderr "plant_fault.tcl: ERROR: $msg"
+    if {[info exists ::tmp]} { file delete -force $::tmp }
+    exit 1
+}
+
+foreach v {PF_MAGDIR PF_CELL PF_OUT FAULT} {
+    if {![info exists ::env($v)] || [string trim $::env($v)] eq ""} { die "env $v not set" }
+}
+set magdir [file normalize $::env(PF_MAGDIR)]
+set cell   $::env(PF_CELL)
+set out    [file normalize $::env(PF_OUT)]
+set fault  $::env(FAULT)
+if {![file exists $magdir/$cell.mag]} { die "$magdir/$cell.mag not found" }
+if {$out eq $magdir} { die "PF_OUT must differ from PF_MAGDIR (never damage the clean cell)" }
+
+# Box (internal units) of pin label NAME; exactly one label of that text.
+proc labelbox {name} {
+    box values 0 0 0 0
+    if {[catch {findlabel $name}] || [box values] eq "0 0 0 0"} { die "no label '$name' in $::cell" }
+    return [box values]
+}
+
+# Replace a contact by the layers it joins, keeping geometry but not connection.
+array set residue {
+    polycont {poly locali}   ndiffc {ndiff locali}        pdiffc {pdiff locali}
+    psubdiffcont {psubdiff locali}  nsubdiffcont {nsubdiff locali}  viali {locali metal1}
+}
+
+if {[catch {
+    snap internal ; units internal
+    addpath $magdir
+    load $cell
+    if {[property FIXED_BBOX] eq ""} { die "$cell has no FIXED_BBOX" }
+    box values 0 0 0 0
+    set tmp $out/.tmp[pid]
+    file mkdir $tmp
+    switch -- [lindex $fault 0] {
+        spacing {
+            # first site where a 0.14 um met1 square 0.07 um above the VGND
+            # rail top (y=0.24) has nothing else within 0.14 um
+            set W [lindex [property FIXED_BBOX] 2]
+            set done 0
+            for {set x 92} {$x + 120 < $W} {incr x 92} {
+                box values [expr {$x-28}] 49 [expr {$x+56}] 118
+                select clear ; select area metal1
+                if {[lindex [what -list] 0] ne ""} { continue }
+                select clear
+                box values $x 62 [expr {$x+28}] 90 ; paint metal1
+                puts "planted met1 0.14x0.14 at x=[expr {$x/200.0}] y=0.31 (0.07 um from VGND rail)"
+                set done 1 ; break
+            }
+            if {!$done} { die "no free spot for the spacing fault" }
+        }
+        cut_contact {
+            set node [lindex $fault 1]
+            if {$node eq ""} { die "usage: FAULT=\"cut_contact NODE\"" }
+            lassign [labelbox $node] x1 y1 x2 y2
+            # select net starts at the box lower-left: use the label's box
+            box values $x1 $y1 $x2 $y2
+            select clear ; select net
+            select save $tmp/net
+            select clear
+            # read the contact rectangles of the net back from the saved selection
+            set f [open $tmp/net.mag] ; set txt [read $f] ; close $f
+            set n 0 ; set layer ""
+            foreach line [split $txt \n] {
+                if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+                if {[info exists residue($layer)] && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+                    # net.mag is written at magscale 1 2 like the cell: same units
+                    box values $a $b $c $d
+                    erase $layer
+                    foreach r $residue($layer) { paint $r }
+                    incr n
+                }
+            }
+            file delete $tmp/net.mag
+            if {$n == 0} { die "net $node has no licon/mcon contact" }
+            puts "cut $n contact rectangles on net $node"
+        }
+        swap_pins {
+            lassign [lrange $fault 1 2] a b
+            if {$b eq ""} { die "usage: FAULT=\"swap_pins A B\"" }
+            set tmpname __swap__
+            foreach {from to} [list $a $tmpname $b $a $tmpname $b] {
+                labelbox $from
+                select clear ; select area label
+                set labs [lindex [what -list] 1]
+                if {[llength $labs] != 1 || [lindex $labs 0 0] ne $from} {
+                    die "label box of $from holds [llength $labs] labels ($labs): ambiguous"
+                }
+                setlabel text $to
+                select clear
+            }
+            puts "swapped pin labels $a <-> $b"
+        }
+        default { die "unknown FAULT '$fault'" }
+    }
+    # `save NAME` in another cwd keeps the cell name and does not touch the clean file
+    set here [pwd] ; cd $tmp
+    select top cell
+    save $cell
+    gds write $cell.gds
+    cd $here
+    foreach f {mag gds} {
+        if {![file exists $tmp/$cell.$f] || ![file size $tmp/$cell.$f]} { die "$cell.$f not written" }
+        file rename -force $tmp/$cell.$f $out/$cell.$f
+    }
+    file delete -force $tmp
+    puts "wrote $out/$cell.mag $out/$cell.gds (FAULT=$fault)"
+} e]} { die $e }
+quit -noprompt

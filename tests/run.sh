@@ -1,0 +1,117 @@
+#!/usr/bin/env bash
+# tests/run.sh [LIST]  -- run the named checks in LIST (default tests/checks.list)
+#
+# LIST lines (tab-separated; blank lines and lines starting with # ignored):
+#   name<TAB>command                 passes if command exits 0
+#   name<TAB>xfail<TAB>command       planted fault: passes only if command
+#                                    exits non-zero (126/127 = command not
+#                                    found/not executable, and signals, still
+#                                    count as failed: that is a broken check,
+#                                    not a detected fault)
+# Commands run with bash from the repo root.  Up to JOBS (default 2) run at
+# once; CHECK_TIMEOUT (seconds, default none) kills a check that runs longer.
+# Logs: build/logs/<name>.log.  A check that leaves no result counts as failed.
+# Output: tail of each failing log, a table "check | result | seconds", and
+# as the very last line "N passed, N failed".  Exit 1 if any failed.
+set -u
+root=$(cd "$(dirname "$0")/.." && pwd)
+cd "$root" || exit 2
+list=${1:-tests/checks.list}
+jobs=${JOBS:-2}
+tail_lines=${TAIL_LINES:-25}
+[[ $jobs =~ ^[1-9][0-9]*$ ]] || { echo "run.sh: JOBS must be a positive integer" >&2; exit 2; }
+[[ -r $list ]] || { echo "run.sh: cannot read $list" >&2; exit 2; }
+
+logs=build/logs
+res=build/results
+mkdir -p "$logs" "$res"
+export OMP_NUM_THREADS=1   # parallel ngspice runs stay single-threaded
+
+names=() cmds=() kinds=()
+declare -A seen=()
+lineno=0
+while IFS= read -r line || [[ -n $line ]]; do
+    lineno=$((lineno + 1))
+    [[ -z ${line//[[:space:]]/} || $line == \#* ]] && continue
+    [[ $line == *$'\t'* ]] || { echo "run.sh: $list:$lineno: no TAB after name" >&2; exit 2; }
+    name=${line%%$'\t'*}
+    rest=${line#*$'\t'}
+    kind=pass
+    if [[ $rest == xfail$'\t'* ]]; then kind=xfail; rest=${rest#xfail$'\t'}; fi
+    [[ $name =~ ^[A-Za-z0-9_.+-]+$ ]] || { echo "run.sh: $list:$lineno: bad check name '$name'" >&2; exit 2; }
+    [[ -z ${seen[$name]+x} ]] || { echo "run.sh: $list:$lineno: duplicate check name '$name'" >&2; exit 2; }
+    [[ -n ${rest//[[:space:]]/} ]] || { echo "run.sh: $list:$lineno: empty command" >&2; exit 2; }
+    seen[$name]=1
+    names+=("$name") cmds+=("$rest") kinds+=("$kind")
+done < "$list"
+(( ${#names[@]} )) || { echo "run.sh: no checks in $list" >&2; exit 2; }
+
+now() { date +%s.%N; }
+
+run_one() {  # index
+    local i=$1 name=${names[$1]} log=$logs/${names[$1]}.log t0 t1 rc
+    rm -f "$res/$name.res"
+    t0=$(now)
+    {
+        echo "# check: $name (${kinds[$i]})"
+        echo "# command: ${cmds[$i]}"
+        echo "# started: $(date -Is)"
+        if [[ -n ${CHECK_TIMEOUT:-} ]]; then
+            timeout -k 10 "$CHECK_TIMEOUT" bash -c "${cmds[$i]}"
+        else
+            bash -c "${cmds[$i]}"
+        fi
+        rc=$?
+        echo "# exit status: $rc"
+    } > "$log" 2>&1 < /dev/null
+    t1=$(now)
+    printf '%s %s\n' "$rc" "$(awk -v a="$t0" -v b="$t1" 'BEGIN{printf "%.1f", b-a}')" > "$res/$name.res.tmp" &&
+        mv "$res/$name.res.tmp" "$res/$name.res"
+}
+
+for name in "${names[@]}"; do rm -f "$res/$name.res"; done
+echo "run.sh: ${#names[@]} checks from $list, JOBS=$jobs"
+running=0
+for i in "${!names[@]}"; do
+    while (( running >= jobs )); do wait -n; running=$((running - 1)); done
+    run_one "$i" &
+    running=$((running + 1))
+done
+wait
+
+pass=0 fail=0 rows=()
+for i in "${!names[@]}"; do
+    name=${names[$i]} kind=${kinds[$i]}
+    rc='' secs='-'
+    [[ -r $res/$name.res ]] && read -r rc secs < "$res/$name.res"
+    if [[ -z $rc ]]; then
+        result="FAIL (no result)"
+    elif [[ $kind == xfail ]]; then
+        if (( rc == 0 )); then result="FAIL (xfail: command passed)"
+        elif (( rc == 126 || rc == 127 || rc > 128 )); then result="FAIL (xfail: broken, exit $rc)"
+        else result="pass (xfail, exit $rc)"; fi
+    else
+        if (( rc == 0 )); then result="pass"; else result="FAIL (exit $rc)"; fi
+    fi
+    if [[ $result == pass* ]]; then
+        pass=$((pass + 1))
+    else
+        fail=$((fail + 1))
+        echo
+        echo "==== $name: $result -- last $tail_lines lines of $logs/$name.log"
+        tail -n "$tail_lines" "$logs/$name.log" 2>/dev/null || echo "(no log)"
+    fi
+    rows+=("$name|$result|$secs")
+done
+
+w=5
+for name in "${names[@]}"; do (( ${#name} > w )) && w=${#name}; done
+echo
+printf "%-${w}s | %-30s | %s\n" check result seconds
+printf "%-${w}s-+-%-30s-+-%s\n" "$(printf '%*s' "$w" '' | tr ' ' -)" "$(printf '%30s' '' | tr ' ' -)" -------
+for r in "${rows[@]}"; do
+    IFS='|' read -r n rs s <<< "$r"
+    printf "%-${w}s | %-30s | %7s\n" "$n" "$rs" "$s"
+done
+echo "$pass passed, $fail failed"
+(( fail == 0 ))
