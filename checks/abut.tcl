@@ -13,6 +13,8 @@
 # Magic's exit code means nothing: we exit 1 on any error.
 
 # exit, not quit: quit always exits 0. Leaves no temp folder behind.
+# several Magic runs read the same cells at once: no file locks
+locking disable
 proc die {msg} {
     puts stderr "abut.tcl: ERROR: $msg"
     if {[info exists ::tmp]} { file delete -force $::tmp }

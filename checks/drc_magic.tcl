@@ -9,6 +9,8 @@
 # in the subcell, disappear once a tap cell is beside it.  Verified by
 # planting errors (see checks/README or the session report).
 
+# several Magic runs read the same cells at once: no file locks
+locking disable
 proc die {msg} { puts stderr "drc_magic.tcl: ERROR: $msg" ; exit 1 }   ;# not quit: quit exits 0
 
 foreach v {DRC_DIR DRC_CELL DRC_REPORT} {

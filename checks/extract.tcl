@@ -4,6 +4,8 @@
 # (`extract path` / `ext2spice -p` broke netlist output in 8.3.629).
 # Netlists are written as *.tmp; extract.sh checks and renames them.
 
+# several Magic runs read the same cells at once: no file locks
+locking disable
 proc die {msg} { puts stderr "extract.tcl: ERROR: $msg" ; exit 1 }   ;# not quit: quit exits 0
 foreach v {EX_MAGDIR EX_CELL} {
     if {![info exists ::env($v)] || $::env($v) eq ""} { die "env $v not set" }

@@ -3,6 +3,7 @@
 # YAFL_CELLS: cell names (cells/<name>/<name>.tcl holds the generator call)
 # YAFL_OUT  : output root; each cell lands in $YAFL_OUT/<name>/
 # Magic exits 0 even when a script fails, so every failure ends in `exit 1`.
+locking disable   ;# parallel builds and checks read the same cells
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 if {[catch {

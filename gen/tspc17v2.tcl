@@ -149,6 +149,6 @@ proc yafl::tspc17v2_draw {name p} {
     pin CLK [expr {$xclk-0.165}] [expr {$yl-0.085}] [expr {$xclk+0.165}] [expr {$yl+0.085}] 1 input
     pin D   [expr {[dev M5 x]-0.165}] [expr {$yl-0.085}] [expr {[dev M5 x]+0.165}] [expr {$yl+0.085}] 6 input
     pin Q   [expr {[dev M17 cr]-0.085}] $yn1 [expr {[dev M17 cr]+0.085}] $yp0 7 output
-    node_label SP  [dev M4 cr] 1.45
-    node_label LKP [dev M8 cr] 1.45
+    node_label SP  [dev M4 cr] 1.0
+    node_label LKP [dev M8 cr] 1.0
 }

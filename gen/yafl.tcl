@@ -109,6 +109,9 @@ proc yafl::template_finish {name} {
         }
     }
     set e [r nwell_ext]
+    # gencell pfets bring their own nwell around the poly end caps; the row's
+    # nwell edge must stay at the template height, so trim below it
+    box [expr {-$e}] -1 [expr {$W + $e}] [r nwell_y0] ; magic::erase nwell
     paint_rect nwell [expr {-$e}] [r nwell_y0] [expr {$W + $e}] [expr {$H + $e}]
     # pwell marker carries the VNB label (the substrate itself is p-type)
     paint_rect pwell 0.145 -0.085 0.315 0.085
@@ -117,7 +120,7 @@ proc yafl::template_finish {name} {
     property FIXED_BBOX 0 0 $wi $hi
     property LEFclass CORE
     property LEFsite unithd
-    property LEFsymmetry X Y R90
+    property LEFsymmetry "X Y R90"
     property MASKHINTS_STDCELL 0 0 $wi $hi
     lassign [r nsdm_y] a b ; property MASKHINTS_NSDM 0 [iu $a] $wi [iu $b]
     lassign [r psdm_y] a b ; property MASKHINTS_PSDM 0 [iu $a] $wi [iu $b]
@@ -314,8 +317,10 @@ proc yafl::pin {name x1 y1 x2 y2 idx dir} {
     port_label $name locali $x1 $y1 $x2 $y2 $idx $dir signal
 }
 # Internal node label (SP, LKP...): a plain label on li so extraction names the net.
+# Put it where only li lies (no nwell or poly below): Magic picks one layer at a point.
 proc yafl::node_label {name x y} {
-    box $x $y $x $y
+    set h [expr {[r licon] / 2.0}]
+    box [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
     magic::label $name FreeSans 40 0 0 0 c locali
 }
 

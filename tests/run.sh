@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# tests/run.sh [LIST]  -- run the named checks in LIST (default tests/checks.list)
+# tests/run.sh LIST  -- run the named checks in LIST (tests/checks.sh writes it)
 #
 # LIST lines (tab-separated; blank lines and lines starting with # ignored):
 #   name<TAB>command                 passes if command exits 0
@@ -16,7 +16,7 @@
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root" || exit 2
-list=${1:-tests/checks.list}
+list=${1:?usage: tests/run.sh LIST (see tests/checks.sh)}
 jobs=${JOBS:-2}
 tail_lines=${TAIL_LINES:-25}
 [[ $jobs =~ ^[1-9][0-9]*$ ]] || { echo "run.sh: JOBS must be a positive integer" >&2; exit 2; }

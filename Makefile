@@ -1,0 +1,69 @@
+# YAFL -- build every cell and view into build/, and run the checks.
+#   make            build the kit (layout, GDS, LEF, netlists, abutment layouts)
+#   make test       = tests/test.sh: build, then run every check, 'N passed, N failed'
+#   make check-<name>   one check by name (see `make list-checks`)
+# make -j is safe: each cell builds in its own folder, shared layouts depend on all cells.
+
+SHELL   := /bin/bash
+.DELETE_ON_ERROR:
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PDK     := sky130A
+B       := build
+CELLS   := $(sort $(notdir $(wildcard cells/yafl__*)))
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+GEN     := $(wildcard gen/*.tcl)
+JOBS    ?= 2
+export JOBS
+
+.PHONY: all cells views abut ext test list-checks clean tools
+all: cells views abut ext
+
+# ---- tools: fail early and clearly when something the kit needs is missing
+tools:
+	@for t in magic netgen klayout ngspice iverilog vvp python3; do \
+	  command -v $$t >/dev/null || { echo "missing tool: $$t (see README)" >&2; exit 1; }; done
+	@test -f $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc || \
+	  { echo "PDK not found under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
+
+# ---- layout, GDS and LEF of one cell (Magic + gen/*.tcl + the cell's generator call)
+cells: $(foreach c,$(CELLS),$(B)/cells/$(c)/$(c).gds)
+$(B)/cells/%.gds: $(GEN) cells/%.tcl | tools
+	@c=$(notdir $*); echo "[build] $$c"; mkdir -p $(B)/cells; rm -rf $(B)/cells/$$c.tmp; \
+	YAFL_CELLS=$$c YAFL_OUT=$(B)/cells/$$c.tmp $(MAGIC) gen/build.tcl </dev/null >$(B)/cells/$$c.log 2>&1 \
+	  || { tail -20 $(B)/cells/$$c.log; exit 1; }; \
+	rm -rf $(B)/cells/$$c && mv $(B)/cells/$$c.tmp/$$c $(B)/cells/$$c && rm -rf $(B)/cells/$$c.tmp
+
+# ---- committed views: LEF is written by Magic into build/ and copied next to the sources
+views: $(foreach c,$(CELLS),cells/$(c)/$(c).lef)
+cells/%.lef: $(B)/cells/%.gds
+	@cmp -s $(B)/cells/$*.lef $@ || { cp $(B)/cells/$*.lef $@; echo "[view] $@ updated"; }
+
+# ---- extraction: LVS netlist and R+C netlist
+ext: $(foreach c,$(CELLS),$(B)/ext/$(c)/$(c).pex.spice)
+$(B)/ext/%.pex.spice: $(B)/cells/%.gds
+	@c=$(notdir $*); echo "[ext] $$c"; \
+	bash checks/extract.sh $(B)/cells/$$c $$c $(B)/ext/$$c >/dev/null
+
+# ---- abutment: each cell between taps, and one array of every cell with kit cells
+abut: $(B)/abut/abut_array.gds $(foreach c,$(CELLS),$(B)/abut/$(c)__taps.gds)
+$(B)/abut/abut_array.gds $(foreach c,$(CELLS),$(B)/abut/$(c)__taps.gds) &: \
+		$(foreach c,$(CELLS),$(B)/cells/$(c)/$(c).gds) checks/abut.tcl
+	@echo "[abut] $(CELLS)"; mkdir -p $(B)/abut; \
+	ABUT_CELLS="$(CELLS)" ABUT_PATHS="$(foreach c,$(CELLS),$(abspath $(B)/cells/$(c)))" \
+	ABUT_OUT=$(abspath $(B)/abut) $(MAGIC) checks/abut.tcl </dev/null >$(B)/abut/abut.log 2>&1 \
+	  || { tail -20 $(B)/abut/abut.log; exit 1; }
+
+# ---- checks: names and commands come from tests/checks.sh; each runs alone or via tests/run.sh
+list-checks:
+	@bash tests/checks.sh $(CELLS) | cut -f1
+check-%: all
+	@bash tests/checks.sh $(CELLS) | awk -F'\t' -v n='$*' '$$1==n' | grep -q . || { echo "no check $*" >&2; exit 2; }
+	@bash tests/run.sh <(bash tests/checks.sh $(CELLS) | awk -F'\t' -v n='$*' '$$1==n')
+
+test:
+	@./tests/test.sh
+
+clean:
+	rm -rf $(B)

@@ -1,0 +1,75 @@
+#!/bin/bash
+# check.sh KIND [CELL] -- one named check of the kit; exit 0 = pass.
+# Kinds (CELL = a yafl__ cell already built by `make`):
+#   drc_magic_taps  drc_klayout_taps   cell between two kit tap cells
+#   drc_magic_array drc_klayout_array  every cell abutted with itself and kit cells (no CELL)
+#   lvs             extracted layout vs the hand CDL
+#   pex_tt pex_ss   R+C extracted netlist clocks tests/cases/pattern32.txt at 0.5 V,
+#                   Q must hold full levels every cycle and match the Verilog model
+#   sch_tt sch_ss   the same on the hand CDL (checks the schematic itself)
+#   lef             committed LEF equals the one Magic regenerates
+#   fault_*         a damaged copy that the named check must reject (see below)
+set -u
+kind=${1:?kind}; cell=${2:-}
+root=$(cd "$(dirname "$0")/.." && pwd); cd "$root"
+B=build
+MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
+VDD=0.5
+PERIOD=4e-6                     # 250 kHz: stated pattern clock at tt and ss
+PATTERN=tests/cases/pattern32.txt
+out=$B/chk/$kind${cell:+_$cell}
+rm -rf "$out"; mkdir -p "$out"
+
+# pattern CORNER NETLIST: clock the pattern through the flop, compare with the model
+pattern() {
+    python3 checks/pattern_deck.py "$2" "$cell" "$1" $VDD $PERIOD $PATTERN "$out/deck.sp" "$out/samples" \
+        && ngspice -b "$out/deck.sp" >"$out/ngspice.log" 2>&1
+    bash checks/pattern_check.sh "$out/samples" $PATTERN $VDD "cells/$cell/$cell.v"
+}
+# expect1 CMD...: a fault check passes only if CMD reports the fault (exit 1);
+# exit 2 (tool or input failure) or 0 (fault missed) fail it.
+expect1() {
+    "$@"; st=$?
+    if [ $st -eq 1 ]; then echo "fault caught"; return 0; fi
+    echo "fault NOT caught (exit $st)"; return 1
+}
+# damage FAULT: damaged copy of the cell in $out/cell (plant_fault.tcl)
+damage() {
+    PF_MAGDIR=$B/cells/$cell PF_CELL=$cell PF_OUT=$out/cell FAULT="$1" \
+        $MAGIC checks/plant_fault.tcl </dev/null >"$out/plant.log" 2>&1 \
+        && [ -f "$out/cell/$cell.mag" ] || { echo "could not plant '$1' (see $out/plant.log)"; exit 2; }
+}
+taps_of() {   # taps layout of the cell found in folder $1, written to $out/abut
+    ABUT_CELLS=$cell ABUT_PATHS=$(cd "$1" && pwd) ABUT_OUT=$root/$out/abut \
+        $MAGIC checks/abut.tcl </dev/null >"$out/abut.log" 2>&1 \
+        && [ -f "$out/abut/${cell}__taps.gds" ] || { echo "abut failed (see $out/abut.log)"; exit 2; }
+}
+
+case $kind in
+  drc_magic_taps)    bash checks/drc_magic.sh $B/abut ${cell}__taps "$out/drc.rpt" $B/cells/$cell ;;
+  drc_klayout_taps)  bash checks/drc_klayout.sh $B/abut/${cell}__taps.gds ${cell}__taps "$out/drc.lyrdb" ;;
+  drc_magic_array)   bash checks/drc_magic.sh $B/abut abut_array "$out/drc.rpt" $B/cells/* ;;
+  drc_klayout_array) bash checks/drc_klayout.sh $B/abut/abut_array.gds abut_array "$out/drc.lyrdb" ;;
+  lvs)    bash checks/lvs.sh $B/ext/$cell/$cell.lvs.spice cells/$cell/$cell.cdl $cell "$out" ;;
+  pex_tt) pattern tt $B/ext/$cell/$cell.pex.spice ;;
+  pex_ss) pattern ss $B/ext/$cell/$cell.pex.spice ;;
+  sch_tt) pattern tt cells/$cell/$cell.cdl ;;
+  sch_ss) pattern ss cells/$cell/$cell.cdl ;;
+  lef)    cmp $B/cells/$cell/$cell.lef cells/$cell/$cell.lef && echo "LEF up to date" ;;
+  # planted faults -------------------------------------------------------
+  fault_spacing_magic)   damage spacing; taps_of "$out/cell"
+                         expect1 bash checks/drc_magic.sh "$out/abut" ${cell}__taps "$out/drc.rpt" "$out/cell" ;;
+  fault_spacing_klayout) damage spacing; taps_of "$out/cell"
+                         expect1 bash checks/drc_klayout.sh "$out/abut/${cell}__taps.gds" ${cell}__taps "$out/drc.lyrdb" ;;
+  fault_lkp_lvs)   damage "cut_contact LKP"
+                   bash checks/extract.sh "$out/cell" $cell "$out/ext" >/dev/null || exit 2
+                   expect1 bash checks/lvs.sh "$out/ext/$cell.lvs.spice" cells/$cell/$cell.cdl $cell "$out/lvs" ;;
+  fault_lkp_sim)   damage "cut_contact LKP"
+                   bash checks/extract.sh "$out/cell" $cell "$out/ext" >/dev/null || exit 2
+                   expect1 pattern tt "$out/ext/$cell.pex.spice" ;;
+  fault_pattern)   # the pattern checker itself: ideal samples against the inverted pattern
+                   tr -cd 01 <$PATTERN | fold -w1 | awk '{print NR-1, $1*0.5}' >"$out/samples"
+                   tr 01 10 <$PATTERN >"$out/inverted.txt"
+                   expect1 bash checks/pattern_check.sh "$out/samples" "$out/inverted.txt" $VDD "cells/$cell/$cell.v" ;;
+  *) echo "check.sh: unknown kind '$kind'" >&2; exit 2 ;;
+esac
