@@ -67,3 +67,6 @@ test:
 
 clean:
 	rm -rf $(B)
+
+# ---- each area of the kit (characterisation, block, guards...) adds its rules here
+-include mk/*.mk

@@ -8,7 +8,10 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 if {[catch {
     source $here/yafl.tcl
-    foreach t [lsort [glob $here/tspc*.tcl]] { source $t }
+    # every other gen/*.tcl holds one topology (defaults / check / draw)
+    foreach t [lsort [glob $here/*.tcl]] {
+        if {[file tail $t] ni {yafl.tcl build.tcl}} { source $t }
+    }
     snap internal
     foreach cell $env(YAFL_CELLS) {
         set yafl_out [file join $env(YAFL_OUT) $cell]
