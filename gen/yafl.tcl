@@ -27,6 +27,7 @@ namespace eval yafl {
     dict set rules hvtp_y      {2.53 2.91}
     dict set rules hvtp_corner 0.38
     dict set rules hvtp_gate   0.18   ;# our non-hvt pfet gates stay this far from it (hvtp.4)
+    dict set rules hvtp_hd_y0  1.25   ;# 1.8 V cells: hvtp from here to the top, as the kit
     # ---- device rows (diffusion edges) and the gate-pad rows between them
     dict set rules ndiff_y0    0.28   ;# nfet diffusion bottom (li stub clears the li rail by 0.175)
     dict set rules pdiff_y1    2.35   ;# pfet diffusion top (hvtp strip - 0.18, hvtp.4)
@@ -96,7 +97,7 @@ proc yafl::template_begin {name nsites} {
     return $cellw
 }
 
-proc yafl::template_finish {name} {
+proc yafl::template_finish {name {profile lv}} {
     variable cellw
     set W $cellw ; set H [r height]
     set hm [expr {[r rail_m1_h] / 2.0}] ; set hl [expr {[r rail_li_h] / 2.0}]
@@ -115,19 +116,42 @@ proc yafl::template_finish {name} {
     paint_rect nwell [expr {-$e}] [r nwell_y0] [expr {$W + $e}] [expr {$H + $e}]
     # pwell marker carries the VNB label (the substrate itself is p-type)
     paint_rect pwell 0.145 -0.085 0.315 0.085
-    # properties: abutment box, LEF class/site, full-width implant strips
+    # properties: abutment box, LEF class/site/symmetry, implant strips
     set wi [iu $W] ; set hi [iu $H]
     property FIXED_BBOX 0 0 $wi $hi
     property LEFclass CORE
     property LEFsite unithd
     property LEFsymmetry "X Y R90"
     property MASKHINTS_STDCELL 0 0 $wi $hi
-    lassign [r nsdm_y] a b ; property MASKHINTS_NSDM 0 [iu $a] $wi [iu $b]
-    lassign [r psdm_y] a b ; property MASKHINTS_PSDM 0 [iu $a] $wi [iu $b]
-    lassign [r lvtn_y] a b ; property MASKHINTS_LVTN 0 [iu $a] $wi [iu $b]
-    lassign [r hvtp_y] a b ; set hc [iu [r hvtp_corner]]
-    property MASKHINTS_HVTP 0 [iu $a] $wi [iu $b] \
-        0 [expr {$hi - $hc}] $hc $hi  [expr {$wi - $hc}] [expr {$hi - $hc}] $wi $hi
+    dict for {layer rects} [implant_strips $profile $W] {
+        set v {}
+        foreach rect $rects { foreach c $rect { lappend v [iu $c] } }
+        if {[llength $v]} { property MASKHINTS_$layer {*}$v }
+    }
+}
+
+# Full-width implant strips of a cell of width W, as {LAYER {{x1 y1 x2 y2}...}}.
+#  lv : 0.5 V island cells -- lvt nfets (lvtn = nsdm strip) and non-hvt pfets
+#       (hvtp strip straddling VPWR plus top corner squares, see rules)
+#  hd : 1.8 V cells like the kit's -- hvtp from 1.25 to the top, no lvtn
+# A topology with a mix passes its own dict instead of a profile name.
+proc yafl::implant_strips {profile W} {
+    if {[llength $profile] > 1} { return $profile }
+    lassign [r nsdm_y] n0 n1 ; lassign [r psdm_y] p0 p1
+    set d [dict create NSDM [list [list 0 $n0 $W $n1]] PSDM [list [list 0 $p0 $W $p1]]]
+    switch -- $profile {
+        lv {
+            lassign [r lvtn_y] a b ; dict set d LVTN [list [list 0 $a $W $b]]
+            lassign [r hvtp_y] a b ; set H [r height] ; set c [r hvtp_corner]
+            dict set d HVTP [list [list 0 $a $W $b] [list 0 [expr {$H-$c}] $c $H] \
+                                  [list [expr {$W-$c}] [expr {$H-$c}] $W $H]]
+        }
+        hd {
+            dict set d HVTP [list [list 0 [r hvtp_hd_y0] $W [r height]]]
+        }
+        default { error "yafl: unknown implant profile '$profile' (lv, hd or a dict)" }
+    }
+    return $d
 }
 
 # Power labels/ports as the kit: VGND/VPWR on the met1 rails, VNB on pwell, VPB on nwell.
@@ -167,7 +191,7 @@ proc yafl::fet {name type w l x} {
     }
     variable cellw
     set hg [expr {[r hvtp_corner] + [r hvtp_gate]}]
-    if {$is_p && ($x - $l/2.0 < $hg - 1e-9 || $x + $l/2.0 > $cellw - $hg + 1e-9)} {
+    if {$type eq "pfet_01v8" && ($x - $l/2.0 < $hg - 1e-9 || $x + $l/2.0 > $cellw - $hg + 1e-9)} {
         error "yafl::fet $name: pfet gate within [r hvtp_gate] um of the corner hvtp (hvtp.4)"
     }
     if {$type eq "nfet_01v8_lvt" && $w < 0.42} {
