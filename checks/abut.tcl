@@ -112,7 +112,12 @@ proc finish {name} {
     # save with a path argument would put the path into the GDS structure name
     set here [pwd] ; cd $tmp
     if {[catch {save $name} e]} { die "save $name: $e" }
-    # gds write of the whole hierarchy (kit cells stream from the kit GDS)
+    # gds write of the whole hierarchy (kit cells stream from the kit GDS).
+    # No hierarchical interaction fix-ups in the parent: a placer's GDS merge
+    # (def2stream) has none either, and Magic's added implant slivers are not
+    # ours to ship (they made nsdm.1 notches against kit cells).
+    cif *hier write disable
+    cif *array write disable
     if {[catch {gds write $name.gds} e]} { die "gds write $name: $e" }
     cd $here
     foreach f {mag gds} {

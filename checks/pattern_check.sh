@@ -63,7 +63,8 @@ case $spice in ERR*) fail "${spice#ERR }" ;; esac
 # model: Icarus, without and with power pins
 run_model() {  # $1 = tag, $2.. = extra iverilog flags
     tag=$1; shift
-    iverilog -g2012 "$@" -o "$tmp/tb_$tag.vvp" "$model" "$tb" > "$tmp/iv_$tag.log" 2>&1 ||
+    # the DUT module is the model file's name (cells/<cell>/<cell>.v)
+    iverilog -g2012 -DDUT="$(basename "$model" .v)" "$@" -o "$tmp/tb_$tag.vvp" "$model" "$tb" > "$tmp/iv_$tag.log" 2>&1 ||
         { cat "$tmp/iv_$tag.log" >&2; echo "ERR iverilog ($tag) failed"; return; }
     vvp -n "$tmp/tb_$tag.vvp" +pattern="$pattern" > "$tmp/vvp_$tag.log" 2>&1 ||
         { cat "$tmp/vvp_$tag.log" >&2; echo "ERR vvp ($tag) failed"; return; }

@@ -16,7 +16,9 @@ if {[catch {
     foreach cell $env(YAFL_CELLS) {
         set yafl_out [file join $env(YAFL_OUT) $cell]
         puts "yafl: building $cell"
-        source [file join $root cells $cell $cell.tcl]
+        # YAFL_CELLDIR: where the generator calls live (default cells/; scratch work elsewhere)
+        set celldir [expr {[info exists env(YAFL_CELLDIR)] ? $env(YAFL_CELLDIR) : [file join $root cells]}]
+        source [file join $celldir $cell $cell.tcl]
     }
 } err]} {
     puts stderr "yafl: build failed: $err"

@@ -53,6 +53,8 @@ namespace eval yafl {
     dict set rules diff_space  0.27   ;# diff to diff (difftap.3)
     dict set rules sd_ext      0.29   ;# diffusion past the gate: 0.06 + licon + 0.06
     dict set rules endcap      0.13   ;# poly past diffusion (poly.8)
+    dict set rules npc_edge    0.37   ;# poly licon to a cell side edge: npc (+0.1) stays 0.27
+                                      ;# from kit npc, which reaches the kit cells' edges (npc.2)
     dict set rules li_track_x0 0.23   ;# li1 routing grid (pins must cover a point)
     dict set rules li_track_y0 0.17
     dict set rules li_pitch_x  0.46
@@ -86,13 +88,13 @@ proc yafl::g5 {v} { return [expr {round($v * 200.0) / 200.0}] }
 #---------------------------------------------------------------------------
 # Devices and wiring are drawn in NAME__draw (gencells are subcells there);
 # yafl::flatten_as merges it into NAME before template_finish.
-proc yafl::template_begin {name nsites} {
+proc yafl::template_begin {name nsites {suffix __draw}} {
     variable cellw
     variable devices {}
     variable labels {}
     set cellw [g5 [expr {$nsites * [r site]}]]
-    cellname create ${name}__draw
-    load ${name}__draw
+    cellname create ${name}$suffix
+    load ${name}$suffix
     magic::box values 0 0 0 0
     return $cellw
 }

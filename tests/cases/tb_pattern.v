@@ -1,10 +1,13 @@
 // tb_pattern -- clocks a '0'/'1' pattern file (+pattern=FILE) through the
-// yafl__tspc17v2_1 model; prints "k Q" per bit, like pattern_deck.py samples.
+// flop model named by -DDUT=<module> (default yafl__tspc17v2_1); prints "k Q" per bit, like pattern_deck.py samples.
 // Timing as in pattern_deck.py: rising edge j at t=j*P; bit k is put on D at
 // (k+0.75)*P (bit 0 from t=0), captured at edge k+1, and Q is observed at
 // (k+2)*P - 0.02*P, just before edge k+2.  Define USE_POWER_PINS for the
 // powered port list.  Ends with "done N" (N = number of bits).
 `timescale 1ns / 1ps
+`ifndef DUT
+`define DUT yafl__tspc17v2_1
+`endif
 module tb_pattern;
     localparam real P = 100.0;        // clock period, ns (model is zero-delay)
     localparam MAXBITS = 1 << 20;
@@ -15,10 +18,10 @@ module tb_pattern;
 
 `ifdef USE_POWER_PINS
     reg VPWR = 1'b1, VGND = 1'b0, VPB = 1'b1, VNB = 1'b0;
-    yafl__tspc17v2_1 dut (.Q(Q), .CLK(CLK), .D(D),
+    `DUT dut (.Q(Q), .CLK(CLK), .D(D),
                           .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
 `else
-    yafl__tspc17v2_1 dut (.Q(Q), .CLK(CLK), .D(D));
+    `DUT dut (.Q(Q), .CLK(CLK), .D(D));
 `endif
 
     reg bits [0:MAXBITS-1];

@@ -1,0 +1,357 @@
+#---------------------------------------------------------------------------
+# tspc17.tcl -- TSPC17-V1 and TSPC17-V2 positive-edge D flip-flops
+# (Ranasinghe & Gerez, Fig. 3(a)/(b)) for the 0.5 V island: nfet_01v8_lvt and
+# pfet_01v8 only.  Two topologies, yafl::tspc17v1 and yafl::tspc17v2, built
+# from the same three blocks (n row below, p row above, gate pads in the
+# channel on rows L/U, met1 on rows RN/RL/RU/RP):
+#   A  master input : V2  n  SN|M9 CLK (L=2)|GND|M5 D|SN~SN|M4 LKP|SP
+#                     V1  n  GND|M5 D (L=0.5)|SN~SN|M4 LKP|SP   then  SN|M9 LKP (L=2)|LN
+#                         p  SP|M2 CLK|P1(~P1)|M1 D|VPWR      VPWR|M3 LKP|SP
+#   B  master eval  :     n  GND|M10 CLK|LN|M8 SP|LKP
+#                         p  VPWR|M6 SP|LKP~LKP|M7 CLK|VPWR   (LKP strap n<->p)
+#   C  slave+output :     n  GND|M13 CLK|QN    QB|M12 LKP|QN|M15 Q|GND|M17 QB|Q...
+#                         p  VPWR|M11 LKP|QB(~QB)|M14 Q|VPWR|M16 QB|Q|M16 QB|...
+# Long nets: CLK on RL, LKP on RU, SP on RP (+ an li jumper into row L).
+# Drive scales block C (M11-M13 and the M16/M17 fingers); X4 also doubles
+# the master (two copies of A+B sharing SP, LKP, CLK and D).
+#---------------------------------------------------------------------------
+
+# Sizes that depend on drive (W/L in um; f = fingers of 0.42).  Derived by
+# simulating the hand CDL: X2/X4 drive 2x/4x the X1 load (2 fF) within 20% of
+# X1's clk-to-Q at 0.5 V tt; the longer M12/M13 are stronger (lvt L=0.25 vs 0.15).
+proc yafl::tspc17_drive_sizes {drive} {
+    switch -- $drive {
+        1 { return {copies 1 m11 {1 0.42} m12 {0.42 0.15} m13 {0.42 0.15} f16 2 f17 1} }
+        2 { return {copies 1 m11 {1 0.63} m12 {0.42 0.25} m13 {0.55 0.25} f16 3 f17 2} }
+    }
+    error "tspc17: drive $drive not available (1 or 2)"
+}
+
+proc yafl::tspc17_defaults {} {
+    return [dict create drive 1 wn 0.42 wp 0.42 wp_in 0.84 w_pre 0.42 \
+        w_eval 0.55 l_eval 0.5 l_hold 2.0 l_keep 0.5 l_d 0.15]
+}
+proc yafl::tspc17v2_defaults {} { return [tspc17_defaults] }
+# V1: M5 long and M7 wide -- while D=1 is captured, LKP->M8->LN->M9->SN->M5 is a
+# path M7 (precharge) and M5 must win against (slow pfets at ss)
+proc yafl::tspc17v1_defaults {} { return [dict replace [tspc17_defaults] l_d 0.5 w_pre 0.84] }
+proc yafl::tspc17v2_check {p} { tspc17_drive_sizes [dict get $p drive] ; return $p }
+proc yafl::tspc17v1_check {p} { tspc17_drive_sizes [dict get $p drive] ; return $p }
+proc yafl::tspc17v2_draw {name p} { tspc17_draw $name v2 $p }
+proc yafl::tspc17v1_draw {name p} { tspc17_draw $name v1 $p }
+
+#---------------------------------------------------------------------------
+# Block A+B, one copy.  x0 = gate x of its first n device.  s = name suffix.
+# Returns the pad and wiring positions the top level needs.
+#---------------------------------------------------------------------------
+proc yafl::tspc17_master {ver x0 p s} {
+    foreach k [dict keys $p] { set $k [dict get $p $k] }
+    set n nfet_01v8_lvt ; set pf pfet_01v8
+    set yl [r pad_lo] ; set yu [r pad_hi] ; set ph [band_h]
+    set out [dict create]
+    if {$ver eq "v2"} {
+        chain $x0 [list M9$s $n $wn $l_hold  M5$s $n $wn 0.15]
+        # M4 one diffusion-bridge further (SN~SN) so that M3 above it clears M1's wide diffusion
+        chain [g5 [expr {[dev M5$s x] + 1.0}]] [list M4$s $n $wn 0.15]
+        diff_bridge M5$s M4$s
+        chain [g5 [expr {[dev M5$s x] - 0.44}]] [list M2$s $pf $wp_in 0.15  M1$s $pf $wp_in 0.15]
+        link M2$s M9$s
+        to_rail M9$s [dev M9$s cr]
+        # CLK pad over M9's long gate (M2 shares that poly)
+        set xclk [g5 [expr {[dev M9$s x] - 0.40}]]
+        paint_rect poly [expr {$xclk-0.165}] [lindex [poly_y M9$s] 1] [expr {$xclk+0.165}] $yl
+        # SN on RN: M9's far contact and the M5/M4 pair
+        via [dev M9$s cl] [r m1_rn] ; via [dev M5$s cr] [r m1_rn]
+        m1h m1_rn [dev M9$s cl] [dev M5$s cr]
+    } else {
+        # V1: M5 long (it must beat M9 feeding SN from LN at the fs corner)
+        chain $x0 [list M5$s $n $wn $l_d]
+        # M4 clears M5 by a contact pair (SN~SN) and lets M3 above it clear M1
+        chain [g5 [expr {max([dev M5$s gx1] + 0.705, [dev M5$s x] + 1.0)}]] [list M4$s $n $wn 0.15]
+        diff_bridge M5$s M4$s
+        # M1 over M5, M2 one bridged contact pair to the left (room for two row-L pads)
+        set xm1 [dev M5$s x]
+        fet M1$s $pf $wp_in 0.15 $xm1
+        fet M2$s $pf $wp_in 0.15 [g5 [expr {$xm1 - 0.78}]]
+        diff_bridge M2$s M1$s
+        to_rail M5$s [dev M5$s cl]
+        # M9: long LKP-gated device from SN to LN, between block A and B
+        fet M9$s $n $wn $l_hold [after M4$s $l_hold]
+        # CLK pad on M2's own stripe
+        set xclk [dev M2$s x]
+        gate_stripe M2$s [expr {$yl-$ph}] [lindex [poly_y M2$s] 0]
+        # SN on RN: the M5/M4 pair and M9's left contact
+        via [dev M5$s cr] [r m1_rn] ; via [dev M9$s cl] [r m1_rn]
+        m1h m1_rn [dev M5$s cr] [dev M9$s cl]
+    }
+    pad $xclk pad_lo
+    dict set out xclk $xclk
+    fet M3$s $pf $wp 0.15 [dev M4$s x]
+    link M1$s M5$s ; link M3$s M4$s
+    to_rail M1$s [dev M1$s cr] ; to_rail M3$s [dev M3$s cl]
+    # D pad on the M1/M5 stripe; narrow poly clears M2's stripe.  A long M5
+    # gets its full width up to the pad (no poly notch under it).
+    pad [dev M5$s x] pad_lo 0 v h
+    if {[dev M5$s l] > 0.15} {
+        paint_rect poly [dev M5$s gx0] [lindex [poly_y M5$s] 1] [dev M5$s gx1] $yl
+    }
+    dict set out xd [dev M5$s x]
+    # LKP pad for M3/M4 in the upper row, leaning left of the SP strap
+    set xlkp [g5 [expr {[dev M4$s x] - 0.20}]]
+    paint_rect poly $xlkp [expr {$yu-$ph}] [dev M4$s gx1] [expr {$yu+$ph}]
+    pad $xlkp pad_hi
+    dict set out xlkp $xlkp
+    if {$ver eq "v1"} {
+        # M9's gate is LKP too: a row-L poly bar from M4's stripe onto M9's gate
+        poly_bar [dev M4$s gx0] [expr {[dev M9$s gx0] + 0.30}] pad_lo
+        paint_rect poly [dev M9$s gx0] [lindex [poly_y M9$s] 1] [expr {[dev M9$s gx0] + 0.30}] $yl
+    }
+    # SP strap: M4 right contact up to M3 right contact
+    li_v [dev M4$s cr] [expr {[r ndiff_y0] + $wn}] [expr {[r pdiff_y1] - $wp}]
+    if {$s eq ""} { node_label SP [dev M4$s cr] 1.0 }
+
+    # ---- block B: master evaluation
+    set first [expr {$ver eq "v2" ? "M4$s" : "M9$s"}]
+    chain [after $first $l_eval] [list M10$s $n $w_eval $l_eval  M8$s $n $w_eval $l_eval]
+    # M6 sits at M8's right edge so that its right contact lines up with M8's LKP contact
+    set x6 [g5 [expr {[dev M8$s gx1] - 0.075}]]
+    if {$w_pre == $wp} {
+        chain $x6 [list M6$s $pf $wp 0.15  M7$s $pf $wp 0.15]
+    } else {
+        fet M6$s $pf $wp 0.15 $x6
+        # a wider precharge device gets its own LKP contact (bridged), so that
+        # M6's poly end cap stays clear of the wide diffusion
+        fet M7$s $pf $w_pre 0.15 [g5 [expr {[dev M6$s x] + 0.44 + 0.34}]]
+        diff_bridge M6$s M7$s
+    }
+    link M6$s M8$s
+    to_rail M10$s [dev M10$s cl] ; to_rail M6$s [dev M6$s cl] ; to_rail M7$s [dev M7$s cr]
+    if {$ver eq "v1"} {
+        # LN on RN: M9's right contact to the M10/M8 pair
+        via [dev M9$s cr] [r m1_rn] ; via [dev M10$s cr] [r m1_rn]
+        m1h m1_rn [dev M9$s cr] [dev M10$s cr]
+    }
+    # CLK pad on M10's wide gate
+    set xclk2 [g5 [expr {[dev M10$s x] - 0.09}]]
+    paint_rect poly [expr {$xclk2-0.165}] [lindex [poly_y M10$s] 1] [expr {$xclk2+0.165}] $yl
+    pad $xclk2 pad_lo
+    # SP pad on M8/M6, left of the LKP strap; fed by the SP jumper in li
+    set xsp [g5 [expr {[dev M8$s x] - 0.025}]]
+    paint_rect poly [expr {$xsp-0.165}] [lindex [poly_y M8$s] 1] [dev M6$s gx1] $yl
+    pad $xsp pad_lo 0
+    # LKP strap: M8 right contact up to the M6/M7 shared contact, mcon on row RU
+    li_v [dev M8$s cr] [expr {[r ndiff_y0] + $w_eval}] [expr {[r pdiff_y1] - $wp}]
+    if {$s eq ""} { node_label LKP [dev M8$s cr] 1.0 }
+    via [dev M8$s cr] [r m1_ru]
+    # SP jumper: from the SP row (RP) down into row L, then to the SP pad
+    set xj [g5 [expr {[dev M10$s x] + 0.39}]]
+    li_v $xj [expr {$yl - 0.085}] [expr {[r m1_rp] + 0.165}]
+    li_h $yl [expr {$xj - 0.085}] [expr {$xsp + 0.165}]
+    # SP on RP: M2's left contact, the SP strap, the jumper
+    via [dev M2$s cl] [r m1_rp] ; via [dev M4$s cr] [r m1_rp] ; via $xj [r m1_rp]
+    m1h m1_rp [dev M2$s cl] $xj
+    dict set out xclk2 $xclk2 ; dict set out xsp $xsp ; dict set out xj $xj
+    dict set out m7 M7$s ; dict set out m8 M8$s
+    return $out
+}
+
+#---------------------------------------------------------------------------
+# Block C: slave latch and output stage for a drive.  m7/m8 = block B devices
+# the slave joins (CLK bar to M7; spacing from M8).
+#---------------------------------------------------------------------------
+proc yafl::tspc17_slave {p m7 m8} {
+    foreach k [dict keys $p] { set $k [dict get $p $k] }
+    foreach k {copies m11 m12 m13 f16 f17} { set $k [dict get [tspc17_drive_sizes $drive] $k] }
+    set n nfet_01v8_lvt ; set pf pfet_01v8
+    set yl [r pad_lo] ; set yu [r pad_hi] ; set ph [band_h]
+    lassign $m11 n11 w11 ; lassign $m12 w12 l12 ; lassign $m13 w13 l13
+    set out [dict create]
+
+    # M13 alone; its stripe meets M7's in a row-L CLK bar
+    fet M13 $n $w13 $l13 [after $m8 $l13]
+    to_rail M13 [dev M13 cl]
+    # M14 placed so that: its left (QB) contact starts after M13 ... (n side)
+    # and the LKP pad fits 0.21 beyond the CLK bar; then everything hangs off M14.
+    set sd [r sd_ext]
+    # n chain QB|M12|QN|M15|GND|M17..., with M15's gate right-aligned in M14's
+    set d15 [expr {$l_keep/2.0 - 0.075}]                 ;# M15 centre - M14 centre
+    set d12 [expr {$d15 - 0.075 - $sd - $l12/2.0}]       ;# M12 centre - M14 centre
+    set dqbn [expr {$d12 - $l12/2.0 - 0.145}]            ;# n QB contact - M14 centre
+    set dqbp [expr {-$l_keep/2.0 - 0.145}]               ;# p QB contact (M14 left)
+    # p chain left of M14: M11 fingers, bridged to M14 when their W differs
+    set bridge [expr {$w11 != $wp}]
+    set dm11 [expr {$dqbp - ($bridge ? 0.34 : 0.0) - 0.145 - 0.075}]  ;# last M11 - M14
+    set dleft_p [expr {$dm11 - ($n11 - 1) * (0.15 + $sd) - 0.075 - $sd}]
+    # LKP pad: li clears the QB strap by 0.17, poly clears the CLK bar by 0.21
+    set dstrap0 [expr {min($dqbn, $dqbp) - 0.085}]
+    set dlkp [expr {$dstrap0 - 0.17 - 0.165}]
+    if {$n11 > 1} { set dlkp [expr {$dm11 - (0.15 + $sd) / 2.0 - 0.0}] }
+    # CLK pad between the M7 and M13 stripes; the bar ends past both
+    set xclk3 [g5 [expr {([dev $m7 x] + [dev M13 x]) / 2.0}]]
+    set clkbar_end [expr {max([dev M13 gx1], [dev $m7 gx1], $xclk3 + 0.165)}]
+    set c [expr {$clkbar_end + 0.21 + 0.165 - $dlkp}]
+    # the n chain must clear M13's diffusion, the p chain block B's
+    set c [expr {max($c, [dev M13 dx1] + [r diff_space] + 0.145 - $dqbn)}]
+    set c [expr {max($c, [dev $m7 dx1] + [r diff_space] - $dleft_p)}]
+    set c [g5 $c]
+    # n chain
+    set spec [list M12 $n $w12 $l12  M15 $n $wn 0.15]
+    for {set i 1} {$i <= $f17} {incr i} { lappend spec M17_$i $n $wn 0.15 }
+    chain [g5 [expr {$c + $d12}]] $spec
+    # p chain: M11 fingers (start so that the last one ends on QB), then M14, M16 fingers
+    set x [g5 [expr {$c + $dm11 - ($n11 - 1) * (0.15 + $sd)}]]
+    set pspec {}
+    for {set i 1} {$i <= $n11} {incr i} { lappend pspec M11_$i $pf $w11 0.15 }
+    chain $x $pspec
+    set spec [list M14 $pf $wp $l_keep]
+    for {set i 1} {$i <= $f16} {incr i} { lappend spec M16_$i $pf $wp 0.15 }
+    chain $c $spec
+    if {$bridge} { diff_bridge M11_$n11 M14 }
+    link M14 M15
+    # output fingers: M17_i under M16_i
+    for {set i 1} {$i <= $f17} {incr i} { link M16_$i M17_$i }
+    # rails: M15/M17 GND contacts, M11/M14/M16 VPWR contacts
+    to_rail M15 [dev M15 cr]
+    for {set i 1} {$i <= $f17} {incr i} { if {$i % 2 == 0} { to_rail M17_$i [dev M17_$i cr] } }
+    to_rail M14 [dev M14 cr]
+    for {set i 1} {$i <= $f16} {incr i} { if {$i % 2 == 0} { to_rail M16_$i [dev M16_$i cr] } }
+    # M11 fingers: contacts alternate so that the last right contact is QB
+    for {set i $n11} {$i >= 1} {incr i -1} {
+        if {($n11 - $i) % 2 == 0} { set vp [dev M11_$i cl] } else { set vp [dev M11_$i cr] }
+        if {($n11 - $i) % 2 == 0} { to_rail M11_$i $vp }
+    }
+
+    # ---- poly: CLK bar M7-M13, LKP bar M11s-M12, QB bar over the output fingers
+    gate_stripe $m7 [expr {$yl-$ph}] [lindex [poly_y $m7] 0]
+    gate_stripe M13 [lindex [poly_y M13] 1] [expr {$yl+$ph}]
+    poly_bar [expr {min([dev $m7 gx0], [dev M13 gx0])}] [expr {max([dev $m7 gx1], [dev M13 gx1])}] pad_lo
+    pad $xclk3 pad_lo
+    for {set i 1} {$i <= $n11} {incr i} { gate_stripe M11_$i [expr {$yl-$ph}] [lindex [poly_y M11_$i] 0] }
+    gate_stripe M12 [lindex [poly_y M12] 1] [expr {$yl+$ph}]
+    set xlkp2 [g5 [expr {$c + $dlkp}]]
+    poly_bar [expr {min($xlkp2 - 0.165, [dev M11_1 gx0])}] [dev M12 gx1] pad_lo
+    pad $xlkp2 pad_lo 1 h h
+    # Q pad on M14's gate (upper row), 0.21 from the first M16 stripe
+    set xq [g5 [expr {[dev M16_1 gx0] - 0.21 - 0.165}]]
+    pad $xq pad_hi 0
+    paint_rect poly [expr {$xq-0.165}] $yu [expr {$xq+0.165}] [lindex [poly_y M14] 0]
+    for {set i [expr {$f17 + 1}]} {$i <= $f16} {incr i} {
+        gate_stripe M16_$i [expr {$yl-$ph}] [lindex [poly_y M16_$i] 0]
+    }
+    set last M16_$f16
+    set xqb [g5 [expr {[dev $last x] + 0.20}]]
+    poly_bar [dev M16_1 gx0] [expr {$xqb+0.165}] pad_lo
+    pad $xqb pad_lo
+
+    # ---- li: QB strap, Q straps, Q bar to the Q pad
+    set yn1 [expr {[r ndiff_y0] + $wn}] ; set yp0 [expr {[r pdiff_y1] - $wp}]
+    set qbn [dev M12 cl] ; set qbp [dev M14 cl]
+    # one solid strap from M12's QB contact to M14's (and the stubs' full height):
+    # no same-net notches between strap and stubs
+    li_rect [expr {min($qbn, $qbp) - 0.085}] [expr {[r ndiff_y0] + $w12}] \
+            [expr {max($qbn, $qbp) + 0.085}] [expr {[r pdiff_y1] + 0.02}]
+    if {$bridge} {
+        # the M11 side of the bridged QB pair joins the strap in the p band
+        li_rect [expr {[dev M11_$n11 cr] - 0.085}] [expr {[r pdiff_y1] - $w11 - 0.02}] \
+                [expr {max($qbn, $qbp)}] [expr {[r pdiff_y1] + 0.02}]
+    }
+    set qstraps {}
+    for {set i 1} {$i <= $f17} {incr i 2} {
+        set xs [dev M17_$i cr]
+        li_v $xs $yn1 $yp0
+        lappend qstraps $xs
+    }
+    set xq1 [lindex $qstraps 0]
+    # the upper-row bar to the Q pad (0.8 um long, on track y=1.53) gives the
+    # Q pin its li track point
+    li_h $yu [expr {$xq - 0.165}] $xq1
+    # p-only Q contacts (more M16 than M17 fingers) join on RP
+    set qp {}
+    for {set i 1} {$i <= $f16} {incr i 2} { lappend qp [dev M16_$i cr] }
+    if {[llength $qp] > [llength $qstraps]} {
+        foreach x $qp { via $x [r m1_rp] }
+        m1h m1_rp [lindex $qp 0] [lindex $qp end]
+    }
+    if {[llength $qstraps] > 1} {
+        foreach x $qstraps { via $x [r m1_rn] }
+        m1h m1_rn [lindex $qstraps 0] [lindex $qstraps end]
+    }
+    # extra M11 QB contacts (two fingers) join on RP
+    if {$n11 > 1} {
+        set xs [list [dev M11_1 cl] [dev M11_$n11 cr]]
+        foreach x $xs { via $x [r m1_rp] }
+        m1h m1_rp [lindex $xs 0] [lindex $xs end]
+    }
+
+    # ---- met1: QN on RN, QB on RL
+    via [dev M13 cr] [r m1_rn] ; via [dev M12 cr] [r m1_rn]
+    m1h m1_rn [dev M13 cr] [dev M12 cr]
+    set xqbs [g5 [expr {($qbn + $qbp) / 2.0}]]
+    via $xqbs [r m1_rl]
+    m1h m1_rl $xqbs $xqb
+    dict set out xclk3 $xclk3 ; dict set out xlkp2 $xlkp2 ; dict set out xq1 $xq1
+    # right extent: diffusion + margin, or the QB pad's npc (licon + 0.1) 0.27 from the
+    # edge -- kit cells carry npc up to their boundary (npc.2)
+    dict set out right [expr {max([dev $last dx1] + 0.22, $xqb + [r licon]/2.0 + [r npc_edge])}]
+    return $out
+}
+
+#---------------------------------------------------------------------------
+# Whole cell.
+#---------------------------------------------------------------------------
+proc yafl::tspc17_draw {name ver p} {
+    set drive [dict get $p drive]
+    set copies [dict get [tspc17_drive_sizes $drive] copies]
+    set margin 0.22                          ;# leftmost diffusion to the cell edge
+    # a first pass at x=0 measures the cell; the second draws it centred on the sites
+    foreach pass {measure draw} {
+        if {$pass eq "measure"} { template_begin $name 80 __measure } else { template_begin $name $nsites }
+        set x0 [expr {$pass eq "measure" ? 10.0 : $shift}]
+        set masters {}
+        set x $x0
+        for {set k 1} {$k <= $copies} {incr k} {
+            set s [expr {$k == 1 ? "" : "_$k"}]
+            set m [tspc17_master $ver [g5 $x] $p $s]
+            lappend masters $m
+            # next copy starts one diffusion space after this copy's block B
+            set x [expr {[dev M7$s dx1] + 0.27 + 1.5}]
+        }
+        set last [lindex $masters end]
+        set sl [tspc17_slave $p [dict get $last m7] [dict get $last m8]]
+        if {$pass eq "measure"} {
+            # leftmost: diffusion + margin, and pfet gates 0.56 from the corner hvtp
+            set hg [expr {[r hvtp_corner] + [r hvtp_gate]}]
+            set left [expr {min([dev M9 dx0], [dev M5 dx0]) - $margin}]
+            set left [expr {min($left, [dev M2 dx0] - $margin, [dev M2 gx0] - $hg)}]
+            set right [expr {max([dict get $sl right], [dev M16_[dict get [tspc17_drive_sizes $drive] f16] gx1] + $hg)}]
+            set w [expr {$right - $left}]
+            set nsites [expr {int(ceil($w / [r site] - 1e-9))}]
+            set slack [expr {$nsites * [r site] - $w}]
+            set shift [g5 [expr {$x0 - $left + $slack / 2.0}]]
+        }
+    }
+    # ---- long nets: CLK on RL, LKP on RU, SP on RP across the copies
+    set xs {}
+    foreach m $masters { lappend xs [dict get $m xclk] [dict get $m xclk2] }
+    lappend xs [dict get $sl xclk3]
+    m1h m1_rl [lindex $xs 0] [lindex $xs end]
+    set xlk {}
+    foreach m $masters { lappend xlk [dict get $m xlkp] }
+    m1h m1_ru [lindex $xlk 0] [dict get $sl xlkp2]
+    m1v [dict get $sl xlkp2] m1_rl m1_ru
+    if {$copies > 1} {
+        m1h m1_rp [dev M2 cl] [dict get [lindex $masters end] xj]
+    }
+    # ---- flatten, template, labels
+    flatten_as ${name}__draw $name
+    template_finish $name
+    power_ports
+    set yl [r pad_lo]
+    set xclk [dict get [lindex $masters 0] xclk]
+    pin CLK [expr {$xclk-0.165}] [expr {$yl-0.085}] [expr {$xclk+0.165}] [expr {$yl+0.085}] 1 input
+    set xd [dict get [lindex $masters 0] xd]
+    pin D [expr {$xd-0.165}] [expr {$yl-0.085}] [expr {$xd+0.165}] [expr {$yl+0.085}] 6 input
+    set xq1 [dict get $sl xq1]
+    pin Q [expr {$xq1-0.085}] [expr {[r ndiff_y0] + [dict get $p wn]}] [expr {$xq1+0.085}] \
+        [expr {[r pdiff_y1] - [dict get $p wp]}] 7 output
+}
