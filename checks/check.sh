@@ -71,5 +71,21 @@ case $kind in
                    tr -cd 01 <$PATTERN | fold -w1 | awk '{print NR-1, $1*0.5}' >"$out/samples"
                    tr 01 10 <$PATTERN >"$out/inverted.txt"
                    expect1 bash checks/pattern_check.sh "$out/samples" "$out/inverted.txt" $VDD "cells/$cell/$cell.v" ;;
+  clocked_report|fault_clocked_report)
+                   kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice:sky130_fd_sc_hd__dfxtp_1
+                   cdls=$(ls cells/yafl__tspc*/*.cdl cells/yafl__tgl*/*.cdl 2>/dev/null | sort)
+                   if [ $kind = fault_clocked_report ]; then
+                       # damaged copy: the first flop's M13 gated by D instead of CLK
+                       first=$(echo $cdls | cut -d' ' -f1); mkdir -p "$out/cdl"
+                       sed 's/^\(XM13 *[^ ]* *\)CLK /\1D   /' "$first" > "$out/cdl/$(basename $first)"
+                       cmp -s "$first" "$out/cdl/$(basename $first)" && { echo "could not damage $first"; exit 2; }
+                       cdls=$(echo $cdls | sed "s|$first|$out/cdl/$(basename $first)|")
+                   fi
+                   python3 checks/clocked_report.py $cdls $kit > "$out/clocked.md" || exit 2
+                   if [ $kind = fault_clocked_report ]; then
+                       expect1 cmp "$out/clocked.md" reports/clocked.md
+                   else
+                       cmp "$out/clocked.md" reports/clocked.md && echo "clocked table up to date"
+                   fi ;;
   *) echo "check.sh: unknown kind '$kind'" >&2; exit 2 ;;
 esac

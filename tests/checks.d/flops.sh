@@ -9,3 +9,7 @@ for cell in "$@"; do
         done ;;
     esac
 done
+# the clocked-transistor table is regenerated from the CDLs and must equal the committed one;
+# a CDL copy with M13's gate moved off CLK must change it
+c clocked_report "bash checks/check.sh clocked_report"
+c fault_clocked_report "bash checks/check.sh fault_clocked_report"
