@@ -38,12 +38,26 @@ the `lef_*` check fails if the committed copy is stale.
 
 ## Cells
 
-| cell | function | sites | area (um²) | devices |
-|---|---|---|---|---|
-| `yafl__tspc17v2_1` | TSPC17-V2 positive-edge D flop, 0.5 V | 22 | 27.53 | 17 (18 drawn: M16 in two fingers) |
+| cell | function | sites | area (um²) | clocked/total | clk-to-Q rise/fall, R+C extraction, 0.5 V tt (ss) |
+|---|---|---|---|---|---|
+| `yafl__tspc17v2_1` | TSPC17-V2 D flop, X1 | 22 | 27.53 | 5/17 | 140/171 ns (682/570 ns), 2 fF |
+| `yafl__tspc17v2_2` | TSPC17-V2 D flop, X2 | 24 | 30.03 | 5/17 | 90/160 ns (238/466 ns), 4 fF |
+| `yafl__tspc17v1_1` | TSPC17-V1 D flop, X1 | 26 | 32.53 | 4/17 | 137/201 ns (669/636 ns), 2 fF |
+| `yafl__tspc17v1_2` | TSPC17-V1 D flop, X2 | 27 | 33.78 | 4/17 | 88/190 ns (234/530 ns), 4 fF |
+
+The flops are drawn by one generator, `gen/tspc17.tcl`, from shared blocks: the master
+(V1 or V2), and the slave with its output stage, which scales with drive. The pattern clock
+is 250 kHz (4 us) at tt and ss. The clocked-transistor table `reports/clocked.md` is counted
+from the CDLs, with the kit's `dfxtp_1` beside them (12/24).
 
 Reference: `sky130_fd_sc_hd__dfxtp_1` is 16 sites, 20.02 um², 24 devices, and at 0.5 V
 (tt, 25 °C, kit netlist) takes about 3.4 us from clock to Q.
+
+**Drive.** The X2 cells drive twice the X1 load (4 fF against 2 fF) at the same clk-to-Q or
+faster. This comes from M11 at W=0.63, M12/M13 at L=0.25 (a longer lvt is stronger), and
+3/2 output fingers. X4 (4x load within 20%) needs the master doubled as well, at least
+M1/M2 and M8/M10 (found by simulation of the CDL). The row-L/met1 plan has no free
+track to carry D between two master copies, so X4 is not drawn yet.
 
 ### TSPC17-V2, reconstructed from the text
 
@@ -78,6 +92,12 @@ paper's "M4 about 2/3 of M8") loses the M8/M10 against M4/M9 race at the rising 
 
 With these sizes the schematic passes the 32-bit pattern at tt, ss, sf, fs and ff (0.5 V,
 25 °C, 250 kHz). The extracted layout passes at tt and ss, the corners the CI checks.
+
+**TSPC17-V1.** It differs only in M9. M9 is gated by LKP and joins the M4/M5 node to the
+M8/M10 node, so the hold path is "M10 → M9 → M4 → M6" and four gates are clocked (M2, M7,
+M10, M13). This adds a path LKP → M8 → LN → M9 → SN → M5 while a 1 is captured. With
+slow pfets (ss), the precharge M7 and the data device M5 must win it, so V1 has M5 at
+L=0.5 and M7 at W=0.84. With minimum M5/M7, the extracted V1 needed a 125 kHz clock at ss.
 
 ### Device rules
 
