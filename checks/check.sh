@@ -76,7 +76,7 @@ case $kind in
                    cdls=$(ls cells/yafl__tspc*/*.cdl cells/yafl__tgl*/*.cdl 2>/dev/null | sort)
                    if [ $kind = fault_clocked_report ]; then
                        # damaged copy: the first flop's M13 gated by D instead of CLK
-                       first=$(echo $cdls | cut -d' ' -f1); mkdir -p "$out/cdl"
+                       first=$(ls cells/yafl__tspc*/*.cdl | sort | head -1); mkdir -p "$out/cdl"
                        sed 's/^\(XM13 *[^ ]* *\)CLK /\1D   /' "$first" > "$out/cdl/$(basename $first)"
                        cmp -s "$first" "$out/cdl/$(basename $first)" && { echo "could not damage $first"; exit 2; }
                        cdls=$(echo $cdls | sed "s|$first|$out/cdl/$(basename $first)|")
