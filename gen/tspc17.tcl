@@ -101,6 +101,13 @@ proc yafl::tspc17_master {ver x0 p s} {
     paint_rect poly $xlkp [expr {$yu-$ph}] [dev M4$s gx1] [expr {$yu+$ph}]
     pad $xlkp pad_hi
     dict set out xlkp $xlkp
+    # CLK leaves its pin pad on row RU and drops back to row RL past the D pad,
+    # so that no met1 covers D's li pad (the router needs a via spot on it)
+    set xjog [g5 [expr {[dev M5$s x] + 0.165 + 0.145}]]
+    if {$xjog + 0.115 + 0.14 > $xlkp - 0.145 + 1e-9} {
+        error "tspc17: no room for the CLK jog between the D and LKP pads"
+    }
+    dict set out xjog $xjog
     if {$ver eq "v1"} {
         # M9's gate is LKP too: a row-L poly bar from M4's stripe onto M9's gate
         poly_bar [dev M4$s gx0] [expr {[dev M9$s gx0] + 0.30}] pad_lo
@@ -330,11 +337,15 @@ proc yafl::tspc17_draw {name ver p} {
             set shift [g5 [expr {$x0 - $left + $slack / 2.0}]]
         }
     }
-    # ---- long nets: CLK on RL, LKP on RU, SP on RP across the copies
+    # ---- long nets: CLK on RL (jogging over D on RU), LKP on RU, SP on RP
     set xs {}
     foreach m $masters { lappend xs [dict get $m xclk] [dict get $m xclk2] }
     lappend xs [dict get $sl xclk3]
-    m1h m1_rl [lindex $xs 0] [lindex $xs end]
+    set m0 [lindex $masters 0]
+    m1v [dict get $m0 xclk] m1_rl m1_ru
+    m1h m1_ru [dict get $m0 xclk] [dict get $m0 xjog]
+    m1v [dict get $m0 xjog] m1_rl m1_ru
+    m1h m1_rl [dict get $m0 xjog] [lindex $xs end]
     set xlk {}
     foreach m $masters { lappend xlk [dict get $m xlkp] }
     m1h m1_ru [lindex $xlk 0] [dict get $sl xlkp2]
