@@ -1,0 +1,2 @@
+source $::env(YAFL_SCRIPTS)/island.tcl
+yafl_fix_rows

@@ -1,0 +1,5 @@
+# PRE_FINAL_REPORT: fillers placed in the band join the island, and take VPWR_L.
+source $::env(YAFL_SCRIPTS)/island.tcl
+puts "yafl: [yafl_claim_island] region members"
+yafl_global_connect -force
+if {[yafl_check_domains]} { error "yafl: cells in the wrong domain" }

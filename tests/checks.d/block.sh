@@ -1,0 +1,18 @@
+# Routed blocks (issue 6; sourced by tests/checks.sh).  Each check makes its run
+# first if needed (make block-<design>-<variant>, mk/block.mk); see
+# block/scripts/signoff.sh for what each kind proves.
+for r in sr320/base sr320/dfxtp every/base; do
+    d=${r%/*} v=${r#*/}
+    for k in drc_magic drc_klayout lvs domains; do
+        c "block_${d}_${v}_$k" "bash block/scripts/signoff.sh $d $v $k"
+    done
+    [ "$d" = sr320 ] && c "block_${d}_${v}_gls" "bash block/scripts/signoff.sh $d $v gls"
+done
+# one full chain in ngspice (our flop, tt, 0.5 V) against Icarus
+c block_sr320_base_chain "bash block/scripts/signoff.sh sr320 base chain"
+# planted faults: each sign-off check must reject a damaged copy (on the run that routes)
+for k in fault_drc_magic fault_drc_klayout fault_lvs_short fault_lvs_ref fault_domains \
+         fault_gls_vddl fault_gls_pattern fault_chain_check; do
+    c "block_sr320_dfxtp_$k" "bash block/scripts/signoff.sh sr320 dfxtp $k"
+done
+unset r d v k

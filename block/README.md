@@ -1,0 +1,69 @@
+# Routed blocks (issue 6)
+
+OpenROAD-flow-scripts (`$FLOW_HOME`, platform sky130hd, used where it lies) on our cells,
+in two voltage domains. Everything is generated under `build/block/`.
+
+| run | what | status |
+|---|---|---|
+| `sr320/base` | 320-bit shift register: 16 chains x 20 `yafl__tspc17v2_1`, one clock | stops at route: the flop's D pin cannot be reached (below) |
+| `sr320/dfxtp` | the same block with `sky130_fd_sc_hd__dfxtp_1` as the flop (comparison only) | routed, DRC/LVS clean, GLS pass |
+| `every/base` | every kit cell at least once | stops at route: 12 pins cannot be reached (below) |
+
+```sh
+make block                 # every run (ORFS, NUM_CORES=2), about 1.5 min each
+make block-sr320-base      # one run; build/block/sr320/base/{flow.status,times.txt,flow.log}
+make block-report          # build/block/report.md: wall time per stage, sign-off, numbers
+bash block/scripts/signoff.sh sr320 dfxtp lvs    # one sign-off check (tests/checks.d/block.sh lists them)
+```
+
+## Floorplan
+
+The core is a stack of full-width rows. Rows 0-3 are 1.8 V (`VPWR`). The up-shifters sit side by
+side in row 3 (MX), two per tap, placed FIRM by `scripts/tapcell.tcl`. Row 4 is left empty.
+The rows above it are the 0.5 V island, region and group `LOW`, power `VPWR_L`. `VGND` is shared.
+Inputs are on the top edge and the 1.8 V outputs on the bottom edge.
+
+- **Why an empty row:** two pdngen grids that meet on a shared `VGND` rail leave that rail to neither
+  grid (PDN-0179, "Unable to repair all channels"). With one empty row, each grid owns its rails.
+  The nwells of the two domains are then 2.6 um apart or more.
+- **Island members:** cells whose master matches `YAFL_ISLAND_RE` (and not `YAFL_HIGH_RE`), plus every
+  tap and filler inside the band (`scripts/island.tcl`). This is checked before global route and
+  again at the end.
+- **Up-shifter supply:** the `VDDL` pins (met2, full cell width) abut into one rail. `post_pdn.tcl`
+  adds a met2 bridge over the taps, and at each island `VPWR_L` met4 stripe a met2-met3-met4
+  stack with a met3 plate and a met4 stub. The `VGND` met4 stripes of both grids share their x
+  positions and are bridged across the empty row.
+- **Netlist is final:** the clock tree is in the RTL (`clkbuf_8` root, one `clkbuf_4` per chain). The
+  clocks are hidden from TritonCTS (`pre_cts.tcl`, `post_cts.tcl`), and `post_cts.tcl` fails if any
+  kit buffer appeared. Nets and instances are `dont_touch`, and all repair steps are skipped
+  (`common.mk`). `improve_placement` is off because it broke site alignment of region members
+  (DPL-0033).
+- **Missing Liberty:** cells that `lib/*.lib` does not have yet are read as black boxes from their
+  Verilog model (`YAFL_NOLIB`). The numbers then say BLOCKED instead of guessing.
+
+## Sign-off (`scripts/signoff.sh`, exit 0 pass, 1 fault found, 2 tool/input failure)
+
+| kind | what must hold |
+|---|---|
+| `drc_magic` | Magic `drc(full)` of the flattened `6_final.gds`: 0 errors |
+| `drc_klayout` | PDK deck `sky130A_mr.drc` (feol, beol, offgrid): 0 items |
+| `lvs` | Magic extraction vs `write_cdl` of the final odb (our hand CDLs, the kit spice): "Circuits match uniquely", no property errors, `VPWR`, `VPWR_L`, `VGND` present as separate pins |
+| `domains` | every supply pin on the net its master and location ask for (independent of the flow's global connects) |
+| `gls` | Icarus on the powered routed netlist with `tests/cases/block_tb.v` and `tests/cases/block_sr320_pattern.txt`: outputs = pattern 19 edges later, every cycle from the 20th |
+| `chain` | ngspice tt, island at 0.5 V: one chain with 20 flops, its up-shifter and its clock path, from `build/ext/*/*.pex.spice` and the SPEF wires, at 250 kHz. It must give the same bits as Icarus (full levels only) |
+
+Each kind has a planted fault that it must catch: a 0.1 um met1 square (both DRCs),
+`VPWR`-`VPWR_L` met4 short in the GDS (LVS), one flop on `VPWR` in the reference (LVS) and in the
+odb (domains), an up-shifter `VDDL` on `VGND` (GLS), a bench expecting 19-flop chains (GLS), and a
+flipped bit or a mid-rail sample (chain comparison). All planting is done by KLayout on a copy, so
+everything else stays byte-identical. A Magic GDS round trip was not used because it adds hvtp.2
+items.
+
+## Open
+
+- `yafl__tspc17v2_1` D (li1 2.730-3.060 x 1.045-1.215) lies entirely under the CLK met1 bar
+  (0.985-6.900 x 1.015-1.245). The router finds no access point (DRT-0073), and `MIN_ROUTING_LAYER=li1`
+  does not help either. The same holds for D of `tspc17v2_2` and `tspc17v1_*`, CLK of `tgl24_*`, and
+  SLEEP of `isolo_*` and `isohi_*`.
+- The Liberty in `lib/` covers only `yafl__tspc17v2_1`. Timing, power and clock pin capacitance wait
+  for `clkbuf_*`, `lsup_*` (and `dfxtp_1` at 0.5 V for the comparison).
