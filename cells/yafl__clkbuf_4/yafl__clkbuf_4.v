@@ -1,0 +1,48 @@
+// yafl__clkbuf_4 -- functional model: clock buffer, drive 4, 0.5 V island: X = A.
+
+`ifndef YAFL__CLKBUF_4_V
+`define YAFL__CLKBUF_4_V
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+`celldefine
+module yafl__clkbuf_4 (
+    X    ,
+    A    
+`ifdef USE_POWER_PINS
+    ,
+    VPWR ,
+    VGND ,
+    VPB  ,
+    VNB
+`endif
+);
+
+    // Module ports
+    output X    ;
+    input  A    ;
+`ifdef USE_POWER_PINS
+    input  VPWR ;
+    input  VGND ;
+    input  VPB  ;
+    input  VNB  ;
+`endif
+
+    // Local signals
+    wire   logic_X;
+    assign logic_X = A;
+
+`ifdef USE_POWER_PINS
+    // Driven only when the rails are at their logic levels; else X.
+    wire   awake = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign X = awake ? logic_X : 1'bx;
+`else
+    assign X = logic_X;
+`endif
+
+endmodule
+`endcelldefine
+
+`default_nettype wire
+`endif // YAFL__CLKBUF_4_V

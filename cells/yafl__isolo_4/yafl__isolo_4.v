@@ -1,0 +1,51 @@
+// yafl__isolo_4 -- functional model: isolation clamp-0, drive 4, 0.5 V island:
+// X = A & !SLEEP (SLEEP active high; X = 0 while SLEEP = 1, whatever A).
+
+`ifndef YAFL__ISOLO_4_V
+`define YAFL__ISOLO_4_V
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+`celldefine
+module yafl__isolo_4 (
+    X    ,
+    A    ,
+    SLEEP
+`ifdef USE_POWER_PINS
+    ,
+    VPWR ,
+    VGND ,
+    VPB  ,
+    VNB
+`endif
+);
+
+    // Module ports
+    output X    ;
+    input  A    ;
+    input  SLEEP;
+`ifdef USE_POWER_PINS
+    input  VPWR ;
+    input  VGND ;
+    input  VPB  ;
+    input  VNB  ;
+`endif
+
+    // Local signals
+    wire   logic_X;
+    assign logic_X = A & ~SLEEP;
+
+`ifdef USE_POWER_PINS
+    // Driven only when the rails are at their logic levels; else X.
+    wire   awake = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign X = awake ? logic_X : 1'bx;
+`else
+    assign X = logic_X;
+`endif
+
+endmodule
+`endcelldefine
+
+`default_nettype wire
+`endif // YAFL__ISOLO_4_V
