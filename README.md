@@ -30,6 +30,7 @@ ngspice run is single-threaded.
 | `gen/build.tcl` | Magic batch driver |
 | `cells/<cell>/` | per cell: hand CDL (`.cdl`), the generator call (`.tcl`), the Verilog model (`.v`), the committed LEF (`.lef`, written by Magic) |
 | `checks/` | DRC (Magic, KLayout), abutment layouts, extraction, LVS, the pattern bench, fault planting, `check.sh` (every named check) |
+| `block/` | routed blocks (ORFS sky130hd, two voltage domains): RTL, configs, flow hooks, sign-off; see `block/README.md` |
 | `tests/` | the runner (`run.sh`), the list of checks (`checks.sh`), the test command (`test.sh`); `tests/cases/` holds our own patterns and benches |
 
 Nothing generated is committed: GDS, `.mag`, extraction and simulation output all stay in
@@ -58,6 +59,43 @@ faster. This comes from M11 at W=0.63, M12/M13 at L=0.25 (a longer lvt is strong
 3/2 output fingers. X4 (4x load within 20%) needs the master doubled as well, at least
 M1/M2 and M8/M10 (found by simulation of the CDL). The row-L/met1 plan has no free
 track to carry D between two master copies, so X4 is not drawn yet.
+
+### Up-shifters (0.5 V island -> 1.8 V row)
+
+| cell | function | sites | area (um²) | devices | A->X rise/fall, R+C, VDDL 0.5 V, tt (ss) | VDDL min tt (ss) |
+|---|---|---|---|---|---|---|
+| `yafl__lsup_1` | X = A, X1 | 14 | 17.52 | 12 | 59/80 ns (133/605 ns), 5 fF | 0.35 (0.475) V |
+| `yafl__lsup_2` | X = A, X2 | 15 | 18.77 | 14 | 59/80 ns (133/606 ns), 10 fF | 0.35 (0.475) V |
+| `yafl__lsup_4` | X = A, X4 | 17 | 21.27 | 18 | 60/81 ns (133/607 ns), 20 fF | 0.35 (0.475) V |
+| `yafl__lsupen_1` | X = A & EN, X1 | 17 | 21.27 | 14 | 61/82 ns (137/620 ns), 5 fF | 0.35 (0.475) V |
+| `yafl__lsupen_2` | X = A & EN, X2 | 18 | 22.52 | 16 | 61/82 ns (137/621 ns), 10 fF | 0.35 (0.475) V |
+| `yafl__lsupen_4` | X = A & EN, X4 | 19 | 23.77 | 20 | 61/82 ns (137/622 ns), 20 fF | 0.35 (0.475) V |
+
+Single height, against the kit's double-height `lpflow_lsbuf_lh_isowell_tap_1` (35.03 um², no
+output below VDDL = 0.9 V). A diode-mirror shifter (`gen/lsup.tcl`): the input nfets only
+ever pull against diode-connected pfets, never a cross-coupled pull-up; static current
+below 0.3 nA in every steady state (tt). The second input nfet is source-driven (gate VDDL,
+source A), so there is no VDDL pfet, no VDDL nwell and no VDDL tap; VDDL enters on a
+full-width met2 bar at y 0.34-0.68 um that side-by-side shifters share. Delays are with A
+driven by an island drive-1 stage, which limits the ss fall. VDDL min: lowest VDDL of a
+0.5-0.15 V sweep still giving the 5 % swing within a 2 us half period. Datasheet, circuit
+and figures: `cells/yafl__lsup_1/README.md`.
+
+### 0.5 V buffers and isolation clamps (island rows)
+
+| cell | function | sites | area (um²) | devices |
+|---|---|---|---|---|
+| `yafl__clkinv_{1,2,4,8}` | clock inverter Y=!A, tplh/tphl 1.15 (tt) | 3/4/6/10 | 3.75/5.00/7.51/12.51 | 2/4/8/16 |
+| `yafl__clkbuf_{1,2,4,8}` | clock buffer X=A, tplh/tphl 0.88-0.92 (tt) | 5/6/9/15 | 6.26/7.51/11.26/18.77 | 4/6/12/24 |
+| `yafl__buf_{1,2,4,8}` | buffer X=A | 5/6/8/13 | 6.26/7.51/10.01/16.27 | 4/6/10/20 |
+| `yafl__isohi_{1,2,4}` | clamp-1 X=A\|SLEEP (kit inputiso1p_1: 6.26 um²) | 6/7/9 | 7.51/8.76/11.26 | 6/8/12 |
+| `yafl__isolo_{1,2,4}` | clamp-0 X=A&!SLEEP (kit inputiso0p_1: 7.51 um²) | 7/8/10 | 8.76/10.01/12.51 | 8/10/14 |
+
+Every finger is nfet_01v8_lvt 0.42/0.15 with pfet_01v8 0.84/0.15 (equal current at 0.5 V
+tt). With SLEEP active the clamps hold X while A floats anywhere in 0..1.8 V (tested through
+1 Gohm), at leakage current only. Checks: `tests/checks.d/gates.sh` (truth table against the
+model, delays, static-current bound from per-corner Ioff, clock balance, the float test, and
+pin access: every signal pin keeps an li track point where an li-met1 via fits).
 
 ### TSPC17-V2, reconstructed from the text
 
@@ -144,6 +182,15 @@ Each check has a planted fault that must make it fail (exit code 1, not a tool e
 | met1 0.07 um from the rail | Magic DRC, KLayout DRC |
 | every contact of LKP removed | LVS, extracted pattern test |
 | the pattern checked against its inverse | the pattern checker |
+
+For the up-shifters (`tests/checks.d/crossing.sh`): the extracted bench at tt and ss
+(levels 1.71/0.09 V, delays, energy, static current < 1 nA, VDDL sweep, and for lsupen the
+EN = 0 clamp with A at 0, at VDDL, toggling, and floating through 1 Gohm swept 0-1.8 V, with
+VDDL at 0.5 and 0 V), the same on the hand CDL for X1, a Magic check that no VDDL shape
+touches a rail, a LEF check (VDDL a POWER pin on met2 at the fixed height), and the Verilog
+model's truth table with and without power pins. Planted faults: VDDL moved onto the VPWR
+rail (LVS, rail check, LEF check), every contact of D1 removed (extracted bench), a 1 Gohm
+VPWR leak and EN left high (bench limits), the model against the inverted function.
 
 Magic, netgen and KLayout exit 0 even on failure, so every script reads their reports.
 
