@@ -2,8 +2,9 @@
 """Write an ngspice deck that clocks a bit pattern through a D flop.
 
 Thin glue: it only turns the pattern into PWL sources and sample points.
-D changes at the middle of the CLK-low phase (half a period before the
-rising edge), Q is sampled just before the next rising edge.  The deck
+D settles at the middle of the CLK-low phase (a quarter period before the
+rising edge) and flips to its opposite 0.3 period after the edge, while CLK
+is high; Q is sampled just before the next rising edge.  The deck
 writes one line per cycle: cycle, sampled Q voltage.
 
 usage: pattern_deck.py NETLIST SUBCKT CORNER VDD PERIOD_S PATTERN OUT_DECK OUT_SAMPLES [CLOAD_F]
@@ -29,10 +30,18 @@ def main(a):
         sys.exit("pattern_deck: no bits in %s" % pattern)
     tr = per / 100.0                      # 1% edges: sharp but finite
     # rising edges at t=(k+1)*per; bit k is valid from mid-low phase before edge k+1 to after it
-    pts = ["0 %g" % (vdd * int(bits[0]))]
-    for k in range(1, len(bits)):
-        t = k * per + 0.75 * per         # mid CLK-low phase after edge k
-        pts += ["%g %g" % (t, vdd * int(bits[k - 1])), "%g %g" % (t + tr, vdd * int(bits[k]))]
+    # D events: bit k settles mid CLK-low before edge k+1; 0.3 period after that
+    # edge (CLK high) D flips to the opposite value, so a latch that is
+    # transparent in either phase shows the wrong bit at the sample point
+    events, prev = [], int(bits[0])
+    for k in range(len(bits)):
+        events.append(((k + 1.3) * per, 1 - int(bits[k])))
+        if k + 1 < len(bits):
+            events.append(((k + 1.75) * per, int(bits[k + 1])))
+    pts = ["0 %g" % (vdd * prev)]
+    for t, v in events:
+        pts += ["%g %g" % (t, vdd * prev), "%g %g" % (t + tr, vdd * v)]
+        prev = v
     conn = {"CLK": "clk", "D": "d", "Q": "q", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
     ports = ports_of(netlist, subckt)
     unknown = [p for p in ports if p.upper() not in conn]

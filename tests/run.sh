@@ -8,11 +8,16 @@
 #                                    found/not executable, and signals, still
 #                                    count as failed: that is a broken check,
 #                                    not a detected fault)
+#   A command that exits 77 reports "skipped" (no result).  A skipped check, or
+#   one that leaves no result at all (killed, timed out, runner error), is a
+#   failure under CI=true; outside CI a skip is listed and counted apart.
 # Commands run with bash from the repo root.  Up to JOBS (default 2) run at
 # once; CHECK_TIMEOUT (seconds, default none) kills a check that runs longer.
 # Logs: build/logs/<name>.log.  A check that leaves no result counts as failed.
-# Output: tail of each failing log, a table "check | result | seconds", and
-# as the very last line "N passed, N failed".  Exit 1 if any failed.
+# Output: tail of each failing log, a table "check | result | seconds", the
+# wall time of the checks (and of the whole test when tests/test.sh exports
+# TEST_T0, its start in epoch seconds), and as the very last line
+# "N passed, N failed".  Exit 1 if any failed.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root" || exit 2
@@ -47,6 +52,8 @@ done < "$list"
 (( ${#names[@]} )) || { echo "run.sh: no checks in $list" >&2; exit 2; }
 
 now() { date +%s.%N; }
+ci=false; [[ ${CI:-} == true ]] && ci=true
+t_start=$(now)
 
 run_one() {  # index
     local i=$1 name=${names[$1]} log=$logs/${names[$1]}.log t0 t1 rc
@@ -79,13 +86,15 @@ for i in "${!names[@]}"; do
 done
 wait
 
-pass=0 fail=0 rows=()
+pass=0 fail=0 skip=0 rows=()
 for i in "${!names[@]}"; do
     name=${names[$i]} kind=${kinds[$i]}
     rc='' secs='-'
     [[ -r $res/$name.res ]] && read -r rc secs < "$res/$name.res"
     if [[ -z $rc ]]; then
         result="FAIL (no result)"
+    elif (( rc == 77 )); then
+        if $ci; then result="FAIL (skipped under CI=true)"; else result="skip (no result)"; fi
     elif [[ $kind == xfail ]]; then
         if (( rc == 0 )); then result="FAIL (xfail: command passed)"
         elif (( rc == 126 || rc == 127 || rc > 128 )); then result="FAIL (xfail: broken, exit $rc)"
@@ -95,6 +104,8 @@ for i in "${!names[@]}"; do
     fi
     if [[ $result == pass* ]]; then
         pass=$((pass + 1))
+    elif [[ $result == skip* ]]; then
+        skip=$((skip + 1))
     else
         fail=$((fail + 1))
         echo
@@ -113,5 +124,11 @@ for r in "${rows[@]}"; do
     IFS='|' read -r n rs s <<< "$r"
     printf "%-${w}s | %-30s | %7s\n" "$n" "$rs" "$s"
 done
+t_end=$(now)
+awk -v a="$t_start" -v b="$t_end" -v n="${#names[@]}" -v j="$jobs" \
+    'BEGIN { printf "wall time: checks %.1f s (%d checks, JOBS=%d)\n", b - a, n, j }'
+[[ -n ${TEST_T0:-} ]] && awk -v a="$TEST_T0" -v b="$t_end" -v s="${TEST_BUILD_SECS:-?}" \
+    'BEGIN { printf "wall time: total %.1f s (build %s s + checks), budget 3600 s\n", b - a, s }'
+(( skip == 0 )) || echo "$skip skipped (no result; a failure under CI=true)"
 echo "$pass passed, $fail failed"
 (( fail == 0 ))

@@ -5,8 +5,13 @@
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd); cd "$root"
 mkdir -p build/logs
+# one run at a time per tree: runs share build/logs, build/results and build/chk,
+# and a second run deletes the first one's results ("FAIL (no result)")
+exec 9>build/.test.lock
+flock -n 9 || { echo "[test] another ./tests/test.sh runs in this tree: waiting for it"; flock 9; }
 export JOBS=${JOBS:-2}
 t0=$(date +%s)
+export TEST_T0=$t0   # tests/run.sh prints the total wall time from it
 echo "[test] building the kit (make -j$JOBS all)"
 if ! make -s -j"$JOBS" all >build/logs/build.log 2>&1; then
     tail -n 30 build/logs/build.log
@@ -14,6 +19,7 @@ if ! make -s -j"$JOBS" all >build/logs/build.log 2>&1; then
     echo "0 passed, 1 failed"
     exit 1
 fi
-echo "[test] build done in $(( $(date +%s) - t0 )) s"
+export TEST_BUILD_SECS=$(( $(date +%s) - t0 ))
+echo "[test] build done in $TEST_BUILD_SECS s"
 cells=$(cd cells && ls -d yafl__* | sort)
 bash tests/run.sh <(bash tests/checks.sh $cells)

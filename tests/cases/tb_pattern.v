@@ -1,7 +1,7 @@
 // tb_pattern -- clocks a '0'/'1' pattern file (+pattern=FILE) through the
 // flop model named by -DDUT=<module> (default yafl__tspc17v2_1); prints "k Q" per bit, like pattern_deck.py samples.
 // Timing as in pattern_deck.py: rising edge j at t=j*P; bit k is put on D at
-// (k+0.75)*P (bit 0 from t=0), captured at edge k+1, and Q is observed at
+// (k+0.75)*P (bit 0 from t=0), flipped at (k+1.3)*P, captured at edge k+1, and Q is observed at
 // (k+2)*P - 0.02*P, just before edge k+2.  Define USE_POWER_PINS for the
 // powered port list.  Ends with "done N" (N = number of bits).
 `timescale 1ns / 1ps
@@ -66,9 +66,12 @@ module tb_pattern;
             $display("tb_pattern: no bits in %0s", fname);
             $finish_and_return(2);
         end
+        // as pattern_deck.py: bit k settles at (k+0.75)P, and flips to its
+        // opposite at (k+1.3)P, while CLK is high after the capturing edge
         D = bits[0];
-        for (k = 1; k < n; k = k + 1) begin
-            #((k + 0.75) * P - $realtime) D = bits[k];
+        for (k = 0; k < n; k = k + 1) begin
+            #((k + 1.3) * P - $realtime) D = !bits[k];
+            if (k + 1 < n) #((k + 1.75) * P - $realtime) D = bits[k + 1];
         end
     end
 
