@@ -26,11 +26,11 @@ module yafl__isohi_1 (
     input  VGND;
     input  VNB;
 `endif
-    assign X = (SLEEP | A);
+    assign X = (A | SLEEP);
 
     specify
-        (A +=> X) = (122.915:122.915:570.104, 199.562:199.562:629.775);
-        (SLEEP +=> X) = (118.408:118.408:538.931, 184.518:184.518:591.656);
+        (A +=> X) = (125.785:125.785:570.104, 206.533:206.533:629.775);
+        (SLEEP +=> X) = (121.149:121.149:538.931, 191.201:191.201:591.646);
     endspecify
 endmodule
 `endcelldefine

@@ -26,11 +26,11 @@ module yafl__isohi_2 (
     input  VGND;
     input  VNB;
 `endif
-    assign X = (A | SLEEP);
+    assign X = (SLEEP | A);
 
     specify
-        (A +=> X) = (136.193:136.193:651.735, 237.725:237.725:712.501);
-        (SLEEP +=> X) = (131.696:131.696:620.032, 222.689:222.689:674.587);
+        (A +=> X) = (138.997:138.997:651.735, 244.355:244.355:712.501);
+        (SLEEP +=> X) = (134.432:134.432:620.032, 229.182:229.182:674.587);
     endspecify
 endmodule
 `endcelldefine

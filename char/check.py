@@ -1,0 +1,206 @@
+#!/usr/bin/env python3
+"""Checks of the characterisation views (thin glue; char/check.sh runs them).
+
+usage: check.py resim LIB CHARDIR CORNER      re-simulated arc vs the table, 10 %
+       check.py regen VIEWSDIR ROOT            committed views equal regenerated ones
+       check.py stanet LIB OUT.v OUT.sdc       a netlist using every cell of LIB
+       check.py halve LIB CELL OUT.lib         damaged copy: CELL's checked delays halved
+       check.py mutate FILE OUT                damaged copy: one digit of a number changed
+
+Exit 0 = pass, 1 = the check found a fault, 2 = tool or input failure.
+"""
+import glob, json, os, re, sys
+import libread
+
+TOL = 0.10          # re-simulated value against the table's interpolation
+DATE = re.compile(r'^\s*date\s*:.*$', re.M)
+
+
+def interp(xs, ys, table, x, y):
+    def seg(v, vs):
+        k = max(0, min(len(vs) - 2, sum(1 for a in vs if a <= v) - 1))
+        return k, k + 1, (v - vs[k]) / (vs[k + 1] - vs[k])
+    i0, i1, fx = seg(x, xs)
+    j0, j1, fy = seg(y, ys)
+    a = table[i0][j0] * (1 - fy) + table[i0][j1] * fy
+    b = table[i1][j0] * (1 - fy) + table[i1][j1] * fy
+    return a * (1 - fx) + b * fx
+
+
+def checked_arc(doc):
+    """(related pin, output pin, {table: simulated value (ns)}) of the arc the
+    bench re-simulated: CLK->Q for a flop, the first input's arc otherwise."""
+    raw, meta = doc["raw"], doc["meta"]
+    if meta["family"] == "flop":
+        r, f = raw["pt_r"]["0,0"], raw["pt_f"]["0,0"]
+        return "CLK", meta["out"], {"cell_rise": r[0], "rise_transition": r[1],
+                                    "cell_fall": f[0], "fall_transition": f[1]}
+    pin = meta["ins"][0]
+    v = raw["pt_" + pin]["0,-1"]
+    truth = {tuple(int(c) for c in k): x for k, x in meta["truth"].items()}
+    side = dict(zip(meta["ins"], meta["arcs"][pin]["when"]))
+    q0 = truth[tuple(side[p] for p in meta["ins"])]
+    first, second = ("rise", "fall") if q0 == 0 else ("fall", "rise")
+    return pin, meta["out"], {"cell_" + first: v[0], first + "_transition": v[1],
+                              "cell_" + second: v[3], second + "_transition": v[4]}
+
+
+def timing_group(lib, cell, out, rel):
+    pin = lib.one("cell", cell).one("pin", out)
+    for t in pin.find("timing"):
+        if t.attrs.get("related_pin") == rel and t.attrs.get("timing_type", "combinational") in (
+                "combinational", "rising_edge"):
+            return t
+    raise KeyError("%s: no timing arc %s -> %s" % (cell, rel, out))
+
+
+def resim(a):
+    libpath, chardir, corner = a
+    lib = libread.parse(open(libpath).read())
+    worst, bad, n = 0.0, [], 0
+    docs = sorted(glob.glob(os.path.join(chardir, corner, "yafl__*", "results.json")))
+    if not docs:
+        print("resim: no results in %s/%s" % (chardir, corner)); return 2
+    for p in docs:
+        doc = json.load(open(p))
+        cell = doc["meta"]["name"]
+        slew, load = doc["resim"]
+        rel, out, sim = checked_arc(doc)
+        t = timing_group(lib, cell, out, rel)
+        errs = []
+        for name, v in sorted(sim.items()):
+            i1, i2, vals = libread.table(t.one(name))
+            tab = interp(i1, i2, vals, slew * 1e9, load * 1e12)
+            e = abs(tab - v * 1e9) / (v * 1e9)
+            errs.append("%s %.1f%%" % (name, 100 * e))
+            worst = max(worst, e); n += 1
+            if e > TOL:
+                bad.append("%s %s: table %.2f ns, simulated %.2f ns (%.1f %%)" % (cell, name, tab, v * 1e9, 100 * e))
+        print("%-22s %s->%s at %.0f ns, %.2f fF: %s" % (cell, rel, out, slew * 1e9, load * 1e15, ", ".join(errs)))
+    print("resim %s: %d values, worst %.1f %% (limit %d %%)" % (corner, n, 100 * worst, 100 * TOL))
+    for b in bad:
+        print("FAIL " + b)
+    return 1 if bad else 0
+
+
+def regen(a):
+    views, root = a
+    files = [p for p in glob.glob(os.path.join(views, "**", "*"), recursive=True)
+             if os.path.isfile(p) and not p.endswith(".done")]
+    if not files:
+        print("regen: no regenerated views in %s" % views); return 2
+    bad = []
+    for p in sorted(files):
+        rel = os.path.relpath(p, views)
+        dst = os.path.join(root, rel)
+        if not os.path.exists(dst):
+            bad.append("%s: not committed" % rel); continue
+        if DATE.sub("", open(p).read()) != DATE.sub("", open(dst).read()):
+            bad.append("%s: differs from the regenerated one (make char-update)" % rel)
+    # a committed view with no regenerated counterpart is stale
+    for pat in ("lib/yafl__*.lib", "cells/*/datasheet.md", "cells/*/*.specify.v", "reports/char_compare.md"):
+        for dst in glob.glob(os.path.join(root, pat)):
+            if not os.path.exists(os.path.join(views, os.path.relpath(dst, root))):
+                bad.append("%s: committed but not generated any more" % os.path.relpath(dst, root))
+    print("regen: %d views compared" % len(files))
+    for b in bad:
+        print("FAIL " + b)
+    return 1 if bad else 0
+
+
+def stanet(a):
+    """Every cell of LIB once: inputs from ports, outputs to a capture flop."""
+    libpath, vout, sdc = a
+    lib = libread.parse(open(libpath).read())
+    cells = lib.find("cell")
+    flops = [c for c in cells if c.find("ff")]
+    if not flops:
+        print("stanet: no flop in %s" % libpath); return 2
+    cap = flops[0].args[0]
+    ports, body, checks = ["clk"], [], []
+    for k, c in enumerate(cells):
+        name = c.args[0]
+        pins = {p.args[0]: p.attrs.get("direction") for p in c.find("pin")}
+        conn = []
+        for p, d in sorted(pins.items()):
+            if d == "input":
+                if p == "CLK":
+                    conn.append(".CLK(clk)")
+                else:
+                    ports.append("i%d_%s" % (k, p)); conn.append(".%s(i%d_%s)" % (p, k, p))
+            else:
+                body.append("wire n%d;" % k)
+                conn.append(".%s(n%d)" % (p, k))
+                checks.append("u%d/%s" % (k, p))
+        body.append("%s u%d (%s);" % (name, k, ", ".join(conn)))
+        body.append("%s c%d (.CLK(clk), .D(n%d), .Q(o%d));" % (cap, k, k, k))
+        ports.append("o%d" % k)
+    ins = [p for p in ports if not p.startswith("o")]
+    outs = [p for p in ports if p.startswith("o")]
+    with open(vout, "w") as f:
+        f.write("module chartop (%s);\n" % ", ".join(ports))
+        f.write("input %s;\noutput %s;\n" % (", ".join(ins), ", ".join(outs)))
+        f.write("\n".join(body) + "\nendmodule\n")
+    with open(sdc, "w") as f:
+        f.write("create_clock -name clk -period 10000 [get_ports clk]\n"
+                "set_input_delay 100 -clock clk [delete_from_list [all_inputs] [get_ports clk]]\n"
+                "set_output_delay 100 -clock clk [all_outputs]\n"
+                "set_input_transition 50 [all_inputs]\nset_load 0.002 [all_outputs]\n")
+        for p in checks:
+            f.write("# through %s\n" % p)
+    print("\n".join(checks))
+    return 0
+
+
+def halve(a):
+    """Copy of LIB with the checked arc's cell_rise and cell_fall of CELL halved."""
+    libpath, cell, out = a
+    text = open(libpath).read()
+    m = re.search(r'cell \("%s"\) \{' % re.escape(cell), text)
+    if not m:
+        print("halve: no cell %s" % cell); return 2
+    start = m.end()
+    end = text.find('\n  cell (', start)
+    end = len(text) if end < 0 else end
+    block = text[start:end]
+
+    def half(mm):
+        vals = re.sub(r"-?[\d.]+(?:e-?\d+)?", lambda x: "%.6g" % (float(x.group(0)) / 2), mm.group(2))
+        return mm.group(1) + vals
+    n = 0
+    for kind in ("cell_rise", "cell_fall"):
+        block, k = re.subn(r'(%s \("[^"]+"\) \{[^}]*?values\()([^;]*)' % kind, half, block)
+        n += k
+    if not n:
+        print("halve: no delay table in %s" % cell); return 2
+    with open(out, "w") as f:
+        f.write(text[:start] + block + text[end:])
+    return 0
+
+
+def mutate(a):
+    """Copy of FILE with the first number after the first 'values(' changed."""
+    src, out = a
+    text = open(src).read()
+    k = text.find("values(")
+    m = re.compile(r"\d").search(text, k if k >= 0 else 0)
+    if not m:
+        print("mutate: no digit in %s" % src); return 2
+    d = str((int(m.group(0)) + 1) % 10)
+    with open(out, "w") as f:
+        f.write(text[:m.start()] + d + text[m.end():])
+    return 0
+
+
+def main(a):
+    cmds = dict(resim=resim, regen=regen, stanet=stanet, halve=halve, mutate=mutate)
+    if not a or a[0] not in cmds:
+        print(__doc__); return 2
+    try:
+        return cmds[a[0]](a[1:])
+    except (OSError, KeyError, ValueError, IndexError) as e:
+        print("check.py %s: %s" % (a[0], e)); return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

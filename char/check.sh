@@ -1,0 +1,98 @@
+#!/bin/bash
+# char/check.sh KIND ARGS -- checks of the characterisation views; exit 0 pass,
+# 1 fault found, 2 tool or input failure.  `make char` must have run.
+#   sta CORNER [LIB]        OpenSTA and OpenROAD read LIB (default: the committed
+#                           lib/yafl__CORNER_025C_0v50.lib) without a warning, and
+#                           OpenSTA times a path through every cell of it
+#   resim CORNER [LIB]      the arc each cell's bench re-simulated between table
+#                           indices lies within 10 % of LIB's interpolation
+#   regen [VIEWS]           committed views equal regenerated ones (dates aside)
+#   specify [FILE]          every timing view compiles (iverilog -gspecify); in FILE
+#                           (default: the first flop's) CLK->Q shows its typ delay
+set -u
+root=$(cd "$(dirname "$0")/.." && pwd); cd "$root"
+kind=${1:?kind}; shift
+B=build
+CHAR=${CHAR_DIR:-$B/char}
+lib_of() { echo "lib/yafl__$1_025C_0v50.lib"; }
+
+case $kind in
+  sta)
+    corner=${1:?corner}; lib=${2:-$(lib_of "$corner")}
+    out=$B/chk/char_sta_$corner${2:+_alt}; rm -rf "$out"; mkdir -p "$out"
+    [ -r "$lib" ] || { echo "no $lib"; exit 2; }
+    python3 char/check.py stanet "$lib" "$out/top.v" "$out/top.sdc" >"$out/pins" || exit 2
+    { echo "read_liberty $lib"; echo "read_verilog $out/top.v"; echo "link_design chartop"
+      echo "read_sdc $out/top.sdc"
+      while read -r p; do echo "puts \"== $p\""; echo "report_checks -through [get_pins $p] -format end"; done <"$out/pins"
+      echo "exit"; } >"$out/sta.tcl"
+    sta -no_splash "$out/sta.tcl" >"$out/sta.log" 2>&1 || { echo "sta failed"; tail -5 "$out/sta.log"; exit 2; }
+    printf 'read_liberty %s\nexit\n' "$lib" >"$out/or.tcl"
+    openroad -no_init -exit "$out/or.tcl" >"$out/or.log" 2>&1 || { echo "openroad failed"; tail -5 "$out/or.log"; exit 2; }
+    st=0
+    if grep -iE "warning|error" "$out/sta.log" "$out/or.log"; then echo "FAIL: warnings reading $lib"; st=1; fi
+    # every cell timed: each '== pin' section holds a slack line
+    untimed=$(awk '/^== /{if (p != "" && !s) print p; p=$2; s=0; next} /slack|MET|VIOLATED/{s=1} END{if (p != "" && !s) print p}' "$out/sta.log")
+    if [ -n "$untimed" ]; then echo "FAIL: no timed path through: $untimed"; st=1; fi
+    echo "sta $corner: $(wc -l <"$out/pins") cells timed, $(grep -ciE 'warning|error' "$out/sta.log" "$out/or.log" | awk -F: '{s+=$2} END{print s+0}') warnings"
+    exit $st ;;
+  resim)
+    corner=${1:?corner}; lib=${2:-$(lib_of "$corner")}
+    python3 char/check.py resim "$lib" "$CHAR" "$corner" ;;
+  regen)
+    python3 char/check.py regen "${1:-$CHAR/views}" "$root" ;;
+  specify)
+    out=$B/chk/char_specify${1:+_alt}; rm -rf "$out"; mkdir -p "$out"
+    views=$(ls cells/*/*.specify.v 2>/dev/null)
+    [ -n "$views" ] || { echo "no timing views"; exit 2; }
+    for v in $views; do
+        iverilog -gspecify -o "$out/x.vvp" "$v" >"$out/iv.log" 2>&1 || { echo "FAIL: $v does not compile"; cat "$out/iv.log"; exit 1; }
+    done
+    flop=${1:-$(grep -l '\$setuphold' $views | head -1)}
+    [ -n "$flop" ] || { echo "no flop timing view"; exit 2; }
+    cell=$(sed -n 's/^module \([a-z0-9_]*\).*/\1/p' "$flop")
+    want=$(grep -o 'posedge CLK => .*' "$(ls cells/$cell/$cell.specify.v)" | sed 's/.*= (\([^:]*\):\([^:]*\):.*/\2/')
+    [ -n "$want" ] || { echo "no CLK->Q delay in cells/$cell/$cell.specify.v"; exit 2; }
+    cat >"$out/tb.v" <<EOF
+\`timescale 1ns/1ps
+module tb; reg CLK = 0, D = 1; wire Q; real t0;
+$cell u (.Q(Q), .CLK(CLK), .D(D));
+initial begin #1000 t0 = \$realtime; CLK = 1; @(Q); \$display("DELAY %.3f", \$realtime - t0); \$finish; end
+initial #100000 begin \$display("DELAY none"); \$finish; end
+endmodule
+EOF
+    iverilog -gspecify -o "$out/tb.vvp" "$flop" "$out/tb.v" >"$out/iv.log" 2>&1 || { cat "$out/iv.log"; exit 2; }
+    got=$(vvp -n "$out/tb.vvp" | sed -n 's/^DELAY //p')
+    echo "specify: $(echo $views | wc -w) views compile; $cell CLK->Q rise: $got ns in simulation, $want ns in the view"
+    awk -v g="$got" -v w="$want" 'BEGIN{d=g-w; if (d<0) d=-d; exit !(g!="none" && d<0.002)}' || { echo "FAIL: delay not applied"; exit 1; } ;;
+  fault)
+    # planted faults: each damaged copy must make its check exit 1 (not 0, not 2)
+    sub=${1:?fault kind}; corner=${2:-tt}
+    out=$B/chk/char_fault_$sub; rm -rf "$out"; mkdir -p "$out"
+    lib=$(lib_of "$corner")
+    case $sub in
+      sta)      # a table names a template the library does not define
+                sed '0,/("delay_1")/s//("delay_undefined")/' "$lib" >"$out/bad.lib"
+                cmp -s "$lib" "$out/bad.lib" && { echo "could not plant"; exit 2; }
+                bash "$0" sta "$corner" "$out/bad.lib" ;;
+      resim)    # one flop's clk-to-Q delays halved
+                cell=$(awk -F'"' '/^  cell \(/{c=$2} /^    ff \(/{print c; exit}' "$lib")
+                [ -n "$cell" ] || { echo "no flop in $lib"; exit 2; }
+                python3 char/check.py halve "$lib" "$cell" "$out/bad.lib" || exit 2
+                bash "$0" resim "$corner" "$out/bad.lib" ;;
+      regen)    # a regenerated Liberty value differs from the committed one
+                cp -r "$CHAR/views" "$out/views" || exit 2
+                python3 char/check.py mutate "$CHAR/views/$lib" "$out/views/$lib" || exit 2
+                bash "$0" regen "$out/views" ;;
+      specify)  # the timing view of a flop lost its CLK->Q path delay
+                v=$(grep -l '\$setuphold' cells/*/*.specify.v | head -1)
+                [ -n "$v" ] || { echo "no flop timing view"; exit 2; }
+                grep -v 'posedge CLK =>' "$v" >"$out/$(basename "$v")"
+                bash "$0" specify "$out/$(basename "$v")" ;;
+      *) echo "unknown fault $sub"; exit 2 ;;
+    esac
+    st=$?
+    if [ $st -eq 1 ]; then echo "fault caught"; exit 0; fi
+    echo "fault NOT caught (exit $st)"; exit 1 ;;
+  *) echo "char/check.sh: unknown kind $kind"; exit 2 ;;
+esac

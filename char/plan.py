@@ -1,0 +1,77 @@
+"""The characterisation plan: corners, table indices, reference point.
+
+Every number the benches use that is not measured lives here (and is
+stated in char/README.md and in the Liberty headers).
+"""
+
+# corner: SPICE model section, temperature, Liberty file name
+CORNERS = {
+    "tt": dict(model="tt", temp=25, lib="yafl__tt_025C_0v50"),
+    "ss": dict(model="ss", temp=25, lib="yafl__ss_025C_0v50"),
+}
+
+# Input transition (20 %-80 %, seconds) per corner.  At 0.5 V the island's own
+# buffers and flops produce 40 ns .. 0.5 us edges at tt and 4x that at ss.
+SLEW = {
+    "tt": [5e-9, 20e-9, 60e-9, 180e-9, 500e-9],
+    "ss": [20e-9, 70e-9, 200e-9, 600e-9, 1.8e-6],
+}
+# 1.8 V inputs (the enable of a shifter) come from kit cells: ns edges.
+SLEW_HV = {
+    "tt": [0.05e-9, 0.2e-9, 0.6e-9, 1.5e-9, 5e-9],
+    "ss": [0.05e-9, 0.2e-9, 0.6e-9, 1.5e-9, 5e-9],
+}
+SLEW_LO, SLEW_HI = 0.2, 0.8        # slew thresholds (fraction of the swing)
+RAMP = 1.0 / (SLEW_HI - SLEW_LO)   # linear ramp 0-100 % = RAMP * slew
+CAP_LO = 0.01                      # pin charge counted from 1 % to 99 % (Eq. 7)
+
+# Output load (F) at drive 1; a cell of drive N gets N times these.
+LOAD = [0.5e-15, 2e-15, 5e-15, 12e-15, 30e-15]          # 0.5 V outputs
+LOAD_HV = [1e-15, 4e-15, 10e-15, 25e-15, 60e-15]        # 1.8 V outputs (shifters)
+
+# Reference point (indices into SLEW and LOAD) for pin caps, energy per cycle,
+# the datasheet and the comparison report; setup/hold use the load REF_LOAD.
+REF_SLEW, REF_LOAD = 2, 1
+
+# Setup/hold tables: D slew x CLK slew, over these indices of SLEW (3 x 3,
+# as the kit's own constraint tables).
+CONSTRAINT_IDX = [0, 2, 4]
+
+# Stated clock for energy per cycle, per corner: slow enough for every flop
+# compared, the kit's dfxtp_1 included (its clk-to-Q at 0.5 V is about 4 us at
+# tt and 40 us at ss, extracted, with a 40 us setup for D falling at ss); the
+# energy includes a period of leakage.
+CLOCK_PERIOD = {"tt": 10e-6, "ss": 200e-6}
+ENERGY_CYCLES = 4                  # cycles measured (after one settling cycle)
+
+# Low phase of a table (NLDM) run: D changes (PHK_NLDM - 0.25) u + 2.5 ramps
+# before the clock, which must be twice the setup time (checked).
+PHK_NLDM = 4
+
+# First guess of the time scale u (clk-to-Q + transition) per corner; the
+# benches lengthen it by 3x until the output settles, so it only costs runs.
+U0 = {"tt": 150e-9, "ss": 700e-9}
+
+# Time step: tmax = u / NSTEP for table points, u / NSTEP_SEARCH for the
+# constraint searches (pass/fail only).  With the tolerances of bench.TOL the
+# results move by under 0.2 % (tables) and 2 ns (constraints) against
+# u/100.  Bisection stops at EPS * nominal clk-to-Q.
+NSTEP = 25
+NSTEP_SEARCH = 10
+EPS = 0.01
+DEGRADE = 1.10                     # 10 % clk-to-Q degradation rule
+FTOL = 0.005                       # searches stop when |f| <= FTOL (f: relative
+                                   # clk-to-Q excess, or glitch excess / VDD)
+GLITCH = 0.10                      # glitch-peak rule: 10 % of VDD
+CLIFF = 1.05   # hold by degradation counts as converged only if the last passing
+               # point shows at least 5 % clk-to-Q growth (else: glitch-peak)
+
+
+def slews(corner, swing=0.5):
+    """Input slews of a pin that swings SWING volts (1.8 V pins: SLEW_HV)."""
+    return SLEW_HV[corner] if swing > 1.0 else SLEW[corner]
+
+
+def loads(info, drive):
+    hv = info["swing"][info["out"]] > 1.0
+    return [c * drive for c in (LOAD_HV if hv else LOAD)]

@@ -1,0 +1,73 @@
+# Characterisation (issue 5): ngspice benches on the R+C extracted netlists,
+# Liberty per corner, Verilog specify views, datasheets, the report beside
+# sky130_fd_sc_hd__dfxtp_1.  Everything is written under build/char/;
+# `make char-update` copies the committed views into the repo, and the
+# char_regen check compares the committed copies with the regenerated ones.
+#
+#   make char            every cell at every corner (one ngspice per cell and corner)
+#   make char-update     copy lib/*.lib, cells/*/datasheet.md, cells/*/*.specify.v,
+#                        reports/char_compare.md from build/char/views/
+#   make char-times      wall time per cell and corner (build/char/times.md)
+
+CHAR_CORNERS := tt ss
+# what a simulation depends on (views.py, render.py, liberty.py only re-write views)
+CHAR_SRC     := char/char.py char/bench.py char/cellinfo.py char/plan.py $(wildcard char/benches/*.ctl)
+CHAR_LIBSRC  := char/results.py char/liberty.py
+CHAR         := $(B)/char
+CHAR_KITMAG  := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/mag
+CHAR_KITSP   := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CHAR_REF     := sky130_fd_sc_hd__dfxtp_1
+CHAR_LIBNAME  = yafl__$(1)_025C_0v50
+CHAR_VIEWS   := $(CHAR)/views/.done
+
+.PHONY: char char-update char-times
+all: char
+char: $(foreach c,$(CHAR_CORNERS),$(CHAR)/$(c)/$(call CHAR_LIBNAME,$(c)).lib $(CHAR)/$(c)/$(CHAR_REF).lib) \
+      $(CHAR_VIEWS)
+
+# one cell at one corner: results.json (ngspice on the extracted netlist)
+define CHAR_CELL
+$(CHAR)/$(1)/$(2)/results.json: $(B)/ext/$(2)/$(2).pex.spice cells/$(2)/$(2).cdl cells/$(2)/$(2).v $(CHAR_SRC)
+	@mkdir -p $(CHAR)/$(1); python3 char/char.py run $(1) $(CHAR)/$(1)/$(2) $(2) >$(CHAR)/$(1)/$(2).out 2>&1 \
+	  || { cat $(CHAR)/$(1)/$(2).out; rm -f $$@; exit 1; }; cat $(CHAR)/$(1)/$(2).out
+endef
+$(foreach c,$(CHAR_CORNERS),$(foreach x,$(CELLS),$(eval $(call CHAR_CELL,$(c),$(x)))))
+
+# the kit's dfxtp_1: extracted with our R/C settings from the kit's mag, read in place
+$(CHAR)/ref/ext/$(CHAR_REF).pex.spice: checks/extract.sh checks/extract.tcl
+	@echo "[ext] $(CHAR_REF) (kit layout, in place)"; \
+	bash checks/extract.sh $(CHAR_KITMAG) $(CHAR_REF) $(CHAR)/ref/ext >/dev/null
+define CHAR_REFCELL
+$(CHAR)/$(1)/dfxtp_pex/results.json: $(CHAR)/ref/ext/$(CHAR_REF).pex.spice $(CHAR_SRC)
+	@mkdir -p $(CHAR)/$(1); python3 char/char.py run $(1) $(CHAR)/$(1)/dfxtp_pex \
+	  $(CHAR_REF)=$(abspath $(CHAR)/ref/ext/$(CHAR_REF).pex.spice)@dfxtp_pex >$(CHAR)/$(1)/dfxtp_pex.out 2>&1 \
+	  || { cat $(CHAR)/$(1)/dfxtp_pex.out; rm -f $$@; exit 1; }; cat $(CHAR)/$(1)/dfxtp_pex.out
+$(CHAR)/$(1)/dfxtp_sch/results.json: $(CHAR_SRC)
+	@mkdir -p $(CHAR)/$(1); python3 char/char.py run $(1) $(CHAR)/$(1)/dfxtp_sch \
+	  $(CHAR_REF)=$(CHAR_KITSP)@dfxtp_sch --ref-only >$(CHAR)/$(1)/dfxtp_sch.out 2>&1 \
+	  || { cat $(CHAR)/$(1)/dfxtp_sch.out; rm -f $$@; exit 1; }; cat $(CHAR)/$(1)/dfxtp_sch.out
+# Liberty of every kit cell, and dfxtp_1's (comparison only, never committed)
+$(CHAR)/$(1)/$(call CHAR_LIBNAME,$(1)).lib: $(foreach x,$(CELLS),$(CHAR)/$(1)/$(x)/results.json) $(CHAR_LIBSRC)
+	@python3 char/char.py lib $(1) $$@ $$(filter %.json,$$^)
+$(CHAR)/$(1)/$(CHAR_REF).lib: $(CHAR)/$(1)/dfxtp_pex/results.json $(CHAR_LIBSRC)
+	@python3 char/char.py lib $(1) $$@ $$(filter %.json,$$^)
+endef
+$(foreach c,$(CHAR_CORNERS),$(eval $(call CHAR_REFCELL,$(c))))
+
+# layout pictures for the datasheets (KLayout, build time only)
+$(CHAR)/img/.done: $(foreach x,$(CELLS),$(B)/cells/$(x)/$(x).gds) char/render.py
+	@mkdir -p $(CHAR)/img; klayout -b -r char/render.py -rd out=$(CHAR)/img \
+	  -rd cells="$(foreach x,$(CELLS),$(B)/cells/$(x)/$(x).gds)" >$(CHAR)/img/render.log 2>&1 \
+	  || { tail -5 $(CHAR)/img/render.log; exit 1; }; touch $@
+
+# committed views, regenerated: Liberty, specify, datasheets, comparison report
+$(CHAR_VIEWS): $(foreach c,$(CHAR_CORNERS),$(CHAR)/$(c)/$(call CHAR_LIBNAME,$(c)).lib \
+	  $(CHAR)/$(c)/dfxtp_pex/results.json $(CHAR)/$(c)/dfxtp_sch/results.json) $(CHAR)/img/.done \
+	  char/views.py $(CHAR_LIBSRC) checks/clocked_report.py
+	@python3 char/views.py $(CHAR) $(CHAR)/views $(CHAR_CORNERS) && touch $@
+
+char-update: char
+	@python3 char/views.py --update $(CHAR)/views
+
+char-times: char
+	@python3 char/views.py --times $(CHAR) $(CHAR_CORNERS)

@@ -30,8 +30,8 @@ distance = XOR / (our area + kit area) on those layers: 0 is a copy, 1 nothing s
 | `yafl__lsupen_1` | `sky130_fd_sc_hd__dlrbn_1` | R0 | 5.295 | 6.311 | 8.531 | 1.651 | 21.788 | 0.374 |
 | `yafl__lsupen_2` | `sky130_fd_sc_hd__dlrbn_1` | R0 | 4.767 | 5.961 | 8.561 | 2.093 | 21.382 | 0.355 |
 | `yafl__lsupen_4` | `sky130_fd_sc_hd__dfxtp_4` | R0 | 4.750 | 6.323 | 8.489 | 2.696 | 22.259 | 0.329 |
-| `yafl__tgl24_1` | `sky130_fd_sc_hd__fa_4` | MY | 7.123 | 9.020 | 11.863 | 6.790 | 34.794 | 0.384 |
-| `yafl__tgl24_2` | `sky130_fd_sc_hd__dfsbp_2` | R0 | 6.457 | 9.344 | 13.604 | 8.205 | 37.609 | 0.400 |
+| `yafl__tgl24_1` | `sky130_fd_sc_hd__fa_4` | MY | 7.123 | 9.003 | 11.904 | 6.523 | 34.553 | 0.382 |
+| `yafl__tgl24_2` | `sky130_fd_sc_hd__dfsbp_2` | R0 | 6.457 | 9.360 | 13.616 | 7.938 | 37.371 | 0.399 |
 | `yafl__tspc17v1_1` | `sky130_fd_sc_hd__bufbuf_16` | R0 | 11.878 | 10.845 | 13.368 | 6.864 | 42.955 | 0.417 |
 | `yafl__tspc17v1_2` | `sky130_fd_sc_hd__fah_1` | R0 | 10.442 | 10.928 | 14.520 | 8.101 | 43.990 | 0.429 |
 | `yafl__tspc17v2_1` | `sky130_fd_sc_hd__fa_4` | MY | 7.779 | 9.788 | 11.715 | 4.886 | 34.167 | 0.410 |

@@ -54,8 +54,8 @@ Reference point (tt: input slew 60 ns, load 16.0 fF; ss: input slew 200 ns, load
 | | tt | ss |
 |---|---|---|
 | C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 10.47 / 10.69 | 9.91 / 10.33 |
-| A to Y rise / fall, ns | 60.0 / 61.6 | 184.9 / 266.6 |
-| Y transition rise / fall, ns (A switching) | 33.0 / 25.7 | 88.0 / 166.1 |
+| A to Y rise / fall, ns | 60.01 / 61.61 | 184.9 / 266.6 |
+| Y transition rise / fall, ns (A switching) | 32.98 / 25.74 | 87.96 / 166.1 |
 | internal energy Y rise / fall, fJ (A switching) | 2.759 / -0.498 | 2.720 / -0.436 |
 | leakage, mean over states, pW | 19.0 | 4.4 |
 

@@ -13,7 +13,7 @@ the timing view is `yafl__isohi_1.specify.v`.
 | | |
 |---|---|
 | family | iso |
-| function | X = SLEEP | A |
+| function | X = A | SLEEP |
 | area | 7.51 um2 (6 sites) |
 | transistors | 6 |
 | supplies | VGND 0 V, VNB 0 V, VPB 0.5 V, VPWR 0.5 V |
@@ -45,23 +45,23 @@ Reference point (tt: input slew 60 ns, load 2.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.50 / 1.52 | 1.43 / 1.46 |
-| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.62 / 1.53 | 1.51 / 1.46 |
-| A to X rise / fall, ns | 122.9 / 199.6 | 570.1 / 629.8 |
-| X transition rise / fall, ns (A switching) | 39.7 / 40.8 | 135.4 / 209.5 |
-| internal energy X rise / fall, fJ (A switching) | 0.515 / 1.038 | 0.544 / 1.065 |
-| SLEEP to X rise / fall, ns | 118.4 / 184.5 | 538.9 / 591.7 |
-| X transition rise / fall, ns (SLEEP switching) | 38.9 / 40.9 | 130.3 / 209.8 |
-| internal energy X rise / fall, fJ (SLEEP switching) | 0.422 / 0.992 | 0.454 / 1.026 |
-| leakage, mean over states, pW | 3.9 | 1.1 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.49 / 1.52 | 1.44 / 1.46 |
+| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.59 / 1.51 | 1.52 / 1.46 |
+| A to X rise / fall, ns | 125.8 / 206.5 | 570.1 / 629.8 |
+| X transition rise / fall, ns (A switching) | 40.4 / 42.03 | 135.4 / 209.5 |
+| internal energy X rise / fall, fJ (A switching) | 0.540 / 1.077 | 0.544 / 1.065 |
+| SLEEP to X rise / fall, ns | 121.1 / 191.2 | 538.9 / 591.6 |
+| X transition rise / fall, ns (SLEEP switching) | 39.61 / 41.93 | 130.3 / 209.8 |
+| internal energy X rise / fall, fJ (SLEEP switching) | 0.447 / 1.030 | 0.454 / 1.026 |
+| leakage, mean over states, pW | 3.8 | 1.1 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
 | !A&SLEEP | 4.7 | 1.1 |
-| A&SLEEP | 1.9 | 0.8 |
-| A&!SLEEP | 4.0 | 1.4 |
+| A&SLEEP | 1.5 | 0.7 |
+| A&!SLEEP | 3.8 | 1.3 |
 | !A&!SLEEP | 5.1 | 1.4 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

@@ -13,7 +13,7 @@ the timing view is `yafl__isohi_2.specify.v`.
 | | |
 |---|---|
 | family | iso |
-| function | X = A | SLEEP |
+| function | X = SLEEP | A |
 | area | 8.76 um2 (7 sites) |
 | transistors | 8 |
 | supplies | VGND 0 V, VNB 0 V, VPB 0.5 V, VPWR 0.5 V |
@@ -47,23 +47,23 @@ Reference point (tt: input slew 60 ns, load 4.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.50 / 1.52 | 1.43 / 1.46 |
-| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.61 / 1.53 | 1.51 / 1.46 |
-| A to X rise / fall, ns | 136.2 / 237.7 | 651.7 / 712.5 |
-| X transition rise / fall, ns (A switching) | 38.3 / 45.3 | 152.1 / 198.7 |
-| internal energy X rise / fall, fJ (A switching) | 0.808 / 1.283 | 0.820 / 1.300 |
-| SLEEP to X rise / fall, ns | 131.7 / 222.7 | 620.0 / 674.6 |
-| X transition rise / fall, ns (SLEEP switching) | 37.5 / 45.5 | 146.8 / 198.4 |
-| internal energy X rise / fall, fJ (SLEEP switching) | 0.719 / 1.236 | 0.724 / 1.262 |
-| leakage, mean over states, pW | 5.3 | 1.5 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.49 / 1.52 | 1.43 / 1.46 |
+| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.58 / 1.51 | 1.52 / 1.46 |
+| A to X rise / fall, ns | 139 / 244.4 | 651.7 / 712.5 |
+| X transition rise / fall, ns (A switching) | 38.69 / 46.64 | 152.1 / 198.7 |
+| internal energy X rise / fall, fJ (A switching) | 0.829 / 1.321 | 0.820 / 1.300 |
+| SLEEP to X rise / fall, ns | 134.4 / 229.2 | 620 / 674.6 |
+| X transition rise / fall, ns (SLEEP switching) | 38.17 / 46.32 | 146.8 / 198.4 |
+| internal energy X rise / fall, fJ (SLEEP switching) | 0.743 / 1.274 | 0.724 / 1.262 |
+| leakage, mean over states, pW | 5.2 | 1.5 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| !A&SLEEP | 5.1 | 1.4 |
-| A&SLEEP | 2.2 | 1.0 |
-| A&!SLEEP | 4.3 | 1.6 |
+| !A&SLEEP | 5.1 | 1.3 |
+| A&SLEEP | 1.9 | 0.9 |
+| A&!SLEEP | 4.2 | 1.6 |
 | !A&!SLEEP | 9.5 | 2.2 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

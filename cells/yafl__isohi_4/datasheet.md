@@ -51,14 +51,14 @@ Reference point (tt: input slew 60 ns, load 8.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.50 / 1.52 | 1.44 / 1.46 |
-| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.60 / 1.53 | 1.51 / 1.46 |
-| A to X rise / fall, ns | 168.4 / 318.8 | 826.7 / 914.1 |
-| X transition rise / fall, ns (A switching) | 45.5 / 61.7 | 209.4 / 230.0 |
-| internal energy X rise / fall, fJ (A switching) | 1.526 / 1.875 | 1.541 / 1.884 |
-| SLEEP to X rise / fall, ns | 163.5 / 303.6 | 795.6 / 876.1 |
-| X transition rise / fall, ns (SLEEP switching) | 44.8 / 61.2 | 203.7 / 230.4 |
-| internal energy X rise / fall, fJ (SLEEP switching) | 1.446 / 1.829 | 1.444 / 1.844 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.49 / 1.51 | 1.43 / 1.46 |
+| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.57 / 1.51 | 1.51 / 1.46 |
+| A to X rise / fall, ns | 171.1 / 325.3 | 826.7 / 914.1 |
+| X transition rise / fall, ns (A switching) | 46.83 / 62.98 | 209.4 / 230 |
+| internal energy X rise / fall, fJ (A switching) | 1.554 / 1.918 | 1.541 / 1.884 |
+| SLEEP to X rise / fall, ns | 166.1 / 309.8 | 795.6 / 876.1 |
+| X transition rise / fall, ns (SLEEP switching) | 45.32 / 62.8 | 203.7 / 230.4 |
+| internal energy X rise / fall, fJ (SLEEP switching) | 1.426 / 1.868 | 1.444 / 1.844 |
 | leakage, mean over states, pW | 7.9 | 2.3 |
 
 ## Leakage per state, pW
@@ -66,8 +66,8 @@ Reference point (tt: input slew 60 ns, load 8.0 fF; ss: input slew 200 ns, load 
 | state | tt | ss |
 |---|---|---|
 | !A&SLEEP | 5.8 | 1.9 |
-| A&SLEEP | 2.8 | 1.5 |
-| A&!SLEEP | 5.0 | 2.1 |
+| A&SLEEP | 2.6 | 1.5 |
+| A&!SLEEP | 4.9 | 2.1 |
 | !A&!SLEEP | 18.2 | 3.8 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

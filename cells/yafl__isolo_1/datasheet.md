@@ -47,22 +47,22 @@ Reference point (tt: input slew 60 ns, load 2.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.52 / 1.65 | 1.49 / 1.59 |
-| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.61 / 1.65 | 1.51 / 1.56 |
-| A to X rise / fall, ns | 185.7 / 132.0 | 956.7 / 456.1 |
-| X transition rise / fall, ns (A switching) | 48.4 / 34.6 | 216.7 / 199.7 |
-| internal energy X rise / fall, fJ (A switching) | 0.513 / 1.005 | 0.523 / 1.001 |
-| SLEEP to X rise / fall, ns | 250.8 / 188.7 | 1150.8 / 798.9 |
-| X transition rise / fall, ns (SLEEP switching) | 49.0 / 35.1 | 219.1 / 201.8 |
-| internal energy X rise / fall, fJ (SLEEP switching) | 1.466 / 1.101 | 1.501 / 1.124 |
-| leakage, mean over states, pW | 8.5 | 1.9 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.53 / 1.65 | 1.49 / 1.59 |
+| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.58 / 1.61 | 1.51 / 1.56 |
+| A to X rise / fall, ns | 187 / 132.7 | 956.7 / 456.1 |
+| X transition rise / fall, ns (A switching) | 48.78 / 34.53 | 216.7 / 199.7 |
+| internal energy X rise / fall, fJ (A switching) | 0.516 / 1.011 | 0.523 / 1.001 |
+| SLEEP to X rise / fall, ns | 255.9 / 192.3 | 1151 / 798.9 |
+| X transition rise / fall, ns (SLEEP switching) | 48.96 / 35.08 | 219.1 / 201.8 |
+| internal energy X rise / fall, fJ (SLEEP switching) | 1.508 / 1.130 | 1.501 / 1.124 |
+| leakage, mean over states, pW | 8.3 | 1.9 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| !A&SLEEP | 9.4 | 1.9 |
-| A&SLEEP | 10.0 | 2.3 |
+| !A&SLEEP | 9.1 | 1.9 |
+| A&SLEEP | 9.5 | 2.2 |
 | A&!SLEEP | 9.5 | 2.2 |
 | !A&!SLEEP | 5.1 | 1.4 |
 

@@ -49,23 +49,23 @@ Reference point (tt: input slew 60 ns, load 4.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.52 / 1.64 | 1.50 / 1.58 |
-| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.61 / 1.65 | 1.50 / 1.56 |
-| A to X rise / fall, ns | 216.3 / 150.9 | 1131.2 / 489.8 |
-| X transition rise / fall, ns (A switching) | 53.6 / 34.7 | 270.6 / 180.4 |
-| internal energy X rise / fall, fJ (A switching) | 0.798 / 1.257 | 0.804 / 1.247 |
-| SLEEP to X rise / fall, ns | 281.2 / 207.6 | 1327.7 / 829.0 |
-| X transition rise / fall, ns (SLEEP switching) | 54.1 / 35.7 | 269.9 / 180.7 |
-| internal energy X rise / fall, fJ (SLEEP switching) | 1.762 / 1.353 | 1.768 / 1.361 |
-| leakage, mean over states, pW | 11.8 | 2.6 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.53 / 1.64 | 1.50 / 1.58 |
+| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.58 / 1.61 | 1.50 / 1.56 |
+| A to X rise / fall, ns | 217.5 / 151.4 | 1131 / 489.8 |
+| X transition rise / fall, ns (A switching) | 53.87 / 34.87 | 270.6 / 180.4 |
+| internal energy X rise / fall, fJ (A switching) | 0.799 / 1.257 | 0.804 / 1.247 |
+| SLEEP to X rise / fall, ns | 286.3 / 211.4 | 1328 / 829 |
+| X transition rise / fall, ns (SLEEP switching) | 54.22 / 35.6 | 269.9 / 180.7 |
+| internal energy X rise / fall, fJ (SLEEP switching) | 1.804 / 1.381 | 1.768 / 1.361 |
+| leakage, mean over states, pW | 11.6 | 2.6 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| !A&SLEEP | 13.7 | 2.7 |
-| A&SLEEP | 14.3 | 3.1 |
-| A&!SLEEP | 9.8 | 2.5 |
+| !A&SLEEP | 13.4 | 2.7 |
+| A&SLEEP | 13.8 | 3.0 |
+| A&!SLEEP | 9.8 | 2.4 |
 | !A&!SLEEP | 9.5 | 2.2 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

@@ -53,22 +53,22 @@ Reference point (tt: input slew 60 ns, load 8.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.52 / 1.62 | 1.49 / 1.56 |
-| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.61 / 1.65 | 1.50 / 1.57 |
-| A to X rise / fall, ns | 282.0 / 193.5 | 1494.6 / 596.9 |
-| X transition rise / fall, ns (A switching) | 72.8 / 43.0 | 391.3 / 193.7 |
-| internal energy X rise / fall, fJ (A switching) | 1.466 / 1.857 | 1.486 / 1.824 |
-| SLEEP to X rise / fall, ns | 347.1 / 250.5 | 1691.7 / 936.9 |
-| X transition rise / fall, ns (SLEEP switching) | 73.2 / 44.3 | 393.5 / 201.3 |
-| internal energy X rise / fall, fJ (SLEEP switching) | 2.440 / 1.956 | 2.426 / 1.948 |
-| leakage, mean over states, pW | 18.5 | 4.0 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.53 / 1.62 | 1.49 / 1.56 |
+| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.58 / 1.61 | 1.50 / 1.57 |
+| A to X rise / fall, ns | 283.1 / 194.1 | 1495 / 596.9 |
+| X transition rise / fall, ns (A switching) | 72.98 / 43.16 | 391.3 / 193.7 |
+| internal energy X rise / fall, fJ (A switching) | 1.470 / 1.861 | 1.486 / 1.824 |
+| SLEEP to X rise / fall, ns | 352.1 / 254.2 | 1692 / 936.9 |
+| X transition rise / fall, ns (SLEEP switching) | 73.75 / 43.92 | 393.5 / 201.3 |
+| internal energy X rise / fall, fJ (SLEEP switching) | 2.502 / 1.988 | 2.426 / 1.948 |
+| leakage, mean over states, pW | 18.4 | 4.0 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| !A&SLEEP | 22.4 | 4.4 |
-| A&SLEEP | 22.9 | 4.7 |
+| !A&SLEEP | 22.2 | 4.4 |
+| A&SLEEP | 22.6 | 4.7 |
 | A&!SLEEP | 10.6 | 3.0 |
 | !A&!SLEEP | 18.2 | 3.8 |
 

@@ -1,0 +1,91 @@
+# Characterisation (issue 5)
+
+`make char` runs our own ngspice benches on the R+C extracted netlist of every cell
+(`build/ext/<cell>/<cell>.pex.spice`) at tt and ss, 25 C, and writes into `build/char/`:
+
+| output | where (build) | committed copy (`make char-update`) |
+|---|---|---|
+| Liberty per corner | `build/char/<corner>/yafl__<corner>_025C_0v50.lib` | `lib/` |
+| timing view (behaviour + specify) | `build/char/views/cells/<cell>/<cell>.specify.v` | `cells/<cell>/` |
+| datasheet | `build/char/views/cells/<cell>/datasheet.md` | `cells/<cell>/` |
+| flops beside dfxtp_1 | `build/char/views/reports/char_compare.md` | `reports/` |
+| layout pictures | `build/char/img/<cell>.png` | never |
+| dfxtp_1 Liberty at 0.5 V (comparison only) | `build/char/<corner>/sky130_fd_sc_hd__dfxtp_1.lib` | never |
+
+CI (`./tests/test.sh`) regenerates everything and `char_regen` compares the committed copies
+with the regenerated ones (only `date` lines are ignored). After changing a cell, run
+`make char-update` and commit what it lists.
+
+## What a cell is (nothing declared per cell)
+
+`char/cellinfo.py` reads the cell folder: the CDL's `*.PININFO` gives pins and directions;
+the Verilog model, run under Icarus, gives the function (truth table of a combinational cell,
+or a capture test: Q takes D at the rising CLK edge). Pin names of the kit conventions give
+the family:
+
+| family | recognised by | cells today |
+|---|---|---|
+| flop | inputs CLK, D; output Q; posedge capture | tspc17v1_*, tspc17v2_*, tgl24_* |
+| lsup / lsupen | power pin VDDL (with EN: enable shifter) | lsup_*, lsupen_* |
+| iso | input SLEEP | isolo_*, isohi_* |
+| comb | any other combinational cell | buf_*, clkbuf_*, clkinv_* |
+
+A cell with VDDL sits in a 1.8 V row: VPWR = VPB = 1.8 V, input A swings to VDDL = 0.5 V,
+every other pin to 1.8 V. All other cells are 0.5 V island cells. Drive (the `_N` suffix)
+scales the load axis.
+
+## Ranges and conditions (char/plan.py)
+
+- Input transition 20-80 % (linear ramps, ramp = slew / 0.6): tt 5, 20, 60, 180, 500 ns;
+  ss 20, 70, 200, 600, 1800 ns. At 0.5 V our own buffers and flops produce 40-500 ns edges at
+  tt and about four times that at ss.
+- Load (x drive): 0.5, 2, 5, 12, 30 fF for 0.5 V outputs; 1, 4, 10, 25, 60 fF for the
+  shifters' 1.8 V outputs.
+- Thresholds: delay 50 %/50 %, slew 20 %/80 %, as the kit.
+- Reference point (datasheets, report, pin caps, energy per cycle, constraint load):
+  slew index 2 (60 ns tt, 200 ns ss), load index 1 (2 fF x drive); clock for energy per cycle
+  250 kHz (the kit's pattern clock), 4 cycles after one settling cycle.
+
+## Measurements
+
+- **NLDM** 5 x 5 (slew x load): delay and transition of every arc, internal energy per arc
+  (supply energy in the window, minus C*V^2 of the load on an output rise). A point's run is
+  retried with a 3x longer time scale until the output settles, and re-run once if the time
+  step (tmax = u/25) was too coarse for the measured delay.
+- **Setup and hold** (flops), 3 x 3 over D slew x CLK slew (indices 0, 2, 4, as the kit's own
+  constraint tables), at the reference load: the 10 % clk-to-Q degradation rule. The search
+  brackets the boundary, then uses regula falsi with the Illinois rule on
+  f = (clk-to-Q - 1.1 nominal)/nominal (bisection where f is not known on the failing side), and
+  stops at |f| <= 0.5 % or a bracket under 1 % of clk-to-Q. Neighbouring points seed the bracket.
+  **Hold** first by degradation; where that does not resolve (the last passing point is less
+  than 5 % degraded, i.e. a cliff: the output flips before it slows down, as the paper reports
+  for TSPC17-V2), hold by the glitch-peak rule (paper V-B): the D change after the clock may move
+  Q by at most 10 % of VDD. The Liberty holds whichever applied; the datasheet names it.
+- **Pin capacitance** by Eq. 7: charge from the input source between 1 % and 99 % of the ramp,
+  over 0.98 VDD, for every input edge of a sequence that visits every state; Liberty
+  rise/fall capacitance is the mean over the states.
+- **Leakage** per state: supply current averaged over the last fifth of a 40 u hold of each state
+  of the same sequence (flops: all 8 CLK, D, Q states).
+- **Energy per cycle** (flops) at 250 kHz, 100 % (D toggles every cycle) and 0 % (D = 0 and
+  D = 1) activity; the CLK driver's energy is reported beside.
+- **Re-simulation point**: each bench also simulates its first arc halfway between table
+  indices 2 and 3 (slew and load); `char_resim_*` compares it with the committed Liberty.
+
+Tolerances: `chgtol=1e-18 reltol=1e-4` (ngspice's default charge tolerance is far above the
+charges of 0.5 V nodes, so time steps would follow tmax alone). Against tmax = u/100 the tables
+move by under 0.2 % and constraints by about 2 ns.
+
+## Why one ngspice per cell and corner
+
+Every measurement of a cell at a corner runs in one ngspice process (hundreds of transients
+after one model load, with `alter` and control loops). Sourcing several cells into one ngspice
+session was measured slower: ngspice 45 re-parses the sky130 library for each circuit and gets
+slower each time (4.4 s, 12 s, 20 s for the first three), so a corner is a make target over
+its cells and make runs them two at a time.
+
+## Files
+
+`cellinfo.py` (discovery), `plan.py` (numbers), `bench.py` + `benches/*.ctl` (the ngspice
+control code, cut into sections and filled), `char.py` (runs a cell; writes Liberty),
+`results.py` (tables), `liberty.py`, `views.py` (specify, datasheets, report), `render.py`
+(KLayout pictures), `libread.py` + `check.py` + `check.sh` (the checks), `../mk/char.mk`.
