@@ -5,10 +5,11 @@
 # plus times.txt (wall time per stage) and env.sh; the sign-off checks
 # (tests/checks.d/block.sh, block/scripts/signoff.sh) read them.  A run whose
 # inputs change is redone from scratch (about 1-2 min each on 2 cores).
-# Not yet in `all`: the yafl-flop runs do not route (see block/README.md).
+# Part of the kit build: the checks find the runs made (no two checks start one).
 BLOCK_RUNS := sr320/base sr320/dfxtp every/base
 BLOCK_SRC  := $(wildcard block/*.mk block/scripts/* block/rtl/* block/*/config.mk block/*/*.sdc \
                 block/*/*.tcl block/*/variants.txt) $(wildcard lib/*.lib)
+all: block
 .PHONY: block $(foreach r,$(BLOCK_RUNS),block-$(subst /,-,$(r)))
 block: $(foreach r,$(BLOCK_RUNS),$(B)/block/$(r)/flow.status)
 $(foreach r,$(BLOCK_RUNS),$(eval block-$(subst /,-,$(r)): $(B)/block/$(r)/flow.status))
