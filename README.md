@@ -45,6 +45,8 @@ the `lef_*` check fails if the committed copy is stale.
 | `yafl__tspc17v2_2` | TSPC17-V2 D flop, X2 | 24 | 30.03 | 5/17 | 90/160 ns (238/466 ns), 4 fF |
 | `yafl__tspc17v1_1` | TSPC17-V1 D flop, X1 | 26 | 32.53 | 4/17 | 137/201 ns (669/636 ns), 2 fF |
 | `yafl__tspc17v1_2` | TSPC17-V1 D flop, X2 | 27 | 33.78 | 4/17 | 88/190 ns (234/530 ns), 4 fF |
+| `yafl__tgl24_1` | TGL24 transmission-gate master-slave flop (baseline), X1 | 24 | 30.03 | 12/24 | see `reports/char_compare.md` |
+| `yafl__tgl24_2` | TGL24, X2 | 25 | 31.28 | 12/24 | see `reports/char_compare.md` |
 
 The flops are drawn by one generator, `gen/tspc17.tcl`, from shared blocks: the master
 (V1 or V2), and the slave with its output stage, which scales with drive. The pattern clock
@@ -158,6 +160,42 @@ Our cells therefore carry:
   top corners. Without them, kit hvtp around our cells meets at corners or 0.19 um steps,
   which KLayout flags (hvtp.1/.2). Our non-hvt pfet gates stay 0.18 um from these
   shapes (pfet diffusion top at 2.35, first/last pfet gate 0.56 um from the cell edge).
+
+## Characterisation, Liberty and the comparison with dfxtp_1
+
+`char/` characterises every cell with our own ngspice benches on the R+C extraction, one
+session per cell and corner: 0.5 V tt and ss at 25 °C, and for the shifters VDDL 0.5 V /
+VPWR 1.8 V. It writes `lib/yafl__tt_025C_0v50.lib` and `lib/yafl__ss_025C_0v50.lib`,
+`cells/<cell>/<cell>.specify.v` (Verilog with specify and $setuphold) and
+`cells/<cell>/datasheet.md`. `make char` regenerates them and the checks compare.
+`reports/char_compare.md` puts every flop beside `sky130_fd_sc_hd__dfxtp_1` in the same
+benches at the same corners. It gives dfxtp_1 twice: extracted by Magic from the kit's
+layout in place with our R and C settings, and from the kit's schematic netlist.
+
+At 0.5 V tt, 2 fF and 60 ns slews:
+
+- **Clock to Q:** TSPC17-V2 X1 takes 162/193 ns, against 4.2/3.9 us for dfxtp_1 (extracted).
+- **Energy per cycle at 100 % activity:** TSPC17-V2 X1 uses 3.2 fJ, against 4.9 fJ for dfxtp_1.
+- **Clock pin capacitance:** TSPC17-V2 X1 has 9.4 fF, against 1.3 fF for dfxtp_1. The
+  long hold device M9 (L=2) and the L=0.5 evaluation pair set it; V1 has 6.5 fF.
+  Reducing it is the next design step.
+
+## The routed block
+
+`block/` builds a 320-bit shift register (16 chains of 20 `yafl__tspc17v2_1`) with
+OpenROAD-flow-scripts' sky130hd platform, used where it lies. The flops and our 0.5 V clock
+tree sit in a voltage area on VPWR_L. The 16 up-shifters sit in the 1.8 V rows, with VDDL
+strapped to VPWR_L, and drive the 1.8 V outputs. It also builds the same block with
+dfxtp_1, and a block that uses every cell. Sign-off (`tests/checks.d/block.sh`):
+
+- Magic DRC (full) and the KLayout deck on the merged GDS;
+- netgen LVS of the Magic extraction against the routed netlist, with VPWR, VPWR_L and
+  VGND kept apart;
+- a supply check on every power pin;
+- Icarus gate-level simulation of the routed netlist;
+- ngspice of one whole chain (20 flops and its up-shifter) against Icarus at 0.5 V tt.
+
+Each check has a planted fault. See `block/README.md`.
 
 ## Checks (what `./tests/test.sh` runs)
 
