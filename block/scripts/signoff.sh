@@ -161,7 +161,7 @@ TCL
 gls() {         # NETLIST PATTERN
     [ -s "$2" ] || { echo "gls: no pattern $2"; return 2; }
     iverilog -g2012 -DFUNCTIONAL -DUSE_POWER_PINS -DUNIT_DELAY=#1 -DBLOCK=$top ${GLS_ARGS:-} -o "$out/gls.vvp" \
-        "$KIT_V/primitives.v" "$KIT_V/sky130_fd_sc_hd.v" cells/*/*.v "$1" tests/cases/block_tb.v \
+        "$KIT_V/primitives.v" "$KIT_V/sky130_fd_sc_hd.v" $(ls cells/*/*.v | grep -v '\.specify\.v$') "$1" tests/cases/block_tb.v \
         >"$out/iverilog.log" 2>&1 || { echo "gls: iverilog failed (see $out/iverilog.log)"; tail -3 "$out/iverilog.log"; return 2; }
     vvp -n "$out/gls.vvp" +pattern="$2" >"$out/gls.log" 2>&1
     grep -E "^(GLS|MISMATCH)" "$out/gls.log" | head -5
