@@ -10,6 +10,8 @@ BLOCK_RUNS := sr320/base sr320/dfxtp every/base
 BLOCK_SRC  := $(wildcard block/*.mk block/scripts/* block/rtl/* block/*/config.mk block/*/*.sdc \
                 block/*/*.tcl block/*/variants.txt) $(wildcard lib/*.lib)
 all: block
+# runs share ORFS work folders of one design: one run at a time
+.NOTPARALLEL: block
 .PHONY: block $(foreach r,$(BLOCK_RUNS),block-$(subst /,-,$(r)))
 block: $(foreach r,$(BLOCK_RUNS),$(B)/block/$(r)/flow.status)
 $(foreach r,$(BLOCK_RUNS),$(eval block-$(subst /,-,$(r)): $(B)/block/$(r)/flow.status))

@@ -26,7 +26,7 @@ module yafl__isohi_1 (
     input  VGND;
     input  VNB;
 `endif
-    assign X = (A | SLEEP);
+    assign X = (SLEEP | A);
 
     specify
         (A +=> X) = (125.785:125.785:570.104, 206.533:206.533:629.775);

@@ -26,7 +26,7 @@ module yafl__isohi_2 (
     input  VGND;
     input  VNB;
 `endif
-    assign X = (SLEEP | A);
+    assign X = (A | SLEEP);
 
     specify
         (A +=> X) = (138.997:138.997:651.735, 244.355:244.355:712.501);

@@ -29,7 +29,7 @@ module yafl__lsup_2 (
     assign X = (A);
 
     specify
-        (A +=> X) = (61.691:61.691:175.936, 50.524:50.524:166.994);
+        (A +=> X) = (61.691:61.691:175.936, 50.524:50.524:166.995);
     endspecify
 endmodule
 `endcelldefine

@@ -33,9 +33,9 @@ module yafl__tgl24_1 (
     buf b0 (Q, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (412.149:412.149:1581.810, 519.874:519.874:1925.260);
-        $setuphold(posedge CLK, posedge D, 185.352:185.352:594.296, -38.719:-38.719:-123.964, notifier);
-        $setuphold(posedge CLK, negedge D, 100.641:100.641:249.637, 7.627:7.627:30.756, notifier);
+        (posedge CLK => (Q +: D)) = (412.149:412.149:1581.810, 519.872:519.872:1925.190);
+        $setuphold(posedge CLK, posedge D, 185.474:185.474:593.483, -38.753:-38.753:-124.492, notifier);
+        $setuphold(posedge CLK, negedge D, 100.677:100.677:251.403, 7.695:7.695:32.609, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -33,9 +33,9 @@ module yafl__tgl24_2 (
     buf b0 (Q, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (416.894:416.894:1625.960, 544.927:544.927:1997.850);
-        $setuphold(posedge CLK, posedge D, 184.705:184.705:583.035, -37.511:-37.511:-121.873, notifier);
-        $setuphold(posedge CLK, negedge D, 98.279:98.279:245.821, 8.359:8.359:31.760, notifier);
+        (posedge CLK => (Q +: D)) = (416.894:416.894:1625.960, 544.865:544.865:1997.850);
+        $setuphold(posedge CLK, posedge D, 184.522:184.522:583.035, -37.480:-37.480:-121.903, notifier);
+        $setuphold(posedge CLK, negedge D, 99.772:99.772:246.395, 8.467:8.467:31.584, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -33,9 +33,9 @@ module yafl__tspc17v1_1 (
     buf b0 (Q, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (159.625:159.625:842.513, 223.604:223.604:758.811);
-        $setuphold(posedge CLK, posedge D, 161.954:161.954:921.005, -3.719:-3.719:-420.075, notifier);
-        $setuphold(posedge CLK, negedge D, 401.850:401.850:936.794, -289.982:-289.982:-720.242, notifier);
+        (posedge CLK => (Q +: D)) = (159.625:159.625:843.583, 223.604:223.604:758.722);
+        $setuphold(posedge CLK, posedge D, 161.866:161.866:919.943, -3.709:-3.709:-425.268, notifier);
+        $setuphold(posedge CLK, negedge D, 401.850:401.850:936.881, -290.094:-290.094:-721.148, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -33,9 +33,9 @@ module yafl__tspc17v1_2 (
     buf b0 (Q, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (112.193:112.193:371.864, 212.172:212.172:650.755);
-        $setuphold(posedge CLK, posedge D, 160.181:160.181:903.997, -2.717:-2.717:-401.623, notifier);
-        $setuphold(posedge CLK, negedge D, 405.209:405.209:936.173, -319.931:-319.931:-778.001, notifier);
+        (posedge CLK => (Q +: D)) = (112.196:112.196:371.864, 212.176:212.176:650.755);
+        $setuphold(posedge CLK, posedge D, 160.218:160.218:903.997, -2.728:-2.728:-405.406, notifier);
+        $setuphold(posedge CLK, negedge D, 405.197:405.197:936.266, -319.834:-319.834:-779.570, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -33,9 +33,9 @@ module yafl__tspc17v2_1 (
     buf b0 (Q, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (161.813:161.813:850.416, 193.069:193.069:691.032);
-        $setuphold(posedge CLK, posedge D, 75.352:75.352:460.816, -23.902:-23.902:-195.851, notifier);
-        $setuphold(posedge CLK, negedge D, 283.615:283.615:709.087, -228.722:-228.722:-594.624, notifier);
+        (posedge CLK => (Q +: D)) = (161.813:161.813:850.369, 193.069:193.069:691.423);
+        $setuphold(posedge CLK, posedge D, 75.352:75.352:478.889, -23.841:-23.841:-197.002, notifier);
+        $setuphold(posedge CLK, negedge D, 283.594:283.594:708.719, -228.722:-228.722:-623.891, notifier);
     endspecify
 endmodule
 `endcelldefine

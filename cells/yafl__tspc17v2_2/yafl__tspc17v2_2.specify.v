@@ -33,9 +33,9 @@ module yafl__tspc17v2_2 (
     buf b0 (Q, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (113.955:113.955:377.643, 181.779:181.779:584.694);
-        $setuphold(posedge CLK, posedge D, 61.002:61.002:427.019, -23.097:-23.097:-187.484, notifier);
-        $setuphold(posedge CLK, negedge D, 285.357:285.357:722.620, -238.082:-238.082:-621.439, notifier);
+        (posedge CLK => (Q +: D)) = (113.955:113.955:377.626, 181.799:181.799:584.713);
+        $setuphold(posedge CLK, posedge D, 61.002:61.002:417.927, -23.065:-23.065:-190.874, notifier);
+        $setuphold(posedge CLK, negedge D, 285.522:285.522:723.283, -238.082:-238.082:-620.815, notifier);
     endspecify
 endmodule
 `endcelldefine

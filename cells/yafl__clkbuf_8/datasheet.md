@@ -64,7 +64,7 @@ Reference point (tt: input slew 60 ns, load 16.0 fF; ss: input slew 200 ns, load
 | C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 5.35 / 5.46 | 5.09 / 5.27 |
 | A to X rise / fall, ns | 114.7 / 122.6 | 502.1 / 415.1 |
 | X transition rise / fall, ns (A switching) | 35.46 / 31.76 | 121.9 / 177 |
-| internal energy X rise / fall, fJ (A switching) | 2.563 / 3.921 | 2.548 / 3.841 |
+| internal energy X rise / fall, fJ (A switching) | 2.563 / 3.920 | 2.548 / 3.841 |
 | leakage, mean over states, pW | 28.4 | 6.5 |
 
 ## Leakage per state, pW

@@ -13,7 +13,7 @@ the timing view is `yafl__isohi_1.specify.v`.
 | | |
 |---|---|
 | family | iso |
-| function | X = A | SLEEP |
+| function | X = SLEEP | A |
 | area | 7.51 um2 (6 sites) |
 | transistors | 6 |
 | supplies | VGND 0 V, VNB 0 V, VPB 0.5 V, VPWR 0.5 V |

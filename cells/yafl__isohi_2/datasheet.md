@@ -13,7 +13,7 @@ the timing view is `yafl__isohi_2.specify.v`.
 | | |
 |---|---|
 | family | iso |
-| function | X = SLEEP | A |
+| function | X = A | SLEEP |
 | area | 8.76 um2 (7 sites) |
 | transistors | 8 |
 | supplies | VGND 0 V, VNB 0 V, VPB 0.5 V, VPWR 0.5 V |

@@ -53,8 +53,8 @@ Reference point (tt: input slew 60 ns, load 2.0 fF; ss: input slew 200 ns, load 
 | X transition rise / fall, ns (A switching) | 48.78 / 34.53 | 216.7 / 199.7 |
 | internal energy X rise / fall, fJ (A switching) | 0.516 / 1.011 | 0.523 / 1.001 |
 | SLEEP to X rise / fall, ns | 255.9 / 192.3 | 1151 / 798.9 |
-| X transition rise / fall, ns (SLEEP switching) | 48.96 / 35.08 | 219.1 / 201.8 |
-| internal energy X rise / fall, fJ (SLEEP switching) | 1.508 / 1.130 | 1.501 / 1.124 |
+| X transition rise / fall, ns (SLEEP switching) | 48.65 / 35.08 | 219.1 / 201.8 |
+| internal energy X rise / fall, fJ (SLEEP switching) | 1.510 / 1.130 | 1.501 / 1.124 |
 | leakage, mean over states, pW | 8.3 | 1.9 |
 
 ## Leakage per state, pW

@@ -51,10 +51,10 @@ Reference point (tt: input slew 60 ns, load 8.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 4.00 / 6.77 | 4.02 / 8.99 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 4.00 / 6.77 | 4.02 / 9.04 |
 | A to X rise / fall, ns | 61.69 / 50.52 | 175.9 / 167 |
-| X transition rise / fall, ns (A switching) | 0.1484 / 0.0969 | 0.188 / 0.146 |
-| internal energy X rise / fall, fJ (A switching) | 111.538 / 104.834 | 63.998 / 65.726 |
+| X transition rise / fall, ns (A switching) | 0.1484 / 0.097 | 0.188 / 0.146 |
+| internal energy X rise / fall, fJ (A switching) | 111.538 / 104.865 | 64.004 / 65.662 |
 | leakage, mean over states, pW | 276.2 | 53.2 |
 
 ## Leakage per state, pW

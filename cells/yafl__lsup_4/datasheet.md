@@ -58,7 +58,7 @@ Reference point (tt: input slew 60 ns, load 16.0 fF; ss: input slew 200 ns, load
 | C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 4.00 / 6.80 | 4.02 / 9.01 |
 | A to X rise / fall, ns | 61.86 / 50.7 | 176.2 / 167.3 |
 | X transition rise / fall, ns (A switching) | 0.1681 / 0.1204 | 0.2079 / 0.177 |
-| internal energy X rise / fall, fJ (A switching) | 122.922 / 116.175 | 75.147 / 76.441 |
+| internal energy X rise / fall, fJ (A switching) | 122.922 / 116.150 | 75.124 / 76.440 |
 | leakage, mean over states, pW | 285.2 | 62.0 |
 
 ## Leakage per state, pW

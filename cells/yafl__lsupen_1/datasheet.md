@@ -53,7 +53,7 @@ Reference point (tt: input slew 60 ns (EN: 0.6 ns), load 4.0 fF; ss: input slew 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 4.07 / 6.16 | 4.26 / 8.04 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 4.07 / 6.16 | 4.26 / 8.09 |
 | C(EN) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.15 / 2.27 | 2.11 / 2.23 |
 | A to X rise / fall, ns | 62.6 / 50.61 | 177.5 / 167.5 |
 | X transition rise / fall, ns (A switching) | 0.1425 / 0.0861 | 0.1839 / 0.131 |

@@ -59,14 +59,14 @@ Reference point (tt: input slew 60 ns (EN: 0.6 ns), load 16.0 fF; ss: input slew
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 4.07 / 6.17 | 4.26 / 8.06 |
-| C(EN) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.15 / 2.27 | 2.11 / 2.24 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 4.07 / 6.15 | 4.26 / 8.05 |
+| C(EN) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.15 / 2.27 | 2.11 / 2.23 |
 | A to X rise / fall, ns | 62.87 / 50.89 | 177.9 / 167.9 |
-| X transition rise / fall, ns (A switching) | 0.1703 / 0.1206 | 0.2114 / 0.178 |
-| internal energy X rise / fall, fJ (A switching) | 125.102 / 118.752 | 76.156 / 78.363 |
-| EN to X rise / fall, ns | 20.86 / 0.7254 | 37.89 / 0.8995 |
-| X transition rise / fall, ns (EN switching) | 0.1375 / 0.08533 | 0.1869 / 0.1006 |
-| internal energy X rise / fall, fJ (EN switching) | 73.361 / 42.007 | 51.805 / 41.308 |
+| X transition rise / fall, ns (A switching) | 0.1703 / 0.1208 | 0.2114 / 0.178 |
+| internal energy X rise / fall, fJ (A switching) | 125.102 / 118.746 | 76.114 / 78.288 |
+| EN to X rise / fall, ns | 20.86 / 0.7253 | 37.89 / 0.8997 |
+| X transition rise / fall, ns (EN switching) | 0.1375 / 0.08527 | 0.1869 / 0.1006 |
+| internal energy X rise / fall, fJ (EN switching) | 73.361 / 42.022 | 51.805 / 41.302 |
 | leakage, mean over states, pW | 70.1 | 44.6 |
 
 ## Leakage per state, pW

@@ -65,14 +65,14 @@ Reference point (tt: input slew 60 ns, load 4.0 fF; ss: input slew 200 ns, load 
 | C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.90 / 1.89 | 1.90 / 1.83 |
 | C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.82 / 1.75 | 1.79 / 1.69 |
 | CLK to Q rise / fall, ns | 416.9 / 544.9 | 1626 / 1998 |
-| Q transition rise / fall, ns | 60.73 / 46.52 | 235.1 / 207.3 |
-| setup D rise / fall, ns | 184.7 / 98.28 | 583 / 245.8 |
-| hold D rise / fall, ns | -37.51 / 8.359 | -121.9 / 31.76 |
+| Q transition rise / fall, ns | 60.73 / 46.84 | 235.1 / 207.3 |
+| setup D rise / fall, ns | 184.5 / 99.77 | 583 / 246.4 |
+| hold D rise / fall, ns | -37.48 / 8.467 | -121.9 / 31.58 |
 | hold method (D rise; D fall) | degradation, glitch-peak; degradation | degradation, glitch-peak; degradation |
 | stated clock, kHz | 100 | 5 |
-| energy/cycle, 100 % activity, fJ | 8.699 | 9.330 |
-| energy/cycle, 0 % activity D=0 / D=1, fJ | 4.473 / 4.512 | 5.034 / 5.136 |
-| CLK driver energy per cycle, fJ | 0.477 | 0.476 |
+| energy/cycle, 100 % activity, fJ | 8.697 | 9.351 |
+| energy/cycle, 0 % activity D=0 / D=1, fJ | 4.473 / 4.512 | 5.035 / 5.081 |
+| CLK driver energy per cycle, fJ | 0.478 | 0.480 |
 | leakage, mean over states, pW | 11.8 | 4.2 |
 
 ## Leakage per state, pW

@@ -55,16 +55,16 @@ Reference point (tt: input slew 60 ns, load 2.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 6.53 / 6.50 | 6.42 / 6.38 |
-| C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.06 / 2.05 | 1.98 / 1.97 |
-| CLK to Q rise / fall, ns | 159.6 / 223.6 | 842.5 / 758.8 |
-| Q transition rise / fall, ns | 51.58 / 46.73 | 205.7 / 281.6 |
-| setup D rise / fall, ns | 162 / 401.9 | 921 / 936.8 |
-| hold D rise / fall, ns | -3.719 / -290 | -420.1 / -720.2 |
+| C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 6.53 / 6.51 | 6.42 / 6.38 |
+| C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.06 / 2.05 | 1.98 / 1.98 |
+| CLK to Q rise / fall, ns | 159.6 / 223.6 | 843.6 / 758.7 |
+| Q transition rise / fall, ns | 51.58 / 46.73 | 204.8 / 281.6 |
+| setup D rise / fall, ns | 161.9 / 401.9 | 919.9 / 936.9 |
+| hold D rise / fall, ns | -3.709 / -290.1 | -425.3 / -721.1 |
 | hold method (D rise; D fall) | degradation; degradation | degradation; degradation |
 | stated clock, kHz | 100 | 5 |
 | energy/cycle, 100 % activity, fJ | 4.287 | 5.602 |
-| energy/cycle, 0 % activity D=0 / D=1, fJ | 3.273 / 0.075 | 3.733 / 0.500 |
+| energy/cycle, 0 % activity D=0 / D=1, fJ | 3.272 / 0.075 | 3.733 / 0.500 |
 | CLK driver energy per cycle, fJ | 1.640 | 1.616 |
 | leakage, mean over states, pW | 7.8 | 2.6 |
 

@@ -56,15 +56,15 @@ Reference point (tt: input slew 60 ns, load 4.0 fF; ss: input slew 200 ns, load 
 | | tt | ss |
 |---|---|---|
 | C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 9.79 / 9.76 | 9.67 / 9.49 |
-| C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.48 / 1.49 | 1.42 / 1.44 |
+| C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.48 / 1.49 | 1.42 / 1.43 |
 | CLK to Q rise / fall, ns | 114 / 181.8 | 377.6 / 584.7 |
-| Q transition rise / fall, ns | 50.97 / 39.5 | 168.3 / 228 |
-| setup D rise / fall, ns | 61 / 285.4 | 427 / 722.6 |
-| hold D rise / fall, ns | -23.1 / -238.1 | -187.5 / -621.4 |
+| Q transition rise / fall, ns | 50.97 / 39.54 | 168.4 / 228 |
+| setup D rise / fall, ns | 61 / 285.5 | 417.9 / 723.3 |
+| hold D rise / fall, ns | -23.06 / -238.1 | -190.9 / -620.8 |
 | hold method (D rise; D fall) | degradation; degradation, glitch-peak | degradation; degradation, glitch-peak |
 | stated clock, kHz | 100 | 5 |
-| energy/cycle, 100 % activity, fJ | 3.844 | 4.325 |
-| energy/cycle, 0 % activity D=0 / D=1, fJ | 2.589 / 0.104 | 2.969 / 0.639 |
+| energy/cycle, 100 % activity, fJ | 3.836 | 4.326 |
+| energy/cycle, 0 % activity D=0 / D=1, fJ | 2.589 / 0.104 | 2.970 / 0.639 |
 | CLK driver energy per cycle, fJ | 2.470 | 2.428 |
 | leakage, mean over states, pW | 9.2 | 2.9 |
 
@@ -79,6 +79,6 @@ Reference point (tt: input slew 60 ns, load 4.0 fF; ss: input slew 200 ns, load 
 | CLK&D&Q | 8.0 | 2.7 |
 | CLK&!D&Q | 11.2 | 3.1 |
 | !CLK&!D&Q | 6.4 | 2.9 |
-| !CLK&D&Q | 10.2 | 3.2 |
+| !CLK&D&Q | 10.2 | 3.3 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.
