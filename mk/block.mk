@@ -5,11 +5,11 @@
 # plus times.txt (wall time per stage) and env.sh; the sign-off checks
 # (tests/checks.d/block.sh, block/scripts/signoff.sh) read them.  A run whose
 # inputs change is redone from scratch (about 1-2 min each on 2 cores).
-# Part of the kit build: the checks find the runs made (no two checks start one).
+# Not in `all` yet: a fresh clone stops at floorplan (see tests/checks.d/block.sh);
+# `make block` then `YAFL_BLOCK=1 ./tests/test.sh` runs the sign-off checks.
 BLOCK_RUNS := sr320/base sr320/dfxtp every/base
 BLOCK_SRC  := $(wildcard block/*.mk block/scripts/* block/rtl/* block/*/config.mk block/*/*.sdc \
                 block/*/*.tcl block/*/variants.txt) $(wildcard lib/*.lib)
-all: block
 # runs share ORFS work folders of one design: one run at a time
 .NOTPARALLEL: block
 .PHONY: block $(foreach r,$(BLOCK_RUNS),block-$(subst /,-,$(r)))

@@ -195,7 +195,10 @@ dfxtp_1, and a block that uses every cell. Sign-off (`tests/checks.d/block.sh`):
 - Icarus gate-level simulation of the routed netlist;
 - ngspice of one whole chain (20 flops and its up-shifter) against Icarus at 0.5 V tt.
 
-Each check has a planted fault. See `block/README.md`.
+Each check has a planted fault. See `block/README.md`. **Not in CI yet.** In a fresh clone,
+the ORFS floorplan stage stops with "No rule to make target 2_1_floorplan.sdc". In a tree
+that ran the flow before, it passes: DRC 0/0, LVS match, GLS and chain pass. `make block`
+then `YAFL_BLOCK=1 ./tests/test.sh` runs the block checks.
 
 ## Checks (what `./tests/test.sh` runs)
 
