@@ -10,21 +10,10 @@ usage: check.py resim LIB CHARDIR CORNER      re-simulated arc vs the table, 10 
 Exit 0 = pass, 1 = the check found a fault, 2 = tool or input failure.
 """
 import glob, json, os, re, sys
-import libread
+import libread, results
 
 TOL = 0.10          # re-simulated value against the table's interpolation
 DATE = re.compile(r'^\s*date\s*:.*$', re.M)
-
-
-def interp(xs, ys, table, x, y):
-    def seg(v, vs):
-        k = max(0, min(len(vs) - 2, sum(1 for a in vs if a <= v) - 1))
-        return k, k + 1, (v - vs[k]) / (vs[k + 1] - vs[k])
-    i0, i1, fx = seg(x, xs)
-    j0, j1, fy = seg(y, ys)
-    a = table[i0][j0] * (1 - fy) + table[i0][j1] * fy
-    b = table[i1][j0] * (1 - fy) + table[i1][j1] * fy
-    return a * (1 - fx) + b * fx
 
 
 def checked_arc(doc):
@@ -70,7 +59,7 @@ def resim(a):
         errs = []
         for name, v in sorted(sim.items()):
             i1, i2, vals = libread.table(t.one(name))
-            tab = interp(i1, i2, vals, slew * 1e9, load * 1e12)
+            tab = results.interp(i1, i2, vals, slew * 1e9, load * 1e12)
             e = abs(tab - v * 1e9) / (v * 1e9)
             errs.append("%s %.1f%%" % (name, 100 * e))
             worst = max(worst, e); n += 1

@@ -5,8 +5,8 @@ specify view, the datasheet, the comparison report and the checks.
 Times in s, capacitances in F, energies in J, powers in W (SI throughout;
 the writers convert to Liberty units).
 """
-import json, os
-import plan, bench
+import json
+import bench
 
 
 def load(path):
@@ -19,6 +19,21 @@ def _grid(raw, key, col, ni, nj, idx_i=None, idx_j=None):
     idx_j = idx_j or list(range(nj))
     d = raw.get(key, {})
     return [[(d.get("%d,%d" % (a, b)) or [None] * (col + 1))[col] for b in idx_j] for a in idx_i]
+
+
+def interp(xs, ys, table, x, y):
+    """Bilinear interpolation (and extrapolation) in table[i][j] over xs x ys,
+    between the two nearest indices, as an STA tool does."""
+    def seg(v, vs):
+        if len(vs) == 1:
+            return 0, 0, 0.0
+        k = max(0, min(len(vs) - 2, sum(1 for a in vs if a <= v) - 1))
+        return k, k + 1, (v - vs[k]) / (vs[k + 1] - vs[k])
+    i0, i1, fx = seg(x, xs)
+    j0, j1, fy = seg(y, ys)
+    a = table[i0][j0] * (1 - fy) + table[i0][j1] * fy
+    b = table[i1][j0] * (1 - fy) + table[i1][j1] * fy
+    return a * (1 - fx) + b * fx
 
 
 def _mean(xs):

@@ -23,21 +23,6 @@ REF = "sky130_fd_sc_hd__dfxtp_1"
 
 
 # ------------------------------------------------------------------ helpers
-def interp(xs, ys, table, x, y):
-    """Bilinear interpolation (and extrapolation) in table[i][j] over xs x ys,
-    as an STA tool does between the two nearest indices."""
-    def seg(v, vs):
-        if len(vs) == 1:
-            return 0, 0, 0.0
-        k = max(0, min(len(vs) - 2, sum(1 for a in vs if a <= v) - 1))
-        return k, k + 1, (v - vs[k]) / (vs[k + 1] - vs[k])
-    i0, i1, fx = seg(x, xs)
-    j0, j1, fy = seg(y, ys)
-    a = table[i0][j0] * (1 - fy) + table[i0][j1] * fy
-    b = table[i1][j0] * (1 - fy) + table[i1][j1] * fy
-    return a * (1 - fx) + b * fx
-
-
 def epc(fig, case):
     """Energy per cycle (fJ); marked when the flop did not follow D at that clock."""
     e = fig["epc"][case]
@@ -95,7 +80,7 @@ def at_ref(d):
                tr_r=t["rise"]["trans"][rs][rl], tr_f=t["fall"]["trans"][rs][rl])
     for kind in ("setup", "hold"):
         for e in "rf":
-            fig["%s_%s" % (kind, e)] = interp(cs, cs, t["%s_%s" % (kind, e)], s, s)
+            fig["%s_%s" % (kind, e)] = results.interp(cs, cs, t["%s_%s" % (kind, e)], s, s)
             m = t["%s_%s_method" % (kind, e)]
             fig["%s_%s_m" % (kind, e)] = sorted({x for row in m for x in row})
     c = t["caps"]
