@@ -42,7 +42,7 @@ cells/%.lef: $(B)/cells/%.gds
 
 # ---- extraction: LVS netlist and R+C netlist
 ext: $(foreach c,$(CELLS),$(B)/ext/$(c)/$(c).pex.spice)
-$(B)/ext/%.pex.spice: $(B)/cells/%.gds
+$(B)/ext/%.pex.spice: $(B)/cells/%.gds checks/extract.sh checks/extract.tcl
 	@c=$(notdir $*); echo "[ext] $$c"; \
 	bash checks/extract.sh $(B)/cells/$$c $$c $(B)/ext/$$c >/dev/null
 

@@ -128,7 +128,9 @@ def sop(ins, tt):
         terms = merged
     cover = lambda p, k: all(p[i] is None or p[i] == k[i] for i in range(n))
     chosen, left = [], set(ones)
-    for p in sorted(primes, key=lambda p: sum(x is None for x in p), reverse=True):
+    # ties in order of the implicant's text: set order follows hash(None), which
+    # changes from run to run (the function string must be reproducible)
+    for p in sorted(primes, key=lambda p: (-sum(x is None for x in p), str(p))):
         if any(cover(p, k) for k in left):
             chosen.append(p); left -= {k for k in left if cover(p, k)}
     lit = lambda p: "&".join((ins[i] if p[i] else "!" + ins[i]) for i in range(n) if p[i] is not None)

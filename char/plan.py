@@ -52,16 +52,19 @@ PHK_NLDM = 4
 # benches lengthen it by 3x until the output settles, so it only costs runs.
 U0 = {"tt": 150e-9, "ss": 700e-9}
 
-# Time step: tmax = u / NSTEP for table points, u / NSTEP_SEARCH for the
-# constraint searches (pass/fail only).  With the tolerances of bench.TOL the
-# results move by under 0.2 % (tables) and 2 ns (constraints) against
-# u/100.  Bisection stops at EPS * nominal clk-to-Q.
+# Time step: tmax = u / NSTEP for table points and constraint searches.  With
+# the tolerances of bench.TOL the tables move by under 0.2 % against u/100.
+# Searches stop when the bracket is narrower than EPS * nominal clk-to-Q.
+# They used to stop early at |f| <= 0.5 % with tmax = u/10: with slow edges f
+# is flat in tau, so that stop landed anywhere in a stretch up to 20 ns wide at
+# ss and two extractions of one cell (Magic's output order varies) gave setup
+# values 18 ns apart; run to the bracket, they agree within EPS * nominal.
 NSTEP = 25
-NSTEP_SEARCH = 10
+NSTEP_SEARCH = 25
 EPS = 0.01
 DEGRADE = 1.10                     # 10 % clk-to-Q degradation rule
-FTOL = 0.005                       # searches stop when |f| <= FTOL (f: relative
-                                   # clk-to-Q excess, or glitch excess / VDD)
+FTOL = 0.0                         # early stop at |f| <= FTOL: off (see above)
+                                   # (f: relative clk-to-Q excess, or glitch excess / VDD)
 GLITCH = 0.10                      # glitch-peak rule: 10 % of VDD
 CLIFF = 1.05   # hold by degradation counts as converged only if the last passing
                # point shows at least 5 % clk-to-Q growth (else: glitch-peak)

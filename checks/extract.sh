@@ -23,6 +23,25 @@ if [ $st -ne 0 ] || grep -qE "ERROR|^Error|couldn.t be (found|read)" "$out/$cell
     grep -E "ERROR|^Error|couldn.t be (found|read)" "$out/$cell.extract.log" | head -5 >&2
     exit 1
 fi
+# The R+C netlist in a canonical form.  Magic writes the coupling and ground
+# capacitors in an order (and with fifth-digit sums) that changes from run to
+# run and with the path of the tree; ngspice's round-off follows the order, and
+# the characterisation's committed Liberty must regenerate equal.  So: each
+# capacitor's two nodes in name order, values to 3 significant digits (far
+# below the extraction's own accuracy), lines sorted by nodes, renumbered.
+canon_caps() {
+    awk 'BEGIN{OFS=" "}
+         /^C[0-9]+ / && NF == 4 {
+             a = $2; b = $3; if (b < a) { t = a; a = b; b = t }
+             v = $4; u = ""; if (v ~ /[a-zA-Z]$/) { u = substr(v, length(v)); v = substr(v, 1, length(v) - 1) }
+             printf "%s %s %s%s\n", a, b, sprintf("%.3g", v) + 0, u > "/dev/stderr"; next }
+         { print }' "$1" 2>"$1.caps" >"$1.rest" || return 1
+    awk '/^\.ends/{exit} {print}' "$1.rest" >"$1.new"
+    LC_ALL=C sort -k1,1 -k2,2 -k3,3g "$1.caps" | awk '{print "C" NR-1, $1, $2, $3}' >>"$1.new"
+    awk 'f{print} /^\.ends/{f=1; print}' "$1.rest" >>"$1.new"
+    mv "$1.new" "$1"; rm -f "$1.caps" "$1.rest"
+}
+[ -s "$out/$cell.pex.spice.tmp" ] && { canon_caps "$out/$cell.pex.spice.tmp" || exit 1; }
 # port labels of the cell: a label line followed by a "port N ..." line
 ports=$(awk '/^[fr]?label /{n=$NF; next} /^port /{if(n!="")print n} {n=""}' \
         "$magdir/$cell.mag" | sort -u | tr '\n' ' ')

@@ -13,8 +13,18 @@
 | dfxtp_1 Liberty at 0.5 V (comparison only) | `build/char/<corner>/sky130_fd_sc_hd__dfxtp_1.lib` | never |
 
 CI (`./tests/test.sh`) regenerates everything and `char_regen` compares the committed copies
-with the regenerated ones (only `date` lines are ignored). After changing a cell, run
-`make char-update` and commit what it lists.
+with the regenerated ones: text, structure, table indices and functions must be equal, and
+every number must agree within the resolution of the measurement that made it (below).
+After changing a cell, run `make char-update` and commit what it lists.
+
+**Why not byte-equal.** Magic writes an extraction's R and C elements in an order (and with
+last-digit sums) that changes from run to run and with the path of the tree; ngspice's
+round-off follows that order. Two clean extractions of one cell therefore give slightly
+different tables. `char/check.py` states each tolerance beside its reason: delays,
+transitions, pin caps and leakage 2 %; internal energies 5 % or 0.1 fJ; setup and hold
+2 x EPS x the cell's nominal clk-to-Q at that corner (each search ends with the boundary in a
+bracket narrower than EPS x nominal). A halved delay, a changed digit or a stale view is far
+outside these (planted faults `char_fault_regen`, `damage_libhalf_compare_*`).
 
 ## What a cell is (nothing declared per cell)
 
@@ -56,7 +66,9 @@ scales the load axis.
   constraint tables), at the reference load: the 10 % clk-to-Q degradation rule. The search
   brackets the boundary, then uses regula falsi with the Illinois rule on
   f = (clk-to-Q - 1.1 nominal)/nominal (bisection where f is not known on the failing side), and
-  stops at |f| <= 0.5 % or a bracket under 1 % of clk-to-Q. Neighbouring points seed the bracket.
+  stops when the bracket is under 1 % of clk-to-Q (time step u/25, as the tables). An
+  earlier early stop at |f| <= 0.5 % landed anywhere in the flat stretch of f that slow edges
+  give, and moved setup by up to 18 ns at ss between two extractions of one cell. Neighbouring points seed the bracket.
   **Hold** first by degradation; where that does not resolve (the last passing point is less
   than 5 % degraded, i.e. a cliff: the output flips before it slows down, as the paper reports
   for TSPC17-V2), hold by the glitch-peak rule (paper V-B): the D change after the clock may move
