@@ -23,8 +23,9 @@ proc yafl::tspc17_drive_sizes {drive} {
     switch -- $drive {
         1 { return {copies 1 m11 {1 0.42} m12 {0.42 0.15} m13 {0.42 0.15} f16 2 f17 1} }
         2 { return {copies 1 m11 {1 0.63} m12 {0.42 0.25} m13 {0.55 0.25} f16 3 f17 2} }
+        4 { return {copies 1 m11 {1 0.84} m12 {0.42 0.25} m13 {0.55 0.25} f16 4 f17 3} }
     }
-    error "tspc17: drive $drive not available (1 or 2)"
+    error "tspc17: drive $drive not available (1, 2 or 4)"
 }
 
 proc yafl::tspc17_defaults {} {
