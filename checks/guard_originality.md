@@ -34,6 +34,7 @@ distance = XOR / (our area + kit area) on those layers: 0 is a copy, 1 nothing s
 | `yafl__tgl24_2` | `sky130_fd_sc_hd__dfsbp_2` | R0 | 6.457 | 9.360 | 13.616 | 7.938 | 37.371 | 0.399 |
 | `yafl__tspc17v1_1` | `sky130_fd_sc_hd__bufbuf_16` | R0 | 11.878 | 10.845 | 13.368 | 6.864 | 42.955 | 0.417 |
 | `yafl__tspc17v1_2` | `sky130_fd_sc_hd__fah_1` | R0 | 10.442 | 10.928 | 14.520 | 8.101 | 43.990 | 0.429 |
+| `yafl__tspc17v1_4` | `sky130_fd_sc_hd__sdfstp_2` | MY | 8.523 | 11.806 | 16.117 | 7.439 | 43.885 | 0.420 |
 | `yafl__tspc17v2_1` | `sky130_fd_sc_hd__fa_4` | MY | 7.779 | 9.788 | 11.715 | 4.886 | 34.167 | 0.410 |
 | `yafl__tspc17v2_2` | `sky130_fd_sc_hd__mux2_8` | MY | 9.050 | 9.523 | 10.001 | 6.591 | 35.164 | 0.408 |
 | `yafl__tspc17v2_4` | `sky130_fd_sc_hd__bufinv_16` | MY | 10.057 | 10.161 | 13.649 | 5.897 | 39.764 | 0.403 |

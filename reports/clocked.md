@@ -9,6 +9,7 @@ The kit's dfxtp_1 is read in place from the kit's spice, for comparison.
 | yafl__tgl24_2 | 12 | 24 | 0.50 | MC1 MC2 MC3 MC4 MM1 MM2 MM6 MM7 MS1 MS2 MS6 MS7 |
 | yafl__tspc17v1_1 | 4 | 17 | 0.24 | M10 M13 M2 M7 |
 | yafl__tspc17v1_2 | 4 | 17 | 0.24 | M10 M13 M2 M7 |
+| yafl__tspc17v1_4 | 4 | 17 | 0.24 | M10 M13 M2 M7 |
 | yafl__tspc17v2_1 | 5 | 17 | 0.29 | M10 M13 M2 M7 M9 |
 | yafl__tspc17v2_2 | 5 | 17 | 0.29 | M10 M13 M2 M7 M9 |
 | yafl__tspc17v2_4 | 5 | 17 | 0.29 | M10 M13 M2 M7 M9 |
