@@ -12,13 +12,17 @@
 #   C  slave+output :     n  GND|M13 CLK|QN    QB|M12 LKP|QN|M15 Q|GND|M17 QB|Q...
 #                         p  VPWR|M11 LKP|QB(~QB)|M14 Q|VPWR|M16 QB|Q|M16 QB|...
 # Long nets: CLK on RL, LKP on RU, SP on RP (+ an li jumper into row L).
-# Drive scales block C (M11-M13 and the M16/M17 fingers); X4 also doubles
-# the master (two copies of A+B sharing SP, LKP, CLK and D).
+# Drive scales block C (M11-M13 and the M16/M17 fingers).  `copies 2` would
+# draw the master twice (sharing SP, LKP, CLK; D not routed between copies);
+# no drive uses it: X4 keeps one master (a wider M8/M10 was slower in simulation).
 #---------------------------------------------------------------------------
 
 # Sizes that depend on drive (W/L in um; f = fingers of 0.42).  Derived by
 # simulating the hand CDL: X2/X4 drive 2x/4x the X1 load (2 fF) within 20% of
 # X1's clk-to-Q at 0.5 V tt; the longer M12/M13 are stronger (lvt L=0.25 vs 0.15).
+# X4: a bigger M11+M13 (1.26/0.84) or M8/M10 (1.1) loads LKP/SP more than it gains, so
+# only M11 (one 0.84 finger; two fingers do not fit the row-L LKP bar) and the
+# output grow.
 proc yafl::tspc17_drive_sizes {drive} {
     switch -- $drive {
         1 { return {copies 1 m11 {1 0.42} m12 {0.42 0.15} m13 {0.42 0.15} f16 2 f17 1} }
