@@ -5,7 +5,8 @@
 //                                                          +-> clkbuf_2 -> f2, f3
 //                                                          +-> clkbuf_1 -> clkinv_2 -> clkinv_1 -> f4, f5
 // Data (island): D -> buf_1 -> f0 (tspc17v2_1) -> buf_2 -> f1 (tspc17v2_2) -> buf_4
-//   -> f2 (tspc17v1_1) -> buf_8 -> f3 (tspc17v1_2) -> f4 (tgl24_1) -> f5 (tgl24_2) = q
+//   -> f2 (tspc17v1_1) -> buf_8 -> f3 (tspc17v1_2) -> f4 (tgl24_1) -> f5 (tgl24_2)
+//   -> f6 (tspc17v2_4) -> f7 (tspc17v1_4) = q
 // Outputs: q -> isolo_{1,2,4} (SLEEP clamps 0) -> lsup_{1,2,4}   -> Q[0..2]
 //          q -> isohi_{1,2,4} (SLEEP clamps 1) -> lsupen_{1,2,4} -> Q[3..5] (EN, 1.8 V)
 // Every even number of inversions on the clock path: all flops take the rising CLK.
@@ -26,7 +27,7 @@ module yafl_every (
     yafl__clkinv_2 u_ck6 (.A(cc),  .Y(cd));
     yafl__clkinv_1 u_ck7 (.A(cd),  .Y(ce));
 
-    wire d0, q0, d1, q1, d2, q2, d3, q3, q4, q;
+    wire d0, q0, d1, q1, d2, q2, d3, q3, q4, q5, q6, q;
     yafl__buf_1       u_b0 (.A(D),  .X(d0));
     yafl__tspc17v2_1  u_f0 (.CLK(ca), .D(d0), .Q(q0));
     yafl__buf_2       u_b1 (.A(q0), .X(d1));
@@ -36,7 +37,9 @@ module yafl_every (
     yafl__buf_8       u_b3 (.A(q2), .X(d3));
     yafl__tspc17v1_2  u_f3 (.CLK(cb), .D(d3), .Q(q3));
     yafl__tgl24_1     u_f4 (.CLK(ce), .D(q3), .Q(q4));
-    yafl__tgl24_2     u_f5 (.CLK(ce), .D(q4), .Q(q));
+    yafl__tgl24_2     u_f5 (.CLK(ce), .D(q4), .Q(q5));
+    yafl__tspc17v2_4  u_f6 (.CLK(ca), .D(q5), .Q(q6));
+    yafl__tspc17v1_4  u_f7 (.CLK(cb), .D(q6), .Q(q));
 
     wire [5:0] iso;
     yafl__isolo_1 u_i0 (.A(q), .SLEEP(SLEEP), .X(iso[0]));

@@ -27,7 +27,7 @@ module yafl__buf_1 (
     assign X = (A);
 
     specify
-        (A +=> X) = (109.261:109.261:467.126, 114.024:114.024:407.282);
+        (A +=> X) = (109.250:109.250:467.126, 114.031:114.031:407.282);
     endspecify
 endmodule
 `endcelldefine

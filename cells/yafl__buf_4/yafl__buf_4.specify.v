@@ -27,7 +27,7 @@ module yafl__buf_4 (
     assign X = (A);
 
     specify
-        (A +=> X) = (155.309:155.309:731.640, 176.829:176.829:553.531);
+        (A +=> X) = (155.306:155.306:731.613, 176.802:176.802:553.521);
     endspecify
 endmodule
 `endcelldefine

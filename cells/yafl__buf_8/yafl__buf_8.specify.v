@@ -27,7 +27,7 @@ module yafl__buf_8 (
     assign X = (A);
 
     specify
-        (A +=> X) = (148.545:148.545:690.717, 167.594:167.594:528.087);
+        (A +=> X) = (148.548:148.548:690.761, 167.602:167.602:527.979);
     endspecify
 endmodule
 `endcelldefine

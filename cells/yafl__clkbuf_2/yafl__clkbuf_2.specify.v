@@ -27,7 +27,7 @@ module yafl__clkbuf_2 (
     assign X = (A);
 
     specify
-        (A +=> X) = (122.770:122.770:552.478, 133.365:133.365:443.875);
+        (A +=> X) = (122.783:122.783:552.551, 133.383:133.383:443.918);
     endspecify
 endmodule
 `endcelldefine

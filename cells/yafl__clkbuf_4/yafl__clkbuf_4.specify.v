@@ -27,7 +27,7 @@ module yafl__clkbuf_4 (
     assign X = (A);
 
     specify
-        (A +=> X) = (115.209:115.209:505.973, 123.367:123.367:416.675);
+        (A +=> X) = (115.209:115.209:505.979, 123.352:123.352:416.675);
     endspecify
 endmodule
 `endcelldefine

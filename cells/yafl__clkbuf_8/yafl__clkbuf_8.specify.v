@@ -27,7 +27,7 @@ module yafl__clkbuf_8 (
     assign X = (A);
 
     specify
-        (A +=> X) = (114.711:114.711:502.129, 122.615:122.615:415.091);
+        (A +=> X) = (114.715:114.715:502.150, 122.604:122.604:415.101);
     endspecify
 endmodule
 `endcelldefine

@@ -27,7 +27,7 @@ module yafl__clkinv_1 (
     assign Y = (~A);
 
     specify
-        (A -=> Y) = (63.045:63.045:193.461, 64.247:64.247:284.293);
+        (A -=> Y) = (63.041:63.041:193.466, 64.245:64.245:284.285);
     endspecify
 endmodule
 `endcelldefine

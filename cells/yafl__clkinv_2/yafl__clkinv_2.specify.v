@@ -27,7 +27,7 @@ module yafl__clkinv_2 (
     assign Y = (~A);
 
     specify
-        (A -=> Y) = (59.893:59.893:184.718, 61.510:61.510:266.088);
+        (A -=> Y) = (59.894:59.894:184.721, 61.513:61.513:266.100);
     endspecify
 endmodule
 `endcelldefine

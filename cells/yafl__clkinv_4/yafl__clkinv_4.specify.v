@@ -27,7 +27,7 @@ module yafl__clkinv_4 (
     assign Y = (~A);
 
     specify
-        (A -=> Y) = (59.887:59.887:184.571, 61.495:61.495:265.918);
+        (A -=> Y) = (59.888:59.888:184.577, 61.496:61.496:265.926);
     endspecify
 endmodule
 `endcelldefine

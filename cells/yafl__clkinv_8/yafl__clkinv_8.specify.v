@@ -27,7 +27,7 @@ module yafl__clkinv_8 (
     assign Y = (~A);
 
     specify
-        (A -=> Y) = (60.011:60.011:184.931, 61.610:61.610:266.621);
+        (A -=> Y) = (60.011:60.011:184.927, 61.610:61.610:266.620);
     endspecify
 endmodule
 `endcelldefine

@@ -26,11 +26,11 @@ module yafl__isohi_1 (
     input  VGND;
     input  VNB;
 `endif
-    assign X = (SLEEP | A);
+    assign X = (A | SLEEP);
 
     specify
-        (A +=> X) = (125.785:125.785:570.104, 206.533:206.533:629.775);
-        (SLEEP +=> X) = (121.149:121.149:538.931, 191.201:191.201:591.646);
+        (A +=> X) = (125.789:125.789:570.123, 206.545:206.545:629.796);
+        (SLEEP +=> X) = (121.152:121.152:538.950, 191.209:191.209:591.672);
     endspecify
 endmodule
 `endcelldefine

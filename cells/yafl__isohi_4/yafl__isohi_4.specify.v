@@ -26,11 +26,11 @@ module yafl__isohi_4 (
     input  VGND;
     input  VNB;
 `endif
-    assign X = (SLEEP | A);
+    assign X = (A | SLEEP);
 
     specify
-        (A +=> X) = (171.051:171.051:826.718, 325.265:325.265:914.136);
-        (SLEEP +=> X) = (166.120:166.120:795.618, 309.842:309.842:876.068);
+        (A +=> X) = (171.039:171.039:826.647, 325.231:325.231:914.047);
+        (SLEEP +=> X) = (166.107:166.107:795.550, 309.828:309.828:875.994);
     endspecify
 endmodule
 `endcelldefine

@@ -29,7 +29,7 @@ module yafl__lsup_1 (
     assign X = (A);
 
     specify
-        (A +=> X) = (61.591:61.591:175.795, 50.421:50.421:166.800);
+        (A +=> X) = (61.594:61.594:175.803, 50.423:50.423:166.818);
     endspecify
 endmodule
 `endcelldefine

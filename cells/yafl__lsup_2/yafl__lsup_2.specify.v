@@ -29,7 +29,7 @@ module yafl__lsup_2 (
     assign X = (A);
 
     specify
-        (A +=> X) = (61.691:61.691:175.936, 50.524:50.524:166.995);
+        (A +=> X) = (61.692:61.692:175.939, 50.538:50.538:166.996);
     endspecify
 endmodule
 `endcelldefine

@@ -29,7 +29,7 @@ module yafl__lsup_4 (
     assign X = (A);
 
     specify
-        (A +=> X) = (61.858:61.858:176.167, 50.696:50.696:167.270);
+        (A +=> X) = (61.866:61.866:176.181, 50.696:50.696:167.276);
     endspecify
 endmodule
 `endcelldefine

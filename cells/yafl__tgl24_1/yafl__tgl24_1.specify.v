@@ -33,9 +33,9 @@ module yafl__tgl24_1 (
     buf b0 (Q, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (412.149:412.149:1581.810, 519.872:519.872:1925.190);
-        $setuphold(posedge CLK, posedge D, 185.474:185.474:593.483, -38.753:-38.753:-124.492, notifier);
-        $setuphold(posedge CLK, negedge D, 100.677:100.677:251.403, 7.695:7.695:32.609, notifier);
+        (posedge CLK => (Q +: D)) = (412.173:412.173:1582.060, 519.804:519.804:1924.880);
+        $setuphold(posedge CLK, posedge D, 185.443:185.443:588.720, -38.706:-38.706:-124.107, notifier);
+        $setuphold(posedge CLK, negedge D, 100.946:100.946:256.590, 7.961:7.961:34.500, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -33,9 +33,9 @@ module yafl__tgl24_2 (
     buf b0 (Q, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (416.894:416.894:1625.960, 544.865:544.865:1997.850);
-        $setuphold(posedge CLK, posedge D, 184.522:184.522:583.035, -37.480:-37.480:-121.903, notifier);
-        $setuphold(posedge CLK, negedge D, 99.772:99.772:246.395, 8.467:8.467:31.584, notifier);
+        (posedge CLK => (Q +: D)) = (416.840:416.840:1625.600, 544.798:544.798:1998.480);
+        $setuphold(posedge CLK, posedge D, 184.912:184.912:584.520, -37.307:-37.307:-107.918, notifier);
+        $setuphold(posedge CLK, negedge D, 100.579:100.579:257.976, 8.361:8.361:31.559, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -33,9 +33,9 @@ module yafl__tspc17v1_1 (
     buf b0 (Q, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (159.625:159.625:843.583, 223.604:223.604:758.722);
-        $setuphold(posedge CLK, posedge D, 161.866:161.866:919.943, -3.709:-3.709:-425.268, notifier);
-        $setuphold(posedge CLK, negedge D, 401.850:401.850:936.881, -290.094:-290.094:-721.148, notifier);
+        (posedge CLK => (Q +: D)) = (159.628:159.628:843.739, 223.622:223.622:759.059);
+        $setuphold(posedge CLK, posedge D, 163.176:163.176:924.019, -3.808:-3.808:-430.170, notifier);
+        $setuphold(posedge CLK, negedge D, 401.381:401.381:939.950, -292.948:-292.948:-726.654, notifier);
     endspecify
 endmodule
 `endcelldefine

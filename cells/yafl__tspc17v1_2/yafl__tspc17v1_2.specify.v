@@ -33,9 +33,9 @@ module yafl__tspc17v1_2 (
     buf b0 (Q, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (112.196:112.196:371.864, 212.176:212.176:650.755);
-        $setuphold(posedge CLK, posedge D, 160.218:160.218:903.997, -2.728:-2.728:-405.406, notifier);
-        $setuphold(posedge CLK, negedge D, 405.197:405.197:936.266, -319.834:-319.834:-779.570, notifier);
+        (posedge CLK => (Q +: D)) = (112.195:112.195:371.746, 212.246:212.246:650.883);
+        $setuphold(posedge CLK, posedge D, 161.175:161.175:911.920, -2.835:-2.835:-408.329, notifier);
+        $setuphold(posedge CLK, negedge D, 404.916:404.916:950.246, -321.495:-321.495:-785.406, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -33,9 +33,9 @@ module yafl__tspc17v2_1 (
     buf b0 (Q, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (161.813:161.813:850.369, 193.069:193.069:691.423);
-        $setuphold(posedge CLK, posedge D, 75.352:75.352:478.889, -23.841:-23.841:-197.002, notifier);
-        $setuphold(posedge CLK, negedge D, 283.594:283.594:708.719, -228.722:-228.722:-623.891, notifier);
+        (posedge CLK => (Q +: D)) = (161.813:161.813:849.827, 192.964:192.964:691.409);
+        $setuphold(posedge CLK, posedge D, 75.256:75.256:483.442, -23.940:-23.940:-200.439, notifier);
+        $setuphold(posedge CLK, negedge D, 284.396:284.396:722.539, -230.111:-230.111:-607.575, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -33,9 +33,9 @@ module yafl__tspc17v2_2 (
     buf b0 (Q, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (113.955:113.955:377.626, 181.799:181.799:584.713);
-        $setuphold(posedge CLK, posedge D, 61.002:61.002:417.927, -23.065:-23.065:-190.874, notifier);
-        $setuphold(posedge CLK, negedge D, 285.522:285.522:723.283, -238.082:-238.082:-620.815, notifier);
+        (posedge CLK => (Q +: D)) = (113.940:113.940:377.591, 181.770:181.770:584.668);
+        $setuphold(posedge CLK, posedge D, 61.149:61.149:430.984, -23.258:-23.258:-195.431, notifier);
+        $setuphold(posedge CLK, negedge D, 286.689:286.689:730.591, -239.886:-239.886:-625.577, notifier);
     endspecify
 endmodule
 `endcelldefine

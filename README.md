@@ -39,14 +39,14 @@ the `lef_*` check fails if the committed copy is stale.
 
 ## Cells
 
-| cell | function | sites | area (um²) | clocked/total | clk-to-Q rise/fall, R+C extraction, 0.5 V tt (ss) |
+| cell | function | sites | area (um²) | clocked/total | clk-to-Q rise/fall, R+C extraction, 0.5 V tt (ss), 60 (200) ns slew (datasheets, `make char`) |
 |---|---|---|---|---|---|
-| `yafl__tspc17v2_1` | TSPC17-V2 D flop, X1 | 22 | 27.53 | 5/17 | 140/171 ns (682/570 ns), 2 fF |
-| `yafl__tspc17v2_2` | TSPC17-V2 D flop, X2 | 24 | 30.03 | 5/17 | 90/160 ns (238/466 ns), 4 fF |
-| `yafl__tspc17v2_4` | TSPC17-V2 D flop, X4 | 25 | 31.28 | 5/17 | 132/193 ns (435/606 ns), 8 fF ¹ |
-| `yafl__tspc17v1_1` | TSPC17-V1 D flop, X1 | 26 | 32.53 | 4/17 | 137/201 ns (669/636 ns), 2 fF |
-| `yafl__tspc17v1_2` | TSPC17-V1 D flop, X2 | 27 | 33.78 | 4/17 | 88/190 ns (234/530 ns), 4 fF |
-| `yafl__tspc17v1_4` | TSPC17-V1 D flop, X4 | 28 | 35.03 | 4/17 | 130/224 ns (428/674 ns), 8 fF ¹ |
+| `yafl__tspc17v2_1` | TSPC17-V2 D flop, X1 | 22 | 27.53 | 5/17 | 161.8/193 ns (849.8/691.4 ns), 2 fF |
+| `yafl__tspc17v2_2` | TSPC17-V2 D flop, X2 | 24 | 30.03 | 5/17 | 113.9/181.8 ns (377.6/584.7 ns), 4 fF |
+| `yafl__tspc17v2_4` | TSPC17-V2 D flop, X4 | 25 | 31.28 | 5/17 | 130.2/192.7 ns (428.5/605 ns), 8 fF |
+| `yafl__tspc17v1_1` | TSPC17-V1 D flop, X1 | 26 | 32.53 | 4/17 | 159.6/223.6 ns (843.7/759.1 ns), 2 fF |
+| `yafl__tspc17v1_2` | TSPC17-V1 D flop, X2 | 27 | 33.78 | 4/17 | 112.2/212.2 ns (371.7/650.9 ns), 4 fF |
+| `yafl__tspc17v1_4` | TSPC17-V1 D flop, X4 | 28 | 35.03 | 4/17 | 128.1/223.1 ns (421.7/671.2 ns), 8 fF |
 | `yafl__tgl24_1` | TGL24 transmission-gate master-slave flop (baseline), X1 | 24 | 30.03 | 12/24 | see `reports/char_compare.md` |
 | `yafl__tgl24_2` | TGL24, X2 | 25 | 31.28 | 12/24 | see `reports/char_compare.md` |
 
@@ -63,9 +63,8 @@ faster. This comes from M11 at W=0.63, M12/M13 at L=0.25 (a longer lvt is strong
 3/2 output fingers. The X4 cells drive 8 fF at X1's clk-to-Q at 2 fF or faster
 (R+C, tt and ss) with X2's master, M12/M13 and clock load: only M11 (W=0.84) and the
 output (4/3 fingers) grow. M8/M10 at twice the width load SP and made the fall slower
-in simulation of the CDL. ¹ X4 figures: own bench (CLK slew 60/200 ns
-tt/ss, 50 %/50 %), not yet from `make char`; the same bench gives X1 165/193 ns
-(856/692 ns) for V2 and 163/224 ns (851/761 ns) for V1 at 2 fF.
+in simulation of the CDL. The extracted pattern test of every V1 drive fails at the sf
+corner (6 of 32 bits at 4 us); sf is not a corner of the kit (tt, ss), V2 passes it.
 
 ### Up-shifters (0.5 V island -> 1.8 V row)
 

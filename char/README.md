@@ -13,18 +13,19 @@
 | dfxtp_1 Liberty at 0.5 V (comparison only) | `build/char/<corner>/sky130_fd_sc_hd__dfxtp_1.lib` | never |
 
 CI (`./tests/test.sh`) regenerates everything and `char_regen` compares the committed copies
-with the regenerated ones: text, structure, table indices and functions must be equal, and
-every number must agree within the resolution of the measurement that made it (below).
-After changing a cell, run `make char-update` and commit what it lists.
+with the regenerated ones, byte for byte (only `date` lines are ignored). After changing a
+cell, run `make char-update` and commit what it lists.
 
-**Why not byte-equal.** Magic writes an extraction's R and C elements in an order (and with
-last-digit sums) that changes from run to run and with the path of the tree; ngspice's
-round-off follows that order. Two clean extractions of one cell therefore give slightly
-different tables. `char/check.py` states each tolerance beside its reason: delays,
-transitions, pin caps and leakage 2 %; internal energies 5 % or 0.1 fJ; setup and hold
-2 x EPS x the cell's nominal clk-to-Q at that corner (each search ends with the boundary in a
-bracket narrower than EPS x nominal). A halved delay, a changed digit or a stale view is far
-outside these (planted faults `char_fault_regen`, `damage_libhalf_compare_*`).
+**Why that can be byte-equal.** Magic writes an extraction's capacitors in an order (and with
+fifth-digit sums) that changes from run to run and with the path of the tree, and ngspice's
+round-off follows the order: two clean builds gave Liberty tables up to 0.5 % apart and, where
+a constraint search stopped early on a flat stretch, setup 18 ns apart. `checks/extract.sh`
+therefore writes the R+C netlist in a canonical form (each capacitor's nodes in name order,
+values to 3 significant digits, lines sorted), the searches run to their bracket, and the
+function string does not depend on Python's set order. Two builds in different folders now
+give identical netlists and identical views (all 32 cells, both corners, dfxtp_1 included).
+The small chance that a fifth-digit difference crosses a 3-digit rounding edge remains;
+`char_regen` then fails and names the view.
 
 ## What a cell is (nothing declared per cell)
 

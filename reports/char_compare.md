@@ -11,37 +11,37 @@ never shipped as a cell of this kit.
 
 Load 2.0 fF on Q; CLK and D slew 60 ns (20-80 %, linear ramps); energy per cycle at a 100 kHz clock (slow enough for dfxtp_1; it includes a period of leakage) over 4 cycles, 2.0 fF load. Setup and hold by the 10 % clk-to-Q degradation rule (hold by the glitch-peak rule where degradation does not resolve, marked g).
 
-| | yafl__tgl24_1 | yafl__tgl24_2 | yafl__tspc17v1_1 | yafl__tspc17v1_2 | yafl__tspc17v2_1 | yafl__tspc17v2_2 | dfxtp_1 (ext) | dfxtp_1 (sch) |
-|---|---|---|---|---|---|---|---|---|
-| clk-to-Q rise / fall, ns | 412.1 / 519.9 | 416.9 / 544.9 | 159.6 / 223.6 | 112.2 / 212.2 | 161.8 / 193.1 | 114 / 181.8 | 4248 / 3949 | 2530 / 2104 |
-| setup D rise / fall, ns | 185.5 / 100.7 | 184.5 / 99.77 | 161.9 / 401.9 | 160.2 / 405.2 | 75.35 / 283.6 | 61 / 285.5 | 1243 / 2778 | 701.8 / 1673 |
-| hold D rise / fall, ns | -38.75 g / 7.695 | -37.48 g / 8.467 | -3.709 / -290.1 | -2.728 / -319.8 g | -23.84 / -228.7 | -23.06 / -238.1 g | -276.6 g / -66.88 | -125 / -142.5 |
-| CLK capacitance, fF | 1.80 | 1.90 | 6.52 | 6.83 | 9.45 | 9.78 | 1.34 | 0.74 |
-| D capacitance, fF | 1.79 | 1.79 | 2.05 | 2.05 | 1.49 | 1.48 | 1.40 | 0.61 |
-| energy/cycle 100 % activity, fJ | 8.193 | 8.697 | 4.287 | 4.913 | 3.209 | 3.836 | 4.944 | 2.627 |
-| energy/cycle 0 % activity (D=0 / D=1), fJ | 4.388 / 4.444 | 4.473 / 4.512 | 3.272 / 0.075 | 3.523 / 0.100 | 2.417 / 0.080 | 2.589 / 0.104 | 2.483 / 2.483 | 1.078 / 1.078 |
-| CLK driver energy/cycle, fJ | 0.451 | 0.478 | 1.640 | 1.721 | 2.383 | 2.470 | 0.336 | 0.185 |
-| leakage (mean of 8 states), pW | 10.8 | 11.8 | 7.8 | 9.9 | 7.1 | 9.2 | 3.3 | 3.3 |
-| area, um2 | 30.03 | 31.28 | 32.53 | 33.78 | 27.53 | 30.03 | 20.02 | 20.02 |
-| clocked / total transistors | 12 / 24 | 12 / 24 | 4 / 17 | 4 / 17 | 5 / 17 | 5 / 17 | 12 / 24 | 12 / 24 |
+| | yafl__tgl24_1 | yafl__tgl24_2 | yafl__tspc17v1_1 | yafl__tspc17v1_2 | yafl__tspc17v1_4 | yafl__tspc17v2_1 | yafl__tspc17v2_2 | yafl__tspc17v2_4 | dfxtp_1 (ext) | dfxtp_1 (sch) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| clk-to-Q rise / fall, ns | 412.2 / 519.8 | 416.8 / 544.8 | 159.6 / 223.6 | 112.2 / 212.2 | 128.1 / 223.1 | 161.8 / 193 | 113.9 / 181.8 | 130.2 / 192.7 | 4252 / 3949 | 2530 / 2104 |
+| setup D rise / fall, ns | 185.4 / 100.9 | 184.9 / 100.6 | 163.2 / 401.4 | 161.2 / 404.9 | 163.6 / 402.8 | 75.26 / 284.4 | 61.15 / 286.7 | 65.83 / 285.9 | 1198 / 2772 | 680.4 / 1677 |
+| hold D rise / fall, ns | -38.71 g / 7.961 | -37.31 g / 8.361 | -3.808 / -292.9 | -2.835 / -321.5 g | -2.977 / -315.1 | -23.94 / -230.1 | -23.26 / -239.9 g | -23.45 / -237.3 g | -283.3 g / -160 | -125.6 / -156.3 |
+| CLK capacitance, fF | 1.80 | 1.90 | 6.52 | 6.83 | 6.82 | 9.45 | 9.79 | 9.78 | 1.34 | 0.74 |
+| D capacitance, fF | 1.79 | 1.79 | 2.05 | 2.05 | 2.05 | 1.48 | 1.48 | 1.48 | 1.40 | 0.61 |
+| energy/cycle 100 % activity, fJ | 8.199 | 8.710 | 4.288 | 4.909 | 5.690 | 3.210 | 3.838 | 4.613 | 4.950 | 2.627 |
+| energy/cycle 0 % activity (D=0 / D=1), fJ | 4.386 / 4.438 | 4.472 / 4.512 | 3.272 / 0.075 | 3.526 / 0.100 | 3.580 / 0.108 | 2.421 / 0.080 | 2.570 / 0.105 | 2.640 / 0.117 | 2.483 / 2.484 | 1.078 / 1.078 |
+| CLK driver energy/cycle, fJ | 0.451 | 0.477 | 1.641 | 1.719 | 1.719 | 2.382 | 2.469 | 2.470 | 0.335 | 0.185 |
+| leakage (mean of 8 states), pW | 10.8 | 11.8 | 7.8 | 9.9 | 11.2 | 7.1 | 9.2 | 10.5 | 3.3 | 3.3 |
+| area, um2 | 30.03 | 31.28 | 32.53 | 33.78 | 35.03 | 27.53 | 30.03 | 31.28 | 20.02 | 20.02 |
+| clocked / total transistors | 12 / 24 | 12 / 24 | 4 / 17 | 4 / 17 | 4 / 17 | 5 / 17 | 5 / 17 | 5 / 17 | 12 / 24 | 12 / 24 |
 
 ## ss, 25 C, 0.5 V
 
 Load 2.0 fF on Q; CLK and D slew 200 ns (20-80 %, linear ramps); energy per cycle at a 5 kHz clock (slow enough for dfxtp_1; it includes a period of leakage) over 4 cycles, 2.0 fF load. Setup and hold by the 10 % clk-to-Q degradation rule (hold by the glitch-peak rule where degradation does not resolve, marked g).
 
-| | yafl__tgl24_1 | yafl__tgl24_2 | yafl__tspc17v1_1 | yafl__tspc17v1_2 | yafl__tspc17v2_1 | yafl__tspc17v2_2 | dfxtp_1 (ext) | dfxtp_1 (sch) |
-|---|---|---|---|---|---|---|---|---|
-| clk-to-Q rise / fall, ns | 1582 / 1925 | 1626 / 1998 | 843.6 / 758.7 | 371.9 / 650.8 | 850.4 / 691.4 | 377.6 / 584.7 | 41097 / 32259 | 23782 / 16206 |
-| setup D rise / fall, ns | 593.5 / 251.4 | 583 / 246.4 | 919.9 / 936.9 | 904 / 936.3 | 478.9 / 708.7 | 417.9 / 723.3 | 13008 / 39429 | 7378 / 23015 |
-| hold D rise / fall, ns | -124.5 g / 32.61 | -121.9 g / 31.58 | -425.3 / -721.1 | -405.4 / -779.6 g | -197 / -623.9 g | -190.9 / -620.8 g | -3746 g / -2642 | -1686 / -2432 |
-| CLK capacitance, fF | 1.76 | 1.86 | 6.40 | 6.69 | 9.26 | 9.58 | 1.32 | 0.72 |
-| D capacitance, fF | 1.74 | 1.74 | 1.98 | 1.98 | 1.43 | 1.42 | 1.40 | 0.59 |
-| energy/cycle 100 % activity, fJ | 8.817 | 9.351 | 5.602 | 6.331 | 3.609 | 4.326 | 5.540 | 3.141 |
-| energy/cycle 0 % activity (D=0 / D=1), fJ | 4.877 / 5.001 | 5.035 / 5.081 | 3.733 / 0.500 | 3.976 / 0.638 | 2.784 / 0.517 | 2.970 / 0.639 | 3.084 / 3.083 | 1.677 / 1.677 |
-| CLK driver energy/cycle, fJ | 0.452 | 0.480 | 1.616 | 1.695 | 2.335 | 2.428 | 0.327 | 0.180 |
-| leakage (mean of 8 states), pW | 3.8 | 4.2 | 2.6 | 3.1 | 2.4 | 2.9 | 3.2 | 3.2 |
-| area, um2 | 30.03 | 31.28 | 32.53 | 33.78 | 27.53 | 30.03 | 20.02 | 20.02 |
-| clocked / total transistors | 12 / 24 | 12 / 24 | 4 / 17 | 4 / 17 | 5 / 17 | 5 / 17 | 12 / 24 | 12 / 24 |
+| | yafl__tgl24_1 | yafl__tgl24_2 | yafl__tspc17v1_1 | yafl__tspc17v1_2 | yafl__tspc17v1_4 | yafl__tspc17v2_1 | yafl__tspc17v2_2 | yafl__tspc17v2_4 | dfxtp_1 (ext) | dfxtp_1 (sch) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| clk-to-Q rise / fall, ns | 1582 / 1925 | 1626 / 1998 | 843.7 / 759.1 | 371.7 / 650.9 | 421.7 / 671.2 | 849.8 / 691.4 | 377.6 / 584.7 | 428.5 / 605 | 41091 / 32259 | 23782 / 16206 |
+| setup D rise / fall, ns | 588.7 / 256.6 | 584.5 / 258 | 924 / 940 | 911.9 / 950.2 | 917.7 / 951.1 | 483.4 / 722.5 | 431 / 730.6 | 448.5 / 729.8 | 12625 / 39322 | 7052 / 23036 |
+| hold D rise / fall, ns | -124.1 g / 34.5 g | -107.9 g / 31.56 | -430.2 / -726.7 | -408.3 / -785.4 g | -406.7 / -775.3 g | -200.4 / -607.6 | -195.4 / -625.6 g | -194.8 / -617.6 g | -3597 g / -3222 | -1634 / -2982 |
+| CLK capacitance, fF | 1.77 | 1.87 | 6.40 | 6.69 | 6.69 | 9.26 | 9.59 | 9.59 | 1.32 | 0.72 |
+| D capacitance, fF | 1.74 | 1.74 | 1.98 | 1.97 | 1.97 | 1.43 | 1.43 | 1.42 | 1.38 | 0.59 |
+| energy/cycle 100 % activity, fJ | 8.785 | 9.347 | 5.606 | 6.333 | 7.151 | 3.615 | 4.328 | 5.177 | 5.539 | 3.141 |
+| energy/cycle 0 % activity (D=0 / D=1), fJ | 4.948 / 5.065 | 5.037 / 5.132 | 3.734 / 0.499 | 3.977 / 0.636 | 4.084 / 0.697 | 2.785 / 0.512 | 2.978 / 0.641 | 3.076 / 0.701 | 3.083 / 3.083 | 1.677 / 1.677 |
+| CLK driver energy/cycle, fJ | 0.453 | 0.475 | 1.616 | 1.695 | 1.692 | 2.341 | 2.423 | 2.425 | 0.327 | 0.180 |
+| leakage (mean of 8 states), pW | 3.8 | 4.2 | 2.6 | 3.1 | 3.4 | 2.4 | 2.9 | 3.3 | 3.2 | 3.2 |
+| area, um2 | 30.03 | 31.28 | 32.53 | 33.78 | 35.03 | 27.53 | 30.03 | 31.28 | 20.02 | 20.02 |
+| clocked / total transistors | 12 / 24 | 12 / 24 | 4 / 17 | 4 / 17 | 4 / 17 | 5 / 17 | 5 / 17 | 5 / 17 | 12 / 24 | 12 / 24 |
 
 Reading the table: energies are drawn from VPWR by the cell (the CLK driver's energy, C*V^2 of
 the clock pin each cycle, is listed separately). The paper's percentages are context only.

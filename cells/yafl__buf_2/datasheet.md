@@ -44,8 +44,8 @@ Reference point (tt: input slew 60 ns, load 4.0 fF; ss: input slew 200 ns, load 
 | | tt | ss |
 |---|---|---|
 | C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.50 / 1.52 | 1.43 / 1.47 |
-| A to X rise / fall, ns | 122.8 / 133.4 | 552.5 / 443.9 |
-| X transition rise / fall, ns (A switching) | 36.05 / 32.56 | 131.4 / 176.8 |
+| A to X rise / fall, ns | 122.8 / 133.4 | 552.6 / 443.9 |
+| X transition rise / fall, ns (A switching) | 36.06 / 32.56 | 131.4 / 176.8 |
 | internal energy X rise / fall, fJ (A switching) | 0.699 / 1.079 | 0.695 / 1.063 |
 | leakage, mean over states, pW | 7.1 | 1.6 |
 
@@ -53,7 +53,7 @@ Reference point (tt: input slew 60 ns, load 4.0 fF; ss: input slew 200 ns, load 
 
 | state | tt | ss |
 |---|---|---|
-| A | 5.1 | 1.4 |
+| A | 5.1 | 1.3 |
 | !A | 9.1 | 1.9 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

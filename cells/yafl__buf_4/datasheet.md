@@ -49,8 +49,8 @@ Reference point (tt: input slew 60 ns, load 8.0 fF; ss: input slew 200 ns, load 
 |---|---|---|
 | C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.49 / 1.50 | 1.43 / 1.45 |
 | A to X rise / fall, ns | 155.3 / 176.8 | 731.6 / 553.5 |
-| X transition rise / fall, ns (A switching) | 42.88 / 40.69 | 187.7 / 190 |
-| internal energy X rise / fall, fJ (A switching) | 1.393 / 1.681 | 1.370 / 1.657 |
+| X transition rise / fall, ns (A switching) | 42.88 / 40.64 | 187.7 / 190 |
+| internal energy X rise / fall, fJ (A switching) | 1.393 / 1.682 | 1.370 / 1.657 |
 | leakage, mean over states, pW | 11.8 | 2.7 |
 
 ## Leakage per state, pW

@@ -58,9 +58,9 @@ Reference point (tt: input slew 60 ns, load 16.0 fF; ss: input slew 200 ns, load
 | | tt | ss |
 |---|---|---|
 | C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.75 / 2.80 | 2.64 / 2.70 |
-| A to X rise / fall, ns | 148.5 / 167.6 | 690.7 / 528.1 |
-| X transition rise / fall, ns (A switching) | 41.75 / 39.57 | 177.7 / 189.6 |
-| internal energy X rise / fall, fJ (A switching) | 2.682 / 3.208 | 2.653 / 3.143 |
+| A to X rise / fall, ns | 148.5 / 167.6 | 690.8 / 528 |
+| X transition rise / fall, ns (A switching) | 41.76 / 39.53 | 177.7 / 189.5 |
+| internal energy X rise / fall, fJ (A switching) | 2.682 / 3.208 | 2.651 / 3.142 |
 | leakage, mean over states, pW | 23.7 | 5.5 |
 
 ## Leakage per state, pW

@@ -42,9 +42,9 @@ Reference point (tt: input slew 60 ns, load 2.0 fF; ss: input slew 200 ns, load 
 | | tt | ss |
 |---|---|---|
 | C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.51 / 1.54 | 1.43 / 1.49 |
-| A to X rise / fall, ns | 109.3 / 114 | 467.1 / 407.3 |
-| X transition rise / fall, ns (A switching) | 38.29 / 32.65 | 117.4 / 196.9 |
-| internal energy X rise / fall, fJ (A switching) | 0.406 / 0.828 | 0.412 / 0.823 |
+| A to X rise / fall, ns | 109.2 / 114 | 467.1 / 407.3 |
+| X transition rise / fall, ns (A switching) | 38.22 / 32.61 | 117.4 / 196.9 |
+| internal energy X rise / fall, fJ (A switching) | 0.406 / 0.829 | 0.412 / 0.823 |
 | leakage, mean over states, pW | 4.7 | 1.1 |
 
 ## Leakage per state, pW

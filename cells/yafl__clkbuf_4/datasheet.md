@@ -49,10 +49,10 @@ Reference point (tt: input slew 60 ns, load 8.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.77 / 2.83 | 2.65 / 2.75 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.77 / 2.83 | 2.66 / 2.75 |
 | A to X rise / fall, ns | 115.2 / 123.4 | 506 / 416.7 |
-| X transition rise / fall, ns (A switching) | 35.43 / 31.7 | 122.2 / 176 |
-| internal energy X rise / fall, fJ (A switching) | 1.265 / 1.984 | 1.239 / 1.942 |
+| X transition rise / fall, ns (A switching) | 35.43 / 31.71 | 122.2 / 176 |
+| internal energy X rise / fall, fJ (A switching) | 1.265 / 1.985 | 1.239 / 1.942 |
 | leakage, mean over states, pW | 14.2 | 3.3 |
 
 ## Leakage per state, pW

@@ -61,10 +61,10 @@ Reference point (tt: input slew 60 ns, load 16.0 fF; ss: input slew 200 ns, load
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 5.35 / 5.46 | 5.09 / 5.27 |
-| A to X rise / fall, ns | 114.7 / 122.6 | 502.1 / 415.1 |
-| X transition rise / fall, ns (A switching) | 35.46 / 31.76 | 121.9 / 177 |
-| internal energy X rise / fall, fJ (A switching) | 2.563 / 3.920 | 2.548 / 3.841 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 5.35 / 5.45 | 5.09 / 5.27 |
+| A to X rise / fall, ns | 114.7 / 122.6 | 502.2 / 415.1 |
+| X transition rise / fall, ns (A switching) | 35.46 / 31.79 | 121.9 / 177 |
+| internal energy X rise / fall, fJ (A switching) | 2.564 / 3.919 | 2.548 / 3.844 |
 | leakage, mean over states, pW | 28.4 | 6.5 |
 
 ## Leakage per state, pW
@@ -72,6 +72,6 @@ Reference point (tt: input slew 60 ns, load 16.0 fF; ss: input slew 200 ns, load
 | state | tt | ss |
 |---|---|---|
 | A | 20.4 | 5.4 |
-| !A | 36.5 | 7.7 |
+| !A | 36.4 | 7.7 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

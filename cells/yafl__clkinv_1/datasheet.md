@@ -40,8 +40,8 @@ Reference point (tt: input slew 60 ns, load 2.0 fF; ss: input slew 200 ns, load 
 | | tt | ss |
 |---|---|---|
 | C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.47 / 1.50 | 1.40 / 1.45 |
-| A to Y rise / fall, ns | 63.05 / 64.25 | 193.5 / 284.3 |
-| Y transition rise / fall, ns (A switching) | 37.2 / 29.46 | 98.97 / 191.2 |
+| A to Y rise / fall, ns | 63.04 / 64.25 | 193.5 / 284.3 |
+| Y transition rise / fall, ns (A switching) | 37.21 / 29.45 | 98.97 / 191.2 |
 | internal energy Y rise / fall, fJ (A switching) | 0.407 / -0.017 | 0.404 / -0.006 |
 | leakage, mean over states, pW | 2.4 | 0.5 |
 

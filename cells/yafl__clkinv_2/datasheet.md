@@ -43,7 +43,7 @@ Reference point (tt: input slew 60 ns, load 4.0 fF; ss: input slew 200 ns, load 
 |---|---|---|
 | C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.76 / 2.81 | 2.61 / 2.72 |
 | A to Y rise / fall, ns | 59.89 / 61.51 | 184.7 / 266.1 |
-| Y transition rise / fall, ns (A switching) | 32.85 / 25.63 | 87.66 / 165.4 |
+| Y transition rise / fall, ns (A switching) | 32.85 / 25.64 | 87.64 / 165.5 |
 | internal energy Y rise / fall, fJ (A switching) | 0.692 / -0.134 | 0.682 / -0.118 |
 | leakage, mean over states, pW | 4.7 | 1.1 |
 

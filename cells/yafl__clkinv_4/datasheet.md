@@ -47,8 +47,8 @@ Reference point (tt: input slew 60 ns, load 8.0 fF; ss: input slew 200 ns, load 
 |---|---|---|
 | C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 5.32 / 5.42 | 5.04 / 5.24 |
 | A to Y rise / fall, ns | 59.89 / 61.5 | 184.6 / 265.9 |
-| Y transition rise / fall, ns (A switching) | 32.79 / 25.58 | 87.97 / 165.3 |
-| internal energy Y rise / fall, fJ (A switching) | 1.371 / -0.256 | 1.353 / -0.225 |
+| Y transition rise / fall, ns (A switching) | 32.79 / 25.58 | 88 / 165.3 |
+| internal energy Y rise / fall, fJ (A switching) | 1.371 / -0.256 | 1.352 / -0.225 |
 | leakage, mean over states, pW | 9.5 | 2.2 |
 
 ## Leakage per state, pW

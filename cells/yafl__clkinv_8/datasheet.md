@@ -57,7 +57,7 @@ Reference point (tt: input slew 60 ns, load 16.0 fF; ss: input slew 200 ns, load
 | A to Y rise / fall, ns | 60.01 / 61.61 | 184.9 / 266.6 |
 | Y transition rise / fall, ns (A switching) | 32.98 / 25.74 | 87.96 / 166.1 |
 | internal energy Y rise / fall, fJ (A switching) | 2.759 / -0.498 | 2.720 / -0.436 |
-| leakage, mean over states, pW | 19.0 | 4.4 |
+| leakage, mean over states, pW | 18.9 | 4.4 |
 
 ## Leakage per state, pW
 

@@ -13,7 +13,7 @@ the timing view is `yafl__isohi_1.specify.v`.
 | | |
 |---|---|
 | family | iso |
-| function | X = SLEEP | A |
+| function | X = A | SLEEP |
 | area | 7.51 um2 (6 sites) |
 | transistors | 6 |
 | supplies | VGND 0 V, VNB 0 V, VPB 0.5 V, VPWR 0.5 V |
@@ -48,9 +48,9 @@ Reference point (tt: input slew 60 ns, load 2.0 fF; ss: input slew 200 ns, load 
 | C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.49 / 1.52 | 1.44 / 1.46 |
 | C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.59 / 1.51 | 1.52 / 1.46 |
 | A to X rise / fall, ns | 125.8 / 206.5 | 570.1 / 629.8 |
-| X transition rise / fall, ns (A switching) | 40.4 / 42.03 | 135.4 / 209.5 |
-| internal energy X rise / fall, fJ (A switching) | 0.540 / 1.077 | 0.544 / 1.065 |
-| SLEEP to X rise / fall, ns | 121.1 / 191.2 | 538.9 / 591.6 |
+| X transition rise / fall, ns (A switching) | 40.4 / 42.02 | 135.4 / 209.5 |
+| internal energy X rise / fall, fJ (A switching) | 0.540 / 1.077 | 0.544 / 1.066 |
+| SLEEP to X rise / fall, ns | 121.2 / 191.2 | 539 / 591.7 |
 | X transition rise / fall, ns (SLEEP switching) | 39.61 / 41.93 | 130.3 / 209.8 |
 | internal energy X rise / fall, fJ (SLEEP switching) | 0.447 / 1.030 | 0.454 / 1.026 |
 | leakage, mean over states, pW | 3.8 | 1.1 |

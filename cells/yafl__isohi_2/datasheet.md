@@ -47,14 +47,14 @@ Reference point (tt: input slew 60 ns, load 4.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.49 / 1.52 | 1.43 / 1.46 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.50 / 1.52 | 1.43 / 1.47 |
 | C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.58 / 1.51 | 1.52 / 1.46 |
-| A to X rise / fall, ns | 139 / 244.4 | 651.7 / 712.5 |
-| X transition rise / fall, ns (A switching) | 38.69 / 46.64 | 152.1 / 198.7 |
-| internal energy X rise / fall, fJ (A switching) | 0.829 / 1.321 | 0.820 / 1.300 |
-| SLEEP to X rise / fall, ns | 134.4 / 229.2 | 620 / 674.6 |
+| A to X rise / fall, ns | 139 / 244.3 | 651.7 / 712.5 |
+| X transition rise / fall, ns (A switching) | 38.69 / 46.6 | 152.1 / 198.7 |
+| internal energy X rise / fall, fJ (A switching) | 0.829 / 1.320 | 0.820 / 1.300 |
+| SLEEP to X rise / fall, ns | 134.4 / 229.2 | 620 / 674.5 |
 | X transition rise / fall, ns (SLEEP switching) | 38.17 / 46.32 | 146.8 / 198.4 |
-| internal energy X rise / fall, fJ (SLEEP switching) | 0.743 / 1.274 | 0.724 / 1.262 |
+| internal energy X rise / fall, fJ (SLEEP switching) | 0.742 / 1.273 | 0.724 / 1.262 |
 | leakage, mean over states, pW | 5.2 | 1.5 |
 
 ## Leakage per state, pW

@@ -13,7 +13,7 @@ the timing view is `yafl__isohi_4.specify.v`.
 | | |
 |---|---|
 | family | iso |
-| function | X = SLEEP | A |
+| function | X = A | SLEEP |
 | area | 11.26 um2 (9 sites) |
 | transistors | 12 |
 | supplies | VGND 0 V, VNB 0 V, VPB 0.5 V, VPWR 0.5 V |
@@ -51,14 +51,14 @@ Reference point (tt: input slew 60 ns, load 8.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.49 / 1.51 | 1.43 / 1.46 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.49 / 1.52 | 1.44 / 1.46 |
 | C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.57 / 1.51 | 1.51 / 1.46 |
-| A to X rise / fall, ns | 171.1 / 325.3 | 826.7 / 914.1 |
-| X transition rise / fall, ns (A switching) | 46.83 / 62.98 | 209.4 / 230 |
-| internal energy X rise / fall, fJ (A switching) | 1.554 / 1.918 | 1.541 / 1.884 |
-| SLEEP to X rise / fall, ns | 166.1 / 309.8 | 795.6 / 876.1 |
-| X transition rise / fall, ns (SLEEP switching) | 45.32 / 62.8 | 203.7 / 230.4 |
-| internal energy X rise / fall, fJ (SLEEP switching) | 1.426 / 1.868 | 1.444 / 1.844 |
+| A to X rise / fall, ns | 171 / 325.2 | 826.6 / 914 |
+| X transition rise / fall, ns (A switching) | 46.83 / 62.91 | 209.4 / 230 |
+| internal energy X rise / fall, fJ (A switching) | 1.554 / 1.916 | 1.541 / 1.884 |
+| SLEEP to X rise / fall, ns | 166.1 / 309.8 | 795.5 / 876 |
+| X transition rise / fall, ns (SLEEP switching) | 45.33 / 62.31 | 203.8 / 230.4 |
+| internal energy X rise / fall, fJ (SLEEP switching) | 1.426 / 1.867 | 1.444 / 1.844 |
 | leakage, mean over states, pW | 7.9 | 2.3 |
 
 ## Leakage per state, pW

@@ -47,14 +47,14 @@ Reference point (tt: input slew 60 ns, load 2.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.53 / 1.65 | 1.49 / 1.59 |
-| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.58 / 1.61 | 1.51 / 1.56 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.53 / 1.65 | 1.49 / 1.60 |
+| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.57 / 1.61 | 1.50 / 1.56 |
 | A to X rise / fall, ns | 187 / 132.7 | 956.7 / 456.1 |
-| X transition rise / fall, ns (A switching) | 48.78 / 34.53 | 216.7 / 199.7 |
+| X transition rise / fall, ns (A switching) | 48.78 / 34.49 | 216.7 / 199.7 |
 | internal energy X rise / fall, fJ (A switching) | 0.516 / 1.011 | 0.523 / 1.001 |
-| SLEEP to X rise / fall, ns | 255.9 / 192.3 | 1151 / 798.9 |
-| X transition rise / fall, ns (SLEEP switching) | 48.65 / 35.08 | 219.1 / 201.8 |
-| internal energy X rise / fall, fJ (SLEEP switching) | 1.510 / 1.130 | 1.501 / 1.124 |
+| SLEEP to X rise / fall, ns | 255.9 / 192.3 | 1151 / 798.8 |
+| X transition rise / fall, ns (SLEEP switching) | 49.03 / 35.08 | 219.1 / 201.8 |
+| internal energy X rise / fall, fJ (SLEEP switching) | 1.508 / 1.130 | 1.501 / 1.124 |
 | leakage, mean over states, pW | 8.3 | 1.9 |
 
 ## Leakage per state, pW

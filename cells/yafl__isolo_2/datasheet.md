@@ -49,14 +49,14 @@ Reference point (tt: input slew 60 ns, load 4.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.53 / 1.64 | 1.50 / 1.58 |
-| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.58 / 1.61 | 1.50 / 1.56 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.53 / 1.64 | 1.49 / 1.58 |
+| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.57 / 1.61 | 1.50 / 1.56 |
 | A to X rise / fall, ns | 217.5 / 151.4 | 1131 / 489.8 |
-| X transition rise / fall, ns (A switching) | 53.87 / 34.87 | 270.6 / 180.4 |
+| X transition rise / fall, ns (A switching) | 53.87 / 34.86 | 270.5 / 180.4 |
 | internal energy X rise / fall, fJ (A switching) | 0.799 / 1.257 | 0.804 / 1.247 |
-| SLEEP to X rise / fall, ns | 286.3 / 211.4 | 1328 / 829 |
-| X transition rise / fall, ns (SLEEP switching) | 54.22 / 35.6 | 269.9 / 180.7 |
-| internal energy X rise / fall, fJ (SLEEP switching) | 1.804 / 1.381 | 1.768 / 1.361 |
+| SLEEP to X rise / fall, ns | 286.4 / 211.3 | 1326 / 828.9 |
+| X transition rise / fall, ns (SLEEP switching) | 53.91 / 35.61 | 271.2 / 180.8 |
+| internal energy X rise / fall, fJ (SLEEP switching) | 1.805 / 1.381 | 1.767 / 1.361 |
 | leakage, mean over states, pW | 11.6 | 2.6 |
 
 ## Leakage per state, pW

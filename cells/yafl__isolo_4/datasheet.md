@@ -54,13 +54,13 @@ Reference point (tt: input slew 60 ns, load 8.0 fF; ss: input slew 200 ns, load 
 | | tt | ss |
 |---|---|---|
 | C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.53 / 1.62 | 1.49 / 1.56 |
-| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.58 / 1.61 | 1.50 / 1.57 |
-| A to X rise / fall, ns | 283.1 / 194.1 | 1495 / 596.9 |
-| X transition rise / fall, ns (A switching) | 72.98 / 43.16 | 391.3 / 193.7 |
-| internal energy X rise / fall, fJ (A switching) | 1.470 / 1.861 | 1.486 / 1.824 |
-| SLEEP to X rise / fall, ns | 352.1 / 254.2 | 1692 / 936.9 |
-| X transition rise / fall, ns (SLEEP switching) | 73.75 / 43.92 | 393.5 / 201.3 |
-| internal energy X rise / fall, fJ (SLEEP switching) | 2.502 / 1.988 | 2.426 / 1.948 |
+| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.58 / 1.61 | 1.50 / 1.55 |
+| A to X rise / fall, ns | 283.1 / 194.1 | 1495 / 597 |
+| X transition rise / fall, ns (A switching) | 72.98 / 43.12 | 391.2 / 198 |
+| internal energy X rise / fall, fJ (A switching) | 1.470 / 1.862 | 1.489 / 1.823 |
+| SLEEP to X rise / fall, ns | 352.1 / 254.2 | 1692 / 937 |
+| X transition rise / fall, ns (SLEEP switching) | 73.75 / 43.95 | 393.6 / 201.3 |
+| internal energy X rise / fall, fJ (SLEEP switching) | 2.500 / 1.988 | 2.427 / 1.948 |
 | leakage, mean over states, pW | 18.4 | 4.0 |
 
 ## Leakage per state, pW

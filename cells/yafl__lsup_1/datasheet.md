@@ -51,9 +51,9 @@ Reference point (tt: input slew 60 ns, load 4.0 fF; ss: input slew 200 ns, load 
 |---|---|---|
 | C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 4.00 / 6.80 | 4.02 / 8.99 |
 | A to X rise / fall, ns | 61.59 / 50.42 | 175.8 / 166.8 |
-| X transition rise / fall, ns (A switching) | 0.1416 / 0.0857 | 0.1812 / 0.13 |
-| internal energy X rise / fall, fJ (A switching) | 107.079 / 100.148 | 59.627 / 61.294 |
-| leakage, mean over states, pW | 271.7 | 48.8 |
+| X transition rise / fall, ns (A switching) | 0.1416 / 0.0858 | 0.1815 / 0.131 |
+| internal energy X rise / fall, fJ (A switching) | 107.105 / 100.154 | 59.658 / 61.338 |
+| leakage, mean over states, pW | 271.6 | 48.8 |
 
 ## Leakage per state, pW
 

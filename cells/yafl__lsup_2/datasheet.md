@@ -51,17 +51,17 @@ Reference point (tt: input slew 60 ns, load 8.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 4.00 / 6.77 | 4.02 / 9.04 |
-| A to X rise / fall, ns | 61.69 / 50.52 | 175.9 / 167 |
-| X transition rise / fall, ns (A switching) | 0.1484 / 0.097 | 0.188 / 0.146 |
-| internal energy X rise / fall, fJ (A switching) | 111.538 / 104.865 | 64.004 / 65.662 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 4.00 / 6.78 | 4.02 / 9.13 |
+| A to X rise / fall, ns | 61.69 / 50.54 | 175.9 / 167 |
+| X transition rise / fall, ns (A switching) | 0.1483 / 0.0969 | 0.1883 / 0.146 |
+| internal energy X rise / fall, fJ (A switching) | 111.523 / 105.065 | 64.015 / 65.853 |
 | leakage, mean over states, pW | 276.2 | 53.2 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| A | 139.6 | 41.4 |
+| A | 139.7 | 41.4 |
 | !A | 412.7 | 65.0 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

@@ -53,23 +53,23 @@ Reference point (tt: input slew 60 ns (EN: 0.6 ns), load 4.0 fF; ss: input slew 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 4.07 / 6.16 | 4.26 / 8.09 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 4.07 / 6.16 | 4.27 / 8.05 |
 | C(EN) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.15 / 2.27 | 2.11 / 2.23 |
-| A to X rise / fall, ns | 62.6 / 50.61 | 177.5 / 167.5 |
-| X transition rise / fall, ns (A switching) | 0.1425 / 0.0861 | 0.1839 / 0.131 |
-| internal energy X rise / fall, fJ (A switching) | 109.386 / 102.808 | 60.691 / 62.738 |
-| EN to X rise / fall, ns | 20.66 / 0.5813 | 37.57 / 0.7139 |
-| X transition rise / fall, ns (EN switching) | 0.116 / 0.04974 | 0.1626 / 0.05885 |
-| internal energy X rise / fall, fJ (EN switching) | 57.647 / 26.246 | 36.321 / 26.002 |
-| leakage, mean over states, pW | 54.4 | 29.6 |
+| A to X rise / fall, ns | 62.61 / 50.62 | 177.6 / 167.5 |
+| X transition rise / fall, ns (A switching) | 0.1425 / 0.0859 | 0.1834 / 0.131 |
+| internal energy X rise / fall, fJ (A switching) | 109.420 / 102.858 | 60.705 / 62.474 |
+| EN to X rise / fall, ns | 20.66 / 0.5814 | 37.58 / 0.714 |
+| X transition rise / fall, ns (EN switching) | 0.116 / 0.04965 | 0.1626 / 0.0589 |
+| internal energy X rise / fall, fJ (EN switching) | 57.681 / 26.241 | 36.336 / 25.994 |
+| leakage, mean over states, pW | 54.3 | 29.7 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
 | !A&EN | 24.1 | 22.4 |
-| A&EN | 143.3 | 45.9 |
+| A&EN | 143.3 | 46.0 |
 | A&!EN | 22.9 | 23.0 |
-| !A&!EN | 27.2 | 27.2 |
+| !A&!EN | 27.1 | 27.2 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

@@ -64,15 +64,15 @@ Reference point (tt: input slew 60 ns, load 2.0 fF; ss: input slew 200 ns, load 
 |---|---|---|
 | C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.80 / 1.79 | 1.80 / 1.73 |
 | C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.82 / 1.75 | 1.80 / 1.69 |
-| CLK to Q rise / fall, ns | 412.1 / 519.9 | 1582 / 1925 |
-| Q transition rise / fall, ns | 71.23 / 45.24 | 259.4 / 228.1 |
-| setup D rise / fall, ns | 185.5 / 100.7 | 593.5 / 251.4 |
-| hold D rise / fall, ns | -38.75 / 7.695 | -124.5 / 32.61 |
-| hold method (D rise; D fall) | degradation, glitch-peak; degradation | degradation, glitch-peak; degradation |
+| CLK to Q rise / fall, ns | 412.2 / 519.8 | 1582 / 1925 |
+| Q transition rise / fall, ns | 71.27 / 45.93 | 258.1 / 229.3 |
+| setup D rise / fall, ns | 185.4 / 100.9 | 588.7 / 256.6 |
+| hold D rise / fall, ns | -38.71 / 7.961 | -124.1 / 34.5 |
+| hold method (D rise; D fall) | degradation, glitch-peak; degradation | degradation, glitch-peak; degradation, glitch-peak |
 | stated clock, kHz | 100 | 5 |
-| energy/cycle, 100 % activity, fJ | 8.193 | 8.817 |
-| energy/cycle, 0 % activity D=0 / D=1, fJ | 4.388 / 4.444 | 4.877 / 5.001 |
-| CLK driver energy per cycle, fJ | 0.451 | 0.452 |
+| energy/cycle, 100 % activity, fJ | 8.199 | 8.785 |
+| energy/cycle, 0 % activity D=0 / D=1, fJ | 4.386 / 4.438 | 4.948 / 5.065 |
+| CLK driver energy per cycle, fJ | 0.451 | 0.453 |
 | leakage, mean over states, pW | 10.8 | 3.8 |
 
 ## Leakage per state, pW

@@ -55,17 +55,17 @@ Reference point (tt: input slew 60 ns, load 2.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 6.53 / 6.51 | 6.42 / 6.38 |
-| C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.06 / 2.05 | 1.98 / 1.98 |
-| CLK to Q rise / fall, ns | 159.6 / 223.6 | 843.6 / 758.7 |
-| Q transition rise / fall, ns | 51.58 / 46.73 | 204.8 / 281.6 |
-| setup D rise / fall, ns | 161.9 / 401.9 | 919.9 / 936.9 |
-| hold D rise / fall, ns | -3.709 / -290.1 | -425.3 / -721.1 |
+| C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 6.53 / 6.51 | 6.42 / 6.37 |
+| C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.06 / 2.05 | 1.99 / 1.98 |
+| CLK to Q rise / fall, ns | 159.6 / 223.6 | 843.7 / 759.1 |
+| Q transition rise / fall, ns | 51.53 / 46.71 | 205.9 / 281.3 |
+| setup D rise / fall, ns | 163.2 / 401.4 | 924 / 940 |
+| hold D rise / fall, ns | -3.808 / -292.9 | -430.2 / -726.7 |
 | hold method (D rise; D fall) | degradation; degradation | degradation; degradation |
 | stated clock, kHz | 100 | 5 |
-| energy/cycle, 100 % activity, fJ | 4.287 | 5.602 |
-| energy/cycle, 0 % activity D=0 / D=1, fJ | 3.272 / 0.075 | 3.733 / 0.500 |
-| CLK driver energy per cycle, fJ | 1.640 | 1.616 |
+| energy/cycle, 100 % activity, fJ | 4.288 | 5.606 |
+| energy/cycle, 0 % activity D=0 / D=1, fJ | 3.272 / 0.075 | 3.734 / 0.499 |
+| CLK driver energy per cycle, fJ | 1.641 | 1.616 |
 | leakage, mean over states, pW | 7.8 | 2.6 |
 
 ## Leakage per state, pW
@@ -74,7 +74,7 @@ Reference point (tt: input slew 60 ns, load 2.0 fF; ss: input slew 200 ns, load 
 |---|---|---|
 | CLK&!D&!Q | 10.1 | 2.5 |
 | CLK&D&!Q | 10.2 | 2.5 |
-| !CLK&D&!Q | 9.9 | 3.2 |
+| !CLK&D&!Q | 9.9 | 3.1 |
 | !CLK&!D&!Q | 6.1 | 3.0 |
 | CLK&D&Q | 5.5 | 2.0 |
 | CLK&!D&Q | 8.7 | 2.4 |

@@ -55,17 +55,17 @@ Reference point (tt: input slew 60 ns, load 4.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 6.87 / 6.80 | 6.72 / 6.67 |
+| C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 6.87 / 6.80 | 6.72 / 6.66 |
 | C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.06 / 2.05 | 1.98 / 1.97 |
-| CLK to Q rise / fall, ns | 112.2 / 212.2 | 371.9 / 650.8 |
-| Q transition rise / fall, ns | 50.93 / 39.63 | 168.2 / 227.9 |
-| setup D rise / fall, ns | 160.2 / 405.2 | 904 / 936.3 |
-| hold D rise / fall, ns | -2.728 / -319.8 | -405.4 / -779.6 |
+| CLK to Q rise / fall, ns | 112.2 / 212.2 | 371.7 / 650.9 |
+| Q transition rise / fall, ns | 50.95 / 39.73 | 168.3 / 227.7 |
+| setup D rise / fall, ns | 161.2 / 404.9 | 911.9 / 950.2 |
+| hold D rise / fall, ns | -2.835 / -321.5 | -408.3 / -785.4 |
 | hold method (D rise; D fall) | degradation; degradation, glitch-peak | degradation; degradation, glitch-peak |
 | stated clock, kHz | 100 | 5 |
-| energy/cycle, 100 % activity, fJ | 4.913 | 6.331 |
-| energy/cycle, 0 % activity D=0 / D=1, fJ | 3.523 / 0.100 | 3.976 / 0.638 |
-| CLK driver energy per cycle, fJ | 1.721 | 1.695 |
+| energy/cycle, 100 % activity, fJ | 4.909 | 6.333 |
+| energy/cycle, 0 % activity D=0 / D=1, fJ | 3.526 / 0.100 | 3.977 / 0.636 |
+| CLK driver energy per cycle, fJ | 1.719 | 1.695 |
 | leakage, mean over states, pW | 9.9 | 3.1 |
 
 ## Leakage per state, pW

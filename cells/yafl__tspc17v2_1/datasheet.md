@@ -55,17 +55,17 @@ Reference point (tt: input slew 60 ns, load 2.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 9.46 / 9.45 | 9.35 / 9.17 |
-| C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.48 / 1.49 | 1.42 / 1.44 |
-| CLK to Q rise / fall, ns | 161.8 / 193.1 | 850.4 / 691.4 |
-| Q transition rise / fall, ns | 51.65 / 46.6 | 204.7 / 281.4 |
-| setup D rise / fall, ns | 75.35 / 283.6 | 478.9 / 708.7 |
-| hold D rise / fall, ns | -23.84 / -228.7 | -197 / -623.9 |
-| hold method (D rise; D fall) | degradation; degradation | degradation; degradation, glitch-peak |
+| C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 9.45 / 9.44 | 9.34 / 9.19 |
+| C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.48 / 1.49 | 1.42 / 1.43 |
+| CLK to Q rise / fall, ns | 161.8 / 193 | 849.8 / 691.4 |
+| Q transition rise / fall, ns | 51.64 / 46.81 | 205.6 / 281.5 |
+| setup D rise / fall, ns | 75.26 / 284.4 | 483.4 / 722.5 |
+| hold D rise / fall, ns | -23.94 / -230.1 | -200.4 / -607.6 |
+| hold method (D rise; D fall) | degradation; degradation | degradation; degradation |
 | stated clock, kHz | 100 | 5 |
-| energy/cycle, 100 % activity, fJ | 3.209 | 3.609 |
-| energy/cycle, 0 % activity D=0 / D=1, fJ | 2.417 / 0.080 | 2.784 / 0.517 |
-| CLK driver energy per cycle, fJ | 2.383 | 2.335 |
+| energy/cycle, 100 % activity, fJ | 3.210 | 3.615 |
+| energy/cycle, 0 % activity D=0 / D=1, fJ | 2.421 / 0.080 | 2.785 / 0.512 |
+| CLK driver energy per cycle, fJ | 2.382 | 2.341 |
 | leakage, mean over states, pW | 7.1 | 2.4 |
 
 ## Leakage per state, pW

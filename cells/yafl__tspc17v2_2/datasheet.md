@@ -55,17 +55,17 @@ Reference point (tt: input slew 60 ns, load 4.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 9.79 / 9.76 | 9.67 / 9.49 |
+| C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 9.79 / 9.78 | 9.68 / 9.49 |
 | C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.48 / 1.49 | 1.42 / 1.43 |
-| CLK to Q rise / fall, ns | 114 / 181.8 | 377.6 / 584.7 |
-| Q transition rise / fall, ns | 50.97 / 39.54 | 168.4 / 228 |
-| setup D rise / fall, ns | 61 / 285.5 | 417.9 / 723.3 |
-| hold D rise / fall, ns | -23.06 / -238.1 | -190.9 / -620.8 |
+| CLK to Q rise / fall, ns | 113.9 / 181.8 | 377.6 / 584.7 |
+| Q transition rise / fall, ns | 50.98 / 39.49 | 168.4 / 228 |
+| setup D rise / fall, ns | 61.15 / 286.7 | 431 / 730.6 |
+| hold D rise / fall, ns | -23.26 / -239.9 | -195.4 / -625.6 |
 | hold method (D rise; D fall) | degradation; degradation, glitch-peak | degradation; degradation, glitch-peak |
 | stated clock, kHz | 100 | 5 |
-| energy/cycle, 100 % activity, fJ | 3.836 | 4.326 |
-| energy/cycle, 0 % activity D=0 / D=1, fJ | 2.589 / 0.104 | 2.970 / 0.639 |
-| CLK driver energy per cycle, fJ | 2.470 | 2.428 |
+| energy/cycle, 100 % activity, fJ | 3.838 | 4.328 |
+| energy/cycle, 0 % activity D=0 / D=1, fJ | 2.570 / 0.105 | 2.978 / 0.641 |
+| CLK driver energy per cycle, fJ | 2.469 | 2.423 |
 | leakage, mean over states, pW | 9.2 | 2.9 |
 
 ## Leakage per state, pW
