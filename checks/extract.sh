@@ -31,14 +31,17 @@ fi
 # below the extraction's own accuracy), lines sorted by nodes, renumbered.
 canon_caps() {
     awk 'BEGIN{OFS=" "}
-         /^C[0-9]+ / && NF == 4 {
+         /^C[0-9]+ / && NF >= 4 {
              a = $2; b = $3; if (b < a) { t = a; a = b; b = t }
              v = $4; u = ""; if (v ~ /[a-zA-Z]$/) { u = substr(v, length(v)); v = substr(v, 1, length(v) - 1) }
-             printf "%s %s %s%s\n", a, b, sprintf("%.3g", v) + 0, u > "/dev/stderr"; next }
+             rest = ""; for (i = 5; i <= NF; i++) rest = rest " " $i   # e.g. "$ **FLOATING"
+             printf "%s %s %s%s%s\n", a, b, sprintf("%.3g", v) + 0, u, rest > "/dev/stderr"; next }
          { print }' "$1" 2>"$1.caps" >"$1.rest" || return 1
     awk '/^\.ends/{exit} {print}' "$1.rest" >"$1.new"
-    LC_ALL=C sort -k1,1 -k2,2 -k3,3g "$1.caps" | awk '{print "C" NR-1, $1, $2, $3}' >>"$1.new"
+    LC_ALL=C sort -k1,1 -k2,2 -k3,3g "$1.caps" | awk '{$0 = "C" NR-1 " " $0; print}' >>"$1.new"
     awk 'f{print} /^\.ends/{f=1; print}' "$1.rest" >>"$1.new"
+    # every element name once (a capacitor left out of the canonical list would clash)
+    awk '/^[CRX][0-9]+ /{if (seen[$1]++) {print "extract: " $1 " twice after canonical ordering" > "/dev/stderr"; exit 1}}' "$1.new" || return 1
     mv "$1.new" "$1"; rm -f "$1.caps" "$1.rest"
 }
 [ -s "$out/$cell.pex.spice.tmp" ] && { canon_caps "$out/$cell.pex.spice.tmp" || exit 1; }
