@@ -5,13 +5,16 @@
 # plus times.txt (wall time per stage) and env.sh; the sign-off checks
 # (tests/checks.d/block.sh, block/scripts/signoff.sh) read them.  A run whose
 # inputs change is redone from scratch (about 1-2 min each on 2 cores).
-# Not in `all` yet: a fresh clone stops at floorplan (see tests/checks.d/block.sh);
-# `make block` then `YAFL_BLOCK=1 ./tests/test.sh` runs the sign-off checks.
+# Part of `all`.  flow.sh runs each ORFS make serially (-j1, no inherited
+# MAKEFLAGS): ORFS has no rule for side outputs such as 2_1_floorplan.sdc, and
+# under an inherited -jN it stopped at floorplan ("No rule to make target").
 BLOCK_RUNS := sr320/base sr320/dfxtp every/base
 BLOCK_SRC  := $(wildcard block/*.mk block/scripts/* block/rtl/* block/*/config.mk block/*/*.sdc \
                 block/*/*.tcl block/*/variants.txt) $(wildcard lib/*.lib)
-# runs share ORFS work folders of one design: one run at a time
-.NOTPARALLEL: block
+all: block
+# Runs may go in parallel (make -j2 block: about 2.2 min instead of 3.7): every
+# ORFS folder (results, logs, reports, objects) is per FLOW_VARIANT, and
+# flow.sh's clean_all only removes the run's own.
 .PHONY: block $(foreach r,$(BLOCK_RUNS),block-$(subst /,-,$(r)))
 block: $(foreach r,$(BLOCK_RUNS),$(B)/block/$(r)/flow.status)
 $(foreach r,$(BLOCK_RUNS),$(eval block-$(subst /,-,$(r)): $(B)/block/$(r)/flow.status))

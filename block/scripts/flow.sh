@@ -20,7 +20,13 @@ args=${line#"$v"}
 W=$root/build/block/$d
 out=$W/$v
 mkdir -p "$out"
-orfs() { make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$cfg" WORK_HOME="$W" FLOW_VARIANT="$v" \
+# ORFS is run serially (-j1, and without the MAKEFLAGS/MFLAGS of a calling make):
+# its Makefile has no rule for side outputs such as 2_1_floorplan.sdc (written by
+# the 2_1_floorplan.odb recipe), so under an inherited -jN jobserver, `make
+# floorplan` reaches 2_floorplan.sdc before that file exists and stops with "No
+# rule to make target .../2_1_floorplan.sdc".  A serial make never asks for it
+# before the .odb step that writes it.  Tool parallelism comes from NUM_CORES.
+orfs() { env -u MAKEFLAGS -u MFLAGS -u GNUMAKEFLAGS make -j1 -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$cfg" WORK_HOME="$W" FLOW_VARIANT="$v" \
               NUM_CORES="${NUM_CORES:-2}" $args "$@"; }
 orfs clean_all >/dev/null 2>&1
 : > "$out/flow.log"

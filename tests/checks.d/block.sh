@@ -1,10 +1,12 @@
 # Routed blocks (issue 6; sourced by tests/checks.sh).  Each check makes its run
 # first if needed (make block-<design>-<variant>, mk/block.mk); see
 # block/scripts/signoff.sh for what each kind proves.
-# BLOCKED in CI for now: in a fresh clone the ORFS floorplan stage stops with
-# "No rule to make target 2_1_floorplan.sdc" (it passes in a tree that ran the
-# flow before); until flow.sh is fixed these checks run with YAFL_BLOCK=1 only.
-[ "${YAFL_BLOCK:-0}" = 1 ] || return 0
+# On by default; YAFL_BLOCK=0 leaves them out (e.g. a machine without ORFS).
+# The ngspice chain (the longest check, ~6 min) is listed first, so that
+# tests/run.sh (JOBS at a time) runs the other block checks beside it.
+[ "${YAFL_BLOCK:-1}" = 0 ] && return 0
+# one full chain in ngspice (our flop, tt, 0.5 V) against Icarus
+c block_sr320_base_chain "bash block/scripts/signoff.sh sr320 base chain"
 for r in sr320/base sr320/dfxtp every/base; do
     d=${r%/*} v=${r#*/}
     for k in drc_magic drc_klayout lvs domains; do
@@ -12,8 +14,6 @@ for r in sr320/base sr320/dfxtp every/base; do
     done
     [ "$d" = sr320 ] && c "block_${d}_${v}_gls" "bash block/scripts/signoff.sh $d $v gls"
 done
-# one full chain in ngspice (our flop, tt, 0.5 V) against Icarus
-c block_sr320_base_chain "bash block/scripts/signoff.sh sr320 base chain"
 # planted faults: each sign-off check must reject a damaged copy (on the run that routes)
 for k in fault_drc_magic fault_drc_klayout fault_lvs_short fault_lvs_ref fault_domains \
          fault_gls_vddl fault_gls_pattern fault_chain_check; do
