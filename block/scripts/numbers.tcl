@@ -116,6 +116,13 @@ foreach {mm tag} {max setup min hold} {
     set p [find_timing_paths -path_delay $mm -from [all_registers -clock_pins] -to [all_registers -data_pins]]
     out ${tag}_slack_r2r_at_fmax_ns [format %.3f [get_property [lindex $p 0] slack]]
 }
+# the path that sets the period, in full (BLK_PATH_REPORT: file to write it to)
+if {[info exists ::env(BLK_PATH_REPORT)] && $::env(BLK_PATH_REPORT) ne ""} {
+    sta::redirect_file_begin $::env(BLK_PATH_REPORT)
+    report_checks -path_delay max -from [all_registers -clock_pins] -to [all_registers -data_pins] \
+        -format full_clock_expanded -digits 1
+    sta::redirect_file_end
+}
 # power: data activity A = transitions per clock period on every data net
 # (inputs and flop outputs), clock nets at 2 (one rise, one fall)
 proc power_at {f act} {

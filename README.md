@@ -195,10 +195,10 @@ dfxtp_1, and a block that uses every cell. Sign-off (`tests/checks.d/block.sh`):
 - Icarus gate-level simulation of the routed netlist;
 - ngspice of one whole chain (20 flops and its up-shifter) against Icarus at 0.5 V tt.
 
-Each check has a planted fault. See `block/README.md`. **Not in CI yet.** In a fresh clone,
-the ORFS floorplan stage stops with "No rule to make target 2_1_floorplan.sdc". In a tree
-that ran the flow before, it passes: DRC 0/0, LVS match, GLS and chain pass. `make block`
-then `YAFL_BLOCK=1 ./tests/test.sh` runs the block checks.
+Each check has a planted fault. See `block/README.md`. The block is part of `make all` and its
+checks run in `./tests/test.sh` (`YAFL_BLOCK=0` leaves them out): DRC 0/0, LVS match, GLS and
+chain pass. Max clock and power of the routed sr320 (OpenSTA, our Liberty):
+`reports/block_sr320.md`, from `make block-report`.
 
 ## Checks (what `./tests/test.sh` runs)
 
@@ -232,6 +232,11 @@ touches a rail, a LEF check (VDDL a POWER pin on met2 at the fixed height), and 
 model's truth table with and without power pins. Planted faults: VDDL moved onto the VPWR
 rail (LVS, rail check, LEF check), every contact of D1 removed (extracted bench), a 1 Gohm
 VPWR leak and EN left high (bench limits), the model against the inverted function.
+
+For the routed blocks (`tests/checks.d/block.sh`, 23 checks; the first to need a run makes it):
+DRC (Magic, KLayout), LVS and the supply check on `sr320/base`, `sr320/dfxtp` and `every/base`,
+GLS on both sr320 runs, the ngspice chain on `sr320/base`, and eight planted faults on
+`sr320/dfxtp` (see `block/README.md`).
 
 Magic, netgen and KLayout exit 0 even on failure, so every script reads their reports.
 

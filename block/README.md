@@ -5,16 +5,31 @@ in two voltage domains. Everything is generated under `build/block/`.
 
 | run | what | status |
 |---|---|---|
-| `sr320/base` | 320-bit shift register: 16 chains x 20 `yafl__tspc17v2_1`, one clock | stops at route: the flop's D pin cannot be reached (below) |
-| `sr320/dfxtp` | the same block with `sky130_fd_sc_hd__dfxtp_1` as the flop (comparison only) | routed, DRC/LVS clean, GLS pass |
-| `every/base` | every kit cell at least once | stops at route: 12 pins cannot be reached (below) |
+| `sr320/base` | 320-bit shift register: 16 chains x 20 `yafl__tspc17v2_1`, one clock | routed, DRC/LVS clean, domains, GLS and ngspice chain pass |
+| `sr320/dfxtp` | the same block with `sky130_fd_sc_hd__dfxtp_1` as the flop (comparison only) | routed, DRC/LVS clean, domains and GLS pass; planted faults caught |
+| `every/base` | every kit cell at least once | routed, DRC/LVS clean, domains pass |
 
 ```sh
-make block                 # every run (ORFS, NUM_CORES=2), about 1.5 min each
+make block                 # every run (ORFS, NUM_CORES=2), 1-1.5 min each; part of `make all`
+make -j2 block             # the runs two at a time: about 2.3 min from scratch on 2 cores
 make block-sr320-base      # one run; build/block/sr320/base/{flow.status,times.txt,flow.log}
-make block-report          # build/block/report.md: wall time per stage, sign-off, numbers
+make block-report          # build/block/report.md: wall time per stage, sign-off, numbers;
+                           # and reports/block_sr320.md: max clock and power of sr320 (tt, ss)
 bash block/scripts/signoff.sh sr320 dfxtp lvs    # one sign-off check (tests/checks.d/block.sh lists them)
 ```
+
+The block is in `make all`, and its checks (`tests/checks.d/block.sh`) are in `./tests/test.sh`;
+`YAFL_BLOCK=0` leaves the checks out. From scratch on 2 cores: `make -j2 block` about 2.3 min,
+the 23 block checks about 4.3 min with `JOBS=2` (the ngspice chain, about 4.2 min, is the long
+pole; the other checks run beside it).
+
+**ORFS is run serially.** `scripts/flow.sh` calls ORFS's make with `-j1` and without the
+caller's `MAKEFLAGS`. ORFS has no rule for side outputs such as `2_1_floorplan.sdc`, which the
+`2_1_floorplan.odb` recipe writes. Under an inherited `-jN` (`make -j2 all`, `tests/test.sh`),
+`make floorplan` asked for that file before the `.odb` step had run, and stopped with "No rule to
+make target .../2_1_floorplan.sdc". A serial `make block-...` passed, which is why only some
+trees failed. The runs themselves may go in parallel: each has its own ORFS folders (per
+`FLOW_VARIANT`).
 
 ## Floorplan
 
@@ -61,9 +76,9 @@ items.
 
 ## Open
 
-- `yafl__tspc17v2_1` D (li1 2.730-3.060 x 1.045-1.215) lies entirely under the CLK met1 bar
-  (0.985-6.900 x 1.015-1.245). The router finds no access point (DRT-0073), and `MIN_ROUTING_LAYER=li1`
-  does not help either. The same holds for D of `tspc17v2_2` and `tspc17v1_*`, CLK of `tgl24_*`, and
-  SLEEP of `isolo_*` and `isohi_*`.
-- The Liberty in `lib/` covers only `yafl__tspc17v2_1`. Timing, power and clock pin capacitance wait
-  for `clkbuf_*`, `lsup_*` (and `dfxtp_1` at 0.5 V for the comparison).
+- The pin-access problem noted earlier (DRT-0073 on the D pin of `tspc17v2_1` and others) no
+  longer shows: all three runs route with no DRT-0073 and are DRC clean.
+- `lib/` now has every yafl cell; `sr320/base` timing and power are in `reports/block_sr320.md`.
+  The `dfxtp` comparison still says BLOCKED: it needs a 0.5 V Liberty of `dfxtp_1`, which
+  `make char` writes under `build/char/<corner>/` and `report.sh` takes from
+  `YAFL_DFXTP_LIB_TT` / `YAFL_DFXTP_LIB_SS` (not wired to `make block-report` yet).
