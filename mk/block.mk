@@ -27,5 +27,7 @@ $(B)/block/%/flow.status: $(BLOCK_SRC) $(foreach c,$(CELLS),cells/$(c)/$(c).lef 
 	mv $@.tmp $@; echo "[block] $$d/$$v: $$(cat $@)"; cat $(@D)/times.txt 2>/dev/null | tail -1
 # the figures of every run (flow times, sign-off results found, numbers at tt/ss)
 .PHONY: block-report
-block-report: block
-	@bash block/scripts/report.sh
+# the dfxtp variant is timed with dfxtp_1's 0.5 V Liberty from our own benches (mk/char.mk)
+block-report: block $(B)/char/tt/sky130_fd_sc_hd__dfxtp_1.lib $(B)/char/ss/sky130_fd_sc_hd__dfxtp_1.lib
+	@YAFL_DFXTP_LIB_TT=$(abspath $(B)/char/tt/sky130_fd_sc_hd__dfxtp_1.lib) \
+	 YAFL_DFXTP_LIB_SS=$(abspath $(B)/char/ss/sky130_fd_sc_hd__dfxtp_1.lib) bash block/scripts/report.sh

@@ -6,6 +6,9 @@
 # Prints "NUM key value" lines; timing and power are "BLOCKED <why>" while a
 # logic cell has no Liberty (the sign-off refuses to guess).
 source $::env(YAFL_SCRIPTS)/island.tcl
+# the other cells' Liberty first: where both define a cell (the dfxtp variant's
+# dfxtp_1, 1.8 V kit tables and our 0.5 V ones), the library read last is used
+foreach l $::env(BLK_LIBS) { read_liberty $l }
 set lowlibs {}
 foreach l $::env(BLK_LOW_LIBS) {
     set before {}
@@ -13,7 +16,6 @@ foreach l $::env(BLK_LOW_LIBS) {
     read_liberty $l
     foreach lib [get_libs *] { if {[get_full_name $lib] ni $before} { lappend lowlibs [get_full_name $lib] } }
 }
-foreach l $::env(BLK_LIBS) { read_liberty $l }
 read_db $::env(BLK_ODB)
 read_spef $::env(BLK_SPEF)
 read_sdc $::env(BLK_SDC)

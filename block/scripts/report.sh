@@ -97,6 +97,12 @@ echo "| clock net cap, wire + pins (fF) | $(num tt clock_total_cap_fF) | $(num s
 for t in fpwr fmax; do for a in 100 20; do
     echo "| power at $(num tt power_${t}_act${a}_f_MHz) / $(num ss power_${t}_act${a}_f_MHz) MHz, data activity $a % (uW) | $(num tt power_${t}_act${a}_uW) | $(num ss power_${t}_act${a}_uW) |"
 done; done
+D=build/block/sr320/dfxtp
+if grep -q "^NUM min_period_ns [0-9]" $D/numbers_tt.log 2>/dev/null && [ -n "${YAFL_DFXTP_LIB_TT:-}" ]; then
+    dn() { sed -n "s/^NUM $2 //p" $D/numbers_$1.log; }
+    echo "| same block with \`sky130_fd_sc_hd__dfxtp_1\` (sr320/dfxtp; its 0.5 V Liberty from our benches): min period (ns) | $(dn tt min_period_ns) | $(dn ss min_period_ns) |"
+    echo "| same, power at $(dn tt power_fpwr_act100_f_MHz) MHz, data activity 100 % (uW) | $(dn tt power_fpwr_act100_uW) | $(dn ss power_fpwr_act100_uW) |"
+fi
 echo
 echo "Power is the whole block (island and 1.8 V row) from \`report_power\`'s design total; data"
 echo "activity = transitions per clock period on inputs and flop outputs, clock at 2."

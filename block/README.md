@@ -79,6 +79,6 @@ items.
 - The pin-access problem noted earlier (DRT-0073 on the D pin of `tspc17v2_1` and others) no
   longer shows: all three runs route with no DRT-0073 and are DRC clean.
 - `lib/` now has every yafl cell; `sr320/base` timing and power are in `reports/block_sr320.md`.
-  The `dfxtp` comparison still says BLOCKED: it needs a 0.5 V Liberty of `dfxtp_1`, which
+  The `dfxtp` comparison uses a 0.5 V Liberty of `dfxtp_1`, which
   `make char` writes under `build/char/<corner>/` and `report.sh` takes from
-  `YAFL_DFXTP_LIB_TT` / `YAFL_DFXTP_LIB_SS` (not wired to `make block-report` yet).
+  `YAFL_DFXTP_LIB_TT` / `YAFL_DFXTP_LIB_SS` (`make block-report` sets them to `build/char/<corner>/sky130_fd_sc_hd__dfxtp_1.lib`).

@@ -9,23 +9,25 @@ Full tables: `build/block/report.md`.
 
 | | tt 0.5 V 25 C | ss 0.5 V 25 C |
 |---|---|---|
-| min period, register to register (ns) | 1055.4 | 3137.0 |
-| max clock (MHz) | 0.948 | 0.319 |
-| hold slack at max clock (ns) | 322.569 | 1484.461 |
-| clock net cap, wire + pins (fF) | 3273.9 | 3235.7 |
-| power at 0.2500 / 0.2500 MHz, data activity 100 % (uW) | 1.01 (internal 0.7512 switching 0.2522 leakage 0.00687) | 0.8985 (internal 0.6465 switching 0.2504 leakage 0.001604) |
-| power at 0.2500 / 0.2500 MHz, data activity 20 % (uW) | 0.457 (internal 0.2364 switching 0.2137 leakage 0.00687) | 0.4293 (internal 0.2162 switching 0.2115 leakage 0.001604) |
-| power at 0.9475 / 0.3188 MHz, data activity 100 % (uW) | 3.81 (internal 2.847 switching 0.9558 leakage 0.00687) | 1.145 (internal 0.8244 switching 0.3193 leakage 0.001604) |
-| power at 0.9475 / 0.3188 MHz, data activity 20 % (uW) | 1.713 (internal 0.8961 switching 0.8101 leakage 0.00687) | 0.5469 (internal 0.2757 switching 0.2697 leakage 0.001604) |
+| min period, register to register (ns) | 1054.9 | 3145.5 |
+| max clock (MHz) | 0.948 | 0.318 |
+| hold slack at max clock (ns) | 321.930 | 1491.261 |
+| clock net cap, wire + pins (fF) | 3273.8 | 3237.2 |
+| power at 0.2500 / 0.2500 MHz, data activity 100 % (uW) | 1.013 (internal 0.7533 switching 0.2524 leakage 0.00687) | 0.9018 (internal 0.6496 switching 0.2507 leakage 0.001604) |
+| power at 0.2500 / 0.2500 MHz, data activity 20 % (uW) | 0.4575 (internal 0.2368 switching 0.2138 leakage 0.00687) | 0.43 (internal 0.2168 switching 0.2116 leakage 0.001604) |
+| power at 0.9480 / 0.3179 MHz, data activity 100 % (uW) | 3.82 (internal 2.856 switching 0.9571 leakage 0.00687) | 1.146 (internal 0.826 switching 0.3188 leakage 0.001604) |
+| power at 0.9480 / 0.3179 MHz, data activity 20 % (uW) | 1.716 (internal 0.898 switching 0.8107 leakage 0.00687) | 0.5464 (internal 0.2757 switching 0.2691 leakage 0.001604) |
+| same block with `sky130_fd_sc_hd__dfxtp_1` (sr320/dfxtp; its 0.5 V Liberty from our benches): min period (ns) | 7389.1 | 73397.5 |
+| same, power at 0.2500 MHz, data activity 100 % (uW) | 2.488 (internal 2.392 switching 0.09083 leakage 0.005652) | 2.032 (internal 1.95 switching 0.08022 leakage 0.001857) |
 
 Power is the whole block (island and 1.8 V row) from `report_power`'s design total; data
 activity = transitions per clock period on inputs and flop outputs, clock at 2.
 250 kHz is the clock of the GLS and ngspice chain checks.
 
-Sign-off of this run: DRC Magic 0 errors, KLayout 0 items; LVS Circuits match uniquely.;
-DOMAINS OK 6330 supply pins; GLS PASS 29 cycles checked; ngspice chain_check: PASS 29 cycles, same bits.
+Sign-off of this run: DRC Magic not run, KLayout not run; LVS not run;
+not run; not run; ngspice not run.
 
-At tt the period is the flop's clock-to-Q (507.7 ns) plus its setup time (547.7 ns); launch and
+At tt the period is the flop's clock-to-Q (506.6 ns) plus its setup time (548.3 ns); launch and
 capture flop share one leaf buffer, so the clock tree (latency only) adds no skew.
 
 Path that sets the period at tt (at that period):
@@ -40,24 +42,24 @@ Path Type: max
    0.0    0.0   clock clk (rise edge)
    0.0    0.0   clock source latency
    0.0    0.0 ^ CLK (in)
- 140.3  140.3 ^ u_ckroot/X (yafl__clkbuf_8)
- 512.8  653.1 ^ ch[6].u_ckleaf/X (yafl__clkbuf_4)
-   0.0  653.1 ^ ch[6].ff[13].u_ff/CLK (yafl__tspc17v2_1)
- 507.7 1160.8 v ch[6].ff[13].u_ff/Q (yafl__tspc17v2_1)
-   0.0 1160.8 v ch[6].ff[14].u_ff/D (yafl__tspc17v2_1)
-       1160.8   data arrival time
-1055.4 1055.4   clock clk (rise edge)
-   0.0 1055.4   clock source latency
-   0.0 1055.4 ^ CLK (in)
- 140.3 1195.7 ^ u_ckroot/X (yafl__clkbuf_8)
- 512.8 1708.5 ^ ch[6].u_ckleaf/X (yafl__clkbuf_4)
-   0.0 1708.5 ^ ch[6].ff[14].u_ff/CLK (yafl__tspc17v2_1)
-   0.0 1708.5   clock reconvergence pessimism
--547.7 1160.8   library setup time
-       1160.8   data required time
+ 137.5  137.5 ^ u_ckroot/X (yafl__clkbuf_8)
+ 508.6  646.1 ^ ch[6].u_ckleaf/X (yafl__clkbuf_4)
+   0.0  646.1 ^ ch[6].ff[13].u_ff/CLK (yafl__tspc17v2_1)
+ 506.6 1152.7 v ch[6].ff[13].u_ff/Q (yafl__tspc17v2_1)
+   0.0 1152.7 v ch[6].ff[14].u_ff/D (yafl__tspc17v2_1)
+       1152.7   data arrival time
+1054.9 1054.9   clock clk (rise edge)
+   0.0 1054.9   clock source latency
+   0.0 1054.9 ^ CLK (in)
+ 137.5 1192.4 ^ u_ckroot/X (yafl__clkbuf_8)
+ 508.6 1701.0 ^ ch[6].u_ckleaf/X (yafl__clkbuf_4)
+   0.0 1701.0 ^ ch[6].ff[14].u_ff/CLK (yafl__tspc17v2_1)
+   0.0 1701.0   clock reconvergence pessimism
+-548.3 1152.7   library setup time
+       1152.7   data required time
 -------------------------------------------------------
-       1160.8   data required time
-       -1160.8   data arrival time
+       1152.7   data required time
+       -1152.7   data arrival time
 -------------------------------------------------------
           0.0   slack (MET)
 ```
