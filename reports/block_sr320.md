@@ -24,8 +24,8 @@ Power is the whole block (island and 1.8 V row) from `report_power`'s design tot
 activity = transitions per clock period on inputs and flop outputs, clock at 2.
 250 kHz is the clock of the GLS and ngspice chain checks.
 
-Sign-off of this run: DRC Magic not run, KLayout not run; LVS not run;
-not run; not run; ngspice not run.
+Sign-off of this run: DRC Magic 0 errors, KLayout 0 items; LVS Circuits match uniquely.;
+DOMAINS OK 6374 supply pins; GLS PASS 29 cycles checked; ngspice chain_check: PASS 29 cycles, same bits.
 
 At tt the period is the flop's clock-to-Q (506.6 ns) plus its setup time (548.3 ns); launch and
 capture flop share one leaf buffer, so the clock tree (latency only) adds no skew.
