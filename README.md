@@ -20,6 +20,10 @@ ngspice, iverilog, python3) or the PDK is missing. Nothing needs installing from
 package registry. `.ci/run` runs exactly `./tests/test.sh`. `make check-<name>` runs one
 check (`make list-checks` names them). Checks run two at a time (`JOBS=2`); each
 ngspice run is single-threaded.
+Measured on a clean clone with two cores (`taskset -c 0,1 ./.ci/run`): build 21.5 min
+(cells, views, extraction, characterisation of 32 cells at tt and ss, three routed blocks),
+333 checks 13.1 min, 34.6 min in all; the longest check is the ngspice run of a routed chain
+(5.7 min), which runs beside the others.
 
 ## Layout of the repository
 
