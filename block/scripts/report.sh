@@ -68,7 +68,7 @@ echo "report: $rep"
 # power from OpenSTA with our Liberty, at tt and ss, and the path that sets it
 W=build/block/sr320/base
 if [ -f $W/numbers_tt.log ] && [ "$(cat $W/flow.status 2>/dev/null)" = ok ]; then
-num() { sed -n "s/^NUM $2 //p" $W/numbers_$1.log; }
+num() { sed -n "s/^NUM $2 //p" ${3:-$W}/numbers_$1.log; }   # CORNER KEY [RUN folder]
 sig() { local f; case $1 in
     drc_magic) f=$(sed -n 's/^TOTAL //p' $S/$1/drc_magic.rpt 2>/dev/null); [ -n "$f" ] && f="$f errors" ;;
     drc_klayout) f=$(sed -n 's/^TOTAL //p' $S/$1/drc_klayout.lyrdb.count 2>/dev/null); [ -n "$f" ] && f="$f items" ;;
@@ -99,9 +99,8 @@ for t in fpwr fmax; do for a in 100 20; do
 done; done
 D=build/block/sr320/dfxtp
 if grep -q "^NUM min_period_ns [0-9]" $D/numbers_tt.log 2>/dev/null && [ -n "${YAFL_DFXTP_LIB_TT:-}" ]; then
-    dn() { sed -n "s/^NUM $2 //p" $D/numbers_$1.log; }
-    echo "| same block with \`sky130_fd_sc_hd__dfxtp_1\` (sr320/dfxtp; its 0.5 V Liberty from our benches): min period (ns) | $(dn tt min_period_ns) | $(dn ss min_period_ns) |"
-    echo "| same, power at $(dn tt power_fpwr_act100_f_MHz) MHz, data activity 100 % (uW) | $(dn tt power_fpwr_act100_uW) | $(dn ss power_fpwr_act100_uW) |"
+    echo "| same block with \`sky130_fd_sc_hd__dfxtp_1\` (sr320/dfxtp; its 0.5 V Liberty from our benches): min period (ns) | $(num tt min_period_ns $D) | $(num ss min_period_ns $D) |"
+    echo "| same, power at $(num tt power_fpwr_act100_f_MHz $D) MHz, data activity 100 % (uW) | $(num tt power_fpwr_act100_uW $D) | $(num ss power_fpwr_act100_uW $D) |"
 fi
 echo
 echo "Power is the whole block (island and 1.8 V row) from \`report_power\`'s design total; data"
