@@ -9,6 +9,9 @@ import os, re
 import plan
 from cellinfo import subckt_ports
 
+# the kit's shared simulator options (gmin): char/ngspice_options.spice
+OPTIONS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'char', 'ngspice_options.spice')
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 
@@ -67,6 +70,7 @@ def netlist(info, corner, path):
              ".lib %s/sky130A/libs.tech/combined/sky130.lib.spice %s" % (PDK, c["model"]),
              ".include %s" % os.path.abspath(info["netlist"]),
              ".temp %g" % c["temp"],
+             ".include %s" % OPTIONS,
              ".option num_threads=1 " + TOL]
     for n, v in sorted(sup.items()):
         lines.append("v_%s %s 0 %g" % (n, n, v))

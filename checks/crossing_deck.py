@@ -37,6 +37,9 @@ import os
 import re
 import sys
 
+# the kit's shared simulator options (gmin): char/ngspice_options.spice
+OPTIONS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'char', 'ngspice_options.spice')
+
 CLOAD_PER_DRIVE = 5e-15
 VPWR = 1.8
 VDDL = 0.5
@@ -88,6 +91,7 @@ def main(a):
     w = out.append
     w(f"* crossing bench: {subckt} at {corner}, 25 C, VPWR {VPWR} V" + (f" FAULT {fault}" if fault else ""))
     w(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {corner}")
+    w(f".include {OPTIONS}")
     w(f".include {os.path.abspath(netlist)}")
     # gear: trapezoidal ringing shows up as +-100 nA on supply currents
     w(".option num_threads=1 method=gear")

@@ -24,6 +24,9 @@ OUTDIR/meta.txt describes the states and columns for the evaluator.
 """
 import os, re, sys
 
+# the kit's shared simulator options (gmin): char/ngspice_options.spice
+OPTIONS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'char', 'ngspice_options.spice')
+
 TSTATE = 4e-6        # state length (250 kHz, the flop's test clock): > 2x the slowest delay (ss, isolo_4 1.7 us)
 TEDGE = 10e-9        # input ramp 0-100 %
 TSTEP = 10e-9        # max time step: delays within 0.5 % of a 2 ns step
@@ -83,6 +86,7 @@ def head(corner, title, vdd):
     # reference off devices (one finger each) for the evaluator's leakage bound
     return f"""* {title}
 .lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {corner}
+.include {OPTIONS}
 .option num_threads=1
 .temp 25
 Vrefn rn 0 {vdd:g}

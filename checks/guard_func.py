@@ -13,7 +13,7 @@ The same combinations are then solved as DC operating points (`op`, after
 `alter` of each input's DC value), which a transient cannot replace: there a
 gate left floating by a broken contact follows its old input by capacitive
 coupling and can look right.  A node without any DC path is held by
-`.option rshunt=1e12` (1 Tohm to ground, far below any on-current at 0.5 V).
+`.option rshunt=1e15` (1e-15 S to ground, the kit's gmin floor: char/ngspice_options.spice).
 Supplies: cells with a VDDL pin are up-shifters (VPWR = VPB = 1.8 V, VDDL = 0.5 V,
 input A at VDDL level, other inputs (EN) at 1.8 V); every other cell sits in the
 0.5 V island (all pins at 0.5 V).  Each ngspice run is single-threaded.
@@ -21,6 +21,9 @@ input A at VDDL level, other inputs (EN) at 1.8 V); every other cell sits in the
 import os
 import re
 import sys
+
+# the kit's shared simulator options (gmin): char/ngspice_options.spice
+OPTIONS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'char', 'ngspice_options.spice')
 
 STEP = 10e-6      # hold time per input combination (0.5 V, ss: microseconds)
 VL, VH = 0.5, 1.8
@@ -68,10 +71,11 @@ def deck(corner, outdir, specs):
     tr = STEP / 100
     os.makedirs(outdir, exist_ok=True)
     L = ["* guard_func: truth tables at %s, %d combinations x %g s" % (corner, ncomb, STEP),
-         ".lib %s/sky130A/libs.tech/combined/sky130.lib.spice %s" % (os.environ["PDK_ROOT"], corner)]
+         ".lib %s/sky130A/libs.tech/combined/sky130.lib.spice %s" % (os.environ["PDK_ROOT"], corner),
+         ".include %s" % OPTIONS]
     for n in sorted({c["netlist"] for c in cells}):
         L.append(".include %s" % n)
-    L += [".option num_threads=1", ".option rshunt=1e12", ".temp 25", "Vl vl 0 %g" % VL, "Vh vh 0 %g" % VH]
+    L += [".option num_threads=1", ".option rshunt=1e15", ".temp 25", "Vl vl 0 %g" % VL, "Vh vh 0 %g" % VH]
     dc = []   # control lines of the DC pass
     meas, echo = [], []
     for i, c in enumerate(cells):

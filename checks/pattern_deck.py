@@ -11,6 +11,9 @@ usage: pattern_deck.py NETLIST SUBCKT CORNER VDD PERIOD_S PATTERN OUT_DECK OUT_S
 """
 import re, sys, os
 
+# the kit's shared simulator options (gmin): char/ngspice_options.spice
+OPTIONS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'char', 'ngspice_options.spice')
+
 def ports_of(netlist, subckt):
     """Port order of SUBCKT as written in NETLIST (extracted port order varies)."""
     text = open(netlist).read().replace("\n+", " ")
@@ -58,6 +61,7 @@ def main(a):
     with open(deck, "w") as f:
         f.write(f"""* pattern test of {subckt} at {corner} {vdd} V, period {per:g} s
 .lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {corner}
+.include {OPTIONS}
 .include {os.path.abspath(netlist)}
 .option num_threads=1
 .temp 25

@@ -128,6 +128,7 @@ def main(a):
     out.append("* chain %d of %s: %d flops, up-shifter %s, clock %s" % (
         chain, os.path.basename(spef), len(order), shifter, " <- ".join(cknets)))
     out.append(".lib %s/sky130A/libs.tech/combined/sky130.lib.spice %s" % (os.environ["PDK_ROOT"], corner))
+    out.append(".include %s" % os.path.join(ROOT, "char", "ngspice_options.spice"))
     for f in sorted(set(sub.values())):
         out.append(".include %s" % f)
     out += [".option num_threads=1", ".temp 25",

@@ -1,6 +1,7 @@
 # CI guards (issue 7), sourced by tests/checks.sh with the cell list in "$@".
 #   guard_originality          no cell equals a kit cell (diff/poly/li1/met1, mirrored too)
 #   guard_audit                layout / LEF / netlist audits of every cell (one KLayout run)
+#   guard_gmin                 every ngspice deck includes the shared options (gmin <= 1e-15)
 #   guard_func_tt, _ss         truth table of every combinational cell on its R+C netlist
 #   *_selftest                 each guard is shown to catch damaged copies / kit copies
 #   damage_<kind>_<check>_<cell>  a damaged copy of the cell must fail that check
@@ -31,6 +32,9 @@ c guard_originality          "bash checks/guard_originality.sh"
 c guard_originality_selftest "bash checks/guard_originality.sh --selftest"
 c guard_audit                "bash checks/guard_audit.sh"
 c guard_audit_selftest       "SEED=$g_seed bash checks/guard_audit.sh --selftest"
+# every ngspice deck writer includes char/ngspice_options.spice (gmin <= 1e-15, issue 10)
+c guard_gmin                 "bash checks/guard_gmin.sh"
+c guard_gmin_selftest        "bash checks/guard_gmin.sh --selftest"
 g_comb=()
 for g_c in "$@"; do [ "$(g_fam "$g_c")" = flops ] || g_comb+=("$g_c"); done
 if [ ${#g_comb[@]} -gt 0 ]; then

@@ -1,0 +1,6 @@
+* ngspice options shared by every deck of the kit (char/README.md, "Simulator floor").
+* gmin: ngspice's default 1e-12 S puts 0.5 pA on every node at 0.5 V, as large as the
+* pull-up current of a kit hvt pfet at ss -40 C and above the real leakage of a kit
+* flop. 1e-15 S (0.5 fA per node) is 1000x below the smallest current the benches
+* judge (static-current bounds, keepers at cold skewed corners, leakage tables).
+.option gmin=1e-15

@@ -1,0 +1,210 @@
+#!/usr/bin/env python3
+"""Write one ngspice deck that runs a flop's corner sweep at one process corner
+and temperature: the random pattern at every clock of a ladder, then the
+static-hold test.  One ngspice session per cell and corner (the model load is
+most of a short run's cost); checks/corner_sweep.sh runs the decks.
+
+usage: corner_deck.py NETLIST SUBCKT MODEL TEMP_C VDD PATTERN OUT_DECK OUT_RESULTS [CLOAD_F]
+
+Pattern (the rule of pattern_deck.py): bit k settles mid CLK-low before rising
+edge k+1 and flips to its opposite 0.3 period after that edge; Q is sampled 2 %
+of a period before edge k+2 and must be a full level (< 0.1 or > 0.9 VDD) equal
+to bit k.  Edges are 1 % of the period.
+
+Ladder: LADDER below.  10 kHz runs first, then a binary search over the
+ladder (the middle of the interval between the highest passing and the lowest
+failing clock), so a corner costs 4-5 runs; the highest passing clock is
+the result.  The search assumes a flop that passes at a clock passes at every
+slower one; 10 kHz (the slowest, where leakage shows) is always run, and the
+static-hold test covers stopped clocks.
+
+Static hold (after the ladder): clock at 10 kHz with 1 % edges, for each value
+b in 1, 0: capture b; stop CLK high for 1 ms while D toggles every 100 us; stop
+CLK low for 1 ms while D toggles; Q must stay b (full level) at the end of
+each stop.  Then the next edge captures the new value.
+
+Results, one line each:  R <freq> <nbad> <nmid>   (bits wrong, bits not a full level)
+                         S <phase> <v(q)> <expected>  (static hold samples)
+"""
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OPTIONS = os.path.join(ROOT, "char", "ngspice_options.spice")
+LADDER = [10e3, 20e3, 50e3, 100e3, 200e3, 500e3, 1e6, 2e6, 5e6, 10e6]
+HOLD = 1e-3          # each static stop
+TOGGLE = 100e-6      # D toggles during a stop
+SLOW = 10e3          # clock of the edges around the stops
+
+
+def ports_of(netlist, subckt):
+    text = open(netlist).read().replace("\n+", " ")
+    for line in text.splitlines():
+        w = line.split()
+        if len(w) > 1 and w[0].lower() == ".subckt" and w[1] == subckt:
+            return [p for p in w[2:] if "=" not in p]
+    sys.exit("corner_deck: subckt %s not found in %s" % (subckt, netlist))
+
+
+def pattern_pwl(bits, vdd):
+    """D as a PWL in units of the parameter per (re-read on every alterparam)."""
+    tr = 0.01
+    events, prev = [], bits[0]
+    for k in range(len(bits)):
+        events.append((k + 1.3, 1 - bits[k]))
+        if k + 1 < len(bits):
+            events.append((k + 1.75, bits[k + 1]))
+    pts = ["0 %g" % (vdd * prev)]
+    for t, v in events:
+        pts.append("{%g*per} %g {%g*per} %g" % (t, vdd * prev, t + tr, vdd * v))
+        prev = v
+    return " ".join(pts)
+
+
+def static_sources(vdd):
+    """CLK and D of the static-hold run (absolute times) and its sample points."""
+    per, tr = 1 / SLOW, 0.01 / SLOW
+    clk, d, samples = [(0, 0)], [], []
+    t = 0.0
+    dval = 1
+    d.append((0, vdd))
+
+    def clk_edge(t0, v):
+        clk.append((t0, vdd * (1 - v)))
+        clk.append((t0 + tr, vdd * v))
+
+    def d_set(t0, v):
+        d.append((t0, d[-1][1]))
+        d.append((t0 + tr, vdd * v))
+
+    for b in (1, 0):
+        # D = b settles half a period before the capture edge
+        t += per / 2
+        d_set(t, b)
+        t += per / 2
+        clk_edge(t, 1)                      # capture edge, CLK stops high
+        n = int(HOLD / TOGGLE)
+        for i in range(1, n):
+            d_set(t + i * TOGGLE, (b + i) % 2)
+        t += HOLD
+        samples.append(("high_%d" % b, t - per / 50, b))
+        clk_edge(t, 0)                      # CLK falls and stops low
+        for i in range(1, n):
+            d_set(t + i * TOGGLE, (b + i + 1) % 2)
+        t += HOLD
+        samples.append(("low_%d" % b, t - per / 50, b))
+    t += per / 2
+    fmt = lambda pts: " ".join("%.9g %g" % p for p in pts)
+    return fmt(clk), fmt(d), samples, t
+
+
+def main(a):
+    if len(a) < 8:
+        sys.exit(__doc__)
+    netlist, subckt, model, temp, vdd, pattern, deck, results = a[:8]
+    cload = a[8] if len(a) > 8 else "5f"
+    vdd = float(vdd)
+    bits = [int(c) for c in open(pattern).read() if c in "01"]
+    if len(bits) < 40:
+        sys.exit("corner_deck: %s has %d bits, the sweep needs at least 40" % (pattern, len(bits)))
+    conn = {"CLK": "clk", "D": "d", "Q": "q", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+    ports = ports_of(netlist, subckt)
+    unknown = [p for p in ports if p.upper() not in conn]
+    if unknown:
+        sys.exit("corner_deck: unexpected ports %s" % unknown)
+    inst = " ".join(conn[p.upper()] for p in ports)
+    sclk, sd, ssamples, sstop = static_sources(vdd)
+    res = os.path.abspath(results)
+    n = len(bits)
+    L = ["* corner sweep of %s at %s %s C, %g V" % (subckt, model, temp, vdd),
+         ".lib %s/sky130A/libs.tech/combined/sky130.lib.spice %s" % (os.environ["PDK_ROOT"], model),
+         ".include %s" % OPTIONS,
+         ".include %s" % os.path.abspath(netlist),
+         ".option num_threads=1",
+         ".temp %s" % temp,
+         ".param per=1e-4 mode=0",
+         "Vdd vpwr 0 %g" % vdd,
+         # the pattern sources (mode 0) and the static-hold sources (mode 1) sit on
+         # nodes of their own; one DUT sees either through a B source
+         "Vpclk pclk 0 pulse(0 %g {per-per/200} {per/100} {per/100} {per/2-per/100} {per})" % vdd,
+         "Vpd pd 0 pwl(%s)" % pattern_pwl(bits, vdd),
+         "Vsclk sclk 0 pwl(%s)" % sclk,
+         "Vsd sd 0 pwl(%s)" % sd,
+         "Bclk clk 0 V = mode*v(sclk) + (1-mode)*v(pclk)",
+         "Bd d 0 V = mode*v(sd) + (1-mode)*v(pd)",
+         "Xdut %s %s" % (inst, subckt),
+         "Cload q 0 %s" % cload,
+         ".control",
+         "set noaskquit",
+         "echo \"\" > %s" % res,
+         "compose bits values %s" % " ".join(str(b) for b in bits),
+         "compose freqs values %s" % " ".join("%g" % f for f in LADDER),
+         "let vdd = %g" % vdd,
+         # control vectors made after a tran live in its plot; i and the ladder
+         # live in const (made before the first tran, kept by destroy all)
+         # Binary search over the ladder: 10 kHz first, then the middle of the
+         # open interval between the highest passing and the lowest failing clock.
+         # lo/hi/idx live in const (made before the first tran, kept by destroy
+         # all); a tran's own vectors die with its plot, so the verdict crosses
+         # over in a shell variable.
+         "let lo = -1",
+         "let hi = %d" % len(LADDER),
+         "let idx = 0",
+         "while hi - lo > 1",
+         "  let f = freqs[idx]",
+         "  let per = 1/f",
+         "  alterparam per = $&per",
+         "  reset",
+         "  let tstop = %g*per" % (n + 1.5),
+         "  let tmax = per/100",
+         "  tran $&tmax $&tstop uic",
+         "  let nbad = 0",
+         "  let nmid = 0",
+         "  let k = 0",
+         "  while k < %d" % n,
+         "    let ts = (k+2)*per - 0.02*per",
+         "    unlet qv",
+         "    meas tran qv find v(q) at=$&ts",
+         "    let b = bits[k]",
+         "    if qv > 0.9*vdd",
+         "      if b < 0.5",
+         "        let nbad = nbad + 1",
+         "      end",
+         "    else",
+         "      if qv < 0.1*vdd",
+         "        if b > 0.5",
+         "          let nbad = nbad + 1",
+         "        end",
+         "      else",
+         "        let nmid = nmid + 1",
+         "      end",
+         "    end",
+         "    let k = k + 1",
+         "  end",
+         "  echo R $&f $&nbad $&nmid >> %s" % res,
+         "  let bad = nbad + nmid",
+         "  set verdict = $&bad",
+         "  destroy all",
+         "  let bad = $verdict",
+         "  if bad > 0",
+         "    let hi = idx",
+         "  else",
+         "    let lo = idx",
+         "  end",
+         "  let idx = floor((lo + hi)/2)",
+         "end",
+         # static hold: the DUT follows the stopped-clock sources
+         "alterparam mode = 1",
+         "reset",
+         "tran %g %g uic" % (TOGGLE / 50, sstop)]
+    for name, t, b in ssamples:
+        L.append("meas tran s_%s find v(q) at=%.9g" % (name, t))
+        L.append("echo S %s $&s_%s %d >> %s" % (name, name, b, res))
+    L += ["echo E done >> %s" % res, ".endc", ".end"]
+    os.makedirs(os.path.dirname(os.path.abspath(deck)), exist_ok=True)
+    with open(deck, "w") as f:
+        f.write("\n".join(L) + "\n")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
