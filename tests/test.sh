@@ -11,15 +11,28 @@ exec 9>build/.test.lock
 flock -n 9 || { echo "[test] another ./tests/test.sh runs in this tree: waiting for it"; flock 9; }
 export JOBS=${JOBS:-2}
 t0=$(date +%s)
+# the one list of figures not yet met (reports/unmet.md), printed on every run
+# just before the last line
+unmet() {
+    echo; echo "[test] figures not yet met (reports/unmet.md):"
+    if [ -r reports/unmet.md ]; then sed 's/^/  /' reports/unmet.md; else echo "  reports/unmet.md missing"; fi
+}
 export TEST_T0=$t0   # tests/run.sh prints the total wall time from it
 echo "[test] building the kit (make -j$JOBS all)"
 if ! make -s -j"$JOBS" all >build/logs/build.log 2>&1; then
     tail -n 30 build/logs/build.log
     echo "build | FAIL | $(( $(date +%s) - t0 ))"
+    unmet
     echo "0 passed, 1 failed"
     exit 1
 fi
 export TEST_BUILD_SECS=$(( $(date +%s) - t0 ))
 echo "[test] build done in $TEST_BUILD_SECS s"
 cells=$(cd cells && ls -d yafl__* | sort)
-bash tests/run.sh <(bash tests/checks.sh $cells)
+# run.sh's last line ("N passed, N failed") is held back until unmet.md is printed
+bash tests/run.sh <(bash tests/checks.sh $cells) | {
+    prev=; first=1
+    while IFS= read -r line; do [ $first = 1 ] || printf '%s\n' "$prev"; prev=$line; first=0; done
+    unmet; printf '%s\n' "$prev"
+}
+exit "${PIPESTATUS[0]}"
