@@ -11,6 +11,9 @@ from cellinfo import subckt_ports
 
 # the kit's shared simulator options (gmin): char/ngspice_options.spice
 OPTIONS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'char', 'ngspice_options.spice')
+# the kit's model library: only our devices, cut from the PDK's combined library
+# at build time (mk/models.mk, char/slimlib.py; equal to it bit for bit)
+MODELS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'build', 'models', 'sky130_slim.lib.spice')
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -67,7 +70,7 @@ def netlist(info, corner, path):
         else:
             raise ValueError("%s: port %s not in PININFO" % (name, p))
     lines = ["* characterisation circuit of %s at %s" % (name, corner),
-             ".lib %s/sky130A/libs.tech/combined/sky130.lib.spice %s" % (PDK, c["model"]),
+             ".lib %s %s" % (MODELS, c["model"]),
              ".include %s" % os.path.abspath(info["netlist"]),
              ".temp %g" % c["temp"],
              ".include %s" % OPTIONS,

@@ -17,6 +17,7 @@ MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A
 VDD=0.5
 PERIOD=4e-6                     # 250 kHz: stated pattern clock at tt and ss
 PATTERN=tests/cases/pattern32.txt
+CORNER_REF=sky130_fd_sc_hd__dfxtp_1   # beside the flops in reports/corners.md (mk/corners.mk)
 out=$B/chk/$kind${cell:+_$cell}
 rm -rf "$out"; mkdir -p "$out"
 
@@ -71,6 +72,31 @@ case $kind in
                    tr -cd 01 <$PATTERN | fold -w1 | awk '{print NR-1, $1*0.5}' >"$out/samples"
                    tr 01 10 <$PATTERN >"$out/inverted.txt"
                    expect1 bash checks/pattern_check.sh "$out/samples" "$out/inverted.txt" $VDD "cells/$cell/$cell.v" ;;
+  mc_tt|mc_ss)     # 10 mismatch samples at the corner's target clock (mk/mc.mk's bench)
+                   k=${kind#mc_}; clk=$([ $k = tt ] && echo 2e6 || echo 500e3)
+                   python3 checks/corner_deck.py --mc 10 $clk 7 $B/ext/$cell/$cell.pex.spice $cell ${k}_mm 25 $VDD \
+                       tests/cases/pattern40.txt "$out/deck.sp" "$out/results" || exit 2
+                   OMP_NUM_THREADS=1 ngspice -b "$out/deck.sp" >"$out/ngspice.log" 2>&1
+                   grep -q '^E done' "$out/results" || { tail -5 "$out/ngspice.log"; exit 2; }
+                   python3 checks/mc_report.py check "$out/results" ;;
+  corners_report)  cells=$(cd cells && ls -d yafl__tspc* yafl__tgl* 2>/dev/null | sort)
+                   python3 checks/corner_report.py report $B/corners $cells $CORNER_REF >"$out/corners.md" || exit 2
+                   cmp "$out/corners.md" reports/corners.md && echo "corner table up to date" ;;
+  fault_corners_leak)
+                   # a 1 Gohm leak from SP to ground (0.5 nA at 0.5 V) in a copy of the
+                   # first TSPC17 flop's R+C netlist: the tt 25 C sweep must fail
+                   cell=$(cd cells && ls -d yafl__tspc17* | sort | head -1)
+                   net=$B/ext/$cell/$cell.pex.spice
+                   grep -qi "^\.ends" "$net" || exit 2
+                   awk 'tolower($1)==".ends" && !d { print "Rplanted_leak SP VGND 1e9"; d=1 } { print }' "$net" >"$out/leak.spice"
+                   grep -q Rplanted_leak "$out/leak.spice" || exit 2
+                   mkdir -p "$out/res/$cell"
+                   python3 checks/corner_deck.py "$out/leak.spice" $cell tt 25 $VDD tests/cases/pattern40.txt \
+                       "$out/deck.sp" "$out/res/$cell/tt_025.res" || exit 2
+                   OMP_NUM_THREADS=1 ngspice -b "$out/deck.sp" >"$out/ngspice.log" 2>&1
+                   for f in $B/corners/$cell/*.res; do   # the other 14 corners as measured
+                       [ -f "$out/res/$cell/$(basename $f)" ] || cp "$f" "$out/res/$cell/"; done
+                   expect1 python3 checks/corner_report.py check "$out/res" $cell ;;
   clocked_report|fault_clocked_report)
                    kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice:sky130_fd_sc_hd__dfxtp_1
                    cdls=$(ls cells/yafl__tspc*/*.cdl cells/yafl__tgl*/*.cdl 2>/dev/null | sort)

@@ -4,7 +4,12 @@ and temperature: the random pattern at every clock of a ladder, then the
 static-hold test.  One ngspice session per cell and corner (the model load is
 most of a short run's cost); checks/corner_sweep.sh runs the decks.
 
-usage: corner_deck.py NETLIST SUBCKT MODEL TEMP_C VDD PATTERN OUT_DECK OUT_RESULTS [CLOAD_F]
+usage: corner_deck.py [--mc N CLOCK_HZ SEED] NETLIST SUBCKT MODEL TEMP_C VDD PATTERN OUT_DECK OUT_RESULTS [CLOAD_F]
+
+--mc: Monte Carlo instead of the sweep: MODEL is a mismatch section of the
+kit's library (tt_mm, ss_mm: MC_MM_SWITCH=1), and each of N samples re-reads
+the circuit (`reset` draws new AGAUSS values) and runs the pattern at CLOCK_HZ;
+ngspice's seed is SEED, so a run repeats.  Results: M <sample> <nbad> <nmid>.
 
 Pattern (the rule of pattern_deck.py): bit k settles mid CLK-low before rising
 edge k+1 and flips to its opposite 0.3 period after that edge; Q is sampled 2 %
@@ -31,6 +36,9 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OPTIONS = os.path.join(ROOT, "char", "ngspice_options.spice")
+# the kit's model library: only our devices, cut from the PDK's combined library
+# at build time (mk/models.mk, char/slimlib.py; equal to it bit for bit)
+MODELS = os.path.join(ROOT, 'build', 'models', 'sky130_slim.lib.spice')
 LADDER = [10e3, 20e3, 50e3, 100e3, 200e3, 500e3, 1e6, 2e6, 5e6, 10e6]
 HOLD = 1e-3          # each static stop
 TOGGLE = 100e-6      # D toggles during a stop
@@ -98,7 +106,52 @@ def static_sources(vdd):
     return fmt(clk), fmt(d), samples, t
 
 
+def run_pattern(n, ind):
+    """Control lines: run the pattern at clock f (a const vector), count nbad/nmid."""
+    body = [
+        "let per = 1/f",
+        "alterparam per = $&per",
+        "reset",
+        "let tstop = %g*per" % (n + 1.5),
+        "let tmax = per/100",
+        "tran $&tmax $&tstop uic",
+        "let nbad = 0",
+        "let nmid = 0",
+        "let k = 0",
+        "while k < %d" % n,
+        "  let ts = (k+2)*per - 0.02*per",
+        "  unlet qv",
+        "  meas tran qv find v(q) at=$&ts",
+        "  let b = bits[k]",
+        "  if qv > 0.9*vdd",
+        "    if b < 0.5",
+        "      let nbad = nbad + 1",
+        "    end",
+        "  else",
+        "    if qv < 0.1*vdd",
+        "      if b > 0.5",
+        "        let nbad = nbad + 1",
+        "      end",
+        "    else",
+        "      let nmid = nmid + 1",
+        "    end",
+        "  end",
+        "  let k = k + 1",
+        "end",
+    ]
+    return [ind + x for x in body]
+
+
 def main(a):
+    mc = None
+    if a[:1] == ["--mc"]:
+        if len(a) < 4:
+            sys.exit(__doc__)
+        try:
+            mc = (int(a[1]), float(a[2]), int(a[3]))
+        except ValueError:
+            sys.exit("corner_deck: --mc N CLOCK_HZ SEED must be numbers, got %s" % a[1:4])
+        a = a[4:]
     if len(a) < 8:
         sys.exit(__doc__)
     netlist, subckt, model, temp, vdd, pattern, deck, results = a[:8]
@@ -117,7 +170,7 @@ def main(a):
     res = os.path.abspath(results)
     n = len(bits)
     L = ["* corner sweep of %s at %s %s C, %g V" % (subckt, model, temp, vdd),
-         ".lib %s/sky130A/libs.tech/combined/sky130.lib.spice %s" % (os.environ["PDK_ROOT"], model),
+         ".lib %s %s" % (MODELS, model),
          ".include %s" % OPTIONS,
          ".include %s" % os.path.abspath(netlist),
          ".option num_threads=1",
@@ -147,40 +200,25 @@ def main(a):
          # lo/hi/idx live in const (made before the first tran, kept by destroy
          # all); a tran's own vectors die with its plot, so the verdict crosses
          # over in a shell variable.
+         ]
+    if mc:
+        L += ["setseed %d" % mc[2], "let f = %g" % mc[1], "let s = 0", "while s < %d" % mc[0]]
+        L += run_pattern(n, "  ")
+        L += ["  echo M $&s $&nbad $&nmid >> %s" % res, "  destroy all", "  let s = s + 1", "end",
+              "echo E done >> %s" % res, ".endc", ".end"]
+        os.makedirs(os.path.dirname(os.path.abspath(deck)), exist_ok=True)
+        with open(deck, "w") as f:
+            f.write("\n".join(L) + "\n")
+        return
+    L += [
          "let lo = -1",
          "let hi = %d" % len(LADDER),
          "let idx = 0",
          "while hi - lo > 1",
          "  let f = freqs[idx]",
-         "  let per = 1/f",
-         "  alterparam per = $&per",
-         "  reset",
-         "  let tstop = %g*per" % (n + 1.5),
-         "  let tmax = per/100",
-         "  tran $&tmax $&tstop uic",
-         "  let nbad = 0",
-         "  let nmid = 0",
-         "  let k = 0",
-         "  while k < %d" % n,
-         "    let ts = (k+2)*per - 0.02*per",
-         "    unlet qv",
-         "    meas tran qv find v(q) at=$&ts",
-         "    let b = bits[k]",
-         "    if qv > 0.9*vdd",
-         "      if b < 0.5",
-         "        let nbad = nbad + 1",
-         "      end",
-         "    else",
-         "      if qv < 0.1*vdd",
-         "        if b > 0.5",
-         "          let nbad = nbad + 1",
-         "        end",
-         "      else",
-         "        let nmid = nmid + 1",
-         "      end",
-         "    end",
-         "    let k = k + 1",
-         "  end",
+         ]
+    L += run_pattern(n, "  ")
+    L += [
          "  echo R $&f $&nbad $&nmid >> %s" % res,
          "  let bad = nbad + nmid",
          "  set verdict = $&bad",

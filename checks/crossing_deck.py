@@ -39,6 +39,9 @@ import sys
 
 # the kit's shared simulator options (gmin): char/ngspice_options.spice
 OPTIONS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'char', 'ngspice_options.spice')
+# the kit's model library: only our devices, cut from the PDK's combined library
+# at build time (mk/models.mk, char/slimlib.py; equal to it bit for bit)
+MODELS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'build', 'models', 'sky130_slim.lib.spice')
 
 CLOAD_PER_DRIVE = 5e-15
 VPWR = 1.8
@@ -90,7 +93,7 @@ def main(a):
     out = []
     w = out.append
     w(f"* crossing bench: {subckt} at {corner}, 25 C, VPWR {VPWR} V" + (f" FAULT {fault}" if fault else ""))
-    w(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {corner}")
+    w(f".lib {MODELS} {corner}")
     w(f".include {OPTIONS}")
     w(f".include {os.path.abspath(netlist)}")
     # gear: trapezoidal ringing shows up as +-100 nA on supply currents

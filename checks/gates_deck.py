@@ -26,6 +26,9 @@ import os, re, sys
 
 # the kit's shared simulator options (gmin): char/ngspice_options.spice
 OPTIONS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'char', 'ngspice_options.spice')
+# the kit's model library: only our devices, cut from the PDK's combined library
+# at build time (mk/models.mk, char/slimlib.py; equal to it bit for bit)
+MODELS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'build', 'models', 'sky130_slim.lib.spice')
 
 TSTATE = 4e-6        # state length (250 kHz, the flop's test clock): > 2x the slowest delay (ss, isolo_4 1.7 us)
 TEDGE = 10e-9        # input ramp 0-100 %
@@ -85,7 +88,7 @@ def pwl(vals, vdd):
 def head(corner, title, vdd):
     # reference off devices (one finger each) for the evaluator's leakage bound
     return f"""* {title}
-.lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {corner}
+.lib {MODELS} {corner}
 .include {OPTIONS}
 .option num_threads=1
 .temp 25

@@ -24,6 +24,9 @@ import sys
 
 # the kit's shared simulator options (gmin): char/ngspice_options.spice
 OPTIONS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'char', 'ngspice_options.spice')
+# the kit's model library: only our devices, cut from the PDK's combined library
+# at build time (mk/models.mk, char/slimlib.py; equal to it bit for bit)
+MODELS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'build', 'models', 'sky130_slim.lib.spice')
 
 STEP = 10e-6      # hold time per input combination (0.5 V, ss: microseconds)
 VL, VH = 0.5, 1.8
@@ -71,7 +74,7 @@ def deck(corner, outdir, specs):
     tr = STEP / 100
     os.makedirs(outdir, exist_ok=True)
     L = ["* guard_func: truth tables at %s, %d combinations x %g s" % (corner, ncomb, STEP),
-         ".lib %s/sky130A/libs.tech/combined/sky130.lib.spice %s" % (os.environ["PDK_ROOT"], corner),
+         ".lib %s %s" % (MODELS, corner),
          ".include %s" % OPTIONS]
     for n in sorted({c["netlist"] for c in cells}):
         L.append(".include %s" % n)

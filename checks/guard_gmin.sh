@@ -1,10 +1,11 @@
 #!/bin/bash
 # guard_gmin.sh [--selftest] -- every ngspice deck of the kit runs with the shared
 # options (char/ngspice_options.spice) and those set gmin <= 1e-15 S (issue 10: at
-# 0.5 V the default 1e-12 S is as large as the currents the benches judge).
-#   A deck writer is any committed source that names the model library
-#   (sky130.lib.spice); each must also include char/ngspice_options.spice, and
-#   no source may set gmin or rshunt to a value above the floor itself.
+# 0.5 V the default 1e-12 S is as large as the currents the benches judge), on the
+# kit's model library (build/models/sky130_slim.lib.spice, mk/models.mk).
+#   A deck writer is any committed source that writes a `.lib` line; each must
+#   include char/ngspice_options.spice and name sky130_slim.lib.spice, and no
+#   source may set gmin or rshunt to a value above the floor itself.
 #   --selftest  a copy of the tree with (a) one writer's include removed and
 #               (b) gmin raised to 1e-12 must both fail: exit 0 = both caught.
 # Exit 0 pass, 1 fail.
@@ -24,8 +25,9 @@ check_tree() {   # check_tree DIR -> prints findings, exit 0 clean / 1 fault
     while IFS= read -r f; do
         n=$((n + 1))
         grep -q 'ngspice_options\.spice' "$d/$f" || { echo "guard_gmin: $f writes a deck without char/ngspice_options.spice"; bad=1; }
-    done < <(cd "$d" && grep -rl --exclude-dir=build --exclude-dir=.git --exclude='*.md' --exclude=guard_gmin.sh \
-                 'sky130\.lib\.spice' . | sed 's|^\./||' | sort)
+        grep -q 'sky130_slim\.lib\.spice' "$d/$f" || { echo "guard_gmin: $f writes a deck without the kit's model library"; bad=1; }
+    done < <(cd "$d" && grep -rlE --exclude-dir=build --exclude-dir=.git --exclude='*.md' --exclude=guard_gmin.sh \
+                 --exclude='slimlib*' --exclude='*.pyc' '\.lib [{%]' . | sed 's|^\./||' | sort)
     [ $n -gt 0 ] || { echo "guard_gmin: no deck writer found"; bad=1; }
     # a larger gmin or rshunt conductance set anywhere else would override the floor
     while IFS=: read -r f l v; do

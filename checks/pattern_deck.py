@@ -13,6 +13,9 @@ import re, sys, os
 
 # the kit's shared simulator options (gmin): char/ngspice_options.spice
 OPTIONS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'char', 'ngspice_options.spice')
+# the kit's model library: only our devices, cut from the PDK's combined library
+# at build time (mk/models.mk, char/slimlib.py; equal to it bit for bit)
+MODELS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'build', 'models', 'sky130_slim.lib.spice')
 
 def ports_of(netlist, subckt):
     """Port order of SUBCKT as written in NETLIST (extracted port order varies)."""
@@ -60,7 +63,7 @@ def main(a):
     os.makedirs(os.path.dirname(os.path.abspath(deck)), exist_ok=True)
     with open(deck, "w") as f:
         f.write(f"""* pattern test of {subckt} at {corner} {vdd} V, period {per:g} s
-.lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {corner}
+.lib {MODELS} {corner}
 .include {OPTIONS}
 .include {os.path.abspath(netlist)}
 .option num_threads=1

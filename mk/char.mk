@@ -11,7 +11,7 @@
 
 CHAR_CORNERS := tt ss
 # what a simulation depends on (views.py, render.py, liberty.py only re-write views)
-CHAR_SRC     := char/ngspice_options.spice char/char.py char/bench.py char/cellinfo.py char/plan.py $(wildcard char/benches/*.ctl)
+CHAR_SRC     := $(B)/models/sky130_slim.lib.spice char/ngspice_options.spice char/char.py char/bench.py char/cellinfo.py char/plan.py $(wildcard char/benches/*.ctl)
 CHAR_LIBSRC  := char/results.py char/liberty.py
 CHAR         := $(B)/char
 CHAR_KITMAG  := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/mag

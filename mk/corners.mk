@@ -8,7 +8,7 @@ CORNER_MODELS := tt ss ff sf fs
 CORNER_TEMPS  := n40 025 125
 CORNER_FLOPS  := $(filter yafl__tspc% yafl__tgl%,$(CELLS))
 CORNER_REF    := $(CHAR_REF)
-CORNER_SRC    := checks/corner_deck.py char/ngspice_options.spice tests/cases/pattern40.txt
+CORNER_SRC    := $(B)/models/sky130_slim.lib.spice checks/corner_deck.py char/ngspice_options.spice tests/cases/pattern40.txt
 CORNER_ALL    := $(foreach c,$(CORNER_FLOPS) $(CORNER_REF),$(foreach m,$(CORNER_MODELS),$(foreach t,$(CORNER_TEMPS),$(B)/corners/$(c)/$(m)_$(t).res)))
 corner_net     = $(if $(filter $(CORNER_REF),$(1)),$(B)/char/ref/ext/$(1).pex.spice,$(B)/ext/$(1)/$(1).pex.spice)
 

@@ -127,7 +127,7 @@ def main(a):
     out = []
     out.append("* chain %d of %s: %d flops, up-shifter %s, clock %s" % (
         chain, os.path.basename(spef), len(order), shifter, " <- ".join(cknets)))
-    out.append(".lib %s/sky130A/libs.tech/combined/sky130.lib.spice %s" % (os.environ["PDK_ROOT"], corner))
+    out.append(".lib %s %s" % (os.path.join(ROOT, "build", "models", "sky130_slim.lib.spice"), corner))
     out.append(".include %s" % os.path.join(ROOT, "char", "ngspice_options.spice"))
     for f in sorted(set(sub.values())):
         out.append(".include %s" % f)

@@ -16,12 +16,16 @@
 #                netlists and the routed wires' SPEF (chain_deck.py), clocked at
 #                BLK_CHAIN_PERIOD (default 4e-6 s, the kit's pattern clock): its 1.8 V
 #                output must give the same bits as Icarus (chain_check.sh)
+#   limits_tt limits_ss  OpenSTA on the final odb + SPEF (propagated clock) with our
+#                Liberty of that corner: no max_transition, max_capacitance or
+#                max_fanout violation (limits.tcl)
 #   fault_drc_magic fault_drc_klayout  a 0.1 um met1 square planted in the GDS
 #   fault_lvs_short   VPWR shorted to VPWR_L in the GDS (met4 bar)
 #   fault_lvs_ref     one island cell on VPWR in the reference netlist
 #   fault_domains     the same fault in the odb, for the domains check
 #   fault_gls_vddl    one up-shifter's VDDL on VGND in the netlist
 #   fault_gls_pattern the bench expecting 19-flop chains (every check one cycle off)
+#   fault_limits      limits_tt with a Liberty copy whose every max_capacitance is 1 fF
 #   fault_chain_check the chain comparison fed ideal samples of the Icarus run with
 #                     one bit flipped, then one sample at mid-rail
 set -u
@@ -181,8 +185,24 @@ chain_sim() {   # -> $out/samples.txt
     [ -s "$out/samples.txt" ] && ! grep -qiE "^error|fatal" "$out/ngspice.log" \
         || { echo "chain: ngspice failed (see $out/ngspice.log)"; grep -iE "error|fatal" "$out/ngspice.log" | head -3; exit 2; }
 }
+limits() {   # CORNER [LIBERTY]: 0 violations of any Liberty limit
+    local low=${2:-lib/yafl__${1}_025C_0v50.lib}
+    if [ $v = dfxtp ]; then local var=YAFL_DFXTP_LIB_$(echo $1 | tr a-z A-Z); [ -n "${!var:-}" ] && low="$low ${!var}"; fi
+    BLK_ODB=$odb BLK_SPEF=$R/6_final.spef BLK_SDC=$R/6_final.sdc BLK_LOW_LIBS="$low" \
+    BLK_LIBS=$FLOW_HOME/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
+        openroad_run $S/limits.tcl "$out/limits_$1.log"
+    local n; n=$(sed -n 's/^LIMITS //p' "$out/limits_$1.log")
+    [ -n "$n" ] || { echo "limits: OpenSTA failed (see $out/limits_$1.log)"; grep -i error "$out/limits_$1.log" | head -3; return 2; }
+    grep "^LIMIT " "$out/limits_$1.log" | sed "s/^/limits $1: /"
+    [ "$n" = 0 ] || { sed -n '/^LIMIT /,$p' "$out/limits_$1.log" | grep -v "^LIMIT" | head -20; return 1; }
+}
 
 case $kind in
+  limits_tt)   limits tt ;;
+  limits_ss)   limits ss ;;
+  fault_limits) sed 's/max_capacitance *: *[0-9.eE+-]*/max_capacitance : 0.001/' lib/yafl__tt_025C_0v50.lib >"$out/tight.lib"
+               grep -q "max_capacitance : 0.001" "$out/tight.lib" || { echo "could not plant"; exit 2; }
+               expect1 limits tt "$out/tight.lib" ;;
   chain)       gls_netlist; gls "$out/final_pwr.v" "$pattern" >/dev/null || { echo "chain: gls failed first"; exit 2; }
                chain_sim; bash $S/chain_check.sh "$out/samples.txt" "$out/q.txt" $chain_c 1.8 ;;
   fault_chain_check)

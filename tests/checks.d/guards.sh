@@ -35,6 +35,9 @@ c guard_audit_selftest       "SEED=$g_seed bash checks/guard_audit.sh --selftest
 # every ngspice deck writer includes char/ngspice_options.spice (gmin <= 1e-15, issue 10)
 c guard_gmin                 "bash checks/guard_gmin.sh"
 c guard_gmin_selftest        "bash checks/guard_gmin.sh --selftest"
+# the kit's model library equals the PDK's combined one, bit for bit (mk/models.mk)
+c models_equal               "bash char/slimlib_check.sh"
+c models_equal_selftest      "bash char/slimlib_check.sh --selftest"
 g_comb=()
 for g_c in "$@"; do [ "$(g_fam "$g_c")" = flops ] || g_comb+=("$g_c"); done
 if [ ${#g_comb[@]} -gt 0 ]; then
