@@ -27,6 +27,25 @@ give identical netlists and identical views (all 32 cells, both corners, dfxtp_1
 The small chance that a fifth-digit difference crosses a 3-digit rounding edge remains;
 `char_regen` then fails and names the view.
 
+## Simulator floor and model library (every deck of the kit)
+
+Every ngspice deck (characterisation, the checks' benches, the block chain, the corner sweep
+and Monte Carlo) includes `char/ngspice_options.spice`, which sets **gmin = 1e-15 S**.
+ngspice's default, 1e-12 S, is a 1 Tohm path from every node at 0.5 V: 0.5 pA per node,
+as large as the pull-up current of a kit hvt pfet at ss -40 C and above the real leakage of
+a kit flop (dfxtp_1: about 0.1 pW with gmin 1e-18). At 1e-15 S the floor is 0.5 fA per
+node, a thousand times below the smallest current a bench judges (static-current bounds,
+keepers at cold skewed corners, leakage tables). The truth-table guard's `rshunt` is
+1e15 ohm for the same reason. `guard_gmin` (checks/guard_gmin.sh) fails when a deck writer
+does not include the file or anything sets a larger gmin; its self-test plants both faults.
+
+Decks load `build/models/sky130_slim.lib.spice` (mk/models.mk, char/slimlib.py): the PDK's
+combined library cut at build time to the devices the kit and its reference cells use. It
+loads in 0.1 s instead of 8.5 s, which is most of a short deck's time, and it is the same
+library: `models_equal` (char/slimlib_check.sh) compares every number of DC and transient
+decks at every corner bit for bit against the full library, and its self-test plants a
+changed bin parameter, a missing parameter file and a wrong corner.
+
 ## What a cell is (nothing declared per cell)
 
 `char/cellinfo.py` reads the cell folder: the CDL's `*.PININFO` gives pins and directions;
