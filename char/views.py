@@ -29,6 +29,14 @@ def epc(fig, case):
     return fj(e["supply"]) + ("" if e["ok"] else " (fails)")
 
 
+def epc_total(fig, case):
+    """Cell energy per cycle plus the CLK driver's C*V^2 (fJ)."""
+    e, clk = fig["epc"][case], fig["epc"]["a100"]["clk"]
+    if e["supply"] is None or clk is None:
+        return "-"
+    return fj(e["supply"] + clk) + ("" if e["ok"] else " (fails)")
+
+
 def ns(x):
     if x is None:
         return "-"
@@ -293,6 +301,9 @@ def report(data, corners, flops):
         row("energy/cycle 0 % activity (D=0 / D=1), fJ",
             lambda k: "%s / %s" % (epc(figs[k], "a0d0"), epc(figs[k], "a0d1")))
         row("CLK driver energy/cycle, fJ", lambda k: fj(figs[k]["epc"]["a100"]["clk"]))
+        # issue 10's figure: what a cycle costs the design (cell + its share of the clock driver)
+        row("energy/cycle with CLK driver, 100 % / 0 % (D=0), fJ",
+            lambda k: "%s / %s" % (epc_total(figs[k], "a100"), epc_total(figs[k], "a0d0")))
         row("leakage (mean of 8 states), pW", lambda k: pw(figs[k]["leak"]))
         row("area, um2", lambda k: "%.2f" % liberty.lef_area(
             k if k in flops else REF, None if k in flops else KIT_SPICE.replace("spice/sky130_fd_sc_hd.spice",
