@@ -4,3 +4,8 @@
 * flop. 1e-15 S (0.5 fA per node) is 1000x below the smallest current the benches
 * judge (static-current bounds, keepers at cold skewed corners, leakage tables).
 .option gmin=1e-15
+* method=gear: the trapezoidal rule rings on the stiff nodes of a 0.5 V latch when the
+* step is near the edge time; in the corner sweep's static-hold run (2 us steps, 1 us
+* edges) it flipped TGL24's master at tt 125 C, which gear at the same step and trap at
+* 10 ns steps both hold (issue 10).
+.option method=gear

@@ -96,8 +96,8 @@ def main(a):
     w(f".lib {MODELS} {corner}")
     w(f".include {OPTIONS}")
     w(f".include {os.path.abspath(netlist)}")
-    # gear: trapezoidal ringing shows up as +-100 nA on supply currents
-    w(".option num_threads=1 method=gear")
+    # (gear comes from char/ngspice_options.spice: trapezoidal ringing showed up here as +-100 nA on supply currents)
+    w(".option num_threads=1")
     w(".temp 25")
     w(f"Vdd vpwr 0 {VPWR}")
     w(f"Vl vddl 0 {VDDL}")
