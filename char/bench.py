@@ -41,10 +41,6 @@ def fill(text, **kv):
     return re.sub(r"@@(\w+)@@", rep, text)
 
 
-# ngspice's default charge tolerance (1e-14 C) is far above the charges of
-# 0.5 V nodes (1e-16 C): time steps would follow tmax alone.
-TOL = "chgtol=1e-18 reltol=1e-4"
-
 
 def node(pin):
     return "n_" + pin.lower()
@@ -74,7 +70,7 @@ def netlist(info, corner, path):
              ".include %s" % os.path.abspath(info["netlist"]),
              ".temp %g" % c["temp"],
              ".include %s" % OPTIONS,
-             ".option num_threads=1 " + TOL]
+             ".option num_threads=1"]  # tolerances: char/ngspice_options.spice
     for n, v in sorted(sup.items()):
         lines.append("v_%s %s 0 %g" % (n, n, v))
     for p in info["ins"]:

@@ -9,3 +9,8 @@
 * edges) it flipped TGL24's master at tt 125 C, which gear at the same step and trap at
 * 10 ns steps both hold (issue 10).
 .option method=gear
+* chgtol/reltol: ngspice's default charge tolerance (1e-14 C) is far above the charge of a
+* 0.5 V node of a few fF, so the local truncation error never limits the step and
+* it follows tmax alone; at ff 125 C the corner sweep's 10 kHz run (steps of 1 us) then
+* lost 18 of 40 bits that the same run at 10 ns steps, or at these tolerances, keeps.
+.option chgtol=1e-18 reltol=1e-4
