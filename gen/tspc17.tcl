@@ -12,36 +12,70 @@
 #   C  slave+output :     n  GND|M13 CLK|QN    QB|M12 LKP|QN|M15 Q|GND|M17 QB|Q...
 #                         p  VPWR|M11 LKP|QB(~QB)|M14 Q|VPWR|M16 QB|Q|M16 QB|...
 # Long nets: CLK on RL, LKP on RU, SP on RP (+ an li jumper into row L).
-# Drive scales block C (M11-M13 and the M16/M17 fingers).  `copies 2` would
-# draw the master twice (sharing SP, LKP, CLK; D not routed between copies);
-# no drive uses it: X4 keeps one master (a wider M8/M10 was slower in simulation).
+# Sizes: one table per (version, drive), see yafl::tspc17_sizes below.
 #---------------------------------------------------------------------------
 
-# Sizes that depend on drive (W/L in um; f = fingers of 0.42).  Derived by
-# simulating the hand CDL: X2/X4 drive 2x/4x the X1 load (2 fF) within 20% of
-# X1's clk-to-Q at 0.5 V tt; the longer M12/M13 are stronger (lvt L=0.25 vs 0.15).
-# X4: a bigger M11+M13 (1.26/0.84) or M8/M10 (1.1) loads LKP/SP more than it gains, so
-# only M11 (one 0.84 finger; two fingers do not fit the row-L LKP bar) and the
-# output grow.
-proc yafl::tspc17_drive_sizes {drive} {
+#---------------------------------------------------------------------------
+# Size table.  Every device's W and L (um) comes from one dict per (version,
+# drive), keyed as in the hand CDL:  M1 {w l} ... M17 {w l}, plus finger
+# counts f11 f16 f17 (M11, M16, M17 are drawn as that many equal fingers of
+# W/f each; W is the CDL total).  To resize a cell, edit its entry below
+# (the CDL must say the same W/L, LVS checks it).  A generator call may also
+# pass `sizes {M9 {0.42 1.0} ...}` to override entries of the table (used for
+# scratch size studies under build/; committed cells use the table).
+#
+# Today's sizes, derived by simulating the hand CDL: X2/X4 drive 2x/4x the X1
+# load (2 fF) within 20% of X1's clk-to-Q at 0.5 V tt; the longer M12/M13 are
+# stronger (lvt L=0.25 vs 0.15).  X4: a bigger M11+M13 or M8/M10 loads LKP/SP
+# more than it gains, so only M11 and the output grow.  V1: M5 long and M7
+# wide -- while D=1 is captured, LKP->M8->LN->M9->SN->M5 is a path M7
+# (precharge) and M5 must win against (slow pfets at ss).
+#---------------------------------------------------------------------------
+proc yafl::tspc17_sizes {ver drive} {
+    set s [dict create \
+        M1  {0.84 0.15}   M2  {0.84 0.15}   M3  {0.42 0.15}   M4  {0.42 0.15} \
+        M5  {0.42 0.15}   M6  {0.42 0.15}   M7  {0.42 0.15}   M8  {0.55 0.5}  \
+        M9  {0.42 2.0}    M10 {0.55 0.5}    M11 {0.42 0.15}   M12 {0.42 0.15} \
+        M13 {0.42 0.15}   M14 {0.42 0.5}    M15 {0.42 0.15}   M16 {0.84 0.15} \
+        M17 {0.42 0.15}   f11 1  f16 2  f17 1]
+    if {$ver eq "v1"} { dict set s M5 {0.42 0.5} ; dict set s M7 {0.84 0.15} }
     switch -- $drive {
-        1 { return {copies 1 m11 {1 0.42} m12 {0.42 0.15} m13 {0.42 0.15} f16 2 f17 1} }
-        2 { return {copies 1 m11 {1 0.63} m12 {0.42 0.25} m13 {0.55 0.25} f16 3 f17 2} }
-        4 { return {copies 1 m11 {1 0.84} m12 {0.42 0.25} m13 {0.55 0.25} f16 4 f17 3} }
+        1 { }
+        2 { dict set s M11 {0.63 0.15} ; dict set s M12 {0.42 0.25} ; dict set s M13 {0.55 0.25}
+            dict set s M16 {1.26 0.15} ; dict set s M17 {0.84 0.15} ; dict set s f16 3 ; dict set s f17 2 }
+        4 { dict set s M11 {0.84 0.15} ; dict set s M12 {0.42 0.25} ; dict set s M13 {0.55 0.25}
+            dict set s M16 {1.68 0.15} ; dict set s M17 {1.26 0.15} ; dict set s f16 4 ; dict set s f17 3 }
+        default { error "tspc17: drive $drive not available (1, 2 or 4)" }
     }
-    error "tspc17: drive $drive not available (1, 2 or 4)"
+    return $s
 }
 
-proc yafl::tspc17_defaults {} {
-    return [dict create drive 1 wn 0.42 wp 0.42 wp_in 0.84 w_pre 0.42 \
-        w_eval 0.55 l_eval 0.5 l_hold 2.0 l_keep 0.5 l_d 0.15]
-}
+proc yafl::tspc17_defaults {} { return [dict create drive 1 sizes {}] }
 proc yafl::tspc17v2_defaults {} { return [tspc17_defaults] }
-# V1: M5 long and M7 wide -- while D=1 is captured, LKP->M8->LN->M9->SN->M5 is a
-# path M7 (precharge) and M5 must win against (slow pfets at ss)
-proc yafl::tspc17v1_defaults {} { return [dict replace [tspc17_defaults] l_d 0.5 w_pre 0.84] }
-proc yafl::tspc17v2_check {p} { tspc17_drive_sizes [dict get $p drive] ; return $p }
-proc yafl::tspc17v1_check {p} { tspc17_drive_sizes [dict get $p drive] ; return $p }
+proc yafl::tspc17v1_defaults {} { return [tspc17_defaults] }
+# The table merged with the call's overrides, checked; stored back as `S`
+# (finger widths w/f already divided out: M11/M16/M17 hold the finger W).
+proc yafl::tspc17_check {ver p} {
+    set s [dict merge [tspc17_sizes $ver [dict get $p drive]] [dict get $p sizes]]
+    foreach k [dict keys $s] {
+        if {$k ni {f11 f16 f17} && ![regexp {^M([1-9]|1[0-7])$} $k]} { error "tspc17: unknown size key $k" }
+    }
+    for {set i 1} {$i <= 17} {incr i} {
+        if {![dict exists $s M$i]} { error "tspc17: size table lacks M$i" }
+        lassign [dict get $s M$i] w l
+        set f [expr {$i in {11 16 17} ? [dict get $s f$i] : 1}]
+        set wf [g5 [expr {$w / double($f)}]]
+        if {abs($wf * $f - $w) > 1e-6} { error "tspc17: M$i W=$w does not split into $f fingers on the 5 nm grid" }
+        if {$wf < 0.42 - 1e-9 || $l < 0.15 - 1e-9} { error "tspc17: M$i finger $wf/$l below 0.42/0.15" }
+        dict set s M$i [list $wf $l]
+    }
+    dict set p S $s
+    return $p
+}
+proc yafl::tspc17v2_check {p} { tspc17_check v2 $p }
+proc yafl::tspc17v1_check {p} { tspc17_check v1 $p }
+# W/L of device i from the checked table
+proc yafl::tspc17_wl {p i} { return [dict get $p S M$i] }
 proc yafl::tspc17v2_draw {name p} { tspc17_draw $name v2 $p }
 proc yafl::tspc17v1_draw {name p} { tspc17_draw $name v1 $p }
 
@@ -50,16 +84,16 @@ proc yafl::tspc17v1_draw {name p} { tspc17_draw $name v1 $p }
 # Returns the pad and wiring positions the top level needs.
 #---------------------------------------------------------------------------
 proc yafl::tspc17_master {ver x0 p s} {
-    foreach k [dict keys $p] { set $k [dict get $p $k] }
+    for {set i 1} {$i <= 10} {incr i} { lassign [tspc17_wl $p $i] w$i l$i }
     set n nfet_01v8_lvt ; set pf pfet_01v8
     set yl [r pad_lo] ; set yu [r pad_hi] ; set ph [band_h]
     set out [dict create]
     if {$ver eq "v2"} {
-        chain $x0 [list M9$s $n $wn $l_hold  M5$s $n $wn 0.15]
+        chain $x0 [list M9$s $n $w9 $l9  M5$s $n $w5 $l5]
         # M4 one diffusion-bridge further (SN~SN) so that M3 above it clears M1's wide diffusion
-        chain [g5 [expr {[dev M5$s x] + 1.0}]] [list M4$s $n $wn 0.15]
+        chain [g5 [expr {[dev M5$s x] + 1.0}]] [list M4$s $n $w4 $l4]
         diff_bridge M5$s M4$s
-        chain [g5 [expr {[dev M5$s x] - 0.44}]] [list M2$s $pf $wp_in 0.15  M1$s $pf $wp_in 0.15]
+        chain [g5 [expr {[dev M5$s x] - 0.44}]] [list M2$s $pf $w2 $l2  M1$s $pf $w1 $l1]
         link M2$s M9$s
         to_rail M9$s [dev M9$s cr]
         # CLK pad over M9's long gate (M2 shares that poly)
@@ -70,18 +104,18 @@ proc yafl::tspc17_master {ver x0 p s} {
         m1h m1_rn [dev M9$s cl] [dev M5$s cr]
     } else {
         # V1: M5 long (it must beat M9 feeding SN from LN at the fs corner)
-        chain $x0 [list M5$s $n $wn $l_d]
+        chain $x0 [list M5$s $n $w5 $l5]
         # M4 clears M5 by a contact pair (SN~SN) and lets M3 above it clear M1
-        chain [g5 [expr {max([dev M5$s gx1] + 0.705, [dev M5$s x] + 1.0)}]] [list M4$s $n $wn 0.15]
+        chain [g5 [expr {max([dev M5$s gx1] + 0.705, [dev M5$s x] + 1.0)}]] [list M4$s $n $w4 $l4]
         diff_bridge M5$s M4$s
         # M1 over M5, M2 one bridged contact pair to the left (room for two row-L pads)
         set xm1 [dev M5$s x]
-        fet M1$s $pf $wp_in 0.15 $xm1
-        fet M2$s $pf $wp_in 0.15 [g5 [expr {$xm1 - 0.78}]]
+        fet M1$s $pf $w1 $l1 $xm1
+        fet M2$s $pf $w2 $l2 [g5 [expr {$xm1 - 0.78}]]
         diff_bridge M2$s M1$s
         to_rail M5$s [dev M5$s cl]
         # M9: long LKP-gated device from SN to LN, between block A and B
-        fet M9$s $n $wn $l_hold [after M4$s $l_hold]
+        fet M9$s $n $w9 $l9 [after M4$s $l9]
         # CLK pad on M2's own stripe
         set xclk [dev M2$s x]
         gate_stripe M2$s [expr {$yl-$ph}] [lindex [poly_y M2$s] 0]
@@ -91,7 +125,7 @@ proc yafl::tspc17_master {ver x0 p s} {
     }
     pad $xclk pad_lo
     dict set out xclk $xclk
-    fet M3$s $pf $wp 0.15 [dev M4$s x]
+    fet M3$s $pf $w3 $l3 [dev M4$s x]
     link M1$s M5$s ; link M3$s M4$s
     to_rail M1$s [dev M1$s cr] ; to_rail M3$s [dev M3$s cl]
     # D pad on the M1/M5 stripe; narrow poly clears M2's stripe.  A long M5
@@ -119,21 +153,21 @@ proc yafl::tspc17_master {ver x0 p s} {
         paint_rect poly [dev M9$s gx0] [lindex [poly_y M9$s] 1] [expr {[dev M9$s gx0] + 0.30}] $yl
     }
     # SP strap: M4 right contact up to M3 right contact
-    li_v [dev M4$s cr] [expr {[r ndiff_y0] + $wn}] [expr {[r pdiff_y1] - $wp}]
+    li_v [dev M4$s cr] [dev M4$s dy1] [dev M3$s dy0]
     if {$s eq ""} { node_label SP [dev M4$s cr] 1.0 }
 
     # ---- block B: master evaluation
     set first [expr {$ver eq "v2" ? "M4$s" : "M9$s"}]
-    chain [after $first $l_eval] [list M10$s $n $w_eval $l_eval  M8$s $n $w_eval $l_eval]
+    chain [after $first $l10] [list M10$s $n $w10 $l10  M8$s $n $w8 $l8]
     # M6 sits at M8's right edge so that its right contact lines up with M8's LKP contact
     set x6 [g5 [expr {[dev M8$s gx1] - 0.075}]]
-    if {$w_pre == $wp} {
-        chain $x6 [list M6$s $pf $wp 0.15  M7$s $pf $wp 0.15]
+    if {$w7 == $w6} {
+        chain $x6 [list M6$s $pf $w6 $l6  M7$s $pf $w7 $l7]
     } else {
-        fet M6$s $pf $wp 0.15 $x6
+        fet M6$s $pf $w6 $l6 $x6
         # a wider precharge device gets its own LKP contact (bridged), so that
         # M6's poly end cap stays clear of the wide diffusion
-        fet M7$s $pf $w_pre 0.15 [g5 [expr {[dev M6$s x] + 0.44 + 0.34}]]
+        fet M7$s $pf $w7 $l7 [g5 [expr {[dev M6$s gx1] + [r sd_ext] + 0.34 + $l7/2.0}]]
         diff_bridge M6$s M7$s
     }
     link M6$s M8$s
@@ -152,7 +186,7 @@ proc yafl::tspc17_master {ver x0 p s} {
     paint_rect poly [expr {$xsp-0.165}] [lindex [poly_y M8$s] 1] [dev M6$s gx1] $yl
     pad $xsp pad_lo 0
     # LKP strap: M8 right contact up to the M6/M7 shared contact, mcon on row RU
-    li_v [dev M8$s cr] [expr {[r ndiff_y0] + $w_eval}] [expr {[r pdiff_y1] - $wp}]
+    li_v [dev M8$s cr] [dev M8$s dy1] [dev M6$s dy0]
     if {$s eq ""} { node_label LKP [dev M8$s cr] 1.0 }
     via [dev M8$s cr] [r m1_ru]
     # SP jumper: from the SP row (RP) down into row L, then to the SP pad
@@ -172,11 +206,11 @@ proc yafl::tspc17_master {ver x0 p s} {
 # the slave joins (CLK bar to M7; spacing from M8).
 #---------------------------------------------------------------------------
 proc yafl::tspc17_slave {p m7 m8} {
-    foreach k [dict keys $p] { set $k [dict get $p $k] }
-    foreach k {copies m11 m12 m13 f16 f17} { set $k [dict get [tspc17_drive_sizes $drive] $k] }
+    for {set i 11} {$i <= 17} {incr i} { lassign [tspc17_wl $p $i] w$i l$i }
+    set S [dict get $p S]
+    set n11 [dict get $S f11] ; set f16 [dict get $S f16] ; set f17 [dict get $S f17]
     set n nfet_01v8_lvt ; set pf pfet_01v8
     set yl [r pad_lo] ; set yu [r pad_hi] ; set ph [band_h]
-    lassign $m11 n11 w11 ; lassign $m12 w12 l12 ; lassign $m13 w13 l13
     set out [dict create]
 
     # M13 alone; its stripe meets M7's in a row-L CLK bar
@@ -186,18 +220,18 @@ proc yafl::tspc17_slave {p m7 m8} {
     # and the LKP pad fits 0.21 beyond the CLK bar; then everything hangs off M14.
     set sd [r sd_ext]
     # n chain QB|M12|QN|M15|GND|M17..., with M15's gate right-aligned in M14's
-    set d15 [expr {$l_keep/2.0 - 0.075}]                 ;# M15 centre - M14 centre
-    set d12 [expr {$d15 - 0.075 - $sd - $l12/2.0}]       ;# M12 centre - M14 centre
+    set d15 [expr {$l14/2.0 - $l15/2.0}]                 ;# M15 centre - M14 centre
+    set d12 [expr {$d15 - $l15/2.0 - $sd - $l12/2.0}]    ;# M12 centre - M14 centre
     set dqbn [expr {$d12 - $l12/2.0 - 0.145}]            ;# n QB contact - M14 centre
-    set dqbp [expr {-$l_keep/2.0 - 0.145}]               ;# p QB contact (M14 left)
+    set dqbp [expr {-$l14/2.0 - 0.145}]                  ;# p QB contact (M14 left)
     # p chain left of M14: M11 fingers, bridged to M14 when their W differs
-    set bridge [expr {$w11 != $wp}]
-    set dm11 [expr {$dqbp - ($bridge ? 0.34 : 0.0) - 0.145 - 0.075}]  ;# last M11 - M14
-    set dleft_p [expr {$dm11 - ($n11 - 1) * (0.15 + $sd) - 0.075 - $sd}]
+    set bridge [expr {$w11 != $w14}]
+    set dm11 [expr {$dqbp - ($bridge ? 0.34 : 0.0) - 0.145 - $l11/2.0}]  ;# last M11 - M14
+    set dleft_p [expr {$dm11 - ($n11 - 1) * ($l11 + $sd) - $l11/2.0 - $sd}]
     # LKP pad: li clears the QB strap by 0.17, poly clears the CLK bar by 0.21
     set dstrap0 [expr {min($dqbn, $dqbp) - 0.085}]
     set dlkp [expr {$dstrap0 - 0.17 - 0.165}]
-    if {$n11 > 1} { set dlkp [expr {$dm11 - (0.15 + $sd) / 2.0 - 0.0}] }
+    if {$n11 > 1} { set dlkp [expr {$dm11 - ($l11 + $sd) / 2.0}] }
     # CLK pad between the M7 and M13 stripes; the bar ends past both
     set xclk3 [g5 [expr {([dev $m7 x] + [dev M13 x]) / 2.0}]]
     set clkbar_end [expr {max([dev M13 gx1], [dev $m7 gx1], $xclk3 + 0.165)}]
@@ -207,16 +241,16 @@ proc yafl::tspc17_slave {p m7 m8} {
     set c [expr {max($c, [dev $m7 dx1] + [r diff_space] - $dleft_p)}]
     set c [g5 $c]
     # n chain
-    set spec [list M12 $n $w12 $l12  M15 $n $wn 0.15]
-    for {set i 1} {$i <= $f17} {incr i} { lappend spec M17_$i $n $wn 0.15 }
+    set spec [list M12 $n $w12 $l12  M15 $n $w15 $l15]
+    for {set i 1} {$i <= $f17} {incr i} { lappend spec M17_$i $n $w17 $l17 }
     chain [g5 [expr {$c + $d12}]] $spec
     # p chain: M11 fingers (start so that the last one ends on QB), then M14, M16 fingers
-    set x [g5 [expr {$c + $dm11 - ($n11 - 1) * (0.15 + $sd)}]]
+    set x [g5 [expr {$c + $dm11 - ($n11 - 1) * ($l11 + $sd)}]]
     set pspec {}
-    for {set i 1} {$i <= $n11} {incr i} { lappend pspec M11_$i $pf $w11 0.15 }
+    for {set i 1} {$i <= $n11} {incr i} { lappend pspec M11_$i $pf $w11 $l11 }
     chain $x $pspec
-    set spec [list M14 $pf $wp $l_keep]
-    for {set i 1} {$i <= $f16} {incr i} { lappend spec M16_$i $pf $wp 0.15 }
+    set spec [list M14 $pf $w14 $l14]
+    for {set i 1} {$i <= $f16} {incr i} { lappend spec M16_$i $pf $w16 $l16 }
     chain $c $spec
     if {$bridge} { diff_bridge M11_$n11 M14 }
     link M14 M15
@@ -256,7 +290,7 @@ proc yafl::tspc17_slave {p m7 m8} {
     pad $xqb pad_lo
 
     # ---- li: QB strap, Q straps, Q bar to the Q pad
-    set yn1 [expr {[r ndiff_y0] + $wn}] ; set yp0 [expr {[r pdiff_y1] - $wp}]
+    set yn1 [dev M17_1 dy1] ; set yp0 [dev M16_1 dy0]
     set qbn [dev M12 cl] ; set qbp [dev M14 cl]
     # one solid strap from M12's QB contact to M14's (and the stubs' full height):
     # no same-net notches between strap and stubs
@@ -312,62 +346,41 @@ proc yafl::tspc17_slave {p m7 m8} {
 # Whole cell.
 #---------------------------------------------------------------------------
 proc yafl::tspc17_draw {name ver p} {
-    set drive [dict get $p drive]
-    set copies [dict get [tspc17_drive_sizes $drive] copies]
     set margin 0.22                          ;# leftmost diffusion to the cell edge
     # a first pass at x=0 measures the cell; the second draws it centred on the sites
     foreach pass {measure draw} {
         if {$pass eq "measure"} { template_begin $name 80 __measure } else { template_begin $name $nsites }
         set x0 [expr {$pass eq "measure" ? 10.0 : $shift}]
-        set masters {}
-        set x $x0
-        for {set k 1} {$k <= $copies} {incr k} {
-            set s [expr {$k == 1 ? "" : "_$k"}]
-            set m [tspc17_master $ver [g5 $x] $p $s]
-            lappend masters $m
-            # next copy starts one diffusion space after this copy's block B
-            set x [expr {[dev M7$s dx1] + 0.27 + 1.5}]
-        }
-        set last [lindex $masters end]
-        set sl [tspc17_slave $p [dict get $last m7] [dict get $last m8]]
+        set m [tspc17_master $ver [g5 $x0] $p ""]
+        set sl [tspc17_slave $p [dict get $m m7] [dict get $m m8]]
         if {$pass eq "measure"} {
             # leftmost: diffusion + margin, and pfet gates 0.56 from the corner hvtp
             set hg [expr {[r hvtp_corner] + [r hvtp_gate]}]
             set left [expr {min([dev M9 dx0], [dev M5 dx0]) - $margin}]
             set left [expr {min($left, [dev M2 dx0] - $margin, [dev M2 gx0] - $hg)}]
-            set right [expr {max([dict get $sl right], [dev M16_[dict get [tspc17_drive_sizes $drive] f16] gx1] + $hg)}]
+            set right [expr {max([dict get $sl right], [dev M16_[dict get $p S f16] gx1] + $hg)}]
             set w [expr {$right - $left}]
             set nsites [expr {int(ceil($w / [r site] - 1e-9))}]
             set slack [expr {$nsites * [r site] - $w}]
             set shift [g5 [expr {$x0 - $left + $slack / 2.0}]]
         }
     }
-    # ---- long nets: CLK on RL (jogging over D on RU), LKP on RU, SP on RP
-    set xs {}
-    foreach m $masters { lappend xs [dict get $m xclk] [dict get $m xclk2] }
-    lappend xs [dict get $sl xclk3]
-    set m0 [lindex $masters 0]
-    m1v [dict get $m0 xclk] m1_rl m1_ru
-    m1h m1_ru [dict get $m0 xclk] [dict get $m0 xjog]
-    m1v [dict get $m0 xjog] m1_rl m1_ru
-    m1h m1_rl [dict get $m0 xjog] [lindex $xs end]
-    set xlk {}
-    foreach m $masters { lappend xlk [dict get $m xlkp] }
-    m1h m1_ru [lindex $xlk 0] [dict get $sl xlkp2]
+    # ---- long nets: CLK on RL (jogging over D on RU), LKP on RU
+    m1v [dict get $m xclk] m1_rl m1_ru
+    m1h m1_ru [dict get $m xclk] [dict get $m xjog]
+    m1v [dict get $m xjog] m1_rl m1_ru
+    m1h m1_rl [dict get $m xjog] [dict get $sl xclk3]
+    m1h m1_ru [dict get $m xlkp] [dict get $sl xlkp2]
     m1v [dict get $sl xlkp2] m1_rl m1_ru
-    if {$copies > 1} {
-        m1h m1_rp [dev M2 cl] [dict get [lindex $masters end] xj]
-    }
     # ---- flatten, template, labels
     flatten_as ${name}__draw $name
     template_finish $name
     power_ports
     set yl [r pad_lo]
-    set xclk [dict get [lindex $masters 0] xclk]
+    set xclk [dict get $m xclk]
     pin CLK [expr {$xclk-0.165}] [expr {$yl-0.085}] [expr {$xclk+0.165}] [expr {$yl+0.085}] 1 input
-    set xd [dict get [lindex $masters 0] xd]
+    set xd [dict get $m xd]
     pin D [expr {$xd-0.165}] [expr {$yl-0.085}] [expr {$xd+0.165}] [expr {$yl+0.085}] 6 input
     set xq1 [dict get $sl xq1]
-    pin Q [expr {$xq1-0.085}] [expr {[r ndiff_y0] + [dict get $p wn]}] [expr {$xq1+0.085}] \
-        [expr {[r pdiff_y1] - [dict get $p wp]}] 7 output
+    pin Q [expr {$xq1-0.085}] [dev M17_1 dy1] [expr {$xq1+0.085}] [dev M16_1 dy0] 7 output
 }
