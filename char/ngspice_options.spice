@@ -14,3 +14,7 @@
 * it follows tmax alone; at ff 125 C the corner sweep's 10 kHz run (steps of 1 us) then
 * lost 18 of 40 bits that the same run at 10 ns steps, or at these tolerances, keeps.
 .option chgtol=1e-18 reltol=1e-4
+* abstol: the default 1e-12 A is above the sub-nA currents that move a 0.5 V node at a
+* cold or slow corner; with it a 10 kHz run at ff 125 C still lost a bit that the same
+* run at 20x finer steps keeps. 1e-15 A matches the gmin floor.
+.option abstol=1e-15
