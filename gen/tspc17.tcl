@@ -37,7 +37,7 @@ proc yafl::tspc17_sizes {ver drive} {
         M5  {0.42 0.15}   M6  {0.42 0.15}   M7  {0.42 0.15}   M8  {0.55 0.5}  \
         M9  {0.42 2.0}    M10 {0.55 0.5}    M11 {0.42 0.15}   M12 {0.42 0.15} \
         M13 {0.42 0.15}   M14 {0.42 0.5}    M15 {0.42 0.15}   M16 {0.84 0.15} \
-        M17 {0.42 0.15}   f11 1  f16 2  f17 1]
+        M17 {0.42 0.15}   f8 1  f11 1  f16 2  f17 1]
     if {$ver eq "v1"} { dict set s M5 {0.42 0.5} ; dict set s M7 {0.84 0.15} }
     switch -- $drive {
         1 { }
@@ -58,17 +58,19 @@ proc yafl::tspc17v1_defaults {} { return [tspc17_defaults] }
 proc yafl::tspc17_check {ver p} {
     set s [dict merge [tspc17_sizes $ver [dict get $p drive]] [dict get $p sizes]]
     foreach k [dict keys $s] {
-        if {$k ni {f11 f16 f17} && ![regexp {^M([1-9]|1[0-7])$} $k]} { error "tspc17: unknown size key $k" }
+        if {$k ni {f8 f11 f16 f17} && ![regexp {^M([1-9]|1[0-7])$} $k]} { error "tspc17: unknown size key $k" }
     }
     for {set i 1} {$i <= 17} {incr i} {
         if {![dict exists $s M$i]} { error "tspc17: size table lacks M$i" }
         lassign [dict get $s M$i] w l
-        set f [expr {$i in {11 16 17} ? [dict get $s f$i] : 1}]
+        set f [expr {$i in {8 11 16 17} ? [dict get $s f$i] : 1}]
         set wf [g5 [expr {$w / double($f)}]]
         if {abs($wf * $f - $w) > 1e-6} { error "tspc17: M$i W=$w does not split into $f fingers on the 5 nm grid" }
         if {$wf < 0.42 - 1e-9 || $l < 0.15 - 1e-9} { error "tspc17: M$i finger $wf/$l below 0.42/0.15" }
         dict set s M$i [list $wf $l]
     }
+    # M8 as two fingers LN|M8|LKP|M8_2|LN (an nfet wider than the n row allows)
+    if {[dict get $s f8] ni {1 2}} { error "tspc17: f8 must be 1 or 2" }
     dict set p S $s
     return $p
 }
@@ -91,13 +93,16 @@ proc yafl::tspc17_master {ver x0 p s} {
     if {$ver eq "v2"} {
         chain $x0 [list M9$s $n $w9 $l9  M5$s $n $w5 $l5]
         # M4 one diffusion-bridge further (SN~SN) so that M3 above it clears M1's wide diffusion
-        chain [g5 [expr {[dev M5$s x] + 1.0}]] [list M4$s $n $w4 $l4]
+        chain [g5 [expr {max([dev M5$s x] + 1.0 + ($l3 - $l4)/2.0, [dev M5$s x] + ($l4 + $l5)/2.0 + 0.63)}]] [list M4$s $n $w4 $l4]
         diff_bridge M5$s M4$s
         chain [g5 [expr {[dev M5$s x] - 0.44}]] [list M2$s $pf $w2 $l2  M1$s $pf $w1 $l1]
         link M2$s M9$s
         to_rail M9$s [dev M9$s cr]
-        # CLK pad over M9's long gate (M2 shares that poly)
-        set xclk [g5 [expr {[dev M9$s x] - 0.40}]]
+        # CLK pad over M9's gate (M2 shares that poly): inside a long gate, else
+        # hanging left of a short one; poly 0.21 and li 0.17 clear of the D pad
+        set xclk [expr {max([dev M9$s x] - 0.40, [dev M9$s gx0] + 0.15 - 0.165)}]
+        set xclk [g5 [expr {min($xclk, min([dev M5$s x] - 0.135, [dev M5$s gx0]) - 0.21 - 0.165)}]]
+        if {$xclk + 0.165 < [dev M9$s gx0] + 0.15 - 1e-9} { error "tspc17: no room for the CLK pad on M9" }
         paint_rect poly [expr {$xclk-0.165}] [lindex [poly_y M9$s] 1] [expr {$xclk+0.165}] $yl
         # SN on RN: M9's far contact and the M5/M4 pair
         via [dev M9$s cl] [r m1_rn] ; via [dev M5$s cr] [r m1_rn]
@@ -106,7 +111,9 @@ proc yafl::tspc17_master {ver x0 p s} {
         # V1: M5 long (it must beat M9 feeding SN from LN at the fs corner)
         chain $x0 [list M5$s $n $w5 $l5]
         # M4 clears M5 by a contact pair (SN~SN) and lets M3 above it clear M1
-        chain [g5 [expr {max([dev M5$s gx1] + 0.705, [dev M5$s x] + 1.0)}]] [list M4$s $n $w4 $l4]
+        # (and the bridged SN contacts stay 0.34 apart)
+        chain [g5 [expr {max([dev M5$s gx1] + 0.705, [dev M5$s x] + 1.0 + ($l3 - $l4)/2.0, \
+                              [dev M5$s x] + ($l4 + $l5)/2.0 + 0.63)}]] [list M4$s $n $w4 $l4]
         diff_bridge M5$s M4$s
         # M1 over M5, M2 one bridged contact pair to the left (room for two row-L pads)
         set xm1 [dev M5$s x]
@@ -125,7 +132,8 @@ proc yafl::tspc17_master {ver x0 p s} {
     }
     pad $xclk pad_lo
     dict set out xclk $xclk
-    fet M3$s $pf $w3 $l3 [dev M4$s x]
+    # M3 right-aligned on M4 (their SP contacts line up for the strap)
+    fet M3$s $pf $w3 $l3 [g5 [expr {[dev M4$s gx1] - $l3/2.0}]]
     link M1$s M5$s ; link M3$s M4$s
     to_rail M1$s [dev M1$s cr] ; to_rail M3$s [dev M3$s cl]
     # D pad on the M1/M5 stripe; narrow poly clears M2's stripe.  A long M5
@@ -150,6 +158,8 @@ proc yafl::tspc17_master {ver x0 p s} {
     if {$ver eq "v1"} {
         # M9's gate is LKP too: a row-L poly bar from M4's stripe onto M9's gate
         poly_bar [dev M4$s gx0] [expr {[dev M9$s gx0] + 0.30}] pad_lo
+        # a long M4 gets its full width up to the bar (no notch)
+        paint_rect poly [dev M4$s gx0] [lindex [poly_y M4$s] 1] [dev M4$s gx1] $yl
         paint_rect poly [dev M9$s gx0] [lindex [poly_y M9$s] 1] [expr {[dev M9$s gx0] + 0.30}] $yl
     }
     # SP strap: M4 right contact up to M3 right contact
@@ -158,16 +168,35 @@ proc yafl::tspc17_master {ver x0 p s} {
 
     # ---- block B: master evaluation
     set first [expr {$ver eq "v2" ? "M4$s" : "M9$s"}]
-    chain [after $first $l10] [list M10$s $n $w10 $l10  M8$s $n $w8 $l8]
-    # M6 sits at M8's right edge so that its right contact lines up with M8's LKP contact
-    set x6 [g5 [expr {[dev M8$s gx1] - 0.075}]]
-    if {$w7 == $w6} {
+    # M10; M8 one contact pitch on, or further so that the SP jumper fits
+    # between the CLK pad and M6's VPWR contact (M8 and M6 share their right
+    # gate edge, so that the LKP contacts line up)
+    set a [after $first $l10]
+    set x8 [g5 [expr {max($a + $l10/2.0 + [r sd_ext] + $l8/2.0, $a + 0.875 + $l6 - $l8/2.0)}]]
+    # off the shared contact, the two LN contacts must be 0.34 apart (bridged)
+    if {$x8 > $a + $l10/2.0 + [r sd_ext] + $l8/2.0 + 1e-9} {
+        set x8 [g5 [expr {max($x8, $a + $l10/2.0 + [r sd_ext] + 0.34 + $l8/2.0)}]]
+    }
+    fet M10$s $n $w10 $l10 $a
+    fet M8$s $n $w8 $l8 $x8
+    if {[dev M8$s cl] != [dev M10$s cr]} { diff_bridge M10$s M8$s }
+    set f8 [dict get $p S f8]
+    set m8last M8$s
+    if {$f8 == 2} {
+        # second finger shares the LKP contact; its LN contact joins on RN
+        chain [g5 [expr {[dev M8$s gx1] + [r sd_ext] + $l8/2.0}]] [list M8_2$s $n $w8 $l8]
+        set m8last M8_2$s
+    }
+    set x6 [g5 [expr {[dev M8$s gx1] - $l6/2.0}]]
+    # M7's CLK stripe comes down to row L: 0.21 clear of a second M8 finger's gate
+    set x7min [expr {$f8 == 2 ? [dev $m8last gx1] + 0.21 + $l7/2.0 : 0}]
+    if {$w7 == $w6 && $x6 + $l6/2.0 + [r sd_ext] + $l7/2.0 >= $x7min - 1e-9} {
         chain $x6 [list M6$s $pf $w6 $l6  M7$s $pf $w7 $l7]
     } else {
         fet M6$s $pf $w6 $l6 $x6
         # a wider precharge device gets its own LKP contact (bridged), so that
         # M6's poly end cap stays clear of the wide diffusion
-        fet M7$s $pf $w7 $l7 [g5 [expr {[dev M6$s gx1] + [r sd_ext] + 0.34 + $l7/2.0}]]
+        fet M7$s $pf $w7 $l7 [g5 [expr {max([dev M6$s gx1] + [r sd_ext] + 0.34 + $l7/2.0, $x7min)}]]
         diff_bridge M6$s M7$s
     }
     link M6$s M8$s
@@ -177,12 +206,20 @@ proc yafl::tspc17_master {ver x0 p s} {
         via [dev M9$s cr] [r m1_rn] ; via [dev M10$s cr] [r m1_rn]
         m1h m1_rn [dev M9$s cr] [dev M10$s cr]
     }
+    if {$f8 == 2} {
+        via [dev M10$s cr] [r m1_rn] ; via [dev M8_2$s cr] [r m1_rn]
+        m1h m1_rn [dev M10$s cr] [dev M8_2$s cr]
+        # the second finger's gate: its stripe and a row-L bar from the SP pad
+        gate_stripe M8_2$s [lindex [poly_y M8_2$s] 1] [expr {$yl+$ph}]
+        poly_bar [dev M8$s gx0] [dev M8_2$s gx1] pad_lo
+    }
     # CLK pad on M10's wide gate
     set xclk2 [g5 [expr {[dev M10$s x] - 0.09}]]
     paint_rect poly [expr {$xclk2-0.165}] [lindex [poly_y M10$s] 1] [expr {$xclk2+0.165}] $yl
     pad $xclk2 pad_lo
-    # SP pad on M8/M6, left of the LKP strap; fed by the SP jumper in li
-    set xsp [g5 [expr {[dev M8$s x] - 0.025}]]
+    # SP pad on M8/M6, li 0.17 left of the LKP strap; fed by the SP jumper in li
+    set xsp [g5 [expr {[dev M8$s gx1] + 0.06 - 0.17 - 0.165}]]
+    if {$xsp - 0.165 < max($xclk2 + 0.165, [dev M10$s gx1]) + 0.21 - 1e-9} { error "tspc17: no room for the SP pad" }
     paint_rect poly [expr {$xsp-0.165}] [lindex [poly_y M8$s] 1] [dev M6$s gx1] $yl
     pad $xsp pad_lo 0
     # LKP strap: M8 right contact up to the M6/M7 shared contact, mcon on row RU
@@ -197,7 +234,7 @@ proc yafl::tspc17_master {ver x0 p s} {
     via [dev M2$s cl] [r m1_rp] ; via [dev M4$s cr] [r m1_rp] ; via $xj [r m1_rp]
     m1h m1_rp [dev M2$s cl] $xj
     dict set out xclk2 $xclk2 ; dict set out xsp $xsp ; dict set out xj $xj
-    dict set out m7 M7$s ; dict set out m8 M8$s
+    dict set out m7 M7$s ; dict set out m8 $m8last
     return $out
 }
 
@@ -228,9 +265,19 @@ proc yafl::tspc17_slave {p m7 m8} {
     set bridge [expr {$w11 != $w14}]
     set dm11 [expr {$dqbp - ($bridge ? 0.34 : 0.0) - 0.145 - $l11/2.0}]  ;# last M11 - M14
     set dleft_p [expr {$dm11 - ($n11 - 1) * ($l11 + $sd) - $l11/2.0 - $sd}]
-    # LKP pad: li clears the QB strap by 0.17, poly clears the CLK bar by 0.21
-    set dstrap0 [expr {min($dqbn, $dqbp) - 0.085}]
-    set dlkp [expr {$dstrap0 - 0.17 - 0.165}]
+    # QB n->p: one li strap through the channel when the two QB contacts nearly
+    # line up and M14's gate is long enough to keep the Q pad clear of it;
+    # otherwise ("met1 QB") the n stub rises to row RL and the p contact drops
+    # to it in met1, so no QB li crosses the upper pad row.
+    set qbm1 [expr {abs($dqbn - $dqbp) > 0.2 || $l14 < 0.36}]
+    # LKP pad: li clears the QB strap by 0.17 (and its RL landing the QB one
+    # by 0.14), poly clears the CLK bar by 0.21
+    if {$qbm1} {
+        set dlkp [expr {$dqbn - 0.085 - 0.17 - 0.175}]
+    } else {
+        set dstrap0 [expr {min($dqbn, $dqbp) - 0.085}]
+        set dlkp [expr {$dstrap0 - 0.17 - 0.165}]
+    }
     if {$n11 > 1} { set dlkp [expr {$dm11 - ($l11 + $sd) / 2.0}] }
     # CLK pad between the M7 and M13 stripes; the bar ends past both
     set xclk3 [g5 [expr {([dev $m7 x] + [dev M13 x]) / 2.0}]]
@@ -254,8 +301,15 @@ proc yafl::tspc17_slave {p m7 m8} {
     chain $c $spec
     if {$bridge} { diff_bridge M11_$n11 M14 }
     link M14 M15
-    # output fingers: M17_i under M16_i
-    for {set i 1} {$i <= $f17} {incr i} { link M16_$i M17_$i }
+    # output fingers: M17_i under M16_i when the two chains line up (same
+    # contacts); else every stripe runs to the QB bar and Q jogs (below)
+    set qalign 1
+    for {set i 1} {$i <= $f17} {incr i} {
+        if {[dev M16_$i cl] != [dev M17_$i cl] || [dev M16_$i cr] != [dev M17_$i cr]} { set qalign 0 }
+    }
+    if {$qalign} {
+        for {set i 1} {$i <= $f17} {incr i} { link M16_$i M17_$i }
+    }
     # rails: M15/M17 GND contacts, M11/M14/M16 VPWR contacts
     to_rail M15 [dev M15 cr]
     for {set i 1} {$i <= $f17} {incr i} { if {$i % 2 == 0} { to_rail M17_$i [dev M17_$i cr] } }
@@ -277,16 +331,28 @@ proc yafl::tspc17_slave {p m7 m8} {
     set xlkp2 [g5 [expr {$c + $dlkp}]]
     poly_bar [expr {min($xlkp2 - 0.165, [dev M11_1 gx0])}] [dev M12 gx1] pad_lo
     pad $xlkp2 pad_lo 1 h h
-    # Q pad on M14's gate (upper row), 0.21 from the first M16 stripe
-    set xq [g5 [expr {[dev M16_1 gx0] - 0.21 - 0.165}]]
-    pad $xq pad_hi 0
-    paint_rect poly [expr {$xq-0.165}] $yu [expr {$xq+0.165}] [lindex [poly_y M14] 0]
-    for {set i [expr {$f17 + 1}]} {$i <= $f16} {incr i} {
+    # Q pad on M14's gate (upper row), 0.21 from the first M16 stripe; a
+    # short M14 gets a narrow pad centred on its stripe (clears M11's too)
+    if {$l14 >= 0.33} {
+        set xq [g5 [expr {[dev M16_1 gx0] - 0.21 - 0.165}]]
+        pad $xq pad_hi 0
+        paint_rect poly [expr {$xq-0.165}] $yu [expr {$xq+0.165}] [lindex [poly_y M14] 0]
+    } else {
+        set xq [dev M14 x]
+        pad $xq pad_hi 0 v h
+        gate_stripe M14 $yu [lindex [poly_y M14] 0]
+    }
+    for {set i [expr {$qalign ? $f17 + 1 : 1}]} {$i <= $f16} {incr i} {
         gate_stripe M16_$i [expr {$yl-$ph}] [lindex [poly_y M16_$i] 0]
     }
+    if {!$qalign} {
+        for {set i 1} {$i <= $f17} {incr i} { gate_stripe M17_$i [lindex [poly_y M17_$i] 1] [expr {$yl+$ph}] }
+    }
     set last M16_$f16
-    set xqb [g5 [expr {[dev $last x] + 0.20}]]
-    poly_bar [dev M16_1 gx0] [expr {$xqb+0.165}] pad_lo
+    set xqb [g5 [expr {max([dev $last x], [dev M17_$f17 gx1] - 0.075) + 0.20}]]
+    # unaligned chains: the QB pad's li clears the Q strap rising from M17_1
+    if {!$qalign} { set xqb [g5 [expr {max($xqb, [dev M17_1 cr] + 0.42)}]] }
+    poly_bar [expr {min([dev M16_1 gx0], [dev M17_1 gx0])}] [expr {$xqb+0.165}] pad_lo
     pad $xqb pad_lo
 
     # ---- li: QB strap, Q straps, Q bar to the Q pad
@@ -294,27 +360,44 @@ proc yafl::tspc17_slave {p m7 m8} {
     set qbn [dev M12 cl] ; set qbp [dev M14 cl]
     # one solid strap from M12's QB contact to M14's (and the stubs' full height):
     # no same-net notches between strap and stubs
-    li_rect [expr {min($qbn, $qbp) - 0.085}] [expr {[r ndiff_y0] + $w12}] \
-            [expr {max($qbn, $qbp) + 0.085}] [expr {[r pdiff_y1] + 0.02}]
+    if {$qbm1} {
+        li_v $qbn [dev M12 dy1] [expr {$yl + 0.085}]
+        via $qbn [r m1_rl] ; via $qbp [r m1_rp]
+        m1v $qbp m1_rl m1_rp
+    } else {
+        li_rect [expr {min($qbn, $qbp) - 0.085}] [expr {[r ndiff_y0] + $w12}] \
+                [expr {max($qbn, $qbp) + 0.085}] [expr {[r pdiff_y1] + 0.02}]
+    }
     if {$bridge} {
         # the M11 side of the bridged QB pair joins the strap in the p band
         li_rect [expr {[dev M11_$n11 cr] - 0.085}] [expr {[r pdiff_y1] - $w11 - 0.02}] \
                 [expr {max($qbn, $qbp)}] [expr {[r pdiff_y1] + 0.02}]
     }
     set qstraps {}
-    for {set i 1} {$i <= $f17} {incr i 2} {
-        set xs [dev M17_$i cr]
-        li_v $xs $yn1 $yp0
-        lappend qstraps $xs
-    }
-    set xq1 [lindex $qstraps 0]
-    # the upper-row bar to the Q pad (0.8 um long, on track y=1.53) gives the
-    # Q pin its li track point
-    li_h $yu [expr {$xq - 0.165}] $xq1
-    # p-only Q contacts (more M16 than M17 fingers) join on RP
     set qp {}
     for {set i 1} {$i <= $f16} {incr i 2} { lappend qp [dev M16_$i cr] }
-    if {[llength $qp] > [llength $qstraps]} {
+    if {$qalign} {
+        for {set i 1} {$i <= $f17} {incr i 2} {
+            set xs [dev M17_$i cr]
+            li_v $xs $yn1 $yp0
+            lappend qstraps $xs
+        }
+        set xq1 [lindex $qstraps 0]
+        set xqend $xq1
+    } else {
+        # unaligned: the first n Q contact rises to the Q bar, the first p Q
+        # contact drops to it; further contacts join on RN / RP
+        for {set i 1} {$i <= $f17} {incr i 2} { lappend qstraps [dev M17_$i cr] }
+        set xq1 [lindex $qstraps 0] ; set xqp [lindex $qp 0]
+        li_v $xq1 $yn1 [expr {$yu + 0.085}]
+        li_v $xqp [expr {$yu - 0.085}] $yp0
+        set xqend [expr {max($xq1, $xqp)}]
+    }
+    # the upper-row bar to the Q pad (0.8 um long, on track y=1.53) gives the
+    # Q pin its li track point
+    li_h $yu [expr {$xq - 0.165}] $xqend
+    # p-only Q contacts (more M16 than M17 fingers, or unaligned chains) join on RP
+    if {[llength $qp] > 1 && ([llength $qp] > [llength $qstraps] || !$qalign)} {
         foreach x $qp { via $x [r m1_rp] }
         m1h m1_rp [lindex $qp 0] [lindex $qp end]
     }
@@ -332,13 +415,14 @@ proc yafl::tspc17_slave {p m7 m8} {
     # ---- met1: QN on RN, QB on RL
     via [dev M13 cr] [r m1_rn] ; via [dev M12 cr] [r m1_rn]
     m1h m1_rn [dev M13 cr] [dev M12 cr]
-    set xqbs [g5 [expr {($qbn + $qbp) / 2.0}]]
-    via $xqbs [r m1_rl]
+    set xqbs [expr {$qbm1 ? $qbn : [g5 [expr {($qbn + $qbp) / 2.0}]]}]
+    if {!$qbm1} { via $xqbs [r m1_rl] }
     m1h m1_rl $xqbs $xqb
     dict set out xclk3 $xclk3 ; dict set out xlkp2 $xlkp2 ; dict set out xq1 $xq1
+    dict set out yq1 [expr {$qalign ? $yp0 : $yu + 0.085}]
     # right extent: diffusion + margin, or the QB pad's npc (licon + 0.1) 0.27 from the
     # edge -- kit cells carry npc up to their boundary (npc.2)
-    dict set out right [expr {max([dev $last dx1] + 0.22, $xqb + [r licon]/2.0 + [r npc_edge])}]
+    dict set out right [expr {max([dev $last dx1] + 0.22, [dev M17_$f17 dx1] + 0.22, $xqb + [r licon]/2.0 + [r npc_edge])}]
     return $out
 }
 
@@ -382,5 +466,5 @@ proc yafl::tspc17_draw {name ver p} {
     set xd [dict get $m xd]
     pin D [expr {$xd-0.165}] [expr {$yl-0.085}] [expr {$xd+0.165}] [expr {$yl+0.085}] 6 input
     set xq1 [dict get $sl xq1]
-    pin Q [expr {$xq1-0.085}] [dev M17_1 dy1] [expr {$xq1+0.085}] [dev M16_1 dy0] 7 output
+    pin Q [expr {$xq1-0.085}] [dev M17_1 dy1] [expr {$xq1+0.085}] [dict get $sl yq1] 7 output
 }
