@@ -444,13 +444,31 @@ proc yafl::tspc17_draw {name ver p} {
             set nsites [expr {int(ceil($w / [r site] - 1e-9))}]
             set slack [expr {$nsites * [r site] - $w}]
             set shift [g5 [expr {$x0 - $left + $slack / 2.0}]]
+            # D's router access: a track point on its pad whose via landing
+            # clears the CLK jog (moved right up to 0.40 short of the LKP pad)
+            # and whose li square clears the CLK pad.  Pick the shift within
+            # the slack nearest the centre that gives one; else stay centred.
+            set xt {}
+            set best {}
+            for {set k 0} {$k * 0.005 <= $slack + 1e-9} {incr k} {
+                set u [expr {$x0 - $left + $k * 0.005 - $x0}]
+                set xd [expr {[dict get $m xd] + $u}]
+                set hi [expr {min($xd + 0.165, [dict get $m xlkp] + $u - 0.40 - 0.37)}]
+                set t [expr {0.23 + 0.46 * ceil(($xd - 0.08 - 0.23) / 0.46 - 1e-9)}]
+                if {$t <= $hi + 1e-9} {
+                    set dev [expr {abs($k * 0.005 - $slack / 2.0)}]
+                    if {$best eq "" || $dev < $best} { set best $dev ; set shift [g5 [expr {$x0 + $u}]] ; set xt $t }
+                }
+            }
         }
     }
+    set xjog [dict get $m xjog]
+    if {$xt ne ""} { set xjog [g5 [expr {max($xjog, $xt + 0.37)}]] }
     # ---- long nets: CLK on RL (jogging over D on RU), LKP on RU, SP on RP
     m1v [dict get $m xclk] m1_rl m1_ru
-    m1h m1_ru [dict get $m xclk] [dict get $m xjog]
-    m1v [dict get $m xjog] m1_rl m1_ru
-    m1h m1_rl [dict get $m xjog] [dict get $e xclk2]
+    m1h m1_ru [dict get $m xclk] $xjog
+    m1v $xjog m1_rl m1_ru
+    m1h m1_rl $xjog [dict get $e xclk2]
     m1h m1_ru [dict get $m xlkp] [expr {max([dict get $e xlkp2], [dev M6 cr])}]
     m1h m1_rp [dev M2 cl] [expr {$ver eq "v1" ? [dict get $e xsp] : [dev M4 cr]}]
     # ---- flatten, template, labels
