@@ -101,7 +101,8 @@ proc yafl::tspc17_master {ver x0 p} {
         # M4 one diffusion-bridge further (SN~SN) so that M3 above it clears M1's wide diffusion
         chain [g5 [expr {max([dev M5 x] + 1.0 + ($l3 - $l4)/2.0, [dev M5 x] + ($l4 + $l5)/2.0 + 0.63)}]] [list M4 $n $w4 $l4]
         diff_bridge M5 M4
-        chain [g5 [expr {[dev M5 x] - 0.44}]] [list M2 $pf $w2 $l2  M1 $pf $w1 $l1]
+        # M1 left-aligned in M5's gate puts M2 right-aligned in M9's
+        chain [g5 [expr {[dev M5 gx0] + $l1/2.0 - ($l1 + $l2)/2.0 - [r sd_ext]}]] [list M2 $pf $w2 $l2  M1 $pf $w1 $l1]
         link M2 M9
         to_rail M9 [dev M9 cr]
         # CLK pad over M9's gate (M2 shares that poly): inside a long gate, else
