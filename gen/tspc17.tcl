@@ -164,10 +164,11 @@ proc yafl::tspc17_master {ver x0 p} {
     dict set out xjog $xjog
     if {$ver eq "v1"} {
         # M9's gate is LKP too: a row-L poly bar from M4's stripe onto M9's gate
-        poly_bar [dev M4 gx0] [expr {[dev M9 gx0] + 0.30}] pad_lo
+        set e9 [expr {min([dev M9 gx0] + 0.30, [dev M9 gx1])}]   ;# no further than a short gate
+        poly_bar [dev M4 gx0] $e9 pad_lo
         # a long M4 gets its full width up to the bar (no notch)
         paint_rect poly [dev M4 gx0] [lindex [poly_y M4] 1] [dev M4 gx1] $yl
-        paint_rect poly [dev M9 gx0] [lindex [poly_y M9] 1] [expr {[dev M9 gx0] + 0.30}] $yl
+        paint_rect poly [dev M9 gx0] [lindex [poly_y M9] 1] $e9 $yl
     }
     # SP strap: M4 right contact up to M3 right contact
     li_v [dev M4 cr] [dev M4 dy1] [dev M3 dy0]
@@ -216,10 +217,15 @@ proc yafl::tspc17_eval {ver p first} {
     if {$f8 == 2} { set x8 [expr {$x8 + $l8 + $sd}] }
     if {$ver eq "v2"} { set x8 [expr {max($x8, [dev M4 gx1] + 0.715 + 0.145 + $l8/2.0)}] }
     set x8 [g5 $x8]
+    if {$ver eq "v1" && $f8 == 2} {
+        # V1: M9's LN contact is the second finger's, so the chain runs on from M9
+        tspc17_next M9 M8_2 $n $w8 $l8
+        set x8 [g5 [expr {[dev M8_2 gx1] + $sd + $l8/2.0}]]
+    }
     fet M8 $n $w8 $l8 $x8
     tspc17_next M8 M10 $n $w10 $l10
     tspc17_next M10 M13 $n $w13 $l13
-    if {$f8 == 2} { chain [g5 [expr {$x8 - $l8 - $sd}]] [list M8_2 $n $w8 $l8] }
+    if {$f8 == 2 && $ver eq "v2"} { chain [g5 [expr {$x8 - $l8 - $sd}]] [list M8_2 $n $w8 $l8] }
     # ---- p: M6 in M8's gate, M7 in M10's (shared LKP contact, or two
     # contacts 0.34 apart and bridged when the widths differ)
     set t8 [expr {abs($l8 - $l6) / 2.0}] ; set t10 [expr {abs($l10 - $l7) / 2.0}]
@@ -299,7 +305,7 @@ proc yafl::tspc17_eval {ver p first} {
     # ---- LN on RN: V1 from M9, a second M8 finger
     set ln {}
     if {$ver eq "v1"} { lappend ln [dev M9 cr] }
-    if {$f8 == 2} { lappend ln [dev M8_2 cl] }
+    if {$f8 == 2 && [dev M8_2 cl] != [lindex $ln end]} { lappend ln [dev M8_2 cl] }
     if {[llength $ln]} {
         lappend ln [dev M8 cr]
         foreach x $ln { via $x [r m1_rn] }
