@@ -79,24 +79,34 @@ case $kind in
                    OMP_NUM_THREADS=1 ngspice -b "$out/deck.sp" >"$out/ngspice.log" 2>&1
                    grep -q '^E done' "$out/results" || { tail -5 "$out/ngspice.log"; exit 2; }
                    python3 checks/mc_report.py check "$out/results" ;;
-  corners_report)  cells=$(cd cells && ls -d yafl__tspc* yafl__tgl* 2>/dev/null | sort)
-                   python3 checks/corner_report.py report $B/corners $cells $CORNER_REF >"$out/corners.md" || exit 2
-                   cmp "$out/corners.md" reports/corners.md && echo "corner table up to date" ;;
+  corner_*)        # one corner of the sweep at 10 kHz and the corner's target clock
+                   # (the full ladder is `make corners`); kind corner_<model>_<n40|025|125>
+                   m=${kind#corner_}; t=${m#*_}; m=${m%_*}
+                   tgt=$(python3 -c "import sys; sys.path.insert(0, 'checks'); import corner_report as c; print(c.target('$m', '$t'))")
+                   python3 checks/corner_deck.py --verdict $tgt $B/ext/$cell/$cell.pex.spice $cell $m ${t/n/-} $VDD \
+                       tests/cases/pattern40.txt "$out/deck.sp" "$out/results" || exit 2
+                   OMP_NUM_THREADS=1 ngspice -b "$out/deck.sp" >"$out/ngspice.log" 2>&1
+                   grep -q '^E done' "$out/results" || { tail -5 "$out/ngspice.log"; exit 2; }
+                   python3 checks/corner_report.py checkone "$out/results" $m $t ;;
+  corners_report)  # the committed table (make corners) was made from today's inputs
+                   cells=$(cd cells && ls -d yafl__tspc* yafl__tgl* 2>/dev/null | sort)
+                   now=$(python3 checks/corner_report.py stamp $cells $CORNER_REF) || exit 2
+                   was=$(sed -n 's/^inputs: sha256 //p' reports/corners.md)
+                   echo "reports/corners.md inputs: ${was:-none}; today's: $now"
+                   [ "$was" = "$now" ] && echo "corner table up to date" || { echo "stale: run make corners"; exit 1; } ;;
   fault_corners_leak)
                    # a 1 Gohm leak from SP to ground (0.5 nA at 0.5 V) in a copy of the
-                   # first TSPC17 flop's R+C netlist: the tt 25 C sweep must fail
+                   # first TSPC17 flop's R+C netlist: its tt 25 C verdict must fail
                    cell=$(cd cells && ls -d yafl__tspc17* | sort | head -1)
                    net=$B/ext/$cell/$cell.pex.spice
                    grep -qi "^\.ends" "$net" || exit 2
                    awk 'tolower($1)==".ends" && !d { print "Rplanted_leak SP VGND 1e9"; d=1 } { print }' "$net" >"$out/leak.spice"
                    grep -q Rplanted_leak "$out/leak.spice" || exit 2
-                   mkdir -p "$out/res/$cell"
-                   python3 checks/corner_deck.py "$out/leak.spice" $cell tt 25 $VDD tests/cases/pattern40.txt \
-                       "$out/deck.sp" "$out/res/$cell/tt_025.res" || exit 2
+                   python3 checks/corner_deck.py --verdict 2e6 "$out/leak.spice" $cell tt 25 $VDD tests/cases/pattern40.txt \
+                       "$out/deck.sp" "$out/results" || exit 2
                    OMP_NUM_THREADS=1 ngspice -b "$out/deck.sp" >"$out/ngspice.log" 2>&1
-                   for f in $B/corners/$cell/*.res; do   # the other 14 corners as measured
-                       [ -f "$out/res/$cell/$(basename $f)" ] || cp "$f" "$out/res/$cell/"; done
-                   expect1 python3 checks/corner_report.py check "$out/res" $cell ;;
+                   grep -q '^E done' "$out/results" || { tail -5 "$out/ngspice.log"; exit 2; }
+                   expect1 python3 checks/corner_report.py checkone "$out/results" tt 025 ;;
   clocked_report|fault_clocked_report)
                    kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice:sky130_fd_sc_hd__dfxtp_1
                    cdls=$(ls cells/yafl__tspc*/*.cdl cells/yafl__tgl*/*.cdl 2>/dev/null | sort)

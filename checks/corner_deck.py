@@ -4,8 +4,10 @@ and temperature: the random pattern at every clock of a ladder, then the
 static-hold test.  One ngspice session per cell and corner (the model load is
 most of a short run's cost); checks/corner_sweep.sh runs the decks.
 
-usage: corner_deck.py [--mc N CLOCK_HZ SEED] NETLIST SUBCKT MODEL TEMP_C VDD PATTERN OUT_DECK OUT_RESULTS [CLOAD_F]
+usage: corner_deck.py [--mc N CLOCK_HZ SEED | --verdict TARGET_HZ] NETLIST SUBCKT MODEL TEMP_C VDD PATTERN OUT_DECK OUT_RESULTS [CLOAD_F]
 
+--verdict: the ladder is only 10 kHz and TARGET_HZ (the CI check: does the flop
+reach the corner's target?); the full ladder runs in `make corners`.
 --mc: Monte Carlo instead of the sweep: MODEL is a mismatch section of the
 kit's library (tt_mm, ss_mm: MC_MM_SWITCH=1), and each of N samples re-reads
 the circuit (`reset` draws new AGAUSS values) and runs the pattern at CLOCK_HZ;
@@ -144,6 +146,14 @@ def run_pattern(n, ind):
 
 def main(a):
     mc = None
+    ladder = LADDER
+    if a[:1] == ["--verdict"]:
+        try:
+            target = float(a[1])
+        except (IndexError, ValueError):
+            sys.exit("corner_deck: --verdict TARGET_HZ must be a number")
+        ladder = sorted({LADDER[0], target})
+        a = a[2:]
     if a[:1] == ["--mc"]:
         if len(a) < 4:
             sys.exit(__doc__)
@@ -191,7 +201,7 @@ def main(a):
          "set noaskquit",
          "echo \"\" > %s" % res,
          "compose bits values %s" % " ".join(str(b) for b in bits),
-         "compose freqs values %s" % " ".join("%g" % f for f in LADDER),
+         "compose freqs values %s" % " ".join("%g" % f for f in ladder),
          "let vdd = %g" % vdd,
          # control vectors made after a tran live in its plot; i and the ladder
          # live in const (made before the first tran, kept by destroy all)
@@ -212,7 +222,7 @@ def main(a):
         return
     L += [
          "let lo = -1",
-         "let hi = %d" % len(LADDER),
+         "let hi = %d" % len(ladder),
          "let idx = 0",
          "while hi - lo > 1",
          "  let f = freqs[idx]",

@@ -2,7 +2,13 @@
 """Corner sweep verdicts and the table reports/corners.md (issue 10).
 
   corner_report.py check RESDIR CELL      exit 0 if CELL meets the targets at every corner
-  corner_report.py report RESDIR CELL...  the Markdown table on stdout
+  corner_report.py checkone RES MODEL TEMP  one corner's verdict run (CI): exit 0 if it
+                                          passes the corner's target and the static hold
+  corner_report.py report RESDIR CELL...  the Markdown table on stdout, stamped with
+                                          the hash of its inputs
+  corner_report.py stamp CELL...          that hash (netlists, deck writer, options,
+                                          pattern), for the check that the committed
+                                          table is not stale
 
 RESDIR/<cell>/<model>_<temp>.res are written by checks/corner_deck.py decks
 (mk/corners.mk).  A corner passes when the highest passing clock of the
@@ -70,7 +76,46 @@ def verdict(resdir, cell):
     return ok, rows
 
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+REF = "sky130_fd_sc_hd__dfxtp_1"
+
+
+def stamp(cells):
+    """sha256 over every input of the table, by content (paths relative to the repo)."""
+    import hashlib
+    files = ["checks/corner_deck.py", "char/ngspice_options.spice", "char/slimlib.py",
+             "tests/cases/pattern40.txt"]
+    for c in cells:
+        files.append("build/char/ref/ext/%s.pex.spice" % c if c == REF else "build/ext/%s/%s.pex.spice" % (c, c))
+    h = hashlib.sha256()
+    for f in files:
+        p = os.path.join(ROOT, f)
+        if not os.path.isfile(p):
+            raise ValueError("stamp: %s missing (run make)" % f)
+        h.update(f.encode() + b"\0" + hashlib.sha256(open(p, "rb").read()).hexdigest().encode() + b"\n")
+    return h.hexdigest()
+
+
 def main(a):
+    if len(a) >= 1 and a[0] == "stamp":
+        try:
+            print(stamp(a[1:]))
+            return 0
+        except ValueError as e:
+            print("corner_report: %s" % e, file=sys.stderr)
+            return 2
+    if len(a) == 4 and a[0] == "checkone":
+        try:
+            res, m, t = a[1], a[2], a[3]
+            best, runs, sok, sfails = read(res)
+        except ValueError as e:
+            print("corner_report: %s" % e, file=sys.stderr)
+            return 2
+        good = best >= target(m, t) and sok
+        print("%s %s C: passes %s (target %s), static hold %s: %s" % (
+            m, t.replace("n", "-"), fmt(best) if best else "no clock", fmt(target(m, t)),
+            "ok" if sok else "FAIL " + " ".join(sfails), "pass" if good else "FAIL"))
+        return 0 if good else 1
     if len(a) < 3 or a[0] not in ("check", "report"):
         sys.exit(__doc__)
     mode, resdir, cells = a[0], a[1], a[2:]
@@ -91,7 +136,10 @@ def main(a):
                "bit is right and a full level (10 kHz always run, then a binary search).",
                "`*` marks a failed static-hold test (clock stopped high, then low, 1 ms each",
                "with D toggling every 100 us). Targets: tt 25 C >= 2M, ss 25 C >= 500k,",
-               "ss -40 C >= 20k, every other corner >= 10k; **bold** = below its target.", ""]
+               "ss -40 C >= 20k, every other corner >= 10k; **bold** = below its target.",
+               "CI re-runs each corner at 10 kHz and its target (corner_* checks) and checks",
+               "that this table's inputs are unchanged (corners_report).", "",
+               "inputs: sha256 %s" % stamp(cells), ""]
         head = ["cell"] + ["%s %s" % (m, t.replace("n", "-").lstrip("0") or "0") for m, t in CORNERS] + \
                ["corners passed"]
         out.append("| " + " | ".join(head) + " |")

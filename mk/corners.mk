@@ -13,7 +13,8 @@ CORNER_ALL    := $(foreach c,$(CORNER_FLOPS) $(CORNER_REF),$(foreach m,$(CORNER_
 corner_net     = $(if $(filter $(CORNER_REF),$(1)),$(B)/char/ref/ext/$(1).pex.spice,$(B)/ext/$(1)/$(1).pex.spice)
 
 .PHONY: corners
-all: corners
+# not in `all`: the full ladder of every flop takes about an hour of CPU; CI re-runs
+# each corner at its target (checks corner_*) and checks the table's input stamp
 corners: reports/corners.md
 
 # one cell at one corner; written under a temporary name, renamed when complete
