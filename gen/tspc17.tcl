@@ -43,7 +43,25 @@ proc yafl::tspc17_sizes {ver drive} {
         M9  {0.42 2.0}    M10 {0.55 0.5}    M11 {0.42 0.15}   M12 {0.42 0.15} \
         M13 {0.42 0.15}   M14 {0.42 0.5}    M15 {0.42 0.15}   M16 {0.84 0.15} \
         M17 {0.42 0.15}   f8 1  f11 1  f16 2  f17 1]
-    if {$ver eq "v1"} { dict set s M5 {0.42 0.5} ; dict set s M7 {0.84 0.15} }
+    if {$ver eq "v1"} {
+        # issue 10: four near-minimum clocked gates (M2 M7 M10 M13, CLK ~2 fF); the
+        # master race is won by M9's length (gated by LKP, so free of clock load) and
+        # the wide M8; non-clocked lvt nfets at L=0.35-0.5 (the strong lvt length)
+        dict set s M4 {0.42 0.5} ; dict set s M5 {0.42 0.5} ; dict set s M7 {0.42 0.15}
+        dict set s M8 {0.84 0.35} ; dict set s f8 2 ; dict set s M10 {0.42 0.25}
+        dict set s M12 {0.42 0.35} ; dict set s M13 {0.42 0.25}
+        dict set s M15 {0.42 0.5} ; dict set s M17 {0.42 0.5}
+        # drive grows M11 and the output only (M13 is clocked)
+        switch -- $drive {
+            1 { }
+            2 { dict set s M11 {0.63 0.15} ; dict set s M16 {1.26 0.15} ; dict set s M17 {0.84 0.5}
+                dict set s f16 3 ; dict set s f17 2 }
+            4 { dict set s M11 {0.84 0.15} ; dict set s M16 {1.68 0.15} ; dict set s M17 {1.26 0.5}
+                dict set s f16 4 ; dict set s f17 3 }
+            default { error "tspc17: drive $drive not available (1, 2 or 4)" }
+        }
+        return $s
+    }
     switch -- $drive {
         1 { }
         2 { dict set s M11 {0.63 0.15} ; dict set s M12 {0.42 0.25} ; dict set s M13 {0.55 0.25}
