@@ -7,10 +7,10 @@
 //
 // Domains: the flops and the clock tree form the 0.5 V island (power VPWR_L);
 // the 16 up-shifters sit in the 1.8 V area (VPWR), their VDDL pin on VPWR_L.
-// The flop is `YAFL_FLOP (default yafl__tspc17v2_1); the comparison build sets
+// The flop is `YAFL_FLOP (default yafl__tspc17v1_1: the lowest clock load, issue 10); the comparison build sets
 // it to sky130_fd_sc_hd__dfxtp_1 (same pins CLK, D, Q).
 `ifndef YAFL_FLOP
-`define YAFL_FLOP yafl__tspc17v2_1
+`define YAFL_FLOP yafl__tspc17v1_1
 `endif
 
 module yafl_sr320 #(

@@ -5,7 +5,7 @@ in two voltage domains. Everything is generated under `build/block/`.
 
 | run | what | status |
 |---|---|---|
-| `sr320/base` | 320-bit shift register: 16 chains x 20 `yafl__tspc17v2_1`, one clock | routed, DRC/LVS clean, domains, GLS and ngspice chain pass |
+| `sr320/base` | 320-bit shift register: 16 chains x 20 `yafl__tspc17v1_1`, one clock | routed, DRC/LVS clean, domains, GLS and ngspice chain pass |
 | `sr320/dfxtp` | the same block with `sky130_fd_sc_hd__dfxtp_1` as the flop (comparison only) | routed, DRC/LVS clean, domains and GLS pass; planted faults caught |
 | `every/base` | every kit cell at least once | routed, DRC/LVS clean, domains pass |
 
