@@ -201,7 +201,8 @@ def main(a):
          "set noaskquit",
          "echo \"\" > %s" % res,
          "compose bits values %s" % " ".join(str(b) for b in bits),
-         "compose freqs values %s" % " ".join("%g" % f for f in ladder),
+         # (the last clock twice: ngspice 45 cannot index a one-element composed vector)
+         "compose freqs values %s" % " ".join("%g" % f for f in ladder + ladder[-1:]),
          "let vdd = %g" % vdd,
          # control vectors made after a tran live in its plot; i and the ladder
          # live in const (made before the first tran, kept by destroy all)
