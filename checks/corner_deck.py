@@ -6,8 +6,8 @@ most of a short run's cost); checks/corner_sweep.sh runs the decks.
 
 usage: corner_deck.py [--mc N CLOCK_HZ SEED | --verdict TARGET_HZ] NETLIST SUBCKT MODEL TEMP_C VDD PATTERN OUT_DECK OUT_RESULTS [CLOAD_F]
 
---verdict: the ladder is only 10 kHz and TARGET_HZ (the CI check: does the flop
-reach the corner's target?); the full ladder runs in `make corners`.
+--verdict: the ladder stops at TARGET_HZ (the CI check: does the flop work at
+every clock up to the corner's target?); the full ladder runs in `make corners`.
 --mc: Monte Carlo instead of the sweep: MODEL is a mismatch section of the
 kit's library (tt_mm, ss_mm: MC_MM_SWITCH=1), and each of N samples re-reads
 the circuit (`reset` draws new AGAUSS values) and runs the pattern at CLOCK_HZ;
@@ -18,12 +18,12 @@ edge k+1 and flips to its opposite 0.3 period after that edge; Q is sampled 2 %
 of a period before edge k+2 and must be a full level (< 0.1 or > 0.9 VDD) equal
 to bit k.  Edges are 1 % of the period.
 
-Ladder: LADDER below.  10 kHz runs first, then a binary search over the
-ladder (the middle of the interval between the highest passing and the lowest
-failing clock), so a corner costs 4-5 runs; the highest passing clock is
-the result.  The search assumes a flop that passes at a clock passes at every
-slower one; 10 kHz (the slowest, where leakage shows) is always run, and the
-static-hold test covers stopped clocks.
+Ladder: LADDER below, every clock run in turn from the slowest (one tran of
+~4200 steps each, whatever the clock) up to the first that fails.  No search: a TSPC flop's races depend on the edge rate,
+so passing at a clock does not imply passing at a slower one (a sizing that
+passed at 10 kHz and 2 MHz lost the rising-edge race at 250 kHz, 40 ns edges).
+The result is the highest clock below which every clock passes
+(checks/corner_report.py); the static-hold test covers stopped clocks.
 
 Static hold (after the ladder): clock at 10 kHz with 1 % edges, for each value
 b in 1, 0: capture b; stop CLK high for 1 ms while D toggles every 100 us; stop
@@ -152,7 +152,10 @@ def main(a):
             target = float(a[1])
         except (IndexError, ValueError):
             sys.exit("corner_deck: --verdict TARGET_HZ must be a number")
-        ladder = sorted({LADDER[0], target})
+        # every ladder clock up to the target, each run (no search): a flop's
+        # races depend on the edge rate (1 % of the period), and a sizing that
+        # passed at 10 kHz and 2 MHz lost the rising-edge race at 250 kHz
+        ladder = sorted({f for f in LADDER if f <= target} | {target})
         a = a[2:]
     if a[:1] == ["--mc"]:
         if len(a) < 4:
@@ -204,13 +207,8 @@ def main(a):
          # (the last clock twice: ngspice 45 cannot index a one-element composed vector)
          "compose freqs values %s" % " ".join("%g" % f for f in ladder + ladder[-1:]),
          "let vdd = %g" % vdd,
-         # control vectors made after a tran live in its plot; i and the ladder
+         # control vectors made after a tran live in its plot; idx and the ladder
          # live in const (made before the first tran, kept by destroy all)
-         # Binary search over the ladder: 10 kHz first, then the middle of the
-         # open interval between the highest passing and the lowest failing clock.
-         # lo/hi/idx live in const (made before the first tran, kept by destroy
-         # all); a tran's own vectors die with its plot, so the verdict crosses
-         # over in a shell variable.
          ]
     if mc:
         L += ["setseed %d" % mc[2], "let f = %g" % mc[1], "let s = 0", "while s < %d" % mc[0]]
@@ -221,26 +219,22 @@ def main(a):
         with open(deck, "w") as f:
             f.write("\n".join(L) + "\n")
         return
-    L += [
-         "let lo = -1",
-         "let hi = %d" % len(ladder),
-         "let idx = 0",
-         "while hi - lo > 1",
-         "  let f = freqs[idx]",
-         ]
+    # every clock of the ladder in turn (no search: see LADDER)
+    L += ["let idx = 0", "while idx < %d" % len(ladder), "  let f = freqs[idx]"]
     L += run_pattern(n, "  ")
     L += [
          "  echo R $&f $&nbad $&nmid >> %s" % res,
+         # the first failing clock ends the ladder (the clocks above it do not
+         # count); the verdict crosses `destroy all` in a shell variable
          "  let bad = nbad + nmid",
          "  set verdict = $&bad",
          "  destroy all",
          "  let bad = $verdict",
          "  if bad > 0",
-         "    let hi = idx",
+         "    let idx = %d" % len(ladder),
          "  else",
-         "    let lo = idx",
+         "    let idx = idx + 1",
          "  end",
-         "  let idx = floor((lo + hi)/2)",
          "end",
          # static hold: the DUT follows the stopped-clock sources
          "alterparam mode = 1",

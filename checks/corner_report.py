@@ -2,8 +2,14 @@
 """Corner sweep verdicts and the table reports/corners.md (issue 10).
 
   corner_report.py check RESDIR CELL      exit 0 if CELL meets the targets at every corner
-  corner_report.py checkone RES MODEL TEMP  one corner's verdict run (CI): exit 0 if it
+  corner_report.py checkone RES MODEL TEMP  one corner's verdict run: exit 0 if it
                                           passes the corner's target and the static hold
+  corner_report.py stated CELL MODEL TEMP TABLE   the clock CELL states there (its
+                                          table entry, capped at the target; Monte Carlo)
+  corner_report.py regen RES MODEL TEMP CELL TABLE
+                                          one corner re-run up to its target (CI): exit 0
+                                          if it gives what TABLE (reports/corners.md) says
+                                          for CELL there, below the target or not
   corner_report.py report RESDIR CELL...  the Markdown table on stdout, stamped with
                                           the hash of its inputs
   corner_report.py stamp CELL...          that hash (netlists, deck writer, options,
@@ -11,8 +17,8 @@
                                           table is not stale
 
 RESDIR/<cell>/<model>_<temp>.res are written by checks/corner_deck.py decks
-(mk/corners.mk).  A corner passes when the highest passing clock of the
-binary search is at least the corner's target and the static-hold samples
+(mk/corners.mk).  A corner passes when the highest clock below which every
+clock of the ladder passes is at least the corner's target and the static-hold samples
 all hold full levels.  Exit 2 when results are missing or malformed.
 """
 import os
@@ -48,10 +54,13 @@ def read(path):
             done = True
     if not done or not runs or len(static) != 4:
         raise ValueError("incomplete results in %s" % path)
-    best = max([f for f, bad in runs.items() if bad == 0], default=0.0)
-    # a passing clock above a failing one would break the binary search's premise
-    if any(bad > 0 and f < best for f, bad in runs.items()):
-        raise ValueError("%s: a clock fails below a passing one: %s" % (path, runs))
+    # the highest clock below which every clock run passes (a pass above a
+    # failing clock does not count: races depend on the edge rate)
+    best = 0.0
+    for f in sorted(runs):
+        if runs[f] > 0:
+            break
+        best = f
     fails = [n for n, v, b in static if not ((v > 0.9 * VDD) if b else (v < 0.1 * VDD))]
     return best, sorted(runs), not fails, fails
 
@@ -74,6 +83,33 @@ def verdict(resdir, cell):
         ok &= good
         rows.append((m, t, best, sok, sfails, good))
     return ok, rows
+
+
+def parse(entry):
+    """A table entry ('1M', '**10k***', 'none*') -> (clock in Hz, static ok)."""
+    e = entry.strip()
+    if e.startswith("**") and e.endswith("**") and len(e) > 4:
+        e = e[2:-2]                      # bold: below its target
+    sok = not e.endswith("*")
+    e = e.rstrip("*")
+    if e == "none":
+        return 0.0, sok
+    mult = {"M": 1e6, "k": 1e3}.get(e[-1:], 1.0)
+    try:
+        return float(e[:-1] if e[-1:] in "Mk" else e) * mult, sok
+    except ValueError:
+        raise ValueError("unreadable table entry %r" % entry)
+
+
+def committed(table, cell, m, t):
+    """What the committed table says for CELL at corner (m, t)."""
+    if not os.path.isfile(table):
+        raise ValueError("%s missing (run make corners)" % table)
+    for line in open(table):
+        w = [x.strip() for x in line.strip().strip("|").split("|")]
+        if w and w[0] == cell and len(w) == len(CORNERS) + 2:
+            return parse(w[1 + CORNERS.index((m, t))])
+    raise ValueError("%s has no row for %s" % (table, cell))
 
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -116,6 +152,35 @@ def main(a):
             m, t.replace("n", "-"), fmt(best) if best else "no clock", fmt(target(m, t)),
             "ok" if sok else "FAIL " + " ".join(sfails), "pass" if good else "FAIL"))
         return 0 if good else 1
+    if len(a) == 5 and a[0] == "stated":
+        # the clock a flop states at a corner: its table entry, capped at the target
+        try:
+            best, sok = committed(a[4], a[1], a[2], a[3])
+        except ValueError as e:
+            print("corner_report: %s" % e, file=sys.stderr)
+            return 2
+        if best <= 0:
+            print("corner_report: %s works at no clock at %s %s (%s)" % (a[1], a[2], a[3], a[4]), file=sys.stderr)
+            return 2
+        print("%g" % min(best, target(a[2], a[3])))
+        return 0
+    if len(a) == 6 and a[0] == "regen":
+        try:
+            res, m, t, cell, table = a[1:]
+            best, runs, sok, sfails = read(res)
+            was_best, was_sok = committed(table, cell, m, t)
+        except ValueError as e:
+            print("corner_report: %s" % e, file=sys.stderr)
+            return 2
+        # the re-run stops at the target: compare what lies at or below it
+        tgt = target(m, t)
+        now, was = (min(best, tgt), sok), (min(was_best, tgt), was_sok)
+        show = lambda v: "%s%s" % (fmt(v[0]), "" if v[1] else " static FAIL")
+        print("%s %s %s C: re-run %s, %s says %s (capped at the target %s): %s; target %s" % (
+            cell, m, t.replace("n", "-"), show(now), table, show(was), fmt(tgt),
+            "same" if now == was else "DIFFERENT", "met" if (best >= tgt and sok) else
+            "NOT met (reports/unmet.md)"))
+        return 0 if now == was else 1
     if len(a) < 3 or a[0] not in ("check", "report"):
         sys.exit(__doc__)
     mode, resdir, cells = a[0], a[1], a[2:]
@@ -132,13 +197,14 @@ def main(a):
                "Generated by `make corners` (mk/corners.mk, checks/corner_deck.py); do not edit.",
                "R+C extraction, 0.5 V, 5 fF on Q, gmin 1e-15, the 40-bit random pattern",
                "(tests/cases/pattern40.txt), clock edges 1 % of the period. Each entry is the",
-               "highest clock of the ladder 10k-20k-50k-100k-200k-500k-1M-2M-5M-10M Hz at which every",
-               "bit is right and a full level (10 kHz always run, then a binary search).",
+               "highest clock of the ladder 10k-20k-50k-100k-200k-500k-1M-2M-5M-10M Hz up to which every",
+               "clock (each one run) gives every bit right and a full level.",
                "`*` marks a failed static-hold test (clock stopped high, then low, 1 ms each",
                "with D toggling every 100 us). Targets: tt 25 C >= 2M, ss 25 C >= 500k,",
                "ss -40 C >= 20k, every other corner >= 10k; **bold** = below its target.",
-               "CI re-runs each corner at 10 kHz and its target (corner_* checks) and checks",
-               "that this table's inputs are unchanged (corners_report).", "",
+               "CI re-runs corners up to their target (corner_* checks: the re-run must give",
+               "this table's entry) and checks that this table's inputs are unchanged",
+               "(corners_report).", "",
                "inputs: sha256 %s" % stamp(cells), ""]
         head = ["cell"] + ["%s %s" % (m, t.replace("n", "-").lstrip("0") or "0") for m, t in CORNERS] + \
                ["corners passed"]

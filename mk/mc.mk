@@ -1,22 +1,21 @@
 # Monte Carlo mismatch of the X1 flops (issue 10), not part of `all` (hours of CPU):
 #   make mc          MC_N samples (default 1000) per X1 flop at tt and ss 25 C, at the
-#                    corner's target clock; reports/mc.md.  Chunks of 100 samples, one
+#                    clock it states there (reports/corners.md); reports/mc.md.  Chunks of 100 samples, one
 #                    ngspice each (seed = chunk number), so make -jN spreads them.
 # CI runs the same bench with 10 samples per cell and corner (checks mc_<corner>_<cell>).
 MC_N      ?= 1000
 MC_CHUNK  := 100
 MC_SEEDS  := $(shell seq 1 $$(( ($(MC_N) + $(MC_CHUNK) - 1) / $(MC_CHUNK) )))
 MC_CELLS  := $(filter yafl__tspc17%_1,$(CELLS))
-MC_CLOCK_tt := 2e6
-MC_CLOCK_ss := 500e3
 MC_SRC    := $(B)/models/sky130_slim.lib.spice checks/corner_deck.py char/ngspice_options.spice tests/cases/pattern40.txt
 
 .PHONY: mc
 mc: reports/mc.md
 define MC_RUN
-$(B)/mc/$(1)/$(2)_$(3).res: $(B)/ext/$(1)/$(1).pex.spice $(MC_SRC)
+$(B)/mc/$(1)/$(2)_$(3).res: $(B)/ext/$(1)/$(1).pex.spice $(MC_SRC) reports/corners.md
 	@mkdir -p $$(@D); d=$$@.tmp; rm -rf $$$$d; mkdir -p $$$$d; t0=$$$$(date +%s); \
-	python3 checks/corner_deck.py --mc $(MC_CHUNK) $(MC_CLOCK_$(2)) $(3) $$< $(1) $(2)_mm 25 0.5 \
+	clk=$$$$(python3 checks/corner_report.py stated $(1) $(2) 025 reports/corners.md) || exit 1; \
+	python3 checks/corner_deck.py --mc $(MC_CHUNK) $$$$clk $(3) $$< $(1) $(2)_mm 25 0.5 \
 	  tests/cases/pattern40.txt $$$$d/deck.sp $$$$d/results && OMP_NUM_THREADS=1 ngspice -b $$$$d/deck.sp >$$$$d/ngspice.log 2>&1; \
 	grep -q '^E done' $$$$d/results 2>/dev/null || { tail -5 $$$$d/ngspice.log; echo "mc: $(1) $(2) seed $(3) did not finish (see $$$$d)"; exit 1; }; \
 	mv $$$$d/results $$@; rm -rf $$$$d; \

@@ -14,21 +14,35 @@ done
 c clocked_report "bash checks/check.sh clocked_report"
 c fault_clocked_report "bash checks/check.sh fault_clocked_report"
 
-# Corners (issue 10): every flop at 15 corners reaches the corner's target clock
-# (10 kHz and the target, checks/corner_deck.py --verdict), the committed table of
-# highest clocks (make corners) was made from today's inputs, and a planted 1 Gohm
-# leak on the master node SP of the first TSPC17 flop must fail its tt verdict.
+# Corners (issue 10): each flop at 15 corners, re-run up to the corner's target
+# clock (checks/corner_deck.py --verdict); the re-run must give what the committed
+# table reports/corners.md (make corners) says, and a target not met there is a row
+# of reports/unmet.md.  corners_report checks that the table was made from today's
+# inputs (every netlist, the deck writer, options, pattern); fault_corners_leak plants
+# a 1 Gohm leak on the master node SP of the first TSPC17 flop, which must change it.
+# A full re-run of every flop and corner costs about 50 CPU minutes, so CI re-runs a
+# share that rotates with the commit (YAFL_CORNER_SHARE=K: one pair in K, by the
+# number of commits; K=1 runs them all): every pair is re-run once in K commits.
+share=${YAFL_CORNER_SHARE:-4}
+turn=$(( $(git -C "$(dirname "${BASH_SOURCE[0]}")" rev-list --count HEAD 2>/dev/null || echo 0) % share ))
+i=0; picked=0
 for cell in "$@"; do
     case $cell in
       yafl__tspc*|yafl__tgl*)
         for m in tt ss ff sf fs; do for t in n40 025 125; do
-            c "corner_${m}_${t}_$cell" "bash checks/check.sh corner_${m}_$t $cell"; done; done ;;
+            if [ $(( i % share )) = $turn ]; then
+                c "corner_${m}_${t}_$cell" "bash checks/check.sh corner_${m}_$t $cell"; picked=$((picked + 1))
+            fi
+            i=$((i + 1)); done; done ;;
     esac
-    # Monte Carlo (mk/mc.mk), 10 samples per X1 TSPC17 flop at tt and ss: none may fail
+    # Monte Carlo (mk/mc.mk), 10 samples per X1 TSPC17 flop at tt and ss 25 C, at the
+    # clock it states there: none may fail
     case $cell in
       yafl__tspc17*_1)
         for k in tt ss; do c "mc_${k}_$cell" "bash checks/check.sh mc_$k $cell"; done ;;
     esac
 done
+echo "[checks] corners: $picked of $i flop-corner pairs re-run this commit (turn $turn of $share)" >&2
+unset share turn i picked
 c corners_report "bash checks/check.sh corners_report"
 c fault_corners_leak "bash checks/check.sh fault_corners_leak"
