@@ -2,7 +2,12 @@
 // (issue 6, after Section VI of the TSPC17 paper).  Structural: every cell is
 // instantiated by name, so synthesis only flattens and links.
 //
-//   CLK --> u_ckroot (clkbuf_8) --> u_ckleaf[c] (clkbuf_4) --> 20 flops of chain c
+//   CLK --> u_ckroot (clkbuf_8) --> ch[c].u_ckleaf[h] (clkbuf_4) --> 10 flops each
+//
+// Two leaves per chain (issue 10): one clkbuf_4 drove 20 flops, 20 x 5.4 fF of
+// yafl__tspc17v1_1 CLK pin plus the wire = 0.14 pF, above its Liberty
+// max_capacitance (0.12 pF), and the flops' CLK transition at ss (2.0 us) above
+// theirs (1.8 us).  Ten flops per leaf halve both; the root then drives 32 leaves.
 //   D[c] --> ff[0] --> ... --> ff[19] --> u_ls[c] (lsup_1, 0.5 V -> 1.8 V) --> Q[c]
 //
 // Domains: the flops and the clock tree form the 0.5 V island (power VPWR_L);
@@ -27,12 +32,13 @@ module yafl_sr320 #(
     genvar c, i;
     generate
         for (c = 0; c < NCHAIN; c = c + 1) begin : ch
-            wire clk_leaf;
             wire [NBITS:0] s;
             assign s[0] = D[c];
-            yafl__clkbuf_4 u_ckleaf (.A(clk_root), .X(clk_leaf));
+            wire [1:0] clk_leaf;
+            yafl__clkbuf_4 u_ckleaf0 (.A(clk_root), .X(clk_leaf[0]));
+            yafl__clkbuf_4 u_ckleaf1 (.A(clk_root), .X(clk_leaf[1]));
             for (i = 0; i < NBITS; i = i + 1) begin : ff
-                `YAFL_FLOP u_ff (.CLK(clk_leaf), .D(s[i]), .Q(s[i+1]));
+                `YAFL_FLOP u_ff (.CLK(clk_leaf[i / (NBITS / 2)]), .D(s[i]), .Q(s[i+1]));
             end
             yafl__lsup_1 u_ls (.A(s[NBITS]), .X(Q[c]));
         end

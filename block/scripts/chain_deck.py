@@ -98,17 +98,20 @@ def main(a):
         die("chain %d does not end in one up-shifter driving %s" % (chain, qport))
     shifter = ls[0]
     # clock path, leaf back to the port
-    ck = {pin_net[(f, "CLK")] for f in order}
-    if len(ck) != 1:
-        die("chain %d flops on %d clock nets" % (chain, len(ck)))
-    cknets, n, tree = [ck.pop()], None, []
-    while True:
-        d_ = drv(cknets[-1])
-        if not d_:
-            break
-        tree.append(d_[0][0]); cknets.append(pin_net[(d_[0][0], "A")])
-    if cknets[-1] != "CLK":
-        die("clock of chain %d does not come from port CLK" % chain)
+    # (a chain may hang on several leaves; each leaf is followed back to the port)
+    cknets, tree = [], []
+    for leaf in sorted({pin_net[(f, "CLK")] for f in order}):
+        path = [leaf]
+        while True:
+            d_ = drv(path[-1])
+            if not d_:
+                break
+            if d_[0][0] not in tree:
+                tree.append(d_[0][0])
+            path.append(pin_net[(d_[0][0], "A")])
+        if path[-1] != "CLK":
+            die("clock of chain %d does not come from port CLK" % chain)
+        cknets += [x for x in path if x not in cknets]
     # other branches on the tree nets (their buffers, output lumped)
     others = [i for cn in cknets for i, p, io, _ in nets[cn]["conn"]
               if i and io == "I" and i not in order and i not in tree]

@@ -48,7 +48,7 @@ Inputs are on the top edge and the 1.8 V outputs on the bottom edge.
   adds a met2 bridge over the taps, and at each island `VPWR_L` met4 stripe a met2-met3-met4
   stack with a met3 plate and a met4 stub. The `VGND` met4 stripes of both grids share their x
   positions and are bridged across the empty row.
-- **Netlist is final:** the clock tree is in the RTL (`clkbuf_8` root, one `clkbuf_4` per chain). The
+- **Netlist is final:** the clock tree is in the RTL (`clkbuf_8` root, two `clkbuf_4` leaves per chain of 20 flops: one leaf for 20 flops was above its max_capacitance). The
   clocks are hidden from TritonCTS (`pre_cts.tcl`, `post_cts.tcl`), and `post_cts.tcl` fails if any
   kit buffer appeared. Nets and instances are `dont_touch`, and all repair steps are skipped
   (`common.mk`). `improve_placement` is off because it broke site alignment of region members
