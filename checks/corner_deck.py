@@ -11,7 +11,8 @@ every clock up to the corner's target?); the full ladder runs in `make corners`.
 --mc: Monte Carlo instead of the sweep: MODEL is a mismatch section of the
 kit's library (tt_mm, ss_mm: MC_MM_SWITCH=1), and each of N samples re-reads
 the circuit (`reset` draws new AGAUSS values) and runs the pattern at CLOCK_HZ;
-ngspice's seed is SEED, so a run repeats.  Results: M <sample> <nbad> <nmid>.
+ngspice's seed is SEED, so a run repeats.  Results: C <clock>, then
+M <sample> <nbad> <nmid>.
 
 Pattern (the rule of pattern_deck.py): bit k settles mid CLK-low before rising
 edge k+1 and flips to its opposite 0.3 period after that edge; Q is sampled 2 %
@@ -211,7 +212,8 @@ def main(a):
          # live in const (made before the first tran, kept by destroy all)
          ]
     if mc:
-        L += ["setseed %d" % mc[2], "let f = %g" % mc[1], "let s = 0", "while s < %d" % mc[0]]
+        L += ["setseed %d" % mc[2], "let f = %g" % mc[1], "echo C $&f >> %s" % res,
+              "let s = 0", "while s < %d" % mc[0]]
         L += run_pattern(n, "  ")
         L += ["  echo M $&s $&nbad $&nmid >> %s" % res, "  destroy all", "  let s = s + 1", "end",
               "echo E done >> %s" % res, ".endc", ".end"]

@@ -29,25 +29,34 @@
 # pass `sizes {M9 {0.42 1.0} ...}` to override entries of the table (used for
 # scratch size studies under build/; committed cells use the table).
 #
-# Today's sizes, derived by simulating the hand CDL: X2/X4 drive 2x/4x the X1
-# load (2 fF) within 20% of X1's clk-to-Q at 0.5 V tt; the longer M12/M13 are
+# Sizes, checked on the extracted layout at 15 corners (tt ss ff sf fs x -40 25
+# 125 C, 0.5 V, every clock of the ladder up to the corner's target:
+# checks/corner_deck.py; reports/corners.md).  X2/X4 drive 2x/4x the X1 load
+# (2 fF) within 20% of X1's clk-to-Q at 0.5 V tt; the longer M12/M13 are
 # stronger (lvt L=0.25 vs 0.15).  X4: a bigger M11+M13 or M8/M10 loads LKP/SP
-# more than it gains, so only M11 and the output grow.  V1: M5 long and M7
-# wide -- while D=1 is captured, LKP->M8->LN->M9->SN->M5 is a path M7
-# (precharge) and M5 must win against (slow pfets at ss).
+# more than it gains, so only M11 and the output grow.
+# M6/M7 at 0.5 (issue 10): the LKP precharge (M7) must finish within half a
+# 10 kHz period at sf -40 C, where a 0.42/0.15 pfet gives ~40 pA at 0.5 V
+# (3600x below the lvt nfet), and within the ss targets; at 0.63 the fast
+# precharge overlaps the falling CLK edge while M13 still conducts, and at ff
+# 125 C the slave loses its 0 (QB discharged through M12/M13).
+# V1 (issue 10): four near-minimum clocked gates (M2 M7 M10 M13); the master
+# race is won by M9's length (L=2; gated by LKP, so free of clock load) and
+# the wide two-finger M8; non-clocked lvt nfets at
+# L=0.35-0.5, the strong lvt length at the slow-n corners.
 #---------------------------------------------------------------------------
 proc yafl::tspc17_sizes {ver drive} {
     set s [dict create \
         M1  {0.84 0.15}   M2  {0.84 0.15}   M3  {0.42 0.15}   M4  {0.42 0.15} \
-        M5  {0.42 0.15}   M6  {0.42 0.15}   M7  {0.42 0.15}   M8  {0.55 0.5}  \
+        M5  {0.42 0.15}   M6  {0.5 0.15}    M7  {0.5 0.15}    M8  {0.55 0.5}  \
         M9  {0.42 2.0}    M10 {0.55 0.5}    M11 {0.42 0.15}   M12 {0.42 0.15} \
         M13 {0.42 0.15}   M14 {0.42 0.5}    M15 {0.42 0.15}   M16 {0.84 0.15} \
         M17 {0.42 0.15}   f8 1  f11 1  f16 2  f17 1]
     if {$ver eq "v1"} {
-        # issue 10: four near-minimum clocked gates (M2 M7 M10 M13, CLK ~2 fF); the
-        # master race is won by M9's length (gated by LKP, so free of clock load) and
-        # the wide M8; non-clocked lvt nfets at L=0.35-0.5 (the strong lvt length)
-        dict set s M4 {0.42 0.5} ; dict set s M5 {0.42 0.5} ; dict set s M7 {0.42 0.15}
+        dict set s M4 {0.42 0.5} ; dict set s M5 {0.42 0.5}
+        # M6/M7 stay 0.42: at 0.5 the LKP li of M6 comes 0.03 um from V1's SP jumper
+        # (li.3); the wider M7 would lift ss 25 C from 200 kHz to 500 kHz (scratch run)
+        dict set s M6 {0.42 0.15} ; dict set s M7 {0.42 0.15}
         dict set s M8 {0.84 0.35} ; dict set s f8 2 ; dict set s M10 {0.42 0.25}
         dict set s M12 {0.42 0.35} ; dict set s M13 {0.42 0.25}
         dict set s M15 {0.42 0.5} ; dict set s M17 {0.42 0.5}

@@ -10,9 +10,11 @@ XM2  SP  CLK P1   VPB sky130_fd_pr__pfet_01v8     w=0.84 l=0.15
 XM3  SP  LKP VPWR VPB sky130_fd_pr__pfet_01v8     w=0.42 l=0.15
 XM4  SP  LKP SN   VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XM5  SN  D   VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-* M6 keeps LKP high while SP=0; M7 precharges LKP while CLK=0
-XM6  LKP SP  VPWR VPB sky130_fd_pr__pfet_01v8     w=0.42 l=0.15
-XM7  LKP CLK VPWR VPB sky130_fd_pr__pfet_01v8     w=0.42 l=0.15
+* M6 keeps LKP high while SP=0; M7 precharges LKP while CLK=0 (0.5 wide: fast enough
+* at sf -40 C, where the pfet is weakest; not so fast that at ff 125 C the precharge
+* overlaps the falling CLK edge while M13 conducts)
+XM6  LKP SP  VPWR VPB sky130_fd_pr__pfet_01v8     w=0.5 l=0.15
+XM7  LKP CLK VPWR VPB sky130_fd_pr__pfet_01v8     w=0.5 l=0.15
 * M8/M10 evaluate LKP at the rising edge and must beat M4/M9 (paper III-A).
 * lvt nfets in SKY130 are weakest at L=0.15 (reverse short-channel effect) and
 * spread 140x over corners there, so the ratio is set by length: M9 is a
