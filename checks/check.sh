@@ -8,6 +8,10 @@
 #                   Q must hold full levels every cycle and match the Verilog model
 #   sch_tt sch_ss   the same on the hand CDL (checks the schematic itself)
 #   lef             committed LEF equals the one Magic regenerates
+#   corner_<m>_<t>  one flop corner (model tt..fs, temp n40/025/125) re-run up to its
+#                   target clock, against reports/corners.md (issue 10)
+#   corners_report  reports/corners.md was made from today's inputs
+#   mc_tt mc_ss     10 mismatch samples at the clock the flop states: none may fail
 #   fault_*         a damaged copy that the named check must reject (see below)
 set -u
 kind=${1:?kind}; cell=${2:-}
@@ -98,20 +102,28 @@ case $kind in
                    was=$(sed -n 's/^inputs: sha256 //p' reports/corners.md)
                    echo "reports/corners.md inputs: ${was:-none}; today's: $now"
                    [ "$was" = "$now" ] && echo "corner table up to date" || { echo "stale: run make corners"; exit 1; } ;;
-  fault_corners_leak)
+  fault_corners_leak|fault_mc_leak)
                    # a 1 Gohm leak from SP to ground (0.5 nA at 0.5 V) in a copy of the
-                   # first TSPC17 flop's R+C netlist: its tt 25 C re-run must differ
-                   # from the committed table (the corner_* checks' comparison)
+                   # first TSPC17 flop's R+C netlist: its tt 25 C corner re-run must differ
+                   # from the committed table (the corner_* checks' comparison), and its
+                   # Monte Carlo sample must fail (the mc_* checks' verdict)
                    cell=$(cd cells && ls -d yafl__tspc17* | sort | head -1)
                    net=$B/ext/$cell/$cell.pex.spice
                    grep -qi "^\.ends" "$net" || exit 2
                    awk 'tolower($1)==".ends" && !d { print "Rplanted_leak SP VGND 1e9"; d=1 } { print }' "$net" >"$out/leak.spice"
                    grep -q Rplanted_leak "$out/leak.spice" || exit 2
-                   python3 checks/corner_deck.py --verdict 2e6 "$out/leak.spice" $cell tt 25 $VDD tests/cases/pattern40.txt \
-                       "$out/deck.sp" "$out/results" || exit 2
+                   if [ $kind = fault_mc_leak ]; then
+                       clk=$(python3 checks/corner_report.py stated $cell tt 025 reports/corners.md) || exit 2
+                       python3 checks/corner_deck.py --mc 10 $clk 7 "$out/leak.spice" $cell tt_mm 25 $VDD \
+                           tests/cases/pattern40.txt "$out/deck.sp" "$out/results" || exit 2
+                   else
+                       python3 checks/corner_deck.py --verdict 2e6 "$out/leak.spice" $cell tt 25 $VDD tests/cases/pattern40.txt \
+                           "$out/deck.sp" "$out/results" || exit 2
+                   fi
                    OMP_NUM_THREADS=1 ngspice -b "$out/deck.sp" >"$out/ngspice.log" 2>&1
                    grep -q '^E done' "$out/results" || { tail -5 "$out/ngspice.log"; exit 2; }
-                   expect1 python3 checks/corner_report.py regen "$out/results" tt 025 $cell reports/corners.md ;;
+                   if [ $kind = fault_mc_leak ]; then expect1 python3 checks/mc_report.py check "$out/results"
+                   else expect1 python3 checks/corner_report.py regen "$out/results" tt 025 $cell reports/corners.md; fi ;;
   clocked_report|fault_clocked_report)
                    kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice:sky130_fd_sc_hd__dfxtp_1
                    cdls=$(ls cells/yafl__tspc*/*.cdl cells/yafl__tgl*/*.cdl 2>/dev/null | sort)

@@ -19,7 +19,8 @@ c fault_clocked_report "bash checks/check.sh fault_clocked_report"
 # table reports/corners.md (make corners) says, and a target not met there is a row
 # of reports/unmet.md.  corners_report checks that the table was made from today's
 # inputs (every netlist, the deck writer, options, pattern); fault_corners_leak plants
-# a 1 Gohm leak on the master node SP of the first TSPC17 flop, which must change it.
+# a 1 Gohm leak on the master node SP of the first TSPC17 flop, which must change it
+# (and fail its Monte Carlo sample: fault_mc_leak).
 # A full re-run of every flop and corner costs about 50 CPU minutes, so CI re-runs a
 # share that rotates with the commit (YAFL_CORNER_SHARE=K: one pair in K, by the
 # number of commits; K=1 runs them all): every pair is re-run once in K commits.
@@ -46,3 +47,4 @@ echo "[checks] corners: $picked of $i flop-corner pairs re-run this commit (turn
 unset share turn i picked
 c corners_report "bash checks/check.sh corners_report"
 c fault_corners_leak "bash checks/check.sh fault_corners_leak"
+c fault_mc_leak "bash checks/check.sh fault_mc_leak"

@@ -45,12 +45,12 @@ the `lef_*` check fails if the committed copy is stale.
 
 | cell | function | sites | area (um²) | clocked/total | clk-to-Q rise/fall, R+C extraction, 0.5 V tt (ss), 60 (200) ns slew (datasheets, `make char`) |
 |---|---|---|---|---|---|
-| `yafl__tspc17v2_1` | TSPC17-V2 D flop, X1 | 22 | 27.53 | 5/17 | 161.8/193 ns (849.8/691.4 ns), 2 fF |
-| `yafl__tspc17v2_2` | TSPC17-V2 D flop, X2 | 24 | 30.03 | 5/17 | 113.9/181.8 ns (377.6/584.7 ns), 4 fF |
-| `yafl__tspc17v2_4` | TSPC17-V2 D flop, X4 | 25 | 31.28 | 5/17 | 130.2/192.7 ns (428.5/605 ns), 8 fF |
-| `yafl__tspc17v1_1` | TSPC17-V1 D flop, X1 | 26 | 32.53 | 4/17 | 159.6/223.6 ns (843.7/759.1 ns), 2 fF |
-| `yafl__tspc17v1_2` | TSPC17-V1 D flop, X2 | 27 | 33.78 | 4/17 | 112.2/212.2 ns (371.7/650.9 ns), 4 fF |
-| `yafl__tspc17v1_4` | TSPC17-V1 D flop, X4 | 28 | 35.03 | 4/17 | 128.1/223.1 ns (421.7/671.2 ns), 8 fF |
+| `yafl__tspc17v2_1` | TSPC17-V2 D flop, X1 | 22 | 27.53 | 5/17 | 166.2/197.7 ns (881.6/706.2 ns), 2 fF |
+| `yafl__tspc17v2_2` | TSPC17-V2 D flop, X2 | 23 | 28.78 | 5/17 | 113.5/181.7 ns (377.5/583.1 ns), 4 fF |
+| `yafl__tspc17v2_4` | TSPC17-V2 D flop, X4 | 24 | 30.03 | 5/17 | 129.7/192.7 ns (428.5/604.2 ns), 8 fF |
+| `yafl__tspc17v1_1` | TSPC17-V1 D flop, X1 | 26 | 32.53 | 4/17 | 108.1/224.9 ns (356.9/707 ns), 2 fF |
+| `yafl__tspc17v1_2` | TSPC17-V1 D flop, X2 | 28 | 35.03 | 4/17 | 119.7/212.9 ns (390.8/614.5 ns), 4 fF |
+| `yafl__tspc17v1_4` | TSPC17-V1 D flop, X4 | 29 | 36.28 | 4/17 | 138.9/225.4 ns (450.2/633.2 ns), 8 fF |
 | `yafl__tgl24_1` | TGL24 transmission-gate master-slave flop (baseline), X1 | 24 | 30.03 | 12/24 | see `reports/char_compare.md` |
 | `yafl__tgl24_2` | TGL24, X2 | 25 | 31.28 | 12/24 | see `reports/char_compare.md` |
 
@@ -62,13 +62,12 @@ from the CDLs, with the kit's `dfxtp_1` beside them (12/24).
 Reference: `sky130_fd_sc_hd__dfxtp_1` is 16 sites, 20.02 um², 24 devices, and at 0.5 V
 (tt, 25 °C, kit netlist) takes about 3.4 us from clock to Q.
 
-**Drive.** The X2 cells drive twice the X1 load (4 fF against 2 fF) at the same clk-to-Q or
-faster. This comes from M11 at W=0.63, M12/M13 at L=0.25 (a longer lvt is stronger), and
-3/2 output fingers. The X4 cells drive 8 fF at X1's clk-to-Q at 2 fF or faster
-(R+C, tt and ss) with X2's master, M12/M13 and clock load: only M11 (W=0.84) and the
-output (4/3 fingers) grow. M8/M10 at twice the width load SP and made the fall slower
-in simulation of the CDL. The extracted pattern test of every V1 drive fails at the sf
-corner (6 of 32 bits at 4 us); sf is not a corner of the kit (tt, ss), V2 passes it.
+**Drive.** The X2 and X4 cells drive twice and four times the X1 load (4 and 8 fF against
+2 fF). Only M11 and the output stage grow with drive (V2 X2/X4 also take M12/M13 at L=0.25:
+a longer lvt is stronger); the master and the clock load stay X1's. At tt, V2 X2/X4 are at
+or below X1's clk-to-Q; V1 X2 is 11 % slower on the rising Q and V1 X4 28 % (138.9 against
+108.1 ns), so V1's drives are not within the 20 % rule yet (open work: M11 and the output of V1 X2/X4 were sized for the earlier V1).
+Every drive is checked at every corner like X1 (`reports/corners.md`).
 
 ### Up-shifters (0.5 V island -> 1.8 V row)
 
@@ -127,25 +126,45 @@ circuit is rebuilt from Section III's description:
 With a single clocked slave device, a fully contention-free static keeper is not
 possible, so M14 is a ratioed keeper (long L) that the M12/M13 stack overpowers.
 
-**Sizing for SKY130 at 0.5 V.** SKY130's lvt nfet is weakest at L=0.15: a reverse
-short-channel effect, with a 140x spread over corners there. A W ratio alone (the
-paper's "M4 about 2/3 of M8") loses the M8/M10 against M4/M9 race at the rising edge.
+**Sizing for SKY130 at 0.5 V (issue 10).** Every size comes from one table in
+`gen/tspc17.tcl`, checked on the extracted layout at 15 corners (tt, ss, ff, sf, fs at
+-40, 25 and 125 °C; `make corners`, `reports/corners.md`). What decides the sizes:
 
-| devices | W/L (um) | role |
+- SKY130's lvt nfet is weakest at L=0.15 (reverse short-channel effect): against L=0.5 it
+  is 5x weaker at tt 25 °C, 15x at ss 25 °C, 50x at ss -40 °C and 80x at fs -40 °C, but
+  about as strong at sf. A W ratio alone (the paper's "M4 about 2/3 of M8") loses the
+  M8/M10 against M4/M9 race at the rising edge; the ratio is set by length.
+- The pfet_01v8 at 0.5 V is deep in subthreshold: a 0.42/0.15 device gives 20 nA at tt
+  25 °C, 160 pA at ss -40 °C and 42 pA at sf -40 °C, where the lvt nfet beside it gives
+  150 nA (3600x). Every node a pfet must charge (LKP through M7, SP through M1/M2) limits
+  the cold corners.
+- The races depend on the edge rate (1 % of the period in the corner bench). A sizing that
+  passed at 10 kHz and at 2 MHz lost the rising-edge race at 250 kHz, so the corner checks
+  run every clock of the ladder up to the target, never a search.
+
+| devices (V2) | W/L (um) | role |
 |---|---|---|
-| M9 | 0.42/2.0 | weak hold device |
+| M9 | 0.42/2.0 | weak hold device (clocked) |
 | M8, M10 | 0.55/0.5 | evaluate LKP |
+| M6, M7 | 0.5/0.15 | keep / precharge LKP: at 0.42 the precharge misses the ss targets (ss 25 °C 200 kHz); at 0.63 it overlaps the falling CLK edge while M13 still conducts, and the slave loses its 0 at ff 125 °C |
 | M14 | 0.42/0.5 | weak keeper |
 | M1, M2 | 0.84/0.15 | pull SP up at the slow-p corners |
 
-With these sizes the schematic passes the 32-bit pattern at tt, ss, sf, fs and ff (0.5 V,
-25 °C, 250 kHz). The extracted layout passes at tt and ss, the corners the CI checks.
+TSPC17-V2 X1/X2/X4 meet the corner targets at 14 of 15 corners, tt 25 °C at 2 MHz, ss 25 °C
+at 500 kHz and ss -40 °C at 20 kHz included. At sf -40 °C no sizing found works: SP has to
+rise through M1/M2 within 25 us of a 10 kHz clock, and two 0.84 pfets in series give about
+45 pA there (the widest single finger the p row holds; M1/M2 in fingers is the next step).
+The kit's dfxtp_1 fails sf -40 °C too, and sf 25 °C and fs -40 °C, in the same bench.
+Every corner and clock: `reports/corners.md`; what is not met: `reports/unmet.md`.
 
-**TSPC17-V1.** It differs only in M9. M9 is gated by LKP and joins the M4/M5 node to the
+**TSPC17-V1.** It differs in M9. M9 is gated by LKP and joins the M4/M5 node to the
 M8/M10 node, so the hold path is "M10 → M9 → M4 → M6" and four gates are clocked (M2, M7,
-M10, M13). This adds a path LKP → M8 → LN → M9 → SN → M5 while a 1 is captured. With
-slow pfets (ss), the precharge M7 and the data device M5 must win it, so V1 has M5 at
-L=0.5 and M7 at W=0.84. With minimum M5/M7, the extracted V1 needed a 125 kHz clock at ss.
+M10, M13). M9's length (L=2) makes the SP side of the race weak at no cost in clock load,
+and M8 is a wide two-finger device (0.84/0.35); M10/M13 are 0.42/0.25, M4/M5, M15 and M17
+L=0.5, M12 L=0.35. This adds a path LKP → M8 → LN → M9 → SN → M5 while a 1 is captured,
+which at sf -40 °C holds LKP low against the precharge (no V1 sizing found works there).
+M6/M7 at 0.5 would lift ss 25 °C from 200 kHz to 500 kHz, but the wider M6 brings its LKP
+li 0.03 um from V1's SP jumper (li.3): a layout change for the next step.
 
 ### Device rules
 
@@ -190,7 +209,8 @@ At 0.5 V tt, 2 fF and 60 ns slews:
 
 ## The routed block
 
-`block/` builds a 320-bit shift register (16 chains of 20 `yafl__tspc17v2_1`) with
+`block/` builds a 320-bit shift register (16 chains of 20 `yafl__tspc17v1_1`, the flop with
+the lowest clock load; two `clkbuf_4` leaves of 10 flops per chain under one `clkbuf_8`) with
 OpenROAD-flow-scripts' sky130hd platform, used where it lies. The flops and our 0.5 V clock
 tree sit in a voltage area on VPWR_L. The 16 up-shifters sit in the 1.8 V rows, with VDDL
 strapped to VPWR_L, and drive the 1.8 V outputs. It also builds the same block with
@@ -201,7 +221,9 @@ dfxtp_1, and a block that uses every cell. Sign-off (`tests/checks.d/block.sh`):
   VGND kept apart;
 - a supply check on every power pin;
 - Icarus gate-level simulation of the routed netlist;
-- ngspice of one whole chain (20 flops and its up-shifter) against Icarus at 0.5 V tt.
+- ngspice of one whole chain (20 flops and its up-shifter) against Icarus at 0.5 V tt;
+- OpenSTA on the final odb + SPEF at tt and ss: no max_transition or max_capacitance
+  violation (one leaf for 20 flops drove 0.14 pF, above the clkbuf_4's 0.12 pF).
 
 Each check has a planted fault. See `block/README.md`. The block is part of `make all` and its
 checks run in `./tests/test.sh` (`YAFL_BLOCK=0` leaves them out): DRC 0/0, LVS match, GLS and
@@ -241,10 +263,33 @@ model's truth table with and without power pins. Planted faults: VDDL moved onto
 rail (LVS, rail check, LEF check), every contact of D1 removed (extracted bench), a 1 Gohm
 VPWR leak and EN left high (bench limits), the model against the inverted function.
 
+For the flops across corners and mismatch (issue 10, `tests/checks.d/flops.sh`):
+
+- `make corners` runs the extracted pattern test of every flop (and dfxtp_1 beside them)
+  at tt, ss, ff, sf, fs at -40, 25 and 125 °C, 0.5 V, the 40-bit pattern
+  (`tests/cases/pattern40.txt`), every clock of 10 kHz ... 10 MHz in turn up to the first
+  that fails, then a static-hold test (clock stopped high, then low, 1 ms each, D toggling).
+  One ngspice session per cell and corner. It writes `reports/corners.md`, stamped with the
+  sha256 of its inputs (netlists, deck writer, options, pattern). About 3 CPU hours: not
+  in `make all`.
+- CI: `corners_report` fails when the table's stamp differs from today's inputs;
+  `corner_<model>_<temp>_<cell>` re-runs one cell and corner up to the corner's target and
+  must give the table's entry. A full re-run is about 50 CPU minutes, so CI re-runs one pair
+  in four, rotating with the commit count (`YAFL_CORNER_SHARE=1` runs them all), and prints
+  which share it ran. `fault_corners_leak` plants a 1 Gohm leak on SP, which must change it.
+- `make mc` runs 1000 mismatch samples (the kit's `tt_mm` / `ss_mm` sections) of each X1
+  TSPC17 flop at tt and ss 25 °C at the clock the flop states there (its table entry, capped
+  at the target), and writes `reports/mc.md` with the yield and its 95 % Clopper-Pearson
+  interval; CI runs 10 samples of the same bench (`mc_tt_*`, `mc_ss_*`).
+- Every ngspice deck includes `char/ngspice_options.spice` (gmin 1e-15 and the tolerances,
+  with their reasons; `guard_gmin`), and loads the kit's model library cut to our devices
+  at build time (`models_equal` proves it equal, bit for bit, to the full library).
+
 For the routed blocks (`tests/checks.d/block.sh`, 23 checks; the first to need a run makes it):
 DRC (Magic, KLayout), LVS and the supply check on `sr320/base`, `sr320/dfxtp` and `every/base`,
-GLS on both sr320 runs, the ngspice chain on `sr320/base`, and eight planted faults on
-`sr320/dfxtp` (see `block/README.md`).
+GLS on both sr320 runs, the ngspice chain on `sr320/base`, no Liberty max_transition or
+max_capacitance violation at tt and ss on the base runs (OpenSTA on the final odb + SPEF,
+`limits_tt` / `limits_ss`), and nine planted faults (see `block/README.md`).
 
 Magic, netgen and KLayout exit 0 even on failure, so every script reads their reports.
 
