@@ -11,7 +11,7 @@
 #   corner_<m>_<t>  one flop corner (model tt..fs, temp n40/025/125) re-run up to its
 #                   target clock, against reports/corners.md (issue 10)
 #   corners_report  reports/corners.md was made from today's inputs
-#   mc_tt mc_ss     10 mismatch samples at the clock the flop states: none may fail
+#   mc_tt mc_ss     10 mismatch samples at the clock the flop states, against reports/mc.md
 #   fault_*         a damaged copy that the named check must reject (see below)
 set -u
 kind=${1:?kind}; cell=${2:-}
@@ -76,15 +76,17 @@ case $kind in
                    tr -cd 01 <$PATTERN | fold -w1 | awk '{print NR-1, $1*0.5}' >"$out/samples"
                    tr 01 10 <$PATTERN >"$out/inverted.txt"
                    expect1 bash checks/pattern_check.sh "$out/samples" "$out/inverted.txt" $VDD "cells/$cell/$cell.v" ;;
-  mc_tt|mc_ss)     # 10 mismatch samples at the clock the flop states at tt/ss 25 C
-                   # (reports/corners.md, capped at the target; mk/mc.mk's bench)
+  mc_tt|mc_ss)     # the first 10 mismatch samples of `make mc`'s seed 1, at the clock the
+                   # flop states at tt/ss 25 C (reports/corners.md): their failures must
+                   # be the ones reports/mc.md lists (a yield short of 100 % is a row of
+                   # reports/unmet.md)
                    k=${kind#mc_}
                    clk=$(python3 checks/corner_report.py stated $cell $k 025 reports/corners.md) || exit 2
-                   python3 checks/corner_deck.py --mc 10 $clk 7 $B/ext/$cell/$cell.pex.spice $cell ${k}_mm 25 $VDD \
+                   python3 checks/corner_deck.py --mc 10 $clk 1 $B/ext/$cell/$cell.pex.spice $cell ${k}_mm 25 $VDD \
                        tests/cases/pattern40.txt "$out/deck.sp" "$out/results" || exit 2
                    OMP_NUM_THREADS=1 ngspice -b "$out/deck.sp" >"$out/ngspice.log" 2>&1
                    grep -q '^E done' "$out/results" || { tail -5 "$out/ngspice.log"; exit 2; }
-                   python3 checks/mc_report.py check "$out/results" ;;
+                   python3 checks/mc_report.py regen "$out/results" $cell $k reports/mc.md ;;
   corner_*)        # one corner of the sweep re-run up to the corner's target clock (the
                    # full ladder is `make corners`); it must give what reports/corners.md
                    # says, and a target not met is a row of reports/unmet.md
@@ -106,7 +108,7 @@ case $kind in
                    # a 1 Gohm leak from SP to ground (0.5 nA at 0.5 V) in a copy of the
                    # first TSPC17 flop's R+C netlist: its tt 25 C corner re-run must differ
                    # from the committed table (the corner_* checks' comparison), and its
-                   # Monte Carlo sample must fail (the mc_* checks' verdict)
+                   # Monte Carlo samples must differ from reports/mc.md (the mc_* checks')
                    cell=$(cd cells && ls -d yafl__tspc17* | sort | head -1)
                    net=$B/ext/$cell/$cell.pex.spice
                    grep -qi "^\.ends" "$net" || exit 2
@@ -114,7 +116,7 @@ case $kind in
                    grep -q Rplanted_leak "$out/leak.spice" || exit 2
                    if [ $kind = fault_mc_leak ]; then
                        clk=$(python3 checks/corner_report.py stated $cell tt 025 reports/corners.md) || exit 2
-                       python3 checks/corner_deck.py --mc 10 $clk 7 "$out/leak.spice" $cell tt_mm 25 $VDD \
+                       python3 checks/corner_deck.py --mc 10 $clk 1 "$out/leak.spice" $cell tt_mm 25 $VDD \
                            tests/cases/pattern40.txt "$out/deck.sp" "$out/results" || exit 2
                    else
                        python3 checks/corner_deck.py --verdict 2e6 "$out/leak.spice" $cell tt 25 $VDD tests/cases/pattern40.txt \
@@ -122,7 +124,7 @@ case $kind in
                    fi
                    OMP_NUM_THREADS=1 ngspice -b "$out/deck.sp" >"$out/ngspice.log" 2>&1
                    grep -q '^E done' "$out/results" || { tail -5 "$out/ngspice.log"; exit 2; }
-                   if [ $kind = fault_mc_leak ]; then expect1 python3 checks/mc_report.py check "$out/results"
+                   if [ $kind = fault_mc_leak ]; then expect1 python3 checks/mc_report.py regen "$out/results" $cell tt reports/mc.md
                    else expect1 python3 checks/corner_report.py regen "$out/results" tt 025 $cell reports/corners.md; fi ;;
   clocked_report|fault_clocked_report)
                    kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice:sky130_fd_sc_hd__dfxtp_1

@@ -2,7 +2,8 @@
 #   make mc          MC_N samples (default 1000) per X1 flop at tt and ss 25 C, at the
 #                    clock it states there (reports/corners.md); reports/mc.md.  Chunks of 100 samples, one
 #                    ngspice each (seed = chunk number), so make -jN spreads them.
-# CI runs the same bench with 10 samples per cell and corner (checks mc_<corner>_<cell>).
+# CI re-runs the first 10 samples of seed 1 per cell and corner (checks mc_<corner>_<cell>)
+# and compares their failures with the report's list.
 MC_N      ?= 1000
 MC_CHUNK  := 100
 MC_SEEDS  := $(shell seq 1 $$(( ($(MC_N) + $(MC_CHUNK) - 1) / $(MC_CHUNK) )))

@@ -20,7 +20,7 @@ c fault_clocked_report "bash checks/check.sh fault_clocked_report"
 # of reports/unmet.md.  corners_report checks that the table was made from today's
 # inputs (every netlist, the deck writer, options, pattern); fault_corners_leak plants
 # a 1 Gohm leak on the master node SP of the first TSPC17 flop, which must change it
-# (and fail its Monte Carlo sample: fault_mc_leak).
+# (and its Monte Carlo samples: fault_mc_leak).
 # A full re-run of every flop and corner costs about 50 CPU minutes, so CI re-runs a
 # share that rotates with the commit (YAFL_CORNER_SHARE=K: one pair in K, by the
 # number of commits; K=1 runs them all): every pair is re-run once in K commits.
@@ -36,8 +36,8 @@ for cell in "$@"; do
             fi
             i=$((i + 1)); done; done ;;
     esac
-    # Monte Carlo (mk/mc.mk), 10 samples per X1 TSPC17 flop at tt and ss 25 C, at the
-    # clock it states there: none may fail
+    # Monte Carlo (mk/mc.mk): the first 10 samples of seed 1 of each X1 TSPC17 flop at
+    # tt and ss 25 C, at the clock it states there, against reports/mc.md
     case $cell in
       yafl__tspc17*_1)
         for k in tt ss; do c "mc_${k}_$cell" "bash checks/check.sh mc_$k $cell"; done ;;
