@@ -105,14 +105,15 @@ case $kind in
                    echo "reports/corners.md inputs: ${was:-none}; today's: $now"
                    [ "$was" = "$now" ] && echo "corner table up to date" || { echo "stale: run make corners"; exit 1; } ;;
   fault_corners_leak|fault_mc_leak)
-                   # a 1 Gohm leak from SP to ground (0.5 nA at 0.5 V) in a copy of the
+                   # a 10 Mohm leak from SP to ground (50 nA at 0.5 V, an on lvt nfet at tt;
+                   # 1 Gohm changed nothing: the keepers hold SP against 0.5 nA) in a copy of the
                    # first TSPC17 flop's R+C netlist: its tt 25 C corner re-run must differ
                    # from the committed table (the corner_* checks' comparison), and its
                    # Monte Carlo samples must differ from reports/mc.md (the mc_* checks')
                    cell=$(cd cells && ls -d yafl__tspc17* | sort | head -1)
                    net=$B/ext/$cell/$cell.pex.spice
                    grep -qi "^\.ends" "$net" || exit 2
-                   awk 'tolower($1)==".ends" && !d { print "Rplanted_leak SP VGND 1e9"; d=1 } { print }' "$net" >"$out/leak.spice"
+                   awk 'tolower($1)==".ends" && !d { print "Rplanted_leak SP VGND 1e7"; d=1 } { print }' "$net" >"$out/leak.spice"
                    grep -q Rplanted_leak "$out/leak.spice" || exit 2
                    if [ $kind = fault_mc_leak ]; then
                        clk=$(python3 checks/corner_report.py stated $cell tt 025 reports/corners.md) || exit 2

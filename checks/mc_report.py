@@ -109,8 +109,13 @@ def report(d, cells):
             out.append("| %s | %s 25 C | %s | %d | %d | %.2f %% | %.2f-%.2f %% |" % (
                 c, corner, fmt_clock(clocks.pop()), n, f, 100.0 * (n - f) / n,
                 100 * (1 - hi), 100 * (1 - lo)))
-            lists.append("- %s %s: %s" % (c, corner, " ".join(failed) if failed else "none"))
-    out += ["", "Failing samples (seed:sample):", ""] + lists
+            per_seed = {}
+            for t in failed:
+                per_seed.setdefault(int(t.split(":")[0]), []).append(int(t.split(":")[1]))
+            lists.append("- %s %s: failures per seed %s; seed 1 fails at %s" % (
+                c, corner, " ".join("%d:%d" % (seed(r), len(per_seed.get(seed(r), []))) for r in files),
+                " ".join(map(str, per_seed.get(1, []))) or "none"))
+    out += ["", "Failures per seed (seed:count), and the failing samples of seed 1:", ""] + lists
     return "\n".join(out)
 
 
@@ -119,11 +124,9 @@ def listed(report_path, cell, corner):
     if not os.path.isfile(report_path):
         raise ValueError("%s missing (run make mc)" % report_path)
     for line in open(report_path):
-        m = re.match(r"- (\S+) (tt|ss): (.*)$", line.strip())
+        m = re.match(r"- (\S+) (tt|ss): .*; seed 1 fails at (.*)$", line.strip())
         if m and m.group(1) == cell and m.group(2) == corner:
-            if m.group(3) == "none":
-                return set()
-            return {tuple(int(x) for x in t.split(":")) for t in m.group(3).split()}
+            return set() if m.group(3) == "none" else {(1, int(x)) for x in m.group(3).split()}
     raise ValueError("%s lists no %s %s" % (report_path, cell, corner))
 
 

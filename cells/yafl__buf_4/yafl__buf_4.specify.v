@@ -27,7 +27,7 @@ module yafl__buf_4 (
     assign X = (A);
 
     specify
-        (A +=> X) = (155.306:155.306:731.613, 176.802:176.802:553.521);
+        (A +=> X) = (155.776:155.776:735.227, 177.023:177.023:554.045);
     endspecify
 endmodule
 `endcelldefine

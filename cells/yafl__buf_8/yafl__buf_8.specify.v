@@ -27,7 +27,7 @@ module yafl__buf_8 (
     assign X = (A);
 
     specify
-        (A +=> X) = (148.548:148.548:690.761, 167.602:167.602:527.979);
+        (A +=> X) = (148.794:148.794:694.100, 167.718:167.718:528.621);
     endspecify
 endmodule
 `endcelldefine

@@ -27,7 +27,7 @@ module yafl__clkbuf_1 (
     assign X = (A);
 
     specify
-        (A +=> X) = (109.250:109.250:467.126, 114.031:114.031:407.282);
+        (A +=> X) = (109.306:109.306:468.240, 113.891:113.891:407.283);
     endspecify
 endmodule
 `endcelldefine

@@ -27,7 +27,7 @@ module yafl__clkbuf_2 (
     assign X = (A);
 
     specify
-        (A +=> X) = (122.783:122.783:552.551, 133.383:133.383:443.918);
+        (A +=> X) = (122.882:122.882:554.401, 133.341:133.341:443.926);
     endspecify
 endmodule
 `endcelldefine

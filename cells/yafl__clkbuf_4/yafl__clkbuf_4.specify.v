@@ -27,7 +27,7 @@ module yafl__clkbuf_4 (
     assign X = (A);
 
     specify
-        (A +=> X) = (115.209:115.209:505.979, 123.352:123.352:416.675);
+        (A +=> X) = (115.240:115.240:507.500, 123.282:123.282:416.730);
     endspecify
 endmodule
 `endcelldefine

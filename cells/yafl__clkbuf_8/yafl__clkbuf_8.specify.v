@@ -27,7 +27,7 @@ module yafl__clkbuf_8 (
     assign X = (A);
 
     specify
-        (A +=> X) = (114.715:114.715:502.150, 122.604:122.604:415.101);
+        (A +=> X) = (114.702:114.702:503.889, 122.522:122.522:415.016);
     endspecify
 endmodule
 `endcelldefine

@@ -27,7 +27,7 @@ module yafl__clkinv_1 (
     assign Y = (~A);
 
     specify
-        (A -=> Y) = (63.041:63.041:193.466, 64.245:64.245:284.285);
+        (A -=> Y) = (62.940:62.940:193.225, 64.226:64.226:284.427);
     endspecify
 endmodule
 `endcelldefine

@@ -27,7 +27,7 @@ module yafl__clkinv_2 (
     assign Y = (~A);
 
     specify
-        (A -=> Y) = (59.894:59.894:184.721, 61.513:61.513:266.100);
+        (A -=> Y) = (59.817:59.817:184.383, 61.486:61.486:266.175);
     endspecify
 endmodule
 `endcelldefine

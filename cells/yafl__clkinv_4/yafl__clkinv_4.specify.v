@@ -27,7 +27,7 @@ module yafl__clkinv_4 (
     assign Y = (~A);
 
     specify
-        (A -=> Y) = (59.888:59.888:184.577, 61.496:61.496:265.926);
+        (A -=> Y) = (59.791:59.791:184.384, 61.476:61.476:266.000);
     endspecify
 endmodule
 `endcelldefine

@@ -27,7 +27,7 @@ module yafl__clkinv_8 (
     assign Y = (~A);
 
     specify
-        (A -=> Y) = (60.011:60.011:184.927, 61.610:61.610:266.620);
+        (A -=> Y) = (59.933:59.933:184.709, 61.587:61.587:266.671);
     endspecify
 endmodule
 `endcelldefine

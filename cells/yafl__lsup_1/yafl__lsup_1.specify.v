@@ -29,7 +29,7 @@ module yafl__lsup_1 (
     assign X = (A);
 
     specify
-        (A +=> X) = (61.594:61.594:175.803, 50.423:50.423:166.818);
+        (A +=> X) = (62.399:62.399:178.211, 50.398:50.398:166.821);
     endspecify
 endmodule
 `endcelldefine

@@ -29,7 +29,7 @@ module yafl__lsup_2 (
     assign X = (A);
 
     specify
-        (A +=> X) = (61.692:61.692:175.939, 50.538:50.538:166.996);
+        (A +=> X) = (62.494:62.494:178.352, 50.502:50.502:166.996);
     endspecify
 endmodule
 `endcelldefine

@@ -29,7 +29,7 @@ module yafl__lsup_4 (
     assign X = (A);
 
     specify
-        (A +=> X) = (61.866:61.866:176.181, 50.696:50.696:167.276);
+        (A +=> X) = (62.667:62.667:178.595, 50.673:50.673:167.274);
     endspecify
 endmodule
 `endcelldefine

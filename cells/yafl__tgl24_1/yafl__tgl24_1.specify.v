@@ -33,9 +33,9 @@ module yafl__tgl24_1 (
     buf b0 (Q, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (412.173:412.173:1582.060, 519.804:519.804:1924.880);
-        $setuphold(posedge CLK, posedge D, 185.443:185.443:588.720, -38.706:-38.706:-124.107, notifier);
-        $setuphold(posedge CLK, negedge D, 100.946:100.946:256.590, 7.961:7.961:34.500, notifier);
+        (posedge CLK => (Q +: D)) = (412.242:412.242:1582.350, 519.751:519.751:1922.690);
+        $setuphold(posedge CLK, posedge D, 185.230:185.230:587.746, -38.422:-38.422:-122.045, notifier);
+        $setuphold(posedge CLK, negedge D, 102.411:102.411:259.919, 7.486:7.486:29.960, notifier);
     endspecify
 endmodule
 `endcelldefine

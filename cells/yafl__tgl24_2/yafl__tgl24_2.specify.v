@@ -33,9 +33,9 @@ module yafl__tgl24_2 (
     buf b0 (Q, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (416.840:416.840:1625.600, 544.798:544.798:1998.480);
-        $setuphold(posedge CLK, posedge D, 184.912:184.912:584.520, -37.307:-37.307:-107.918, notifier);
-        $setuphold(posedge CLK, negedge D, 100.579:100.579:257.976, 8.361:8.361:31.559, notifier);
+        (posedge CLK => (Q +: D)) = (416.929:416.929:1627.350, 545.083:545.083:1996.850);
+        $setuphold(posedge CLK, posedge D, 184.375:184.375:582.460, -30.426:-30.426:-122.104, notifier);
+        $setuphold(posedge CLK, negedge D, 100.816:100.816:253.325, 8.187:8.187:30.928, notifier);
     endspecify
 endmodule
 `endcelldefine

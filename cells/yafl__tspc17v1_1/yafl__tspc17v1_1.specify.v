@@ -33,9 +33,9 @@ module yafl__tspc17v1_1 (
     buf b0 (Q, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (159.628:159.628:843.739, 223.622:223.622:759.059);
-        $setuphold(posedge CLK, posedge D, 163.176:163.176:924.019, -3.808:-3.808:-430.170, notifier);
-        $setuphold(posedge CLK, negedge D, 401.381:401.381:939.950, -292.948:-292.948:-726.654, notifier);
+        (posedge CLK => (Q +: D)) = (108.147:108.147:356.907, 224.902:224.902:706.999);
+        $setuphold(posedge CLK, posedge D, 99.079:99.079:263.682, 12.709:12.709:53.404, notifier);
+        $setuphold(posedge CLK, negedge D, 423.214:423.214:1087.820, -364.114:-364.114:-965.119, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -33,9 +33,9 @@ module yafl__tspc17v1_2 (
     buf b0 (Q, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (112.195:112.195:371.746, 212.246:212.246:650.883);
-        $setuphold(posedge CLK, posedge D, 161.175:161.175:911.920, -2.835:-2.835:-408.329, notifier);
-        $setuphold(posedge CLK, negedge D, 404.916:404.916:950.246, -321.495:-321.495:-785.406, notifier);
+        (posedge CLK => (Q +: D)) = (119.720:119.720:390.771, 212.912:212.912:614.539);
+        $setuphold(posedge CLK, posedge D, 100.443:100.443:266.073, 13.727:13.727:56.785, notifier);
+        $setuphold(posedge CLK, negedge D, 425.097:425.097:1094.820, -349.349:-349.349:-941.548, notifier);
     endspecify
 endmodule
 `endcelldefine

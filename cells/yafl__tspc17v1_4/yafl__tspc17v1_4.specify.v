@@ -33,9 +33,9 @@ module yafl__tspc17v1_4 (
     buf b0 (Q, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (128.121:128.121:421.699, 223.118:223.118:671.196);
-        $setuphold(posedge CLK, posedge D, 163.595:163.595:917.731, -2.977:-2.977:-406.657, notifier);
-        $setuphold(posedge CLK, negedge D, 402.750:402.750:951.140, -315.094:-315.094:-775.327, notifier);
+        (posedge CLK => (Q +: D)) = (138.937:138.937:450.183, 225.394:225.394:633.249);
+        $setuphold(posedge CLK, posedge D, 100.742:100.742:268.070, 14.124:14.124:57.712, notifier);
+        $setuphold(posedge CLK, negedge D, 424.871:424.871:1095.140, -337.460:-337.460:-922.293, notifier);
     endspecify
 endmodule
 `endcelldefine

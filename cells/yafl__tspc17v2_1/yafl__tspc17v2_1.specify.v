@@ -33,9 +33,9 @@ module yafl__tspc17v2_1 (
     buf b0 (Q, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (161.813:161.813:849.827, 192.964:192.964:691.409);
-        $setuphold(posedge CLK, posedge D, 75.256:75.256:483.442, -23.940:-23.940:-200.439, notifier);
-        $setuphold(posedge CLK, negedge D, 284.396:284.396:722.539, -230.111:-230.111:-607.575, notifier);
+        (posedge CLK => (Q +: D)) = (166.185:166.185:881.570, 197.660:197.660:706.208);
+        $setuphold(posedge CLK, posedge D, 74.942:74.942:453.493, -23.604:-23.604:-198.623, notifier);
+        $setuphold(posedge CLK, negedge D, 267.551:267.551:688.987, -216.767:-216.767:-577.799, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -33,9 +33,9 @@ module yafl__tspc17v2_2 (
     buf b0 (Q, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (113.940:113.940:377.591, 181.770:181.770:584.668);
-        $setuphold(posedge CLK, posedge D, 61.149:61.149:430.984, -23.258:-23.258:-195.431, notifier);
-        $setuphold(posedge CLK, negedge D, 286.689:286.689:730.591, -239.886:-239.886:-625.577, notifier);
+        (posedge CLK => (Q +: D)) = (113.451:113.451:377.508, 181.661:181.661:583.055);
+        $setuphold(posedge CLK, posedge D, 62.634:62.634:423.997, -23.390:-23.390:-184.680, notifier);
+        $setuphold(posedge CLK, negedge D, 270.005:270.005:695.317, -225.259:-225.259:-589.562, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -33,9 +33,9 @@ module yafl__tspc17v2_4 (
     buf b0 (Q, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (130.171:130.171:428.539, 192.661:192.661:604.992);
-        $setuphold(posedge CLK, posedge D, 65.830:65.830:448.536, -23.450:-23.450:-194.781, notifier);
-        $setuphold(posedge CLK, negedge D, 285.857:285.857:729.756, -237.256:-237.256:-617.574, notifier);
+        (posedge CLK => (Q +: D)) = (129.728:129.728:428.525, 192.735:192.735:604.234);
+        $setuphold(posedge CLK, posedge D, 69.354:69.354:441.098, -23.163:-23.163:-184.214, notifier);
+        $setuphold(posedge CLK, negedge D, 269.526:269.526:695.148, -221.925:-221.925:-582.608, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -19,7 +19,7 @@ c fault_clocked_report "bash checks/check.sh fault_clocked_report"
 # table reports/corners.md (make corners) says, and a target not met there is a row
 # of reports/unmet.md.  corners_report checks that the table was made from today's
 # inputs (every netlist, the deck writer, options, pattern); fault_corners_leak plants
-# a 1 Gohm leak on the master node SP of the first TSPC17 flop, which must change it
+# a 10 Mohm leak on the master node SP of the first TSPC17 flop, which must change it
 # (and its Monte Carlo samples: fault_mc_leak).
 # A full re-run of every flop and corner costs about 50 CPU minutes, so CI re-runs a
 # share that rotates with the commit (YAFL_CORNER_SHARE=K: one pair in K, by the

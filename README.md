@@ -276,7 +276,7 @@ For the flops across corners and mismatch (issue 10, `tests/checks.d/flops.sh`):
   `corner_<model>_<temp>_<cell>` re-runs one cell and corner up to the corner's target and
   must give the table's entry. A full re-run is about 50 CPU minutes, so CI re-runs one pair
   in four, rotating with the commit count (`YAFL_CORNER_SHARE=1` runs them all), and prints
-  which share it ran. `fault_corners_leak` plants a 1 Gohm leak on SP, which must change it.
+  which share it ran. `fault_corners_leak` and `fault_mc_leak` plant a 10 Mohm leak on SP, which must change both.
 - `make mc` runs 1000 mismatch samples (the kit's `tt_mm` / `ss_mm` sections) of each X1
   TSPC17 flop at tt and ss 25 °C at the clock the flop states there (its table entry, capped
   at the target), and writes `reports/mc.md` with the yield and its 95 % Clopper-Pearson

@@ -35,6 +35,6 @@ distance = XOR / (our area + kit area) on those layers: 0 is a copy, 1 nothing s
 | `yafl__tspc17v1_1` | `sky130_fd_sc_hd__sdfxbp_2` | MY | 7.677 | 11.571 | 13.784 | 8.395 | 41.428 | 0.437 |
 | `yafl__tspc17v1_2` | `sky130_fd_sc_hd__sdfstp_2` | MY | 7.551 | 12.369 | 16.391 | 7.287 | 43.598 | 0.419 |
 | `yafl__tspc17v1_4` | `sky130_fd_sc_hd__sdfstp_2` | MY | 7.299 | 13.368 | 15.939 | 8.502 | 45.107 | 0.422 |
-| `yafl__tspc17v2_1` | `sky130_fd_sc_hd__fa_4` | MY | 7.521 | 10.074 | 11.777 | 4.463 | 33.834 | 0.407 |
-| `yafl__tspc17v2_2` | `sky130_fd_sc_hd__fa_4` | MY | 7.078 | 10.304 | 11.974 | 5.428 | 34.784 | 0.406 |
-| `yafl__tspc17v2_4` | `sky130_fd_sc_hd__fa_4` | MY | 6.928 | 10.628 | 11.898 | 6.076 | 35.530 | 0.404 |
+| `yafl__tspc17v2_1` | `sky130_fd_sc_hd__xnor2_4` | R0 | 8.786 | 9.984 | 12.307 | 4.019 | 35.097 | 0.406 |
+| `yafl__tspc17v2_2` | `sky130_fd_sc_hd__fa_4` | MY | 6.945 | 10.304 | 12.001 | 5.428 | 34.678 | 0.403 |
+| `yafl__tspc17v2_4` | `sky130_fd_sc_hd__fa_4` | MY | 6.794 | 10.628 | 11.925 | 6.076 | 35.423 | 0.402 |

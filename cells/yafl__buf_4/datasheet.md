@@ -47,17 +47,17 @@ Reference point (tt: input slew 60 ns, load 8.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.49 / 1.50 | 1.43 / 1.45 |
-| A to X rise / fall, ns | 155.3 / 176.8 | 731.6 / 553.5 |
-| X transition rise / fall, ns (A switching) | 42.88 / 40.64 | 187.7 / 190 |
-| internal energy X rise / fall, fJ (A switching) | 1.393 / 1.682 | 1.370 / 1.657 |
-| leakage, mean over states, pW | 11.8 | 2.7 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.48 / 1.50 | 1.42 / 1.45 |
+| A to X rise / fall, ns | 155.8 / 177 | 735.2 / 554 |
+| X transition rise / fall, ns (A switching) | 43.02 / 40.64 | 188.2 / 189.9 |
+| internal energy X rise / fall, fJ (A switching) | 1.393 / 1.683 | 1.380 / 1.655 |
+| leakage, mean over states, pW | 10.6 | 1.5 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| A | 5.8 | 1.9 |
-| !A | 17.9 | 3.6 |
+| A | 4.6 | 0.6 |
+| !A | 16.6 | 2.3 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

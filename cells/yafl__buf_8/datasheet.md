@@ -57,17 +57,17 @@ Reference point (tt: input slew 60 ns, load 16.0 fF; ss: input slew 200 ns, load
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.75 / 2.80 | 2.64 / 2.70 |
-| A to X rise / fall, ns | 148.5 / 167.6 | 690.8 / 528 |
-| X transition rise / fall, ns (A switching) | 41.76 / 39.53 | 177.7 / 189.5 |
-| internal energy X rise / fall, fJ (A switching) | 2.682 / 3.208 | 2.651 / 3.142 |
-| leakage, mean over states, pW | 23.7 | 5.5 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.75 / 2.79 | 2.62 / 2.69 |
+| A to X rise / fall, ns | 148.8 / 167.7 | 694.1 / 528.6 |
+| X transition rise / fall, ns (A switching) | 41.86 / 39.7 | 178.2 / 189.6 |
+| internal energy X rise / fall, fJ (A switching) | 2.681 / 3.208 | 2.656 / 3.147 |
+| leakage, mean over states, pW | 21.2 | 2.9 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| A | 11.7 | 3.7 |
-| !A | 35.7 | 7.2 |
+| A | 9.2 | 1.2 |
+| !A | 33.2 | 4.7 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

@@ -41,17 +41,17 @@ Reference point (tt: input slew 60 ns, load 2.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.51 / 1.54 | 1.43 / 1.49 |
-| A to X rise / fall, ns | 109.2 / 114 | 467.1 / 407.3 |
-| X transition rise / fall, ns (A switching) | 38.22 / 32.61 | 117.4 / 196.9 |
-| internal energy X rise / fall, fJ (A switching) | 0.406 / 0.829 | 0.412 / 0.823 |
-| leakage, mean over states, pW | 4.7 | 1.1 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.50 / 1.54 | 1.43 / 1.49 |
+| A to X rise / fall, ns | 109.3 / 113.9 | 468.2 / 407.3 |
+| X transition rise / fall, ns (A switching) | 38.27 / 32.54 | 117.3 / 197 |
+| internal energy X rise / fall, fJ (A switching) | 0.407 / 0.828 | 0.415 / 0.823 |
+| leakage, mean over states, pW | 4.2 | 0.6 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| A | 4.7 | 1.1 |
-| !A | 4.7 | 1.1 |
+| A | 4.2 | 0.6 |
+| !A | 4.2 | 0.6 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

@@ -43,17 +43,17 @@ Reference point (tt: input slew 60 ns, load 4.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.50 / 1.52 | 1.43 / 1.47 |
-| A to X rise / fall, ns | 122.8 / 133.4 | 552.6 / 443.9 |
-| X transition rise / fall, ns (A switching) | 36.06 / 32.56 | 131.4 / 176.8 |
-| internal energy X rise / fall, fJ (A switching) | 0.699 / 1.079 | 0.695 / 1.063 |
-| leakage, mean over states, pW | 7.1 | 1.6 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.49 / 1.52 | 1.42 / 1.47 |
+| A to X rise / fall, ns | 122.9 / 133.3 | 554.4 / 443.9 |
+| X transition rise / fall, ns (A switching) | 36.04 / 32.39 | 132.8 / 176.8 |
+| internal energy X rise / fall, fJ (A switching) | 0.698 / 1.079 | 0.701 / 1.064 |
+| leakage, mean over states, pW | 6.4 | 0.9 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| A | 5.1 | 1.3 |
-| !A | 9.1 | 1.9 |
+| A | 4.4 | 0.6 |
+| !A | 8.4 | 1.2 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

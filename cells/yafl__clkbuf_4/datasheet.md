@@ -49,17 +49,17 @@ Reference point (tt: input slew 60 ns, load 8.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.77 / 2.83 | 2.66 / 2.75 |
-| A to X rise / fall, ns | 115.2 / 123.4 | 506 / 416.7 |
-| X transition rise / fall, ns (A switching) | 35.43 / 31.71 | 122.2 / 176 |
-| internal energy X rise / fall, fJ (A switching) | 1.265 / 1.985 | 1.239 / 1.942 |
-| leakage, mean over states, pW | 14.2 | 3.3 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.77 / 2.83 | 2.63 / 2.74 |
+| A to X rise / fall, ns | 115.2 / 123.3 | 507.5 / 416.7 |
+| X transition rise / fall, ns (A switching) | 35.32 / 31.68 | 123 / 176.2 |
+| internal energy X rise / fall, fJ (A switching) | 1.266 / 1.983 | 1.270 / 1.946 |
+| leakage, mean over states, pW | 12.7 | 1.8 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| A | 10.2 | 2.7 |
-| !A | 18.2 | 3.8 |
+| A | 8.7 | 1.2 |
+| !A | 16.7 | 2.3 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

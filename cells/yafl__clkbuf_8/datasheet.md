@@ -61,17 +61,17 @@ Reference point (tt: input slew 60 ns, load 16.0 fF; ss: input slew 200 ns, load
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 5.35 / 5.45 | 5.09 / 5.27 |
-| A to X rise / fall, ns | 114.7 / 122.6 | 502.2 / 415.1 |
-| X transition rise / fall, ns (A switching) | 35.46 / 31.79 | 121.9 / 177 |
-| internal energy X rise / fall, fJ (A switching) | 2.564 / 3.919 | 2.548 / 3.844 |
-| leakage, mean over states, pW | 28.4 | 6.5 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 5.34 / 5.45 | 5.06 / 5.26 |
+| A to X rise / fall, ns | 114.7 / 122.5 | 503.9 / 415 |
+| X transition rise / fall, ns (A switching) | 35.42 / 31.73 | 122.7 / 177 |
+| internal energy X rise / fall, fJ (A switching) | 2.556 / 3.921 | 2.560 / 3.847 |
+| leakage, mean over states, pW | 25.4 | 3.5 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| A | 20.4 | 5.4 |
-| !A | 36.4 | 7.7 |
+| A | 17.4 | 2.4 |
+| !A | 33.4 | 4.7 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

@@ -40,16 +40,16 @@ Reference point (tt: input slew 60 ns, load 2.0 fF; ss: input slew 200 ns, load 
 | | tt | ss |
 |---|---|---|
 | C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.47 / 1.50 | 1.40 / 1.45 |
-| A to Y rise / fall, ns | 63.04 / 64.25 | 193.5 / 284.3 |
-| Y transition rise / fall, ns (A switching) | 37.21 / 29.45 | 98.97 / 191.2 |
-| internal energy Y rise / fall, fJ (A switching) | 0.407 / -0.017 | 0.404 / -0.006 |
-| leakage, mean over states, pW | 2.4 | 0.5 |
+| A to Y rise / fall, ns | 62.94 / 64.23 | 193.2 / 284.4 |
+| Y transition rise / fall, ns (A switching) | 37.13 / 29.45 | 98.32 / 191.3 |
+| internal energy Y rise / fall, fJ (A switching) | 0.406 / -0.016 | 0.404 / -0.006 |
+| leakage, mean over states, pW | 2.1 | 0.3 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| A | 4.4 | 0.8 |
-| !A | 0.4 | 0.3 |
+| A | 4.1 | 0.6 |
+| !A | 0.1 | 0.0 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

@@ -41,17 +41,17 @@ Reference point (tt: input slew 60 ns, load 4.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.76 / 2.81 | 2.61 / 2.72 |
-| A to Y rise / fall, ns | 59.89 / 61.51 | 184.7 / 266.1 |
-| Y transition rise / fall, ns (A switching) | 32.85 / 25.64 | 87.64 / 165.5 |
-| internal energy Y rise / fall, fJ (A switching) | 0.692 / -0.134 | 0.682 / -0.118 |
-| leakage, mean over states, pW | 4.7 | 1.1 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.75 / 2.81 | 2.61 / 2.72 |
+| A to Y rise / fall, ns | 59.82 / 61.49 | 184.4 / 266.2 |
+| Y transition rise / fall, ns (A switching) | 32.84 / 25.64 | 87.84 / 165.4 |
+| internal energy Y rise / fall, fJ (A switching) | 0.691 / -0.134 | 0.681 / -0.118 |
+| leakage, mean over states, pW | 4.2 | 0.6 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| A | 8.7 | 1.7 |
-| !A | 0.7 | 0.5 |
+| A | 8.2 | 1.2 |
+| !A | 0.2 | 0.0 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

@@ -45,17 +45,17 @@ Reference point (tt: input slew 60 ns, load 8.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 5.32 / 5.42 | 5.04 / 5.24 |
-| A to Y rise / fall, ns | 59.89 / 61.5 | 184.6 / 265.9 |
-| Y transition rise / fall, ns (A switching) | 32.79 / 25.58 | 88 / 165.3 |
-| internal energy Y rise / fall, fJ (A switching) | 1.371 / -0.256 | 1.352 / -0.225 |
-| leakage, mean over states, pW | 9.5 | 2.2 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 5.30 / 5.42 | 5.01 / 5.24 |
+| A to Y rise / fall, ns | 59.79 / 61.48 | 184.4 / 266 |
+| Y transition rise / fall, ns (A switching) | 32.83 / 25.61 | 87.67 / 165.3 |
+| internal energy Y rise / fall, fJ (A switching) | 1.368 / -0.257 | 1.348 / -0.225 |
+| leakage, mean over states, pW | 8.5 | 1.2 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| A | 17.5 | 3.3 |
-| !A | 1.5 | 1.0 |
+| A | 16.5 | 2.3 |
+| !A | 0.5 | 0.0 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

@@ -53,17 +53,17 @@ Reference point (tt: input slew 60 ns, load 16.0 fF; ss: input slew 200 ns, load
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 10.47 / 10.69 | 9.91 / 10.33 |
-| A to Y rise / fall, ns | 60.01 / 61.61 | 184.9 / 266.6 |
-| Y transition rise / fall, ns (A switching) | 32.98 / 25.74 | 87.96 / 166.1 |
-| internal energy Y rise / fall, fJ (A switching) | 2.759 / -0.498 | 2.720 / -0.436 |
-| leakage, mean over states, pW | 18.9 | 4.4 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 10.45 / 10.69 | 9.87 / 10.32 |
+| A to Y rise / fall, ns | 59.93 / 61.59 | 184.7 / 266.7 |
+| Y transition rise / fall, ns (A switching) | 32.93 / 25.72 | 87.96 / 166 |
+| internal energy Y rise / fall, fJ (A switching) | 2.754 / -0.500 | 2.714 / -0.437 |
+| leakage, mean over states, pW | 17.0 | 2.4 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| A | 35.0 | 6.6 |
-| !A | 2.9 | 2.1 |
+| A | 33.0 | 4.6 |
+| !A | 0.9 | 0.1 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

@@ -45,23 +45,23 @@ Reference point (tt: input slew 60 ns, load 2.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.49 / 1.52 | 1.44 / 1.46 |
-| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.59 / 1.51 | 1.52 / 1.46 |
-| A to X rise / fall, ns | 125.8 / 206.5 | 570.1 / 629.8 |
-| X transition rise / fall, ns (A switching) | 40.4 / 42.02 | 135.4 / 209.5 |
-| internal energy X rise / fall, fJ (A switching) | 0.540 / 1.077 | 0.544 / 1.066 |
-| SLEEP to X rise / fall, ns | 121.2 / 191.2 | 539 / 591.7 |
-| X transition rise / fall, ns (SLEEP switching) | 39.61 / 41.93 | 130.3 / 209.8 |
-| internal energy X rise / fall, fJ (SLEEP switching) | 0.447 / 1.030 | 0.454 / 1.026 |
-| leakage, mean over states, pW | 3.8 | 1.1 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.49 / 1.51 | 1.44 / 1.47 |
+| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.58 / 1.51 | 1.51 / 1.46 |
+| A to X rise / fall, ns | 126.1 / 206.6 | 572.3 / 629.9 |
+| X transition rise / fall, ns (A switching) | 40.19 / 41.77 | 134.4 / 209.7 |
+| internal energy X rise / fall, fJ (A switching) | 0.542 / 1.078 | 0.551 / 1.067 |
+| SLEEP to X rise / fall, ns | 121.5 / 191.3 | 540.8 / 591.5 |
+| X transition rise / fall, ns (SLEEP switching) | 39.48 / 41.79 | 130.7 / 209.4 |
+| internal energy X rise / fall, fJ (SLEEP switching) | 0.449 / 1.030 | 0.456 / 1.026 |
+| leakage, mean over states, pW | 3.1 | 0.5 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| !A&SLEEP | 4.7 | 1.1 |
-| A&SLEEP | 1.5 | 0.7 |
-| A&!SLEEP | 3.8 | 1.3 |
-| !A&!SLEEP | 5.1 | 1.4 |
+| !A&SLEEP | 4.2 | 0.6 |
+| A&SLEEP | 1.0 | 0.2 |
+| A&!SLEEP | 3.0 | 0.4 |
+| !A&!SLEEP | 4.4 | 0.6 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

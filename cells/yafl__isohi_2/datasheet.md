@@ -47,23 +47,23 @@ Reference point (tt: input slew 60 ns, load 4.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.50 / 1.52 | 1.43 / 1.47 |
-| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.58 / 1.51 | 1.52 / 1.46 |
-| A to X rise / fall, ns | 139 / 244.3 | 651.7 / 712.5 |
-| X transition rise / fall, ns (A switching) | 38.69 / 46.6 | 152.1 / 198.7 |
-| internal energy X rise / fall, fJ (A switching) | 0.829 / 1.320 | 0.820 / 1.300 |
-| SLEEP to X rise / fall, ns | 134.4 / 229.2 | 620 / 674.5 |
-| X transition rise / fall, ns (SLEEP switching) | 38.17 / 46.32 | 146.8 / 198.4 |
-| internal energy X rise / fall, fJ (SLEEP switching) | 0.742 / 1.273 | 0.724 / 1.262 |
-| leakage, mean over states, pW | 5.2 | 1.5 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.49 / 1.51 | 1.44 / 1.47 |
+| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.57 / 1.51 | 1.51 / 1.46 |
+| A to X rise / fall, ns | 139.3 / 244.8 | 653.9 / 712.9 |
+| X transition rise / fall, ns (A switching) | 38.45 / 46.32 | 152.9 / 198.2 |
+| internal energy X rise / fall, fJ (A switching) | 0.833 / 1.322 | 0.834 / 1.301 |
+| SLEEP to X rise / fall, ns | 134.7 / 229.4 | 622.3 / 674.6 |
+| X transition rise / fall, ns (SLEEP switching) | 37.73 / 46.34 | 147.4 / 198.2 |
+| internal energy X rise / fall, fJ (SLEEP switching) | 0.742 / 1.274 | 0.742 / 1.261 |
+| leakage, mean over states, pW | 4.3 | 0.6 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| !A&SLEEP | 5.1 | 1.3 |
-| A&SLEEP | 1.9 | 0.9 |
-| A&!SLEEP | 4.2 | 1.6 |
-| !A&!SLEEP | 9.5 | 2.2 |
+| !A&SLEEP | 4.4 | 0.6 |
+| A&SLEEP | 1.1 | 0.2 |
+| A&!SLEEP | 3.1 | 0.5 |
+| !A&!SLEEP | 8.5 | 1.2 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

@@ -51,23 +51,23 @@ Reference point (tt: input slew 60 ns, load 8.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.49 / 1.52 | 1.44 / 1.46 |
-| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.57 / 1.51 | 1.51 / 1.46 |
-| A to X rise / fall, ns | 171 / 325.2 | 826.6 / 914 |
-| X transition rise / fall, ns (A switching) | 46.83 / 62.91 | 209.4 / 230 |
-| internal energy X rise / fall, fJ (A switching) | 1.554 / 1.916 | 1.541 / 1.884 |
-| SLEEP to X rise / fall, ns | 166.1 / 309.8 | 795.5 / 876 |
-| X transition rise / fall, ns (SLEEP switching) | 45.33 / 62.31 | 203.8 / 230.4 |
-| internal energy X rise / fall, fJ (SLEEP switching) | 1.426 / 1.867 | 1.444 / 1.844 |
-| leakage, mean over states, pW | 7.9 | 2.3 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.49 / 1.52 | 1.44 / 1.47 |
+| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.57 / 1.51 | 1.50 / 1.46 |
+| A to X rise / fall, ns | 171.9 / 326 | 830.5 / 915.8 |
+| X transition rise / fall, ns (A switching) | 46.21 / 62.56 | 209.1 / 229.7 |
+| internal energy X rise / fall, fJ (A switching) | 1.532 / 1.918 | 1.513 / 1.883 |
+| SLEEP to X rise / fall, ns | 167.1 / 310.4 | 798.5 / 876.9 |
+| X transition rise / fall, ns (SLEEP switching) | 45.19 / 62.56 | 204.3 / 229.8 |
+| internal energy X rise / fall, fJ (SLEEP switching) | 1.439 / 1.870 | 1.422 / 1.843 |
+| leakage, mean over states, pW | 6.5 | 0.9 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| !A&SLEEP | 5.8 | 1.9 |
-| A&SLEEP | 2.6 | 1.5 |
-| A&!SLEEP | 4.9 | 2.1 |
-| !A&!SLEEP | 18.2 | 3.8 |
+| !A&SLEEP | 4.6 | 0.6 |
+| A&SLEEP | 1.3 | 0.2 |
+| A&!SLEEP | 3.3 | 0.5 |
+| !A&!SLEEP | 16.7 | 2.3 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

@@ -48,22 +48,22 @@ Reference point (tt: input slew 60 ns, load 2.0 fF; ss: input slew 200 ns, load 
 | | tt | ss |
 |---|---|---|
 | C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.53 / 1.65 | 1.49 / 1.60 |
-| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.57 / 1.61 | 1.50 / 1.56 |
-| A to X rise / fall, ns | 187 / 132.7 | 956.7 / 456.1 |
-| X transition rise / fall, ns (A switching) | 48.78 / 34.49 | 216.7 / 199.7 |
-| internal energy X rise / fall, fJ (A switching) | 0.516 / 1.011 | 0.523 / 1.001 |
-| SLEEP to X rise / fall, ns | 255.9 / 192.3 | 1151 / 798.8 |
-| X transition rise / fall, ns (SLEEP switching) | 49.03 / 35.08 | 219.1 / 201.8 |
-| internal energy X rise / fall, fJ (SLEEP switching) | 1.508 / 1.130 | 1.501 / 1.124 |
-| leakage, mean over states, pW | 8.3 | 1.9 |
+| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.57 / 1.61 | 1.49 / 1.56 |
+| A to X rise / fall, ns | 187.2 / 132.8 | 959.3 / 457.3 |
+| X transition rise / fall, ns (A switching) | 48.51 / 34.12 | 217.5 / 200.8 |
+| internal energy X rise / fall, fJ (A switching) | 0.517 / 1.012 | 0.525 / 1.006 |
+| SLEEP to X rise / fall, ns | 256.3 / 192.5 | 1152 / 802 |
+| X transition rise / fall, ns (SLEEP switching) | 48.6 / 34.64 | 217.4 / 202.9 |
+| internal energy X rise / fall, fJ (SLEEP switching) | 1.508 / 1.130 | 1.499 / 1.120 |
+| leakage, mean over states, pW | 7.4 | 1.0 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| !A&SLEEP | 9.1 | 1.9 |
-| A&SLEEP | 9.5 | 2.2 |
-| A&!SLEEP | 9.5 | 2.2 |
-| !A&!SLEEP | 5.1 | 1.4 |
+| !A&SLEEP | 8.3 | 1.2 |
+| A&SLEEP | 8.3 | 1.2 |
+| A&!SLEEP | 8.5 | 1.2 |
+| !A&!SLEEP | 4.4 | 0.6 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

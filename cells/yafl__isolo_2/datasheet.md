@@ -49,23 +49,23 @@ Reference point (tt: input slew 60 ns, load 4.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.53 / 1.64 | 1.49 / 1.58 |
-| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.57 / 1.61 | 1.50 / 1.56 |
-| A to X rise / fall, ns | 217.5 / 151.4 | 1131 / 489.8 |
-| X transition rise / fall, ns (A switching) | 53.87 / 34.86 | 270.5 / 180.4 |
-| internal energy X rise / fall, fJ (A switching) | 0.799 / 1.257 | 0.804 / 1.247 |
-| SLEEP to X rise / fall, ns | 286.4 / 211.3 | 1326 / 828.9 |
-| X transition rise / fall, ns (SLEEP switching) | 53.91 / 35.61 | 271.2 / 180.8 |
-| internal energy X rise / fall, fJ (SLEEP switching) | 1.805 / 1.381 | 1.767 / 1.361 |
-| leakage, mean over states, pW | 11.6 | 2.6 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.53 / 1.64 | 1.49 / 1.59 |
+| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.57 / 1.61 | 1.49 / 1.56 |
+| A to X rise / fall, ns | 217.9 / 151.8 | 1135 / 492.8 |
+| X transition rise / fall, ns (A switching) | 53.91 / 34.31 | 269 / 180.1 |
+| internal energy X rise / fall, fJ (A switching) | 0.807 / 1.262 | 0.802 / 1.246 |
+| SLEEP to X rise / fall, ns | 286.9 / 211.5 | 1328 / 837.8 |
+| X transition rise / fall, ns (SLEEP switching) | 53.95 / 34.89 | 269.2 / 181.2 |
+| internal energy X rise / fall, fJ (SLEEP switching) | 1.797 / 1.380 | 1.778 / 1.360 |
+| leakage, mean over states, pW | 10.5 | 1.5 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| !A&SLEEP | 13.4 | 2.7 |
-| A&SLEEP | 13.8 | 3.0 |
-| A&!SLEEP | 9.8 | 2.4 |
-| !A&!SLEEP | 9.5 | 2.2 |
+| !A&SLEEP | 12.4 | 1.7 |
+| A&SLEEP | 12.5 | 1.7 |
+| A&!SLEEP | 8.6 | 1.2 |
+| !A&!SLEEP | 8.5 | 1.2 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

@@ -53,23 +53,23 @@ Reference point (tt: input slew 60 ns, load 8.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.53 / 1.62 | 1.49 / 1.56 |
-| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.58 / 1.61 | 1.50 / 1.55 |
-| A to X rise / fall, ns | 283.1 / 194.1 | 1495 / 597 |
-| X transition rise / fall, ns (A switching) | 72.98 / 43.12 | 391.2 / 198 |
-| internal energy X rise / fall, fJ (A switching) | 1.470 / 1.862 | 1.489 / 1.823 |
-| SLEEP to X rise / fall, ns | 352.1 / 254.2 | 1692 / 937 |
-| X transition rise / fall, ns (SLEEP switching) | 73.75 / 43.95 | 393.6 / 201.3 |
-| internal energy X rise / fall, fJ (SLEEP switching) | 2.500 / 1.988 | 2.427 / 1.948 |
-| leakage, mean over states, pW | 18.4 | 4.0 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.53 / 1.62 | 1.49 / 1.57 |
+| C(SLEEP) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.57 / 1.61 | 1.49 / 1.56 |
+| A to X rise / fall, ns | 283.9 / 194.8 | 1503 / 602.2 |
+| X transition rise / fall, ns (A switching) | 73.45 / 42.84 | 392.2 / 192.3 |
+| internal energy X rise / fall, fJ (A switching) | 1.498 / 1.867 | 1.474 / 1.839 |
+| SLEEP to X rise / fall, ns | 352.8 / 254.6 | 1696 / 947.8 |
+| X transition rise / fall, ns (SLEEP switching) | 73.51 / 43.47 | 392.5 / 194.3 |
+| internal energy X rise / fall, fJ (SLEEP switching) | 2.490 / 1.987 | 2.448 / 1.955 |
+| leakage, mean over states, pW | 16.7 | 2.3 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| !A&SLEEP | 22.2 | 4.4 |
-| A&SLEEP | 22.6 | 4.7 |
-| A&!SLEEP | 10.6 | 3.0 |
-| !A&!SLEEP | 18.2 | 3.8 |
+| !A&SLEEP | 20.7 | 2.9 |
+| A&SLEEP | 20.7 | 2.9 |
+| A&!SLEEP | 8.8 | 1.2 |
+| !A&!SLEEP | 16.7 | 2.3 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

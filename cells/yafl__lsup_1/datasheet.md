@@ -49,17 +49,17 @@ Reference point (tt: input slew 60 ns, load 4.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 4.00 / 6.80 | 4.02 / 8.99 |
-| A to X rise / fall, ns | 61.59 / 50.42 | 175.8 / 166.8 |
-| X transition rise / fall, ns (A switching) | 0.1416 / 0.0858 | 0.1815 / 0.131 |
-| internal energy X rise / fall, fJ (A switching) | 107.105 / 100.154 | 59.658 / 61.338 |
-| leakage, mean over states, pW | 271.6 | 48.8 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 3.99 / 6.71 | 4.06 / 8.82 |
+| A to X rise / fall, ns | 62.4 / 50.4 | 178.2 / 166.8 |
+| X transition rise / fall, ns (A switching) | 0.1414 / 0.086 | 0.1822 / 0.131 |
+| internal energy X rise / fall, fJ (A switching) | 107.333 / 100.142 | 60.135 / 60.842 |
+| leakage, mean over states, pW | 131.0 | 9.8 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| A | 136.3 | 38.1 |
-| !A | 407.0 | 59.5 |
+| A | 45.2 | 6.8 |
+| !A | 216.8 | 12.9 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

@@ -51,17 +51,17 @@ Reference point (tt: input slew 60 ns, load 8.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 4.00 / 6.78 | 4.02 / 9.13 |
-| A to X rise / fall, ns | 61.69 / 50.54 | 175.9 / 167 |
-| X transition rise / fall, ns (A switching) | 0.1483 / 0.0969 | 0.1883 / 0.146 |
-| internal energy X rise / fall, fJ (A switching) | 111.523 / 105.065 | 64.015 / 65.853 |
-| leakage, mean over states, pW | 276.2 | 53.2 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 3.99 / 6.71 | 4.06 / 8.82 |
+| A to X rise / fall, ns | 62.49 / 50.5 | 178.4 / 167 |
+| X transition rise / fall, ns (A switching) | 0.1484 / 0.0969 | 0.1889 / 0.146 |
+| internal energy X rise / fall, fJ (A switching) | 111.726 / 104.829 | 64.536 / 65.369 |
+| leakage, mean over states, pW | 132.2 | 11.1 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| A | 139.7 | 41.4 |
-| !A | 412.7 | 65.0 |
+| A | 45.3 | 6.9 |
+| !A | 219.2 | 15.2 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

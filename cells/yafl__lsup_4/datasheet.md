@@ -55,17 +55,17 @@ Reference point (tt: input slew 60 ns, load 16.0 fF; ss: input slew 200 ns, load
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 4.00 / 6.78 | 4.02 / 9.02 |
-| A to X rise / fall, ns | 61.87 / 50.7 | 176.2 / 167.3 |
-| X transition rise / fall, ns (A switching) | 0.1683 / 0.1205 | 0.2081 / 0.177 |
-| internal energy X rise / fall, fJ (A switching) | 122.915 / 116.195 | 75.129 / 76.932 |
-| leakage, mean over states, pW | 285.2 | 62.0 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 3.99 / 6.71 | 4.06 / 8.82 |
+| A to X rise / fall, ns | 62.67 / 50.67 | 178.6 / 167.3 |
+| X transition rise / fall, ns (A switching) | 0.1682 / 0.1204 | 0.2092 / 0.178 |
+| internal energy X rise / fall, fJ (A switching) | 123.248 / 116.112 | 75.731 / 76.153 |
+| leakage, mean over states, pW | 134.7 | 13.4 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| A | 146.3 | 48.0 |
-| !A | 424.1 | 76.1 |
+| A | 45.5 | 7.0 |
+| !A | 224.0 | 19.8 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

@@ -53,23 +53,23 @@ Reference point (tt: input slew 60 ns (EN: 0.6 ns), load 4.0 fF; ss: input slew 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 4.07 / 6.16 | 4.27 / 8.05 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 4.06 / 6.08 | 4.25 / 7.90 |
 | C(EN) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.15 / 2.27 | 2.11 / 2.23 |
-| A to X rise / fall, ns | 62.61 / 50.62 | 177.6 / 167.5 |
-| X transition rise / fall, ns (A switching) | 0.1425 / 0.0859 | 0.1834 / 0.131 |
-| internal energy X rise / fall, fJ (A switching) | 109.420 / 102.858 | 60.705 / 62.474 |
-| EN to X rise / fall, ns | 20.66 / 0.5814 | 37.58 / 0.714 |
-| X transition rise / fall, ns (EN switching) | 0.116 / 0.04965 | 0.1626 / 0.0589 |
-| internal energy X rise / fall, fJ (EN switching) | 57.681 / 26.241 | 36.336 / 25.994 |
-| leakage, mean over states, pW | 54.3 | 29.7 |
+| A to X rise / fall, ns | 63.29 / 50.59 | 179.7 / 167.5 |
+| X transition rise / fall, ns (A switching) | 0.1429 / 0.086 | 0.1842 / 0.131 |
+| internal energy X rise / fall, fJ (A switching) | 109.534 / 102.812 | 61.134 / 62.269 |
+| EN to X rise / fall, ns | 26.59 / 0.5816 | 44.86 / 0.7172 |
+| X transition rise / fall, ns (EN switching) | 0.1422 / 0.04967 | 0.1832 / 0.05891 |
+| internal energy X rise / fall, fJ (EN switching) | 97.300 / 26.289 | 48.978 / 26.123 |
+| leakage, mean over states, pW | 17.5 | 8.2 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| !A&EN | 24.1 | 22.4 |
-| A&EN | 143.3 | 46.0 |
-| A&!EN | 22.9 | 23.0 |
-| !A&!EN | 27.1 | 27.2 |
+| !A&EN | 7.2 | 7.2 |
+| A&EN | 48.7 | 11.4 |
+| A&!EN | 7.3 | 7.1 |
+| !A&!EN | 6.9 | 7.0 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

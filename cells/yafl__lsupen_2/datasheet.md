@@ -55,23 +55,23 @@ Reference point (tt: input slew 60 ns (EN: 0.6 ns), load 8.0 fF; ss: input slew 
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 4.07 / 6.18 | 4.26 / 8.06 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 4.06 / 6.08 | 4.24 / 7.90 |
 | C(EN) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.15 / 2.27 | 2.11 / 2.23 |
-| A to X rise / fall, ns | 62.71 / 50.72 | 177.7 / 167.7 |
-| X transition rise / fall, ns (A switching) | 0.1504 / 0.097 | 0.1905 / 0.146 |
-| internal energy X rise / fall, fJ (A switching) | 113.784 / 107.502 | 65.089 / 66.983 |
-| EN to X rise / fall, ns | 20.74 / 0.6282 | 37.7 / 0.7743 |
-| X transition rise / fall, ns (EN switching) | 0.1215 / 0.05951 | 0.1689 / 0.07014 |
-| internal energy X rise / fall, fJ (EN switching) | 62.101 / 31.033 | 40.712 / 30.656 |
-| leakage, mean over states, pW | 59.7 | 34.6 |
+| A to X rise / fall, ns | 63.39 / 50.7 | 179.8 / 167.7 |
+| X transition rise / fall, ns (A switching) | 0.15 / 0.0972 | 0.1913 / 0.146 |
+| internal energy X rise / fall, fJ (A switching) | 113.937 / 107.480 | 65.537 / 66.775 |
+| EN to X rise / fall, ns | 26.68 / 0.6283 | 45 / 0.7773 |
+| X transition rise / fall, ns (EN switching) | 0.1494 / 0.0594 | 0.1903 / 0.07019 |
+| internal energy X rise / fall, fJ (EN switching) | 101.729 / 31.069 | 53.407 / 30.768 |
+| leakage, mean over states, pW | 19.5 | 9.8 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| !A&EN | 30.1 | 28.0 |
-| A&EN | 146.7 | 49.3 |
-| A&!EN | 28.9 | 28.6 |
-| !A&!EN | 33.1 | 32.7 |
+| !A&EN | 9.9 | 9.4 |
+| A&EN | 48.8 | 11.4 |
+| A&!EN | 9.9 | 9.3 |
+| !A&!EN | 9.6 | 9.2 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

@@ -59,23 +59,23 @@ Reference point (tt: input slew 60 ns (EN: 0.6 ns), load 16.0 fF; ss: input slew
 
 | | tt | ss |
 |---|---|---|
-| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 4.07 / 6.15 | 4.26 / 8.05 |
+| C(A) rise / fall, fF (Eq. 7, 1 %-99 %) | 4.06 / 6.08 | 4.25 / 7.90 |
 | C(EN) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.15 / 2.27 | 2.11 / 2.23 |
-| A to X rise / fall, ns | 62.87 / 50.89 | 177.9 / 167.9 |
-| X transition rise / fall, ns (A switching) | 0.1703 / 0.1208 | 0.2115 / 0.177 |
-| internal energy X rise / fall, fJ (A switching) | 125.140 / 118.744 | 76.162 / 77.990 |
-| EN to X rise / fall, ns | 20.87 / 0.7253 | 37.89 / 0.8995 |
-| X transition rise / fall, ns (EN switching) | 0.1375 / 0.08505 | 0.187 / 0.1007 |
-| internal energy X rise / fall, fJ (EN switching) | 73.386 / 42.028 | 51.819 / 41.305 |
-| leakage, mean over states, pW | 70.2 | 44.6 |
+| A to X rise / fall, ns | 63.56 / 50.86 | 180 / 167.9 |
+| X transition rise / fall, ns (A switching) | 0.1703 / 0.1208 | 0.2115 / 0.178 |
+| internal energy X rise / fall, fJ (A switching) | 125.422 / 118.715 | 76.701 / 77.537 |
+| EN to X rise / fall, ns | 26.85 / 0.7255 | 45.23 / 0.9024 |
+| X transition rise / fall, ns (EN switching) | 0.1694 / 0.08524 | 0.2104 / 0.1007 |
+| internal energy X rise / fall, fJ (EN switching) | 113.221 / 42.067 | 64.591 / 41.415 |
+| leakage, mean over states, pW | 23.6 | 13.4 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| !A&EN | 41.8 | 39.1 |
-| A&EN | 153.4 | 55.9 |
-| A&!EN | 40.6 | 39.7 |
-| !A&!EN | 44.9 | 43.8 |
+| !A&EN | 15.2 | 14.1 |
+| A&EN | 49.0 | 11.6 |
+| A&!EN | 15.3 | 14.0 |
+| !A&!EN | 14.9 | 13.9 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

@@ -62,30 +62,30 @@ Reference point (tt: input slew 60 ns, load 2.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.80 / 1.79 | 1.80 / 1.73 |
-| C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.82 / 1.75 | 1.80 / 1.69 |
-| CLK to Q rise / fall, ns | 412.2 / 519.8 | 1582 / 1925 |
-| Q transition rise / fall, ns | 71.27 / 45.93 | 258.1 / 229.3 |
-| setup D rise / fall, ns | 185.4 / 100.9 | 588.7 / 256.6 |
-| hold D rise / fall, ns | -38.71 / 7.961 | -124.1 / 34.5 |
-| hold method (D rise; D fall) | degradation, glitch-peak; degradation | degradation, glitch-peak; degradation, glitch-peak |
+| C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.80 / 1.79 | 1.79 / 1.73 |
+| C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.82 / 1.75 | 1.79 / 1.69 |
+| CLK to Q rise / fall, ns | 412.2 / 519.8 | 1582 / 1923 |
+| Q transition rise / fall, ns | 70.72 / 43.31 | 255 / 222.8 |
+| setup D rise / fall, ns | 185.2 / 102.4 | 587.7 / 259.9 |
+| hold D rise / fall, ns | -38.42 / 7.486 | -122 / 29.96 |
+| hold method (D rise; D fall) | degradation, glitch-peak; degradation | degradation, glitch-peak; degradation |
 | stated clock, kHz | 100 | 5 |
-| energy/cycle, 100 % activity, fJ | 8.199 | 8.785 |
-| energy/cycle, 0 % activity D=0 / D=1, fJ | 4.386 / 4.438 | 4.948 / 5.065 |
-| CLK driver energy per cycle, fJ | 0.451 | 0.453 |
-| leakage, mean over states, pW | 10.8 | 3.8 |
+| energy/cycle, 100 % activity, fJ | 8.157 | 8.179 |
+| energy/cycle, 0 % activity D=0 / D=1, fJ | 4.341 / 4.400 | 4.345 / 4.466 |
+| CLK driver energy per cycle, fJ | 0.452 | 0.453 |
+| leakage, mean over states, pW | 7.8 | 0.8 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| CLK&!D&!Q | 8.3 | 3.5 |
-| CLK&D&!Q | 13.8 | 4.2 |
-| !CLK&D&!Q | 13.8 | 4.2 |
-| !CLK&!D&!Q | 9.1 | 3.6 |
-| CLK&D&Q | 11.8 | 4.0 |
-| CLK&!D&Q | 9.3 | 3.6 |
-| !CLK&!D&Q | 9.3 | 3.6 |
-| !CLK&D&Q | 11.0 | 4.0 |
+| CLK&!D&!Q | 5.3 | 0.5 |
+| CLK&D&!Q | 10.8 | 1.2 |
+| !CLK&D&!Q | 10.8 | 1.2 |
+| !CLK&!D&!Q | 6.1 | 0.6 |
+| CLK&D&Q | 8.8 | 1.0 |
+| CLK&!D&Q | 6.3 | 0.6 |
+| !CLK&!D&Q | 6.3 | 0.6 |
+| !CLK&D&Q | 7.9 | 1.0 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

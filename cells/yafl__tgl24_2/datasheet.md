@@ -62,30 +62,30 @@ Reference point (tt: input slew 60 ns, load 4.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.90 / 1.89 | 1.91 / 1.83 |
+| C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.90 / 1.89 | 1.90 / 1.83 |
 | C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.82 / 1.75 | 1.79 / 1.69 |
-| CLK to Q rise / fall, ns | 416.8 / 544.8 | 1626 / 1998 |
-| Q transition rise / fall, ns | 60.11 / 47.35 | 235.1 / 206.7 |
-| setup D rise / fall, ns | 184.9 / 100.6 | 584.5 / 258 |
-| hold D rise / fall, ns | -37.31 / 8.361 | -107.9 / 31.56 |
+| CLK to Q rise / fall, ns | 416.9 / 545.1 | 1627 / 1997 |
+| Q transition rise / fall, ns | 59.85 / 44.53 | 232 / 201.2 |
+| setup D rise / fall, ns | 184.4 / 100.8 | 582.5 / 253.3 |
+| hold D rise / fall, ns | -30.43 / 8.187 | -122.1 / 30.93 |
 | hold method (D rise; D fall) | degradation, glitch-peak; degradation | degradation, glitch-peak; degradation |
 | stated clock, kHz | 100 | 5 |
-| energy/cycle, 100 % activity, fJ | 8.710 | 9.347 |
-| energy/cycle, 0 % activity D=0 / D=1, fJ | 4.472 / 4.512 | 5.037 / 5.132 |
-| CLK driver energy per cycle, fJ | 0.477 | 0.475 |
-| leakage, mean over states, pW | 11.8 | 4.2 |
+| energy/cycle, 100 % activity, fJ | 8.663 | 8.683 |
+| energy/cycle, 0 % activity D=0 / D=1, fJ | 4.425 / 4.470 | 4.437 / 4.535 |
+| CLK driver energy per cycle, fJ | 0.478 | 0.478 |
+| leakage, mean over states, pW | 8.6 | 0.9 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| CLK&!D&!Q | 10.0 | 3.9 |
-| CLK&D&!Q | 15.5 | 4.6 |
-| !CLK&D&!Q | 15.5 | 4.6 |
-| !CLK&!D&!Q | 10.8 | 4.0 |
-| CLK&D&Q | 12.2 | 4.3 |
-| CLK&!D&Q | 9.6 | 3.9 |
-| !CLK&!D&Q | 9.7 | 3.9 |
-| !CLK&D&Q | 11.3 | 4.2 |
+| CLK&!D&!Q | 6.7 | 0.6 |
+| CLK&D&!Q | 12.3 | 1.3 |
+| !CLK&D&!Q | 12.3 | 1.3 |
+| !CLK&!D&!Q | 7.5 | 0.7 |
+| CLK&D&Q | 8.9 | 1.0 |
+| CLK&!D&Q | 6.4 | 0.6 |
+| !CLK&!D&Q | 6.4 | 0.6 |
+| !CLK&D&Q | 8.1 | 1.0 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

@@ -26,20 +26,20 @@ the timing view is `yafl__tspc17v1_1.specify.v`.
 | XM1 | P1 | D | VPWR | pfet_01v8 | 0.84/0.15 |
 | XM2 | SP | CLK | P1 | pfet_01v8 | 0.84/0.15 |
 | XM3 | SP | LKP | VPWR | pfet_01v8 | 0.42/0.15 |
-| XM4 | SP | LKP | SN | nfet_01v8_lvt | 0.42/0.15 |
+| XM4 | SP | LKP | SN | nfet_01v8_lvt | 0.42/0.5 |
 | XM5 | SN | D | VGND | nfet_01v8_lvt | 0.42/0.5 |
 | XM6 | LKP | SP | VPWR | pfet_01v8 | 0.42/0.15 |
-| XM7 | LKP | CLK | VPWR | pfet_01v8 | 0.84/0.15 |
-| XM8 | LKP | SP | LN | nfet_01v8_lvt | 0.55/0.5 |
+| XM7 | LKP | CLK | VPWR | pfet_01v8 | 0.42/0.15 |
+| XM8 | LKP | SP | LN | nfet_01v8_lvt | 0.84/0.35 |
 | XM9 | SN | LKP | LN | nfet_01v8_lvt | 0.42/2.0 |
-| XM10 | LN | CLK | VGND | nfet_01v8_lvt | 0.55/0.5 |
+| XM10 | LN | CLK | VGND | nfet_01v8_lvt | 0.42/0.25 |
 | XM11 | QB | LKP | VPWR | pfet_01v8 | 0.42/0.15 |
-| XM12 | QB | LKP | QN | nfet_01v8_lvt | 0.42/0.15 |
-| XM13 | QN | CLK | VGND | nfet_01v8_lvt | 0.42/0.15 |
+| XM12 | QB | LKP | QN | nfet_01v8_lvt | 0.42/0.35 |
+| XM13 | QN | CLK | VGND | nfet_01v8_lvt | 0.42/0.25 |
 | XM14 | QB | Q | VPWR | pfet_01v8 | 0.42/0.5 |
-| XM15 | QN | Q | VGND | nfet_01v8_lvt | 0.42/0.15 |
+| XM15 | QN | Q | VGND | nfet_01v8_lvt | 0.42/0.5 |
 | XM16 | Q | QB | VPWR | pfet_01v8 | 0.84/0.15 |
-| XM17 | Q | QB | VGND | nfet_01v8_lvt | 0.42/0.15 |
+| XM17 | Q | QB | VGND | nfet_01v8_lvt | 0.42/0.5 |
 
 ## Function
 
@@ -55,30 +55,30 @@ Reference point (tt: input slew 60 ns, load 2.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 6.53 / 6.51 | 6.42 / 6.37 |
-| C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.06 / 2.05 | 1.99 / 1.98 |
-| CLK to Q rise / fall, ns | 159.6 / 223.6 | 843.7 / 759.1 |
-| Q transition rise / fall, ns | 51.53 / 46.71 | 205.9 / 281.3 |
-| setup D rise / fall, ns | 163.2 / 401.4 | 924 / 940 |
-| hold D rise / fall, ns | -3.808 / -292.9 | -430.2 / -726.7 |
-| hold method (D rise; D fall) | degradation; degradation | degradation; degradation |
+| C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 5.42 / 5.39 | 5.32 / 5.29 |
+| C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.06 / 2.04 | 1.99 / 1.97 |
+| CLK to Q rise / fall, ns | 108.1 / 224.9 | 356.9 / 707 |
+| Q transition rise / fall, ns | 53 / 18.86 | 174.2 / 54.96 |
+| setup D rise / fall, ns | 99.08 / 423.2 | 263.7 / 1088 |
+| hold D rise / fall, ns | 12.71 / -364.1 | 53.4 / -965.1 |
+| hold method (D rise; D fall) | degradation; degradation, glitch-peak | degradation; degradation, glitch-peak |
 | stated clock, kHz | 100 | 5 |
-| energy/cycle, 100 % activity, fJ | 4.288 | 5.606 |
-| energy/cycle, 0 % activity D=0 / D=1, fJ | 3.272 / 0.075 | 3.734 / 0.499 |
-| CLK driver energy per cycle, fJ | 1.641 | 1.616 |
-| leakage, mean over states, pW | 7.8 | 2.6 |
+| energy/cycle, 100 % activity, fJ | 4.248 | 4.374 |
+| energy/cycle, 0 % activity D=0 / D=1, fJ | 3.424 / 0.056 | 3.544 / 0.145 |
+| CLK driver energy per cycle, fJ | 1.357 | 1.333 |
+| leakage, mean over states, pW | 5.2 | 0.6 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| CLK&!D&!Q | 10.1 | 2.5 |
-| CLK&D&!Q | 10.2 | 2.5 |
-| !CLK&D&!Q | 9.9 | 3.1 |
-| !CLK&!D&!Q | 6.1 | 3.0 |
-| CLK&D&Q | 5.5 | 2.0 |
-| CLK&!D&Q | 8.7 | 2.4 |
-| !CLK&!D&Q | 4.1 | 2.4 |
-| !CLK&D&Q | 7.8 | 2.6 |
+| CLK&!D&!Q | 5.8 | 0.5 |
+| CLK&D&!Q | 5.9 | 0.6 |
+| !CLK&D&!Q | 7.5 | 0.9 |
+| !CLK&!D&!Q | 3.2 | 0.3 |
+| CLK&D&Q | 4.0 | 0.5 |
+| CLK&!D&Q | 7.3 | 0.9 |
+| !CLK&!D&Q | 1.7 | 0.2 |
+| !CLK&D&Q | 6.0 | 0.8 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

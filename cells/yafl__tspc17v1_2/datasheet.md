@@ -14,7 +14,7 @@ the timing view is `yafl__tspc17v1_2.specify.v`.
 |---|---|
 | family | flop |
 | function | Q <= D at the rising edge of CLK |
-| area | 33.78 um2 (27 sites) |
+| area | 35.03 um2 (28 sites) |
 | transistors | 17 (4 clocked) |
 | supplies | VGND 0 V, VNB 0 V, VPB 0.5 V, VPWR 0.5 V |
 | pins | CLK (in, VPWR), D (in, VPWR), Q (out, VPWR) |
@@ -26,20 +26,20 @@ the timing view is `yafl__tspc17v1_2.specify.v`.
 | XM1 | P1 | D | VPWR | pfet_01v8 | 0.84/0.15 |
 | XM2 | SP | CLK | P1 | pfet_01v8 | 0.84/0.15 |
 | XM3 | SP | LKP | VPWR | pfet_01v8 | 0.42/0.15 |
-| XM4 | SP | LKP | SN | nfet_01v8_lvt | 0.42/0.15 |
+| XM4 | SP | LKP | SN | nfet_01v8_lvt | 0.42/0.5 |
 | XM5 | SN | D | VGND | nfet_01v8_lvt | 0.42/0.5 |
 | XM6 | LKP | SP | VPWR | pfet_01v8 | 0.42/0.15 |
-| XM7 | LKP | CLK | VPWR | pfet_01v8 | 0.84/0.15 |
-| XM8 | LKP | SP | LN | nfet_01v8_lvt | 0.55/0.5 |
+| XM7 | LKP | CLK | VPWR | pfet_01v8 | 0.42/0.15 |
+| XM8 | LKP | SP | LN | nfet_01v8_lvt | 0.84/0.35 |
 | XM9 | SN | LKP | LN | nfet_01v8_lvt | 0.42/2.0 |
-| XM10 | LN | CLK | VGND | nfet_01v8_lvt | 0.55/0.5 |
+| XM10 | LN | CLK | VGND | nfet_01v8_lvt | 0.42/0.25 |
 | XM11 | QB | LKP | VPWR | pfet_01v8 | 0.63/0.15 |
-| XM12 | QB | LKP | QN | nfet_01v8_lvt | 0.42/0.25 |
-| XM13 | QN | CLK | VGND | nfet_01v8_lvt | 0.55/0.25 |
+| XM12 | QB | LKP | QN | nfet_01v8_lvt | 0.42/0.35 |
+| XM13 | QN | CLK | VGND | nfet_01v8_lvt | 0.42/0.25 |
 | XM14 | QB | Q | VPWR | pfet_01v8 | 0.42/0.5 |
-| XM15 | QN | Q | VGND | nfet_01v8_lvt | 0.42/0.15 |
+| XM15 | QN | Q | VGND | nfet_01v8_lvt | 0.42/0.5 |
 | XM16 | Q | QB | VPWR | pfet_01v8 | 1.26/0.15 |
-| XM17 | Q | QB | VGND | nfet_01v8_lvt | 0.84/0.15 |
+| XM17 | Q | QB | VGND | nfet_01v8_lvt | 0.84/0.5 |
 
 ## Function
 
@@ -55,30 +55,30 @@ Reference point (tt: input slew 60 ns, load 4.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 6.87 / 6.80 | 6.72 / 6.66 |
-| C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.06 / 2.05 | 1.98 / 1.97 |
-| CLK to Q rise / fall, ns | 112.2 / 212.2 | 371.7 / 650.9 |
-| Q transition rise / fall, ns | 50.95 / 39.73 | 168.3 / 227.7 |
-| setup D rise / fall, ns | 161.2 / 404.9 | 911.9 / 950.2 |
-| hold D rise / fall, ns | -2.835 / -321.5 | -408.3 / -785.4 |
-| hold method (D rise; D fall) | degradation; degradation, glitch-peak | degradation; degradation, glitch-peak |
+| C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 5.42 / 5.39 | 5.31 / 5.29 |
+| C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.06 / 2.04 | 1.99 / 1.98 |
+| CLK to Q rise / fall, ns | 119.7 / 212.9 | 390.8 / 614.5 |
+| Q transition rise / fall, ns | 54.79 / 18.16 | 180.5 / 44.45 |
+| setup D rise / fall, ns | 100.4 / 425.1 | 266.1 / 1095 |
+| hold D rise / fall, ns | 13.73 / -349.3 | 56.78 / -941.5 |
+| hold method (D rise; D fall) | degradation; degradation, glitch-peak | degradation, glitch-peak; degradation, glitch-peak |
 | stated clock, kHz | 100 | 5 |
-| energy/cycle, 100 % activity, fJ | 4.909 | 6.333 |
-| energy/cycle, 0 % activity D=0 / D=1, fJ | 3.526 / 0.100 | 3.977 / 0.636 |
-| CLK driver energy per cycle, fJ | 1.719 | 1.695 |
-| leakage, mean over states, pW | 9.9 | 3.1 |
+| energy/cycle, 100 % activity, fJ | 4.907 | 5.072 |
+| energy/cycle, 0 % activity D=0 / D=1, fJ | 3.525 / 0.078 | 3.662 / 0.235 |
+| CLK driver energy per cycle, fJ | 1.357 | 1.333 |
+| leakage, mean over states, pW | 7.0 | 0.9 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| CLK&!D&!Q | 11.8 | 2.9 |
-| CLK&D&!Q | 11.8 | 2.9 |
-| !CLK&D&!Q | 11.5 | 3.6 |
-| !CLK&!D&!Q | 7.8 | 3.4 |
-| CLK&D&Q | 8.0 | 2.7 |
-| CLK&!D&Q | 11.2 | 3.1 |
-| !CLK&!D&Q | 6.5 | 3.1 |
-| !CLK&D&Q | 10.3 | 3.3 |
+| CLK&!D&!Q | 7.3 | 0.7 |
+| CLK&D&!Q | 7.4 | 0.7 |
+| !CLK&D&!Q | 8.9 | 1.0 |
+| !CLK&!D&!Q | 4.6 | 0.5 |
+| CLK&D&Q | 6.2 | 0.9 |
+| CLK&!D&Q | 9.4 | 1.4 |
+| !CLK&!D&Q | 3.9 | 0.7 |
+| !CLK&D&Q | 8.2 | 1.2 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

@@ -14,7 +14,7 @@ the timing view is `yafl__tspc17v1_4.specify.v`.
 |---|---|
 | family | flop |
 | function | Q <= D at the rising edge of CLK |
-| area | 35.03 um2 (28 sites) |
+| area | 36.28 um2 (29 sites) |
 | transistors | 17 (4 clocked) |
 | supplies | VGND 0 V, VNB 0 V, VPB 0.5 V, VPWR 0.5 V |
 | pins | CLK (in, VPWR), D (in, VPWR), Q (out, VPWR) |
@@ -26,20 +26,20 @@ the timing view is `yafl__tspc17v1_4.specify.v`.
 | XM1 | P1 | D | VPWR | pfet_01v8 | 0.84/0.15 |
 | XM2 | SP | CLK | P1 | pfet_01v8 | 0.84/0.15 |
 | XM3 | SP | LKP | VPWR | pfet_01v8 | 0.42/0.15 |
-| XM4 | SP | LKP | SN | nfet_01v8_lvt | 0.42/0.15 |
+| XM4 | SP | LKP | SN | nfet_01v8_lvt | 0.42/0.5 |
 | XM5 | SN | D | VGND | nfet_01v8_lvt | 0.42/0.5 |
 | XM6 | LKP | SP | VPWR | pfet_01v8 | 0.42/0.15 |
-| XM7 | LKP | CLK | VPWR | pfet_01v8 | 0.84/0.15 |
-| XM8 | LKP | SP | LN | nfet_01v8_lvt | 0.55/0.5 |
+| XM7 | LKP | CLK | VPWR | pfet_01v8 | 0.42/0.15 |
+| XM8 | LKP | SP | LN | nfet_01v8_lvt | 0.84/0.35 |
 | XM9 | SN | LKP | LN | nfet_01v8_lvt | 0.42/2.0 |
-| XM10 | LN | CLK | VGND | nfet_01v8_lvt | 0.55/0.5 |
+| XM10 | LN | CLK | VGND | nfet_01v8_lvt | 0.42/0.25 |
 | XM11 | QB | LKP | VPWR | pfet_01v8 | 0.84/0.15 |
-| XM12 | QB | LKP | QN | nfet_01v8_lvt | 0.42/0.25 |
-| XM13 | QN | CLK | VGND | nfet_01v8_lvt | 0.55/0.25 |
+| XM12 | QB | LKP | QN | nfet_01v8_lvt | 0.42/0.35 |
+| XM13 | QN | CLK | VGND | nfet_01v8_lvt | 0.42/0.25 |
 | XM14 | QB | Q | VPWR | pfet_01v8 | 0.42/0.5 |
-| XM15 | QN | Q | VGND | nfet_01v8_lvt | 0.42/0.15 |
+| XM15 | QN | Q | VGND | nfet_01v8_lvt | 0.42/0.5 |
 | XM16 | Q | QB | VPWR | pfet_01v8 | 1.68/0.15 |
-| XM17 | Q | QB | VGND | nfet_01v8_lvt | 1.26/0.15 |
+| XM17 | Q | QB | VGND | nfet_01v8_lvt | 1.26/0.5 |
 
 ## Function
 
@@ -55,30 +55,30 @@ Reference point (tt: input slew 60 ns, load 8.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 6.84 / 6.81 | 6.72 / 6.66 |
-| C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.06 / 2.05 | 1.97 / 1.97 |
-| CLK to Q rise / fall, ns | 128.1 / 223.1 | 421.7 / 671.2 |
-| Q transition rise / fall, ns | 61.63 / 43.94 | 203.7 / 246 |
-| setup D rise / fall, ns | 163.6 / 402.8 | 917.7 / 951.1 |
-| hold D rise / fall, ns | -2.977 / -315.1 | -406.7 / -775.3 |
-| hold method (D rise; D fall) | degradation; degradation | degradation; degradation, glitch-peak |
+| C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 5.43 / 5.40 | 5.34 / 5.31 |
+| C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 2.06 / 2.04 | 1.99 / 1.97 |
+| CLK to Q rise / fall, ns | 138.9 / 225.4 | 450.2 / 633.2 |
+| Q transition rise / fall, ns | 66.69 / 21.97 | 219.9 / 50.72 |
+| setup D rise / fall, ns | 100.7 / 424.9 | 268.1 / 1095 |
+| hold D rise / fall, ns | 14.12 / -337.5 | 57.71 / -922.3 |
+| hold method (D rise; D fall) | degradation; degradation | degradation, glitch-peak; degradation |
 | stated clock, kHz | 100 | 5 |
-| energy/cycle, 100 % activity, fJ | 5.690 | 7.151 |
-| energy/cycle, 0 % activity D=0 / D=1, fJ | 3.580 / 0.108 | 4.084 / 0.697 |
-| CLK driver energy per cycle, fJ | 1.719 | 1.692 |
-| leakage, mean over states, pW | 11.2 | 3.4 |
+| energy/cycle, 100 % activity, fJ | 5.819 | 5.988 |
+| energy/cycle, 0 % activity D=0 / D=1, fJ | 3.587 / 0.085 | 3.733 / 0.247 |
+| CLK driver energy per cycle, fJ | 1.360 | 1.337 |
+| leakage, mean over states, pW | 8.1 | 1.0 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| CLK&!D&!Q | 13.5 | 3.2 |
-| CLK&D&!Q | 13.5 | 3.2 |
-| !CLK&D&!Q | 13.2 | 4.0 |
-| !CLK&!D&!Q | 9.5 | 3.8 |
-| CLK&D&Q | 8.9 | 3.0 |
-| CLK&!D&Q | 12.1 | 3.4 |
-| !CLK&!D&Q | 7.5 | 3.4 |
-| !CLK&D&Q | 11.2 | 3.6 |
+| CLK&!D&!Q | 8.7 | 0.8 |
+| CLK&D&!Q | 8.8 | 0.8 |
+| !CLK&D&!Q | 10.4 | 1.2 |
+| !CLK&!D&!Q | 6.1 | 0.6 |
+| CLK&D&Q | 6.9 | 1.0 |
+| CLK&!D&Q | 10.1 | 1.4 |
+| !CLK&!D&Q | 4.6 | 0.7 |
+| !CLK&D&Q | 8.9 | 1.3 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

@@ -28,8 +28,8 @@ the timing view is `yafl__tspc17v2_1.specify.v`.
 | XM3 | SP | LKP | VPWR | pfet_01v8 | 0.42/0.15 |
 | XM4 | SP | LKP | SN | nfet_01v8_lvt | 0.42/0.15 |
 | XM5 | SN | D | VGND | nfet_01v8_lvt | 0.42/0.15 |
-| XM6 | LKP | SP | VPWR | pfet_01v8 | 0.42/0.15 |
-| XM7 | LKP | CLK | VPWR | pfet_01v8 | 0.42/0.15 |
+| XM6 | LKP | SP | VPWR | pfet_01v8 | 0.5/0.15 |
+| XM7 | LKP | CLK | VPWR | pfet_01v8 | 0.5/0.15 |
 | XM8 | LKP | SP | LN | nfet_01v8_lvt | 0.55/0.5 |
 | XM9 | SN | CLK | VGND | nfet_01v8_lvt | 0.42/2.0 |
 | XM10 | LN | CLK | VGND | nfet_01v8_lvt | 0.55/0.5 |
@@ -55,30 +55,30 @@ Reference point (tt: input slew 60 ns, load 2.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 9.45 / 9.44 | 9.34 / 9.19 |
-| C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.48 / 1.49 | 1.42 / 1.43 |
-| CLK to Q rise / fall, ns | 161.8 / 193 | 849.8 / 691.4 |
-| Q transition rise / fall, ns | 51.64 / 46.81 | 205.6 / 281.5 |
-| setup D rise / fall, ns | 75.26 / 284.4 | 483.4 / 722.5 |
-| hold D rise / fall, ns | -23.94 / -230.1 | -200.4 / -607.6 |
+| C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 9.19 / 9.20 | 9.08 / 8.96 |
+| C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.47 / 1.49 | 1.41 / 1.44 |
+| CLK to Q rise / fall, ns | 166.2 / 197.7 | 881.6 / 706.2 |
+| Q transition rise / fall, ns | 51.23 / 46.18 | 206.7 / 278.4 |
+| setup D rise / fall, ns | 74.94 / 267.6 | 453.5 / 689 |
+| hold D rise / fall, ns | -23.6 / -216.8 | -198.6 / -577.8 |
 | hold method (D rise; D fall) | degradation; degradation | degradation; degradation |
 | stated clock, kHz | 100 | 5 |
-| energy/cycle, 100 % activity, fJ | 3.210 | 3.615 |
-| energy/cycle, 0 % activity D=0 / D=1, fJ | 2.421 / 0.080 | 2.785 / 0.512 |
-| CLK driver energy per cycle, fJ | 2.382 | 2.341 |
-| leakage, mean over states, pW | 7.1 | 2.4 |
+| energy/cycle, 100 % activity, fJ | 3.086 | 3.200 |
+| energy/cycle, 0 % activity D=0 / D=1, fJ | 2.290 / 0.065 | 2.371 / 0.154 |
+| CLK driver energy per cycle, fJ | 2.318 | 2.289 |
+| leakage, mean over states, pW | 5.7 | 0.7 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| CLK&!D&!Q | 7.5 | 2.0 |
-| CLK&D&!Q | 7.5 | 2.0 |
-| !CLK&D&!Q | 9.8 | 3.1 |
-| !CLK&!D&!Q | 6.0 | 2.8 |
-| CLK&D&Q | 5.5 | 2.0 |
-| CLK&!D&Q | 8.7 | 2.4 |
-| !CLK&!D&Q | 3.9 | 2.2 |
-| !CLK&D&Q | 7.8 | 2.6 |
+| CLK&!D&!Q | 8.0 | 0.9 |
+| CLK&D&!Q | 8.0 | 0.9 |
+| !CLK&D&!Q | 7.4 | 0.9 |
+| !CLK&!D&!Q | 3.3 | 0.3 |
+| CLK&D&Q | 4.0 | 0.5 |
+| CLK&!D&Q | 7.2 | 0.9 |
+| !CLK&!D&Q | 1.8 | 0.2 |
+| !CLK&D&Q | 5.9 | 0.7 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

@@ -14,7 +14,7 @@ the timing view is `yafl__tspc17v2_2.specify.v`.
 |---|---|
 | family | flop |
 | function | Q <= D at the rising edge of CLK |
-| area | 30.03 um2 (24 sites) |
+| area | 28.78 um2 (23 sites) |
 | transistors | 17 (5 clocked) |
 | supplies | VGND 0 V, VNB 0 V, VPB 0.5 V, VPWR 0.5 V |
 | pins | CLK (in, VPWR), D (in, VPWR), Q (out, VPWR) |
@@ -28,8 +28,8 @@ the timing view is `yafl__tspc17v2_2.specify.v`.
 | XM3 | SP | LKP | VPWR | pfet_01v8 | 0.42/0.15 |
 | XM4 | SP | LKP | SN | nfet_01v8_lvt | 0.42/0.15 |
 | XM5 | SN | D | VGND | nfet_01v8_lvt | 0.42/0.15 |
-| XM6 | LKP | SP | VPWR | pfet_01v8 | 0.42/0.15 |
-| XM7 | LKP | CLK | VPWR | pfet_01v8 | 0.42/0.15 |
+| XM6 | LKP | SP | VPWR | pfet_01v8 | 0.5/0.15 |
+| XM7 | LKP | CLK | VPWR | pfet_01v8 | 0.5/0.15 |
 | XM8 | LKP | SP | LN | nfet_01v8_lvt | 0.55/0.5 |
 | XM9 | SN | CLK | VGND | nfet_01v8_lvt | 0.42/2.0 |
 | XM10 | LN | CLK | VGND | nfet_01v8_lvt | 0.55/0.5 |
@@ -55,30 +55,30 @@ Reference point (tt: input slew 60 ns, load 4.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 9.79 / 9.78 | 9.68 / 9.49 |
-| C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.48 / 1.49 | 1.42 / 1.43 |
-| CLK to Q rise / fall, ns | 113.9 / 181.8 | 377.6 / 584.7 |
-| Q transition rise / fall, ns | 50.98 / 39.49 | 168.4 / 228 |
-| setup D rise / fall, ns | 61.15 / 286.7 | 431 / 730.6 |
-| hold D rise / fall, ns | -23.26 / -239.9 | -195.4 / -625.6 |
+| C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 9.35 / 9.36 | 9.24 / 9.11 |
+| C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.47 / 1.49 | 1.41 / 1.44 |
+| CLK to Q rise / fall, ns | 113.5 / 181.7 | 377.5 / 583.1 |
+| Q transition rise / fall, ns | 50.64 / 39.11 | 167.3 / 226.6 |
+| setup D rise / fall, ns | 62.63 / 270 | 424 / 695.3 |
+| hold D rise / fall, ns | -23.39 / -225.3 | -184.7 / -589.6 |
 | hold method (D rise; D fall) | degradation; degradation, glitch-peak | degradation; degradation, glitch-peak |
 | stated clock, kHz | 100 | 5 |
-| energy/cycle, 100 % activity, fJ | 3.838 | 4.328 |
-| energy/cycle, 0 % activity D=0 / D=1, fJ | 2.570 / 0.105 | 2.978 / 0.641 |
-| CLK driver energy per cycle, fJ | 2.469 | 2.423 |
-| leakage, mean over states, pW | 9.2 | 2.9 |
+| energy/cycle, 100 % activity, fJ | 3.711 | 3.861 |
+| energy/cycle, 0 % activity D=0 / D=1, fJ | 2.486 / 0.087 | 2.560 / 0.238 |
+| CLK driver energy per cycle, fJ | 2.363 | 2.333 |
+| leakage, mean over states, pW | 7.5 | 0.9 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| CLK&!D&!Q | 9.1 | 2.4 |
-| CLK&D&!Q | 9.1 | 2.4 |
-| !CLK&D&!Q | 11.5 | 3.6 |
-| !CLK&!D&!Q | 7.7 | 3.2 |
-| CLK&D&Q | 8.0 | 2.7 |
-| CLK&!D&Q | 11.2 | 3.1 |
-| !CLK&!D&Q | 6.4 | 2.9 |
-| !CLK&D&Q | 10.2 | 3.3 |
+| CLK&!D&!Q | 9.4 | 1.0 |
+| CLK&D&!Q | 9.4 | 1.0 |
+| !CLK&D&!Q | 8.8 | 1.0 |
+| !CLK&!D&!Q | 4.8 | 0.5 |
+| CLK&D&Q | 6.2 | 0.9 |
+| CLK&!D&Q | 9.4 | 1.3 |
+| !CLK&!D&Q | 4.0 | 0.6 |
+| !CLK&D&Q | 8.1 | 1.1 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.

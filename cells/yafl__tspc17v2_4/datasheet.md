@@ -14,7 +14,7 @@ the timing view is `yafl__tspc17v2_4.specify.v`.
 |---|---|
 | family | flop |
 | function | Q <= D at the rising edge of CLK |
-| area | 31.28 um2 (25 sites) |
+| area | 30.03 um2 (24 sites) |
 | transistors | 17 (5 clocked) |
 | supplies | VGND 0 V, VNB 0 V, VPB 0.5 V, VPWR 0.5 V |
 | pins | CLK (in, VPWR), D (in, VPWR), Q (out, VPWR) |
@@ -28,8 +28,8 @@ the timing view is `yafl__tspc17v2_4.specify.v`.
 | XM3 | SP | LKP | VPWR | pfet_01v8 | 0.42/0.15 |
 | XM4 | SP | LKP | SN | nfet_01v8_lvt | 0.42/0.15 |
 | XM5 | SN | D | VGND | nfet_01v8_lvt | 0.42/0.15 |
-| XM6 | LKP | SP | VPWR | pfet_01v8 | 0.42/0.15 |
-| XM7 | LKP | CLK | VPWR | pfet_01v8 | 0.42/0.15 |
+| XM6 | LKP | SP | VPWR | pfet_01v8 | 0.5/0.15 |
+| XM7 | LKP | CLK | VPWR | pfet_01v8 | 0.5/0.15 |
 | XM8 | LKP | SP | LN | nfet_01v8_lvt | 0.55/0.5 |
 | XM9 | SN | CLK | VGND | nfet_01v8_lvt | 0.42/2.0 |
 | XM10 | LN | CLK | VGND | nfet_01v8_lvt | 0.55/0.5 |
@@ -55,30 +55,30 @@ Reference point (tt: input slew 60 ns, load 8.0 fF; ss: input slew 200 ns, load 
 
 | | tt | ss |
 |---|---|---|
-| C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 9.79 / 9.76 | 9.68 / 9.50 |
-| C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.48 / 1.49 | 1.42 / 1.43 |
-| CLK to Q rise / fall, ns | 130.2 / 192.7 | 428.5 / 605 |
-| Q transition rise / fall, ns | 61.62 / 43.88 | 203.7 / 246 |
-| setup D rise / fall, ns | 65.83 / 285.9 | 448.5 / 729.8 |
-| hold D rise / fall, ns | -23.45 / -237.3 | -194.8 / -617.6 |
+| C(CLK) rise / fall, fF (Eq. 7, 1 %-99 %) | 9.35 / 9.36 | 9.27 / 9.11 |
+| C(D) rise / fall, fF (Eq. 7, 1 %-99 %) | 1.47 / 1.49 | 1.41 / 1.44 |
+| CLK to Q rise / fall, ns | 129.7 / 192.7 | 428.5 / 604.2 |
+| Q transition rise / fall, ns | 61.38 / 43.46 | 203 / 245.1 |
+| setup D rise / fall, ns | 69.35 / 269.5 | 441.1 / 695.1 |
+| hold D rise / fall, ns | -23.16 / -221.9 | -184.2 / -582.6 |
 | hold method (D rise; D fall) | degradation; degradation, glitch-peak | degradation; degradation, glitch-peak |
 | stated clock, kHz | 100 | 5 |
-| energy/cycle, 100 % activity, fJ | 4.613 | 5.177 |
-| energy/cycle, 0 % activity D=0 / D=1, fJ | 2.640 / 0.117 | 3.076 / 0.701 |
-| CLK driver energy per cycle, fJ | 2.470 | 2.425 |
-| leakage, mean over states, pW | 10.5 | 3.3 |
+| energy/cycle, 100 % activity, fJ | 4.489 | 4.644 |
+| energy/cycle, 0 % activity D=0 / D=1, fJ | 2.535 / 0.094 | 2.618 / 0.249 |
+| CLK driver energy per cycle, fJ | 2.363 | 2.333 |
+| leakage, mean over states, pW | 8.6 | 1.0 |
 
 ## Leakage per state, pW
 
 | state | tt | ss |
 |---|---|---|
-| CLK&!D&!Q | 10.8 | 2.8 |
-| CLK&D&!Q | 10.8 | 2.8 |
-| !CLK&D&!Q | 13.2 | 3.9 |
-| !CLK&!D&!Q | 9.4 | 3.6 |
-| CLK&D&Q | 8.9 | 3.0 |
-| CLK&!D&Q | 12.2 | 3.4 |
-| !CLK&!D&Q | 7.4 | 3.2 |
-| !CLK&D&Q | 11.2 | 3.6 |
+| CLK&!D&!Q | 10.8 | 1.1 |
+| CLK&D&!Q | 10.8 | 1.1 |
+| !CLK&D&!Q | 10.3 | 1.1 |
+| !CLK&!D&!Q | 6.2 | 0.6 |
+| CLK&D&Q | 6.9 | 0.9 |
+| CLK&!D&Q | 10.1 | 1.4 |
+| !CLK&!D&Q | 4.7 | 0.7 |
+| !CLK&D&Q | 8.8 | 1.2 |
 
 Full tables (5 x 5 over input slew x load) are in the Liberty files.
