@@ -32,7 +32,8 @@
 # Sizes, checked on the extracted layout at 15 corners (tt ss ff sf fs x -40 25
 # 125 C, 0.5 V, every clock of the ladder up to the corner's target:
 # checks/corner_deck.py; reports/corners.md).  X2/X4 drive 2x/4x the X1 load
-# (2 fF) within 20% of X1's clk-to-Q at 0.5 V tt; the longer M12/M13 are
+# (2 fF); V2's within 20% of X1's clk-to-Q at 0.5 V tt (V1's not yet: its M11
+# and output were sized for the earlier V1); the longer M12/M13 are
 # stronger (lvt L=0.25 vs 0.15).  X4: a bigger M11+M13 or M8/M10 loads LKP/SP
 # more than it gains, so only M11 and the output grow.
 # M6/M7 at 0.5 (issue 10): the LKP precharge (M7) must finish within half a

@@ -3,7 +3,8 @@
 * reconstructed from the paper's text (README "TSPC17-V2, reconstructed from the
 * text"). Never extracted from the layout. Devices: nfet_01v8_lvt and pfet_01v8 only.
 * Sizing (issue 10): four clocked gates, all near minimum (M2, M7, M10, M13), so
-* the CLK pin is about 2 fF; every race is won by device length, never by an
+* the gates on CLK are small (the pin measures 5.4 fF at tt, about half of it layout:
+* reports/char_compare.md); every race is won by device length, never by an
 * nfet/pfet ratio (that ratio swings ~37000x between the sf and fs corners at -40/125 C).
 *.PININFO CLK:I D:I Q:O VGND:G VNB:G VPB:P VPWR:P
 .subckt yafl__tspc17v1_2 CLK D Q VGND VNB VPB VPWR
