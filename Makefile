@@ -21,11 +21,17 @@ export JOBS
 all: cells views abut ext
 
 # ---- tools: fail early and clearly when something the kit needs is missing
+# (openroad, sta, yosys and FLOW_HOME: the routed blocks; python3's klayout module:
+# the originality and LEF audits)
 tools:
-	@for t in magic netgen klayout ngspice iverilog vvp python3; do \
+	@for t in magic netgen klayout ngspice iverilog vvp python3 openroad sta yosys; do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t (see README)" >&2; exit 1; }; done
 	@test -f $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc || \
 	  { echo "PDK not found under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
+	@test -n "$$FLOW_HOME" -a -f "$$FLOW_HOME/Makefile" || \
+	  { echo "FLOW_HOME (OpenROAD-flow-scripts' flow folder) not set or not found: '$$FLOW_HOME'" >&2; exit 1; }
+	@python3 -c 'import klayout.db' 2>/dev/null || \
+	  { echo "python3 has no klayout module (pip install klayout, or use the workplace python)" >&2; exit 1; }
 
 # ---- layout, GDS and LEF of one cell (Magic + gen/*.tcl + the cell's generator call)
 cells: $(foreach c,$(CELLS),$(B)/cells/$(c)/$(c).gds)

@@ -16,7 +16,8 @@ make -j2          # build the whole kit: every cell, every view, into build/
 ```
 
 Both commands stop at once with a clear message if a tool (magic, netgen, klayout,
-ngspice, iverilog, python3) or the PDK is missing. Nothing needs installing from a
+ngspice, iverilog, python3 with its klayout module, openroad, sta, yosys), `$FLOW_HOME`
+(OpenROAD-flow-scripts' flow folder) or the PDK is missing. Nothing needs installing from a
 package registry. `.ci/run` runs exactly `./tests/test.sh`. `make check-<name>` runs one
 check (`make list-checks` names them). Checks run two at a time (`JOBS=2`); each
 ngspice run is single-threaded.
@@ -297,3 +298,7 @@ Magic, netgen and KLayout exit 0 even on failure, so every script reads their re
 
 Magic 8.3, netgen 1.5, KLayout 0.30, ngspice 45 and Icarus Verilog 13 are used where they
 lie. The ngspice decks load `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`.
+
+## License
+
+Apache-2.0 (`LICENSE`), as the SKY130 kit's own libraries.
