@@ -297,7 +297,9 @@ Magic, netgen and KLayout exit 0 even on failure, so every script reads their re
 ## Tools
 
 Magic 8.3, netgen 1.5, KLayout 0.30, ngspice 45 and Icarus Verilog 13 are used where they
-lie. The ngspice decks load `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`.
+lie. The ngspice decks load a copy of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`
+cut at build time to the devices the kit uses (`build/models/`, `mk/models.mk`; equal to the
+full library bit for bit, `models_equal`), and `char/ngspice_options.spice` (gmin 1e-15).
 
 ## License
 
