@@ -12,14 +12,14 @@ Yield interval: Clopper-Pearson, 95 %. CI re-runs the first 10 samples of seed 1
 
 | cell | corner | clock | samples | failures | yield | 95 % interval |
 |---|---|---|---|---|---|---|
-| yafl__tspc17v1_1 | tt 25 C | 1 MHz | 300 | 28 | 90.67 % | 86.79-93.71 % |
-| yafl__tspc17v1_1 | ss 25 C | 200 kHz | 300 | 0 | 100.00 % | 98.78-100.00 % |
-| yafl__tspc17v2_1 | tt 25 C | 2 MHz | 300 | 96 | 68.00 % | 62.40-73.24 % |
-| yafl__tspc17v2_1 | ss 25 C | 500 kHz | 300 | 139 | 53.67 % | 47.84-59.42 % |
+| yafl__tspc17v1_1 | tt 25 C | 1 MHz | 1000 | 84 | 91.60 % | 89.71-93.24 % |
+| yafl__tspc17v1_1 | ss 25 C | 200 kHz | 1000 | 2 | 99.80 % | 99.28-99.98 % |
+| yafl__tspc17v2_1 | tt 25 C | 2 MHz | 1000 | 324 | 67.60 % | 64.60-70.50 % |
+| yafl__tspc17v2_1 | ss 25 C | 500 kHz | 1000 | 450 | 55.00 % | 51.86-58.11 % |
 
 Failures per seed (seed:count), and the failing samples of seed 1:
 
-- yafl__tspc17v1_1 tt: failures per seed 1:6 2:11 3:11; seed 1 fails at 10 23 38 41 49 69
-- yafl__tspc17v1_1 ss: failures per seed 1:0 2:0 3:0; seed 1 fails at none
-- yafl__tspc17v2_1 tt: failures per seed 1:34 2:29 3:33; seed 1 fails at 2 3 9 10 13 14 15 16 17 20 21 26 30 32 33 45 46 47 48 52 55 59 63 64 71 75 76 79 80 81 86 87 92 96
-- yafl__tspc17v2_1 ss: failures per seed 1:48 2:46 3:45; seed 1 fails at 1 3 5 8 9 11 12 14 15 16 17 20 21 26 27 31 32 33 36 37 40 41 42 45 46 47 50 51 52 55 56 57 59 67 68 70 71 72 75 76 79 88 91 92 96 97 98 99
+- yafl__tspc17v1_1 tt: failures per seed 1:6 2:11 3:11 4:7 5:10 6:10 7:6 8:9 9:8 10:6; seed 1 fails at 10 23 38 41 49 69
+- yafl__tspc17v1_1 ss: failures per seed 1:0 2:0 3:0 4:1 5:0 6:0 7:0 8:0 9:0 10:1; seed 1 fails at none
+- yafl__tspc17v2_1 tt: failures per seed 1:34 2:29 3:33 4:32 5:32 6:26 7:36 8:28 9:33 10:41; seed 1 fails at 2 3 9 10 13 14 15 16 17 20 21 26 30 32 33 45 46 47 48 52 55 59 63 64 71 75 76 79 80 81 86 87 92 96
+- yafl__tspc17v2_1 ss: failures per seed 1:48 2:46 3:45 4:47 5:39 6:41 7:42 8:47 9:43 10:52; seed 1 fails at 1 3 5 8 9 11 12 14 15 16 17 20 21 26 27 31 32 33 36 37 40 41 42 45 46 47 50 51 52 55 56 57 59 67 68 70 71 72 75 76 79 88 91 92 96 97 98 99
