@@ -65,12 +65,14 @@ Inputs are on the top edge and the 1.8 V outputs on the bottom edge.
 | `lvs` | Magic extraction vs `write_cdl` of the final odb (our hand CDLs, the kit spice): "Circuits match uniquely", no property errors, `VPWR`, `VPWR_L`, `VGND` present as separate pins |
 | `domains` | every supply pin on the net its master and location ask for (independent of the flow's global connects) |
 | `gls` | Icarus on the powered routed netlist with `tests/cases/block_tb.v` and `tests/cases/block_sr320_pattern.txt`: outputs = pattern 19 edges later, every cycle from the 20th |
-| `chain` | ngspice tt, island at 0.5 V: one chain with 20 flops, its up-shifter and its clock path, from `build/ext/*/*.pex.spice` and the SPEF wires, at 250 kHz. It must give the same bits as Icarus (full levels only) |
+| `chain` | ngspice tt, island at 0.5 V: one chain with 20 flops, its up-shifter and its clock path (both leaves), from `build/ext/*/*.pex.spice` and the SPEF wires, at 250 kHz. It must give the same bits as Icarus (full levels only) |
+| `limits_tt`, `limits_ss` | OpenSTA on the final odb + SPEF, propagated clock, our Liberty at the corner: no max_transition, max_capacitance or max_fanout violation (`scripts/limits.tcl`; base runs only, the dfxtp variant's flop has no 0.5 V limits of ours) |
 
 Each kind has a planted fault that it must catch: a 0.1 um met1 square (both DRCs),
 `VPWR`-`VPWR_L` met4 short in the GDS (LVS), one flop on `VPWR` in the reference (LVS) and in the
 odb (domains), an up-shifter `VDDL` on `VGND` (GLS), a bench expecting 19-flop chains (GLS), and a
-flipped bit or a mid-rail sample (chain comparison). All planting is done by KLayout on a copy, so
+flipped bit or a mid-rail sample (chain comparison), and a Liberty copy whose every
+max_capacitance is 1 fF (limits). All planting is done by KLayout on a copy, so
 everything else stays byte-identical. A Magic GDS round trip was not used because it adds hvtp.2
 items.
 
