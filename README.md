@@ -159,7 +159,8 @@ TSPC17-V2 X1/X2/X4 meet the corner targets at 14 of 15 corners, tt 25 °C at 2 M
 at 500 kHz and ss -40 °C at 20 kHz included. At sf -40 °C no sizing found works: SP has to
 rise through M1/M2 within 25 us of a 10 kHz clock, and two 0.84 pfets in series give about
 45 pA there (the widest single finger the p row holds; M1/M2 in fingers is the next step).
-The kit's dfxtp_1 fails sf -40 °C too, and sf 25 °C and fs -40 °C, in the same bench.
+The kit's dfxtp_1 in the same bench reaches its target at 8 of 15 corners and works at no clock
+at tt -40, ss -40, sf -40, sf 25 and fs -40 °C (hvt pfets).
 Every corner and clock: `reports/corners.md`; what is not met: `reports/unmet.md`.
 
 **TSPC17-V1.** It differs in M9. M9 is gated by LKP and joins the M4/M5 node to the
