@@ -23,8 +23,9 @@ check (`make list-checks` names them). Checks run two at a time (`JOBS=2`); each
 ngspice run is single-threaded.
 Measured on a clean clone with two cores (`taskset -c 0,1 ./.ci/run`, 2026-12-16): build
 21.8 min (cells, views, extraction, characterisation of 32 cells at tt and ss, three routed
-blocks), 363 checks 30.4 min, 52.2 min in all. The longest check is the ngspice run of a
-routed chain (29.3 min since every deck uses the tight options of `char/ngspice_options.spice`);
+blocks), 363 checks 30.4 min, 52.2 min in all (a second run, other corner share, 43.2 min).
+The longest check is the ngspice run of a routed chain (24-29 min: every deck uses the tight
+options of `char/ngspice_options.spice`);
 it runs on one core while the other 362 checks share the other. The full corner table
 (`make corners`, about 3 CPU hours) and the 1000-sample Monte Carlo (`make mc`, about 6 CPU
 hours) are not part of the build: CI checks the corner table's input stamp, re-runs a
