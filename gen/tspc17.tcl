@@ -4,7 +4,8 @@
 # pfet_01v8 only.  Two topologies, yafl::tspc17v1 and yafl::tspc17v2, built
 # from three blocks (n row below, p row above, gate pads in the channel on
 # rows L/U, met1 on rows RN/RL/RU/RP); ~ = two contacts bridged by diffusion:
-#   A  master input : V2  n  SN|M9 CLK|GND|M5 D|SN~SN|M4 LKP|SP
+#   A  master input : V2 with a two-finger M1 (the cells): tspc17_master_v2f
+#                     V2  n  SN|M9 CLK|GND|M5 D|SN~SN|M4 LKP|SP
 #                     V1  n  GND|M5 D|SN~SN|M4 LKP|SP   then  SN|M9 LKP|LN
 #                         p  SP|M2 CLK|P1|M1 D|VPWR ~ VPWR|M3 LKP|SP
 #   B  master eval + the slave's clocked half, one n chain:
@@ -22,9 +23,9 @@
 #---------------------------------------------------------------------------
 # Size table.  Every device's W and L (um) comes from one dict per (version,
 # drive), keyed as in the hand CDL:  M1 {w l} ... M17 {w l}, plus finger
-# counts f8 f11 f16 f17 (M8, M11, M16, M17 are drawn as that many equal
+# counts f1 f8 f11 f16 f17 (M1, M8, M11, M16, M17 are drawn as that many equal
 # fingers of W/f each; W is the CDL total).  f8 is 1 or 2 (an nfet finger
-# is at most 0.61 wide: 0.84 needs two), f11 is 1.  To resize a cell, edit its entry below
+# is at most 0.61 wide: 0.84 needs two), f11 is 1, f1 is 1 (V1) or 2 (V2).  To resize a cell, edit its entry below
 # (the CDL must say the same W/L, LVS checks it).  A generator call may also
 # pass `sizes {M9 {0.42 1.0} ...}` to override entries of the table (used for
 # scratch size studies under build/; committed cells use the table).
@@ -41,6 +42,16 @@
 # (3600x below the lvt nfet), and within the ss targets; at 0.63 the fast
 # precharge overlaps the falling CLK edge while M13 still conducts, and at ff
 # 125 C the slave loses its 0 (QB discharged through M12/M13).
+# V2 M1 1.68 in two fingers, M9 L=1.5, M5 L=0.35 (issue 10; docs/tspc17_clockload.md):
+# at sf -40 C the D pull-up M1-M2 (two svt pfets in series, 54 pA) must lift SP
+# and SN within the quarter period the pattern gives D; a wide M1 (not clocked)
+# gives M2 nearly all of VPWR, and with it all 15 corners pass on the extraction.
+# The clocked M9 (60 % of the clock gate area at L=2) can then be 1.5 long:
+# L=1.0/1.25 lose the static capture of a 0 at sf -40 C (hand CDL, wiring
+# estimates).  M5 L=0.35: the two M1 fingers leak 28 nA at fs 125 C with D=1,
+# which the D=1 pull-down M4-M5 at L=0.15 (45 nA each) did not beat (SP stuck at
+# 0.44 V on the extraction); an lvt M5 at L=0.35 carries 5x more there.
+# V1 keeps M9 L=2 (LKP-gated there: no clock cost) and M1 0.84.
 # V1 (issue 10): four near-minimum clocked gates (M2 M7 M10 M13); the master
 # race is won by M9's length (L=2; gated by LKP, so free of clock load) and
 # the wide two-finger M8; non-clocked lvt nfets at
@@ -52,7 +63,7 @@ proc yafl::tspc17_sizes {ver drive} {
         M5  {0.42 0.15}   M6  {0.5 0.15}    M7  {0.5 0.15}    M8  {0.55 0.5}  \
         M9  {0.42 2.0}    M10 {0.55 0.5}    M11 {0.42 0.15}   M12 {0.42 0.15} \
         M13 {0.42 0.15}   M14 {0.42 0.5}    M15 {0.42 0.15}   M16 {0.84 0.15} \
-        M17 {0.42 0.15}   f8 1  f11 1  f16 2  f17 1]
+        M17 {0.42 0.15}   f1 1  f8 1  f11 1  f16 2  f17 1]
     if {$ver eq "v1"} {
         dict set s M4 {0.42 0.5} ; dict set s M5 {0.42 0.5}
         # M6/M7 stay 0.42: at 0.5 the LKP li of M6 comes 0.03 um from V1's SP jumper
@@ -72,12 +83,20 @@ proc yafl::tspc17_sizes {ver drive} {
         }
         return $s
     }
+    # V2 (issue 10): M1 in two fingers, M9 L=1.5 (see the notes above).  X2/X4:
+    # M17 at L=0.25 (stronger lvt): the clk-to-Q fall 4.6 % faster than before
+    # issue 10's re-sizing, the rise 2-3 % slower, same width
+    dict set s M1 {1.68 0.15} ; dict set s f1 2 ; dict set s M9 {0.42 1.5} ; dict set s M5 {0.42 0.35}
     switch -- $drive {
-        1 { }
+        1 { # M10 at M13's width (X1: 0.42; X2/X4 keep 0.55, as their M13: one
+            # diffusion, no bridge): less on CLK, every corner still passes.  M12
+            # and M17 at L=0.25 (stronger lvt, not clocked) win back the clk-to-Q
+            # the narrower M10 costs
+            dict set s M10 {0.42 0.5} ; dict set s M12 {0.42 0.25} ; dict set s M17 {0.42 0.25} }
         2 { dict set s M11 {0.63 0.15} ; dict set s M12 {0.42 0.25} ; dict set s M13 {0.55 0.25}
-            dict set s M16 {1.26 0.15} ; dict set s M17 {0.84 0.15} ; dict set s f16 3 ; dict set s f17 2 }
+            dict set s M16 {1.26 0.15} ; dict set s M17 {0.84 0.25} ; dict set s f16 3 ; dict set s f17 2 }
         4 { dict set s M11 {0.84 0.15} ; dict set s M12 {0.42 0.25} ; dict set s M13 {0.55 0.25}
-            dict set s M16 {1.68 0.15} ; dict set s M17 {1.26 0.15} ; dict set s f16 4 ; dict set s f17 3 }
+            dict set s M16 {1.68 0.15} ; dict set s M17 {1.26 0.25} ; dict set s f16 4 ; dict set s f17 3 }
         default { error "tspc17: drive $drive not available (1, 2 or 4)" }
     }
     return $s
@@ -91,12 +110,12 @@ proc yafl::tspc17v1_defaults {} { return [tspc17_defaults] }
 proc yafl::tspc17_check {ver p} {
     set s [dict merge [tspc17_sizes $ver [dict get $p drive]] [dict get $p sizes]]
     foreach k [dict keys $s] {
-        if {$k ni {f8 f11 f16 f17} && ![regexp {^M([1-9]|1[0-7])$} $k]} { error "tspc17: unknown size key $k" }
+        if {$k ni {f1 f8 f11 f16 f17} && ![regexp {^M([1-9]|1[0-7])$} $k]} { error "tspc17: unknown size key $k" }
     }
     for {set i 1} {$i <= 17} {incr i} {
         if {![dict exists $s M$i]} { error "tspc17: size table lacks M$i" }
         lassign [dict get $s M$i] w l
-        set f [expr {$i in {8 11 16 17} ? [dict get $s f$i] : 1}]
+        set f [expr {$i in {1 8 11 16 17} ? [dict get $s f$i] : 1}]
         set wf [g5 [expr {$w / double($f)}]]
         if {abs($wf * $f - $w) > 1e-6} { error "tspc17: M$i W=$w does not split into $f fingers on the 5 nm grid" }
         if {$wf < 0.42 - 1e-9 || $l < 0.15 - 1e-9} { error "tspc17: M$i finger $wf/$l below 0.42/0.15" }
@@ -105,6 +124,8 @@ proc yafl::tspc17_check {ver p} {
     # M8 as two fingers LN|M8|LKP|M8_2|LN (an nfet wider than the n row allows)
     if {[dict get $s f8] ni {1 2}} { error "tspc17: f8 must be 1 or 2" }
     if {[dict get $s f11] != 1} { error "tspc17: f11 must be 1" }
+    # M1 in two fingers: V2 only (block A drawn by tspc17_master_v2f)
+    if {[dict get $s f1] ni {1 2} || ([dict get $s f1] == 2 && $ver ne "v2")} { error "tspc17: f1 must be 1, or 2 for V2" }
     dict set p S $s
     return $p
 }
@@ -120,6 +141,7 @@ proc yafl::tspc17v1_draw {name p} { tspc17_draw $name v1 $p }
 # Returns the pad and wiring positions the top level needs.
 #---------------------------------------------------------------------------
 proc yafl::tspc17_master {ver x0 p} {
+    if {$ver eq "v2" && [dict get $p S f1] == 2} { return [tspc17_master_v2f $x0 $p] }
     for {set i 1} {$i <= 10} {incr i} { lassign [tspc17_wl $p $i] w$i l$i }
     set n nfet_01v8_lvt ; set pf pfet_01v8
     set yl [r pad_lo] ; set yu [r pad_hi] ; set ph [band_h]
@@ -139,6 +161,11 @@ proc yafl::tspc17_master {ver x0 p} {
         set xclk [g5 [expr {min($xclk, min([dev M5 x] - 0.135, [dev M5 gx0]) - 0.21 - 0.165)}]]
         if {$xclk + 0.165 < [dev M9 gx0] + 0.15 - 1e-9} { error "tspc17: no room for the CLK pad on M9" }
         paint_rect poly [expr {$xclk-0.165}] [lindex [poly_y M9] 1] [expr {$xclk+0.165}] $yl
+        # a short M9 leaves less than poly.2 between this stripe and the M2 link: fill it
+        set gap [expr {[dev M2 gx0] - ($xclk + 0.165)}]
+        if {$gap > 1e-9 && $gap < 0.21 - 1e-9} {
+            paint_rect poly [expr {$xclk+0.165}] [lindex [poly_y M9] 1] [dev M2 gx0] [expr {$yl + [band_h]}]
+        }
         # SN on RN: M9's far contact and the M5/M4 pair
         via [dev M9 cl] [r m1_rn] ; via [dev M5 cr] [r m1_rn]
         m1h m1_rn [dev M9 cl] [dev M5 cr]
@@ -205,6 +232,70 @@ proc yafl::tspc17_master {ver x0 p} {
     # SP on RP: M2's left contact and the SP strap (V1 carries it on to block B)
     via [dev M2 cl] [r m1_rp] ; via [dev M4 cr] [r m1_rp]
     dict set out first [expr {$ver eq "v2" ? "M4" : "M9"}]
+    return $out
+}
+
+#---------------------------------------------------------------------------
+# V2 block A with M1 in two fingers (issue 10: at sf -40 C the D pull-up M1-M2
+# must lift SP and SN within a quarter period; a wide M1 gives the clocked M2
+# nearly all of VPWR, so M2 stays 0.84 and M9 can be shorter; docs/tspc17_clockload.md):
+#   n  SN|M5 D|GND|M9 CLK|SN|M4 LKP|SP          (SN's two ends joined on RN)
+#   p  P1|M1_2 D|VPWR|M1 D|P1|M2 CLK|SP ~~ VPWR|M3 LKP|SP   (P1 joined, SP to M3, on RP)
+# M1 sits on M5's stripe (the D pad there, M1_2 joins on a row-L bar), M2 on
+# M9's long gate; the CLK pad is over M9 right of the D pad, so CLK leaves on
+# RL without the jog over D.  M3/M4 and what block B needs of them as in V2.
+#---------------------------------------------------------------------------
+proc yafl::tspc17_master_v2f {x0 p} {
+    for {set i 1} {$i <= 10} {incr i} { lassign [tspc17_wl $p $i] w$i l$i }
+    set n nfet_01v8_lvt ; set pf pfet_01v8
+    set yl [r pad_lo] ; set yu [r pad_hi] ; set ph [band_h] ; set sd [r sd_ext]
+    set out [dict create]
+    if {$w9 != $w4} { error "tspc17: v2f shares M9's SN contact with M4 (equal widths)" }
+    if {$l1 > $l5 + 1e-9} { error "tspc17: v2f puts M1 on M5's stripe (M1 no longer than M5)" }
+    chain $x0 [list M5 $n $w5 $l5  M9 $n $w9 $l9  M4 $n $w4 $l4]
+    # M1 right-aligned in M5's gate puts M2 left-aligned in M9's
+    chain [g5 [expr {[dev M5 gx1] - $l1/2.0 - $l1 - $sd}]] [list M1_2 $pf $w1 $l1  M1 $pf $w1 $l1  M2 $pf $w2 $l2]
+    if {[dev M2 gx0] < [dev M9 gx0] - 1e-9 || [dev M2 gx1] > [dev M9 gx1] + 1e-9} {
+        error "tspc17: v2f needs M2 over M9's gate (M9 too short)"
+    }
+    # M3 right-aligned on M4 (their SP contacts line up for the strap)
+    fet M3 $pf $w3 $l3 [g5 [expr {[dev M4 gx1] - $l3/2.0}]]
+    if {[dev M3 dx0] - [dev M2 dx1] < [r diff_space] - 1e-9} { error "tspc17: v2f M3 crowds M2" }
+    link M1 M5 ; link M2 M9 ; link M3 M4
+    to_rail M5 [dev M5 cr] ; to_rail M1 [dev M1 cl] ; to_rail M3 [dev M3 cl]
+    # D: pad on the M1/M5 stripe, M1_2 joins on a row-L bar
+    gate_stripe M1_2 [expr {$yl - $ph}] [lindex [poly_y M1_2] 0]
+    poly_bar [dev M1_2 gx0] [dev M1 gx1] pad_lo
+    # pad poly as tall as the bar (a taller pad leaves a notch against M1_2's stripe)
+    pad [dev M5 x] pad_lo 0 h h
+    # a long M5 gets its full width up to the bar (no poly notch under it)
+    paint_rect poly [dev M5 gx0] [lindex [poly_y M5] 1] [dev M5 gx1] $yl
+    dict set out xd [dev M5 x]
+    # CLK pad over M9, 0.6 right of D (D's router via clears its landing); poly
+    # block from M2's stripe down to M9's gate (no notch between pad and gate)
+    set xclk [g5 [expr {[dev M5 x] + 0.6}]]
+    if {$xclk + 0.165 > [dev M9 gx1] + 1e-9} { error "tspc17: v2f CLK pad past M9's gate" }
+    paint_rect poly [dev M2 gx0] [lindex [poly_y M9] 1] [expr {max($xclk + 0.165, [dev M2 gx1])}] [expr {$yl + $ph}]
+    pad $xclk pad_lo
+    dict set out xclk $xclk
+    # LKP pad for M3/M4 in the upper row, leaning left of the SP strap
+    set xlkp [g5 [expr {[dev M4 x] - 0.20}]]
+    paint_rect poly $xlkp [expr {$yu-$ph}] [dev M4 gx1] [expr {$yu+$ph}]
+    pad $xlkp pad_hi
+    dict set out xlkp $xlkp
+    # SP strap: M4 right contact up to M3 right contact
+    li_v [dev M4 cr] [dev M4 dy1] [dev M3 dy0]
+    node_label SP [dev M4 cr] 1.0
+    # SN on RN: M5's far contact and the M9/M4 contact
+    via [dev M5 cl] [r m1_rn] ; via [dev M9 cr] [r m1_rn]
+    m1h m1_rn [dev M5 cl] [dev M9 cr]
+    # on RP: P1 (M1_2's far contact to the M1/M2 contact), SP (M2 to the strap)
+    via [dev M1_2 cl] [r m1_rp] ; via [dev M1 cr] [r m1_rp]
+    m1h m1_rp [dev M1_2 cl] [dev M1 cr]
+    via [dev M2 cr] [r m1_rp] ; via [dev M4 cr] [r m1_rp]
+    m1h m1_rp [dev M2 cr] [dev M4 cr]
+    dict set out first M4
+    dict set out nojog 1
     return $out
 }
 
@@ -473,7 +564,10 @@ proc yafl::tspc17_draw {name ver p} {
             # leftmost: diffusion + margin, and pfet gates 0.56 from the corner hvtp
             set hg [expr {[r hvtp_corner] + [r hvtp_gate]}]
             set left [expr {min([dev M9 dx0], [dev M5 dx0]) - $margin}]
-            set left [expr {min($left, [dev M2 dx0] - $margin, [dev M2 gx0] - $hg)}]
+            foreach d {M2 M1_2} {
+                if {[catch {dev $d dx0}]} continue
+                set left [expr {min($left, [dev $d dx0] - $margin, [dev $d gx0] - $hg)}]
+            }
             set right [expr {max([dict get $sl right], [dev M16_[dict get $p S f16] gx1] + $hg)}]
             set w [expr {$right - $left}]
             set nsites [expr {int(ceil($w / [r site] - 1e-9))}]
@@ -488,7 +582,12 @@ proc yafl::tspc17_draw {name ver p} {
             for {set k 0} {$k * 0.005 <= $slack + 1e-9} {incr k} {
                 set u [expr {$x0 - $left + $k * 0.005 - $x0}]
                 set xd [expr {[dict get $m xd] + $u}]
-                set hi [expr {min($xd + 0.165, [dict get $m xlkp] + $u - 0.40 - 0.37)}]
+                if {[dict exists $m nojog]} {
+                    # no jog: the via landing clears the CLK pad's landing right of D
+                    set hi [expr {min($xd + 0.165, [dict get $m xclk] + $u - 0.145 - 0.14 - 0.145)}]
+                } else {
+                    set hi [expr {min($xd + 0.165, [dict get $m xlkp] + $u - 0.40 - 0.37)}]
+                }
                 set t [expr {0.23 + 0.46 * ceil(($xd - 0.08 - 0.23) / 0.46 - 1e-9)}]
                 if {$t <= $hi + 1e-9} {
                     set dev [expr {abs($k * 0.005 - $slack / 2.0)}]
@@ -497,15 +596,19 @@ proc yafl::tspc17_draw {name ver p} {
             }
         }
     }
-    set xjog [dict get $m xjog]
-    if {$xt ne ""} { set xjog [g5 [expr {max($xjog, $xt + 0.37)}]] }
     # ---- long nets: CLK on RL (jogging over D on RU), LKP on RU, SP on RP
-    m1v [dict get $m xclk] m1_rl m1_ru
-    m1h m1_ru [dict get $m xclk] $xjog
-    m1v $xjog m1_rl m1_ru
-    m1h m1_rl $xjog [dict get $e xclk2]
+    if {[dict exists $m nojog]} {
+        m1h m1_rl [dict get $m xclk] [dict get $e xclk2]
+    } else {
+        set xjog [dict get $m xjog]
+        if {$xt ne ""} { set xjog [g5 [expr {max($xjog, $xt + 0.37)}]] }
+        m1v [dict get $m xclk] m1_rl m1_ru
+        m1h m1_ru [dict get $m xclk] $xjog
+        m1v $xjog m1_rl m1_ru
+        m1h m1_rl $xjog [dict get $e xclk2]
+        m1h m1_rp [dev M2 cl] [expr {$ver eq "v1" ? [dict get $e xsp] : [dev M4 cr]}]
+    }
     m1h m1_ru [dict get $m xlkp] [expr {max([dict get $e xlkp2], [dev M6 cr])}]
-    m1h m1_rp [dev M2 cl] [expr {$ver eq "v1" ? [dict get $e xsp] : [dev M4 cr]}]
     # ---- flatten, template, labels
     flatten_as ${name}__draw $name
     template_finish $name
