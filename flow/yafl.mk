@@ -9,7 +9,8 @@
 #   include /path/to/yafl/flow/yafl.mk
 #
 # What it does (README.md, "Use YAFL in your design", has the whole story):
-# - adds the kit's LEF, tt Liberty and GDS; YAFL_CDL_FILES lists the hand CDLs for LVS;
+# - adds the kit's merged LEF, GDS (build/lib) and tt Liberty; YAFL_CDL_FILES is the
+#   merged hand CDL for LVS;
 # - the island is region/group LOW, a band of full-width rows at the top of the core,
 #   one empty row below it, and below that the up-shifter row (the shifters FIRM
 #   side by side, their VDDL bars tied to the island grid);
@@ -21,7 +22,8 @@
 #   dont_touch during those passes);
 # - dont_touch stays only on the island's cells and nets while the flow's own
 #   (kit-cell) steps run, and on the up-shifters (FIRM in their row).
-# The kit must be built first (`make` in the YAFL repository: GDS under build/cells).
+# The kit must be built first (`make`, or `make lib-views` for the views alone, in the
+# YAFL repository: the merged GDS and CDL under build/lib).
 YAFL_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 export YAFL_FLOW = $(YAFL_ROOT)/flow
 export PLATFORM ?= sky130hd
@@ -29,14 +31,15 @@ export PLATFORM ?= sky130hd
 ifneq ($(PLATFORM),sky130hd)
 $(error yafl.mk: YAFL cells are for PLATFORM=sky130hd, not $(PLATFORM))
 endif
-YAFL_CELLS := $(sort $(notdir $(wildcard $(YAFL_ROOT)/cells/yafl__*)))
-ifeq ($(wildcard $(YAFL_ROOT)/build/cells/yafl__buf_1/yafl__buf_1.gds),)
-$(warning yafl.mk: no YAFL GDS under $(YAFL_ROOT)/build/cells: run make in $(YAFL_ROOT) first (the GDS merge needs it))
+# The merged views of the whole kit (make lib-views): one LEF (committed), one GDS, one CDL
+YAFL_GDS := $(YAFL_ROOT)/build/lib/yafl.gds
+ifeq ($(wildcard $(YAFL_GDS)),)
+$(warning yafl.mk: no $(YAFL_GDS): run make (or make lib-views) in $(YAFL_ROOT) first (the GDS merge needs it))
 endif
-export ADDITIONAL_LEFS += $(foreach c,$(YAFL_CELLS),$(YAFL_ROOT)/cells/$(c)/$(c).lef)
-export ADDITIONAL_GDS  += $(foreach c,$(YAFL_CELLS),$(YAFL_ROOT)/build/cells/$(c)/$(c).gds)
+export ADDITIONAL_LEFS += $(YAFL_ROOT)/lib/yafl.lef
+export ADDITIONAL_GDS  += $(YAFL_GDS)
 export ADDITIONAL_LIBS += $(YAFL_ROOT)/lib/yafl__tt_025C_0v50.lib
-export YAFL_CDL_FILES   = $(foreach c,$(YAFL_CELLS),$(YAFL_ROOT)/cells/$(c)/$(c).cdl)
+export YAFL_CDL_FILES   = $(YAFL_ROOT)/build/lib/yafl.cdl
 export YAFL_LIB_SS      = $(YAFL_ROOT)/lib/yafl__ss_025C_0v50.lib
 # Two STA corners, as the sign-off times the design (limits_ss, timing_ss): tt, and
 # ss for the island with the 1.8 V part at tt.  The resizer then repairs the island

@@ -11,8 +11,11 @@ all ci-build: example
 .PHONY: example $(foreach r,$(EXAMPLE_RUNS),example-$(subst /,-,$(r)))
 example: $(foreach r,$(EXAMPLE_RUNS),$(B)/examples/$(r)/flow.status)
 $(foreach r,$(EXAMPLE_RUNS),$(eval example-$(subst /,-,$(r)): $(B)/examples/$(r)/flow.status))
-$(B)/examples/%/flow.status: $(EXAMPLE_SRC) $(filter-out %/tb.v,$(wildcard examples/*/*)) \
-		$(foreach c,$(CELLS),cells/$(c)/$(c).lef $(B)/cells/$(c)/$(c).gds)
+# a run reads the kit through flow/yafl.mk's merged views, and its own example folder only
+# (second expansion: $$* is <name>/<variant>, the folder is the part before the /)
+.SECONDEXPANSION:
+$(B)/examples/%/flow.status: $(EXAMPLE_SRC) lib/yafl.lef $(B)/lib/yafl.gds $(B)/lib/yafl.cdl \
+		$$(filter-out %/tb.v,$$(wildcard examples/$$(firstword $$(subst /, ,$$*))/*))
 	@r=$*; d=$${r%%/*}; v=$${r#*/}; echo "[example] $$d/$$v (ORFS, NUM_CORES=$${NUM_CORES:-2})"; \
 	mkdir -p $(@D); \
 	if bash flow/run.sh examples/$$d/config.mk $$v >$(@D)/flow.out 2>&1; then echo ok >$@.tmp; \

@@ -59,7 +59,9 @@ cells only: its clock tree from `yafl__clkbuf_*`, and its repair with YAFL buffe
 cd yafl && make -j2        # cells, LEF, Liberty, GDS into build/ (10-20 min on 2 cores)
 ```
 
-The flow reads `cells/*/*.lef`, `lib/yafl__tt_025C_0v50.lib` and `build/cells/*/*.gds`.
+The flow reads the merged views of `make lib-views`: `lib/yafl.lef` (committed),
+`build/lib/yafl.gds`, `build/lib/yafl.cdl` (LVS), and `lib/yafl__tt_025C_0v50.lib`
+(`lib/yafl__ss_025C_0v50.lib` for the ss corner).
 
 ### 2. Write the island in your RTL
 
