@@ -10,16 +10,12 @@
 #                      at tt also tplh/tphl of clkinv/clkbuf in [0.8, 1.25]
 #   float_tt float_ss  isolation cells, SLEEP=VPWR, A only through 1 Gohm to a
 #                      source swept 0..1.8 V: clamp held, I(VPWR) below the bound
-#   pinaccess          every signal pin in the built LEF has an li track point
-#                      where the kit's li-met1 via fits (checks/gates_pinaccess.py)
 #   fault_*            a damaged copy the named check must reject (exit 1):
 #     fault_lvs_isolo / fault_lvs_isohi  A and SLEEP pin labels swapped -> LVS
 #     fault_func_tt    isolo_1 with A and SLEEP swapped -> func_tt
 #     fault_func_ss    clkbuf_1 with every contact of N1 cut -> func_ss
 #     fault_float      isolo_1 with A and SLEEP swapped -> float_tt
 #     fault_balance    clkinv_1 extraction with its pfet width halved -> func_tt balance
-#     fault_pinaccess  isolo_1 LEF with a met1 obstruction over the SLEEP pin
-#                      (as the first SB route had) -> pinaccess
 set -u
 kind=${1:?kind}; shift
 root=$(cd "$(dirname "$0")/.." && pwd); cd "$root" || exit 2
@@ -75,21 +71,6 @@ case $kind in
   float_tt|float_ss)
             [ ${#isos[@]} -gt 0 ] || { echo "gates_check: no isolation cells"; exit 2; }
             specs=$(pex "${isos[@]}") || exit 2; run float "${kind#float_}" "$out" $specs ;;
-  pinaccess)
-            lefs=(); for c in "${cells[@]}"; do lefs+=("$B/cells/$c/$c.lef"); done
-            python3 checks/gates_pinaccess.py "${lefs[@]}" ;;
-  fault_pinaccess)
-            c=yafl__isolo_1; lef=$B/cells/$c/$c.lef
-            python3 checks/gates_pinaccess.py "$lef" >/dev/null || { echo "clean $c LEF does not pass"; exit 2; }
-            # met1 obstruction 0.23 wide over the SLEEP pin's li, full pin length
-            box=$(awk '/PIN SLEEP/{p=1} p&&/LAYER li1/{l=1} p&&l&&/RECT/{print $2, $3, $4, $5; exit}' "$lef")
-            [ -n "$box" ] || { echo "no SLEEP li1 rect in $lef"; exit 2; }
-            awk -v b="$box" 'BEGIN{split(b, v, " ")}
-                /^  OBS/{print; print "      LAYER met1 ;"
-                         printf "        RECT %.3f %.3f %.3f %.3f ;\n", v[1], v[2]-0.03, v[3], v[4]+0.03; next} {print}' \
-                "$lef" >"$out/$c.lef"
-            echo "planted met1 OBS over SLEEP ($box)"
-            expect1 python3 checks/gates_pinaccess.py "$out/$c.lef" ;;
   fault_lvs_isolo|fault_lvs_isohi)
             c=yafl__${kind#fault_lvs_}_1
             damage $c "swap_pins A SLEEP"

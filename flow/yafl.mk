@@ -66,9 +66,9 @@ export GND_NETS_VOLTAGES = $(YAFL_VSS) 0.0
 # out of VERILOG_FILES.
 export YAFL_ISLAND_RTL ?=
 export YAFL_ISLAND_TOP ?=
-# cells the island synthesis leaves out: yafl__xor2_1's pin A is boxed in on met1
-# (pin B's met1 and an OBS), and the router finds no access point (DRT-0073)
-export YAFL_ISLAND_DONT_USE ?= yafl__xor2_1
+# cells the island synthesis leaves out (none by default: every cell's pins pass the
+# router's pin access, checks/pinaccess.sh)
+export YAFL_ISLAND_DONT_USE ?=
 ifneq ($(strip $(YAFL_ISLAND_RTL)),)
 ifeq ($(strip $(YAFL_ISLAND_TOP)),)
 $(error yafl.mk: YAFL_ISLAND_RTL needs YAFL_ISLAND_TOP)

@@ -91,10 +91,18 @@ proc yafl::xor_draw {name p} {
     # output strap: c1 from n to p (both rows carry the output there)
     li_v $c1 [dev NG dy1] [dev PG dy0]
     # pads: first gate left of it (mcon: its net arrives in met1), B2 on its
-    # stripe (mcon), the A pair on one pad at c4 (the A pin), B1 right of it (mcon)
+    # stripe (mcon), the A pair on one pad at c4 (the A pin), B1 right of it (mcon).
+    # The A pad gets an mcon and a met1 landing as well: in met1 it sits in a pocket
+    # closed by B and the NOR output, so a router reaches it only through a via1 from
+    # met2 onto met1 of the pin itself (li1 alone gave no access point, DRT-0073).
     set xg [gates_padx $c0] ; pad $xg pad_lo 1
     set xb2 [dev NB2 x] ; pad $xb2 pad_lo 1 v v
-    pad $c4 pad_lo 0
+    pad $c4 pad_lo [expr {$pol eq "xor"}]
+    if {$pol eq "xor"} {
+        # the lone landing (0.29 x 0.23) is below met1's minimum area: square it
+        set hm [expr {sqrt([r m1_area]) / 2.0 + 0.0025}]
+        paint_rect metal1 [g5 [expr {$c4 - $hm}]] [g5 [expr {$rl - $hm}]] [g5 [expr {$c4 + $hm}]] [g5 [expr {$rl + $hm}]]
+    }
     pad $c6 pad_lo 1
     if {$pol eq "xor"} {
         # P: p contacts c0 and c3 on rp

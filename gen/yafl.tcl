@@ -47,6 +47,7 @@ namespace eval yafl {
     dict set rules li_enc2     0.08   ;# li around licon/mcon, one direction (li.5)
     dict set rules m1_enc      0.03   ;# met1 around mcon (m1.4)
     dict set rules m1_enc2     0.06   ;# ... on two opposite sides (m1.5)
+    dict set rules m1_area     0.083  ;# met1 minimum area (m1.6)
     dict set rules m1_w        0.14   ;# met1 minimum width
     dict set rules li_w        0.17   ;# li1 minimum width
     dict set rules poly_w      0.15   ;# poly minimum width (gate length)
@@ -80,7 +81,11 @@ proc yafl::box {x1 y1 x2 y2} {
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     magic::box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
 }
-proc yafl::paint_rect {layer x1 y1 x2 y2} { box $x1 $y1 $x2 $y2; magic::paint $layer }
+proc yafl::paint_rect {layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2; magic::paint $layer
+    # every li-met1 contact is remembered for the LEF (lef_add_mcon)
+    if {$layer eq "viali"} { variable mcons; lappend mcons [list $x1 $y1 $x2 $y2] }
+}
 proc yafl::g5 {v} { return [expr {round($v * 200.0) / 200.0}] }
 
 #---------------------------------------------------------------------------
@@ -92,6 +97,7 @@ proc yafl::template_begin {name nsites {suffix __draw}} {
     variable cellw
     variable devices {}
     variable labels {}
+    variable mcons {}   ;# a generator may draw a measuring pass first (tspc17)
     set cellw [g5 [expr {$nsites * [r site]}]]
     cellname create ${name}$suffix
     load ${name}$suffix
@@ -366,6 +372,7 @@ proc yafl::flatten_as {tmp final} {
 # Called from a cell's generator call (cells/<cell>/<cell>.tcl).
 #---------------------------------------------------------------------------
 proc yafl::build {name topology params outdir} {
+    variable mcons {}
     set p [dict merge [${topology}_defaults] $params]
     set p [${topology}_check $p]
     ${topology}_draw $name $p
@@ -376,7 +383,35 @@ proc yafl::build {name topology params outdir} {
     gds write $name
     lef write $name
     cd $cwd
+    lef_add_mcon $outdir $name
     puts "yafl: built $name ($topology [dict get $p drive]) [expr {[r height]}] x [dict get [cellinfo $name] w] um"
+}
+# LEF: the cell's li-met1 contacts as OBS on the cut layer mcon (the kit's LEF lists
+# its mcons too).  Magic's `lef write` leaves cuts out, and a router that sees only
+# a pin's li1 and met1 then drops its own mcon beside the cell's (mcon.2, 0.19 um
+# spacing: one 0.055 um away in an aon_ctrl layout).  checks/pinaccess.sh
+# compares the count with the GDS.
+proc yafl::lef_add_mcon {outdir name} {
+    variable mcons
+    if {![llength $mcons]} { return }
+    set path [file join $outdir $name.lef]
+    set f [open $path] ; set text [read $f] ; close $f
+    set cut "      LAYER mcon ;\n"
+    foreach m [lsort -unique $mcons] {
+        append cut [format "        RECT %.3f %.3f %.3f %.3f ;\n" {*}$m]
+    }
+    # into the OBS block if Magic wrote one, else a new one before END <name>
+    if {[regexp -indices {\n  OBS\n.*?(\n  END\n)} $text -> e]} {
+        set at [expr {[lindex $e 0] + 1}]
+        set text "[string range $text 0 [expr {$at - 1}]]$cut[string range $text $at end]"
+    } elseif {[regexp -indices "\nEND $name\n" $text e]} {
+        set at [expr {[lindex $e 0] + 1}]
+        set text "[string range $text 0 [expr {$at - 1}]]  OBS\n$cut  END\n[string range $text $at end]"
+    } else {
+        error "lef_add_mcon: no END $name in $path"
+    }
+    set f [open $path.tmp w] ; puts -nonewline $f $text ; close $f
+    file rename -force $path.tmp $path
 }
 proc yafl::cellinfo {name} {
     variable cellw

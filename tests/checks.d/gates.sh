@@ -1,8 +1,8 @@
 # Simple-gate family of the 0.5 V island (sourced by tests/checks.sh; cells in "$@"):
 # clkinv, clkbuf, buf, isolo, isohi.  Every cell of a corner runs in one ngspice
 # session; see checks/gates_check.sh for what each check proves.  The logic gates
-# (issue 13: inv, nand, nor, and, or, aoi/oai, xor, mux, tie) get the pin-access
-# check here; their truth tables on the extraction are guard_func_tt/ss
+# (issue 13: inv, nand, nor, and, or, aoi/oai, xor, mux, tie): pin access is the
+# router's own for every cell (pinaccess, tests/checks.sh); their truth tables on the extraction are guard_func_tt/ss
 # (tests/checks.d/guards.sh), their delays the Liberty and reports/gates_twins.md.
 gates_cells=() gates_iso=() gates_logic=()
 for cell in "$@"; do
@@ -13,17 +13,14 @@ for cell in "$@"; do
       yafl__*) gates_logic+=("$cell") ;;
     esac
 done
-if [ ${#gates_logic[@]} -gt 0 ]; then
-    c gates_pinaccess_logic "bash checks/gates_check.sh pinaccess ${gates_logic[*]}"
-fi
 if [ ${#gates_cells[@]} -gt 0 ]; then
-    for k in pinaccess func_tt func_ss; do c "gates_$k" "bash checks/gates_check.sh $k ${gates_cells[*]}"; done
+    for k in func_tt func_ss; do c "gates_$k" "bash checks/gates_check.sh $k ${gates_cells[*]}"; done
     if [ ${#gates_iso[@]} -gt 0 ]; then
         for k in float_tt float_ss; do c "gates_$k" "bash checks/gates_check.sh $k ${gates_iso[*]}"; done
     fi
     # planted faults, each on the cell it needs (skipped if that cell is absent)
     gates_has() { case " ${gates_cells[*]} " in *" $1 "*) return 0 ;; esac; return 1; }
-    gates_has yafl__isolo_1  && for k in fault_lvs_isolo fault_func_tt fault_float fault_pinaccess; do
+    gates_has yafl__isolo_1  && for k in fault_lvs_isolo fault_func_tt fault_float; do
         c "gates_$k" "bash checks/gates_check.sh $k"; done
     gates_has yafl__isohi_1  && c gates_fault_lvs_isohi "bash checks/gates_check.sh fault_lvs_isohi"
     gates_has yafl__clkbuf_1 && c gates_fault_func_ss   "bash checks/gates_check.sh fault_func_ss"

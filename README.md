@@ -141,7 +141,7 @@ one stage at a time, into `build/examples/<name>/`.
 | variable | default | what |
 |---|---|---|
 | `YAFL_ISLAND_RTL`, `YAFL_ISLAND_TOP` | (none) | island logic as RTL, mapped onto YAFL cells by the include (above) |
-| `YAFL_ISLAND_DONT_USE` | `yafl__xor2_1` | cells the island synthesis leaves out. `yafl__xor2_1`: its pin A is boxed in on met1 (pin B's met1 and an OBS), and the router finds no access point (DRT-0073 in `aon_ctrl`) |
+| `YAFL_ISLAND_DONT_USE` | (none) | cells the island synthesis leaves out |
 | `YAFL_ISLAND_INSTS` | (none) | glob patterns of the island's flat instance names. Every YAFL cell except the up-shifters is in the island anyway; the pattern catches kit cells that would sit there |
 | `YAFL_ISLAND_CLOCKS` | every clock whose source net reaches island cells only | SDC names of the island's clocks; their trees are built from YAFL clock buffers. A clock that reaches both domains stops the flow with `CLOCK ERROR`: give the island its own clock |
 | `YAFL_ISLAND_UTIL` or `YAFL_ISLAND_ROWS` | 0.5 or (none) | height of the island band: from the island cells' area at this utilisation, or a row count (one more row when needed, so that the shifter row is an MX row) |
@@ -712,7 +712,10 @@ Added for issues 11-14 (each with its planted fault):
 
 - characterisation: `char_sta_<corner>` for all six Liberty files, `char_stamps`,
   `char_rotate` (above, "Characterisation");
-- logic gates: pin access (`gates_pinaccess_logic`), their truth tables on the extraction
+- every cell: pin access by OpenROAD's detailed router in four orientations, and the
+  LEF's mcon cuts against the GDS (`pinaccess`, `pinaccess_fault_drt`, `pinaccess_fault_mcon`;
+  the earlier LEF model passed `yafl__xor2_1`, whose pin A the router could not reach);
+- logic gates: their truth tables on the extraction
   (`guard_func_tt/ss`, tie cells included), `twins_report` (the stamp of
   `reports/gates_twins.md`) and `twins_rerun_<corner>` (a rotating part of it re-run and
   compared digit for digit);

@@ -266,7 +266,7 @@ Clock pin gate area (LEF ANTENNAGATEAREA): 1.428 um2 (M1 2 x 0.84 x 0.15, M8
 0.159 for `dfxtp_1`.
 
 Checks (both cells): `drc_magic_taps`, `drc_klayout_taps`, `lvs`, `lef`,
-`gates_pinaccess.py` on the LEF, `drc_magic_array` / `drc_klayout_array` with every
+router pin access (`pinaccess`), `drc_magic_array` / `drc_klayout_array` with every
 cell, `pex_tt`, `pex_ss` (32/32 bits): pass. Corner verdicts on the R+C extracted
 netlist (`corner_deck.py --verdict`, pattern40, 5 fF on Q, 0.5 V): yafl__tspc18_1
 passes all 15 corners at their targets (tt 25 C 2 MHz, ss 25 C 500 kHz, ss -40 C
