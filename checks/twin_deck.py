@@ -62,6 +62,10 @@ HMAX = 1.0                # s: no full level within this window = does not work
 # any gate that needed that H
 TR, TRH = 1e-9, 1e-4
 NSTEP = 200               # max time step = H / NSTEP
+# DC pass: every input state held DC_HOLD windows H (the window in which the bench's
+# edges reached full levels), reached by a ramp of DC_RAMP of the hold, steps of at
+# most 1/DC_NSTEP of it; level and supply current over the last fifth of the hold
+DC_HOLD, DC_RAMP, DC_NSTEP = 10, 1e-3, 100
 FANOUT = 4
 
 # our cell -> the kit's twin: first matching prefix rule; a twin without a layout
@@ -196,7 +200,7 @@ def bench(info, side, subckt, netlist, corner, cir, res):
     for j, p in enumerate(side_pins):
         v = VDD * sens[1 + j]
         L.append("v_s_%s %s 0 %g" % (p.lower(), s_nodes[p], v))
-        L.append("v_d_%s %s 0 dc %g" % (p.lower(), d_nodes[p], v))
+        L.append("v_d_%s %s 0 dc %g pwl(0 %g 1 %g)" % (p.lower(), d_nodes[p], v, v, v))
     L.append(inst("drv", "in", s_nodes, "a", "vdd"))
     L.append(inst("dut", "a", d_nodes, "y", "vdut"))
     for k in range(FANOUT):
@@ -211,18 +215,34 @@ def bench(info, side, subckt, netlist, corner, cir, res):
     if a0 == a1 or y0 == y1:
         raise cellinfo.CellError("%s: first input does not toggle the output" % cell)
     e = lambda lo, hi: "rise" if hi > lo else "fall"
-    # DC: state k of the DUT inputs (bit j = input j); the driver input that gives A
-    dc = []
-    for k in range(2 ** len(ins)):
-        bits = [(k >> j) & 1 for j in range(len(ins))]
-        x = 0 if f(0) == bits[0] else 1
-        dc.append("alter v_in dc = %g" % (VDD * x))
-        for j, p in enumerate(side_pins):
-            dc.append("alter v_d_%s dc = %g" % (p.lower(), VDD * bits[1 + j]))
-        dc.append("op")
-        dc.append("let il = -i(v_dut)")
-        dc.append("let vy = v(y)")
-        dc.append("echo L %s %s %d $&il $&vy >> %s" % (cell, side, k, res))
+    # DC: state k of the DUT inputs (bit j = input j; the driver input that gives A),
+    # each held DC_HOLD windows in one transient; the level and the DUT's supply
+    # current at the end of the hold.  Not `op` per state: at ss -40 C ngspice's
+    # operating point did not converge on a22oi_1 and o22ai_1 (gmin and source
+    # stepping failed) and its fallback left outputs at 0.1-0.38 V, while a held
+    # state settles to the full level (the char static bench holds states the same way).
+    n = 2 ** len(ins)
+    states = [[(k >> j) & 1 for j in range(len(ins))] for k in range(n)]
+    lvl = {"in": [0 if f(0) == b[0] else 1 for b in states]}
+    for j, p in enumerate(side_pins):
+        lvl["d_" + p.lower()] = [b[1 + j] for b in states]
+    dc = ["destroy all", "let hd = $h * %g" % DC_HOLD, "let rr = hd * %g" % DC_RAMP,
+          "let tmax = hd / %d" % DC_NSTEP]
+    for k in range(n + 1):
+        dc += ["let x = %d * hd" % k, 'set s%d = "$&x"' % k,
+               "let x = %d * hd + rr" % k, 'set e%d = "$&x"' % k,
+               "let x = %d * hd - hd / 5" % k, 'set a%d = "$&x"' % k,
+               "let x = %d * hd - rr" % k, 'set b%d = "$&x"' % k]
+    for src, v in lvl.items():
+        pts = ["0 %g" % (VDD * v[0])] + ["$s%d %g $e%d %g" % (k, VDD * v[k - 1], k, VDD * v[k])
+                                         for k in range(1, n)]
+        dc.append("alter @v_%s[pwl] = [ %s ]" % (src, " ".join(pts)))
+    dc.append("tran $&tmax $s%d 0 $&tmax" % n)
+    for k in range(n):
+        dc += ["meas tran il%d avg i(v_dut) from=$a%d to=$b%d" % (k, k + 1, k + 1),
+               "meas tran vy%d find v(y) at=$b%d" % (k, k + 1),
+               "let il = -il%d" % k,
+               "echo L %s %s %d $&il $&vy%d >> %s" % (cell, side, k, k, res)]
     return fill(CONTROL, CELL=cell, SIDE=side, NAME=subckt, CIR=os.path.abspath(cir), H0=h0, TR=TR, TRH=TRH,
                 NSTEP=NSTEP, X0=0, X1=VDD, V=VDD, VH=VDD / 2, A0=a0 * VDD, A1=a1 * VDD,
                 Y0=y0 * VDD, Y1=y1 * VDD, EA1=e(a0, a1), EY1=e(y0, y1), EA2=e(a1, a0), EY2=e(y1, y0),

@@ -188,7 +188,7 @@ def report(resdir, cells):
            "the Verilog truth table. tpd 50 %-50 % from the DUT input to its output, rise / fall of the",
            "output. Each phase lasts H, grown 4x from the corner's start until the DUT input and output",
            "reach full levels (< 10 %% / > 90 %%); none within H = %g s: \"does not work\"." % D.HMAX,
-           "Leakage: the DUT's own VPWR+VPB current in a DC operating point, mean over every input",
+           "Leakage: the DUT's own VPWR+VPB current in every input state held 10 windows (last fifth), mean over every input",
            "state (all inputs, the first through the driver); gmin 1e-15 S (char/ngspice_options.spice)",
            "puts a floor of about 0.5 fA per junction at 0.5 V under the smallest numbers: at ss -40 C",
            "both sides are at that floor (a few fA), which is no comparison.",
@@ -229,7 +229,7 @@ def report(resdir, cells):
             "|---|" + "---|" * len(D.CORNER_ORDER)]
     out += ["| " + " | ".join(rows_leak(p)) + " |" for p in P]
     out += ["", "## DC levels", "",
-            "The DUT's output in every input state (DC operating point) against the truth table of our",
+            "The DUT's output in every input state (held 10 windows, not an operating point: see checks/twin_deck.py) against the truth table of our",
             "Verilog model: ok, or the states (inputs in PININFO order) without a full level.", "",
             "| cell | " + " | ".join("%s ours | %s kit" % (CNAME[c], CNAME[c]) for c in D.CORNER_ORDER) + " |",
             "|---|" + "---|---|" * len(D.CORNER_ORDER)]
