@@ -163,8 +163,11 @@ def grid(info, corner, ref_only):
 
 
 def resim_point(info, corner):
-    """The re-simulation point: halfway between table indices 2 and 3."""
-    s, l = plan.slews(corner), plan.loads(info, info["drive"])
+    """The re-simulation point: halfway between table indices 2 and 3, on the
+    slew axis of the re-simulated arc's input (CLK of a flop, the first input
+    otherwise: an isolation clamp's A is a 1.8 V pin, plan.slews)."""
+    pin = info["clock"] if info["family"] == "flop" else info["ins"][0]
+    s, l = plan.slews(corner, info["swing"][pin]), plan.loads(info, info["drive"])
     return (s[2] + s[3]) / 2, (l[2] + l[3]) / 2
 
 

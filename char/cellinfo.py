@@ -13,7 +13,10 @@ flops).  The pin names of the kit conventions then give the family:
 
 Supplies: a cell with a VDDL pin sits in a 1.8 V row (VPWR = VPB = 1.8 V) and
 takes its data input A from VDDL (0.5 V); every other pin is on VPWR.
-Every other cell is a 0.5 V island cell.
+Every other cell is a 0.5 V island cell.  The isolation clamps are the
+mirror case: the entry of a 1.8 V signal into the island, so their data
+input (every input but SLEEP) swings to the 1.8 V level (the Liberty's
+voltage_map "VPWRH") while the cell and SLEEP stay on VPWR (0.5 V).
 """
 import os, re, subprocess, tempfile, itertools
 
@@ -197,6 +200,16 @@ def load(cell, netlist=None, cells_dir=None):
         info["family"] = "lsupen" if "EN" in ins else "lsup"
     elif "SLEEP" in ins:
         info["family"] = "iso"
+        # the documented entry of a 1.8 V signal into the island (README, "Use YAFL
+        # in your design"): the data input is driven by 1.8 V kit logic, so it
+        # swings to the 1.8 V level (V_HIGH; at_corner moves it to the corner's
+        # vhv, the voltage_map "VPWRH" of that corner's Liberty) and, being a
+        # 1.8 V pin, takes the 1.8 V slews (plan.slews).  Its related power pin
+        # stays VPWR (the cell has no 1.8 V pin); the level is named apart.
+        for p in ins:
+            if p != "SLEEP":
+                info["swing"][p] = V_HIGH
+        info["input_signal_level"] = {p: "VPWRH" for p in ins if p != "SLEEP"}
     else:
         info["family"] = "comb"
     return info

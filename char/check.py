@@ -13,6 +13,8 @@ usage: check.py stamps ROOT                   every committed view's input stamp
        check.py pdf LIB...                     every output pin has a power_down_function
        check.py mpw LIB...                     every clock pin has a min_pulse_width group
                                                that names each primary supply of its cell
+       check.py hl LIB...                      every isolation clamp is the HL down-shift:
+                                               its data pin at input_signal_level VPWRH
        check.py halve LIB CELL OUT.lib         damaged copy: CELL's checked delays halved
        check.py mutate FILE OUT                damaged copy: one digit of a number changed
 
@@ -367,6 +369,69 @@ def mpw(a):
     return 1 if bad else (0 if n else 2)
 
 
+def hl(a):
+    """Every isolation clamp (is_isolation_cell) of each LIB is described as the
+    entry of a 1.8 V signal into the island: is_level_shifter, level_shifter_type
+    HL, input_voltage_range over the corners' 1.8 V supplies and
+    output_voltage_range over the island's (plan.CORNERS); each data pin
+    (isolation_cell_data_pin) has level_shifter_data_pin and input_signal_level
+    "VPWRH", a voltage_map of the file (in a corner's file: that corner's vhv), and
+    in a corner's file its arcs are tabulated on the 1.8 V slew axis (plan.slews
+    of a 1.8 V pin: the bench drove it at that level)."""
+    lo = sorted(c["vdd"] for c in plan.CORNERS.values())
+    hi = sorted(c["vhv"] for c in plan.CORNERS.values())
+    bad, n = [], 0
+    close = lambda x, y: abs(float(x) - y) <= 1e-6 * max(1.0, abs(y))
+    for path in a:
+        text = open(path).read()
+        vmap = {k: float(v) for k, v in re.findall(r'^\s*voltage_map\s*\(\s*"?(\w+)"?\s*,\s*([-+\d.eE]+)\s*\)', text, re.M)}
+        lib = libread.parse(text)
+        corner = next((c for c, d in plan.CORNERS.items() if lib.args and d["lib"] == lib.args[0]), None)
+        for c in lib.find("cell"):
+            if str(c.attrs.get("is_isolation_cell", "")) != "true":
+                continue
+            n += 1
+            where = "%s: %s" % (os.path.basename(path), c.args[0])
+            for k, want in (("is_level_shifter", "true"), ("level_shifter_type", "HL")):
+                if str(c.attrs.get(k)) != want:
+                    bad.append("%s: %s is %s, want %s" % (where, k, c.attrs.get(k), want))
+            for k, want in (("input_voltage_range", (hi[0], hi[-1])), ("output_voltage_range", (lo[0], lo[-1]))):
+                got = c.attrs.get(k)
+                if not isinstance(got, list) or len(got) != 2 or not all(close(g, w) for g, w in zip(got, want)):
+                    bad.append("%s: %s is %s, want (%g, %g)" % (where, k, got, want[0], want[1]))
+            data = [p for p in c.find("pin") if str(p.attrs.get("isolation_cell_data_pin", "")) == "true"]
+            if not data:
+                bad.append("%s: no isolation_cell_data_pin" % where)
+            for p in data:
+                pw = "%s pin %s" % (where, p.args[0])
+                if str(p.attrs.get("level_shifter_data_pin", "")) != "true":
+                    bad.append("%s: no level_shifter_data_pin" % pw)
+                lvl = p.attrs.get("input_signal_level")
+                if lvl != "VPWRH":
+                    bad.append('%s: input_signal_level %s, want "VPWRH"' % (pw, lvl))
+                if "VPWRH" not in vmap:
+                    bad.append("%s: the file has no voltage_map VPWRH" % pw)
+                elif corner and not close(vmap["VPWRH"], plan.CORNERS[corner]["vhv"]):
+                    bad.append("%s: voltage_map VPWRH %g, the corner's 1.8 V level is %g" % (
+                        pw, vmap["VPWRH"], plan.CORNERS[corner]["vhv"]))
+                if corner:
+                    axis = [x * 1e9 for x in plan.slews(corner, plan.CORNERS[corner]["vhv"])]
+                    arcs = [t for q in c.find("pin") for t in q.find("timing")
+                            if t.attrs.get("related_pin") == p.args[0]]
+                    if not arcs:
+                        bad.append("%s: no timing arc" % pw)
+                    for t in arcs:
+                        for g in t.groups:
+                            i1 = libread.table(g)[0]
+                            if len(i1) != len(axis) or not all(close(x, y) for x, y in zip(i1, axis)):
+                                bad.append("%s: %s slews %s, not the 1.8 V axis %s" % (
+                                    pw, g.kind, i1, ["%g" % x for x in axis]))
+    print("hl: %d isolation clamps in %d files" % (n, len(a)))
+    for b in bad:
+        print("FAIL " + b)
+    return 1 if bad else (0 if n else 2)
+
+
 def halve(a):
     """Copy of LIB with the checked arc's cell_rise and cell_fall of CELL halved."""
     libpath, cell, out = a
@@ -408,7 +473,7 @@ def mutate(a):
 
 
 def main(a):
-    cmds = dict(resim=resim, regen=regen, stanet=stanet, pdf=pdf, mpw=mpw, halve=halve, mutate=mutate, stamps=stamps, rotate=rotate, slot=slot)
+    cmds = dict(resim=resim, regen=regen, stanet=stanet, pdf=pdf, mpw=mpw, hl=hl, halve=halve, mutate=mutate, stamps=stamps, rotate=rotate, slot=slot)
     if not a or a[0] not in cmds:
         print(__doc__); return 2
     try:

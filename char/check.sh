@@ -22,6 +22,11 @@
 #   pdf [LIB...]            every output pin of every cell of every LIB (default: the
 #                           committed lib/yafl__*.lib) has a power_down_function naming
 #                           its cell's primary supplies
+#   hl [LIB...]             every isolation clamp of every LIB (default: lib/yafl__*.lib)
+#                           is the HL down-shift into the island: is_level_shifter,
+#                           level_shifter_type HL, the voltage ranges of char/plan.py, its
+#                           data pin level_shifter_data_pin with input_signal_level VPWRH,
+#                           tabulated on the 1.8 V slew axis
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd); cd "$root"
 kind=${1:?kind}; shift
@@ -55,6 +60,9 @@ case $kind in
   pdf)
     [ $# -gt 0 ] || set -- lib/yafl__*.lib
     python3 char/check.py pdf "$@" ;;
+  hl)
+    [ $# -gt 0 ] || set -- lib/yafl__*.lib
+    python3 char/check.py hl "$@" ;;
   resim)
     corner=${1:?corner}; lib=${2:-$(lib_of "$corner")}
     python3 char/check.py resim "$lib" "$CHAR" "$corner" ${3:-} ;;
@@ -163,6 +171,12 @@ PY
                 sed '0,/timing_type : min_pulse_width;/s//timing_type : combinational;/' "$lib" >"$out/bad.lib"
                 cmp -s "$lib" "$out/bad.lib" && { echo "could not plant"; exit 2; }
                 bash "$0" mpw "$out/bad.lib" ;;
+      hl)       # the first isolation clamp's input_signal_level "VPWRH" removed (its A
+                # described at the island's level again); the clean file must pass first
+                bash "$0" hl "$lib" >/dev/null || { echo "$lib fails hl itself (regenerate it: make char)"; exit 2; }
+                sed '0,/^ *input_signal_level : "VPWRH";/{/^ *input_signal_level : "VPWRH";/d}' "$lib" >"$out/bad.lib"
+                cmp -s "$lib" "$out/bad.lib" && { echo "could not plant"; exit 2; }
+                bash "$0" hl "$out/bad.lib" ;;
       *) echo "unknown fault $sub"; exit 2 ;;
     esac
     st=$?

@@ -33,7 +33,14 @@ SLEW = {
     "ff_n40C": [5e-9, 20e-9, 60e-9, 180e-9, 500e-9],
     "ff_125C": [0.1e-9, 0.5e-9, 1.5e-9, 5e-9, 15e-9],
 }
-# 1.8 V inputs (the enable of a shifter) come from kit cells: ns edges.
+# 1.8 V inputs (the enable of a shifter, the data input A of an isolation
+# clamp: the 1.8 V signal entering the island) come from kit cells: ns edges.
+# The axis does not scale with the corner (nor with the swing above 1 V): a
+# sky130_fd_sc_hd driver's slew is held by the kit's default_max_transition,
+# 1.5 ns in its tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95 files alike (99 %
+# of their pins' max_transition are within 1.54 ns), and 0.05-5 ns spans that
+# at every corner of CORNERS (whose vhv are those files' supplies).  A 1.8 V pin is
+# driven to its corner's vhv with these edges (20-80 % of that swing).
 SLEW_HV = {c: [0.05e-9, 0.2e-9, 0.6e-9, 1.5e-9, 5e-9] for c in SLEW}
 SLEW_LO, SLEW_HI = 0.2, 0.8        # slew thresholds (fraction of the swing)
 RAMP = 1.0 / (SLEW_HI - SLEW_LO)   # linear ramp 0-100 % = RAMP * slew
@@ -89,7 +96,9 @@ CLIFF = 1.05   # hold by degradation counts as converged only if the last passin
 
 
 def slews(corner, swing=0.5):
-    """Input slews of a pin that swings SWING volts (1.8 V pins: SLEW_HV)."""
+    """Input slews of a pin that swings SWING volts: the island's edges for a
+    0.5 V pin, SLEW_HV for a 1.8 V pin (a shifter's EN, an isolation clamp's A;
+    any swing above 1 V is a 1.8 V level: vhv is 1.60-1.95 V over CORNERS)."""
     return SLEW_HV[corner] if swing > 1.0 else SLEW[corner]
 
 

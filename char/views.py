@@ -207,8 +207,12 @@ def datasheet(cell, meta, by_corner, corners):
          "| area | %.2f um2 (%d sites) |" % (area, nsites),
          "| transistors | %d%s |" % (total, " (%d clocked)" % clocked if meta["family"] == "flop" else ""),
          "| supplies | %s |" % ", ".join("%s %g V" % (p, v) for p, v in sorted(meta["supply"].items())),
-         "| pins | %s |" % ", ".join("%s (%s, %s)" % (p, "in" if p in meta["ins"] else "out",
-                                                     meta["related_power"][p]) for p in meta["ins"] + [meta["out"]]),
+         "| pins | %s |" % ", ".join("%s (%s, %s%s)" % (p, "in" if p in meta["ins"] else "out",
+                                                       meta["related_power"][p],
+                                                       # an isolation clamp's A: driven at the 1.8 V level
+                                                       "; %s level, %g V" % (meta["input_signal_level"][p], meta["swing"][p])
+                                                       if p in meta.get("input_signal_level", {}) else "")
+                                    for p in meta["ins"] + [meta["out"]]),
          ""]
     o += ["## Schematic summary (hand CDL)", "", "| device | drain | gate | source | model | W/L (um) |",
           "|---|---|---|---|---|---|"]

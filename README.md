@@ -90,9 +90,22 @@ VPB, VNB, and A itself) stays within the leakage bound of `checks/gates_eval.py`
 Ioff over the cell's devices): with A at 1.8 V at most 41.5 of 59.5 pA at tt (isolo_4,
 SLEEP high) and 5.8 of 8.4 pA at ss. Planted faults: A on the drain of a pfet (a
 pass-device input: 0.94 V forward, 249 µA from A), and 1 Gohm from A to VPWR.
-The clamps' Liberty does not describe the down-shift yet: the A arcs are characterised with
-A swinging 0..0.5 V, and there is no `is_level_shifter`, `level_shifter_type : HL` or
-`input_signal_level` on them (that needs the bench to drive A at the 1.8 V level).
+The clamps' Liberty describes the down-shift. The characterisation bench drives A at the
+corner's 1.8 V level (`vhv` of `char/plan.py`, the same value as the file's
+`voltage_map ("VPWRH", ...)`: 1.80 V at tt and ss, 1.60 V at the slow corners, 1.95 V at
+the fast ones), with the 1.8 V slew axis of 0.05-5 ns at every corner. That axis covers a
+`sky130_fd_sc_hd` driver: the kit's `default_max_transition` is 1.5 ns in its tt 1.80 V,
+ss -40 C 1.60 V and ff -40 C 1.95 V files. Delays run from 50 % of A's own swing, and A's
+capacitance is measured at that swing. Each clamp keeps `is_isolation_cell` and the
+`isolation_cell_*_pin` attributes, and now also has `is_level_shifter : true;
+level_shifter_type : HL;` with `input_voltage_range (1.6, 1.95)` and
+`output_voltage_range (0.45, 0.55)`. A has `level_shifter_data_pin : true` and
+`input_signal_level : "VPWRH"`. Its `related_power_pin` stays VPWR, because the cell has no
+1.8 V pin, and OpenSTA and OpenROAD read this without a warning. `char_hl` checks these
+attributes, and that A's tables are on the 1.8 V axis, in every `lib/*.lib` (planted
+fault: one `input_signal_level` removed). At tt, `isolo_1`'s A->X at the reference point
+(A slew 0.6 ns, 2 fF) is 99.3/109.3 ns rise/fall, with C(A) 1.66/1.79 fF; with A swinging
+0..0.5 V at 60 ns it was 187.2/132.8 ns and 1.53/1.65 fF.
 
 **Island logic from RTL.** Set `YAFL_ISLAND_RTL` (files) and `YAFL_ISLAND_TOP` (their top
 module), and instantiate that module in your island module by name. Before the flow's own
@@ -563,7 +576,12 @@ re-runs nothing). CI does not re-run the whole characterisation:
 - `char_mpw`: every clock pin has one `min_pulse_width` timing group (high pulse as
   rise_constraint, low as fall_constraint, per CLK slew, by the 10 % clk-to-Q degradation
   rule, as the kit's dfxtp) with positive widths (planted fault: the group turned into
-  another timing type).
+  another timing type);
+- `char_hl`: every isolation clamp is the HL down-shift into the island. It has
+  `is_level_shifter`, `level_shifter_type : HL` and the voltage ranges of `char/plan.py`.
+  Its data pin has `level_shifter_data_pin` and `input_signal_level : "VPWRH"` (a
+  `voltage_map` at the corner's 1.8 V level), and its arcs are tabulated on the 1.8 V slew
+  axis (planted fault: the first `input_signal_level` removed).
 
 All 54 cells are characterised at all six corners. What that took (char/README.md): the
 constraint brackets of edge rows were off (an offset outside its parentheses), a TSPC17

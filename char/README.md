@@ -2,8 +2,8 @@
 
 `make char` runs our own ngspice benches on the R+C extracted netlist of every cell
 (`build/ext/<cell>/<cell>.pex.spice`) at the six corners of `char/plan.py` (tt and ss 25 C
-at 0.50 V, ss -40/125 C at 0.45 V, ff -40/125 C at 0.55 V; the up-shifters' 1.8 V row at
-1.80/1.60/1.95 V), and writes into `build/char/`:
+at 0.50 V, ss -40/125 C at 0.45 V, ff -40/125 C at 0.55 V; the up-shifters' 1.8 V row and
+the isolation clamps' A at 1.80/1.60/1.95 V), and writes into `build/char/`:
 
 | output | where (build) | committed copy (`make char-update`) |
 |---|---|---|
@@ -66,11 +66,29 @@ A cell with VDDL sits in a 1.8 V row: VPWR = VPB = 1.8 V, input A swings to VDDL
 every other pin to 1.8 V. All other cells are 0.5 V island cells. Drive (the `_N` suffix)
 scales the load axis.
 
+An isolation clamp mirrors the up-shifter. It is the documented entry of a 1.8 V signal
+into the island: 1.8 V kit logic drives its data input A, and SLEEP comes from the island.
+So the bench drives A to the corner's 1.8 V level (`vhv`, the Liberty's `voltage_map`
+"VPWRH") on the 1.8 V slew axis, while the cell, SLEEP and X stay on VPWR (0.5 V). The
+other arcs and the leakage states see A at that level too. The Liberty describes each clamp
+as an HL level shifter as well as an isolation cell. It has `is_level_shifter`,
+`level_shifter_type : HL`, `input_voltage_range` over the corners' `vhv` and
+`output_voltage_range` over their `vdd`. A has `level_shifter_data_pin` and
+`input_signal_level : "VPWRH"`, and its `related_power_pin` stays VPWR, because the cell has
+no 1.8 V pin. The per-pin `swing` and `input_signal_level` live in `cellinfo.py`.
+`char_hl` (`check.py hl`) checks all of this in every Liberty file.
+
 ## Ranges and conditions (char/plan.py)
 
 - Input transition 20-80 % (linear ramps, ramp = slew / 0.6): tt 5, 20, 60, 180, 500 ns;
   ss 20, 70, 200, 600, 1800 ns. At 0.5 V our own buffers and flops produce 40-500 ns edges at
   tt and about four times that at ss.
+- 1.8 V input pins (an up-shifter's EN, an isolation clamp's A) take 0.05, 0.2, 0.6, 1.5
+  and 5 ns at every corner (`plan.slews` of a swing above 1 V). They are driven by
+  `sky130_fd_sc_hd` cells, whose `default_max_transition` is 1.5 ns at tt 1.80 V,
+  ss -40 C 1.60 V and ff -40 C 1.95 V alike. The ramp runs from 0 to the pin's own swing
+  (the corner's `vhv`), and delays start at 50 % of that swing. The re-simulation point of
+  an arc from such a pin lies on this axis.
 - Load (x drive): 0.5, 2, 5, 12, 30 fF for 0.5 V outputs; 1, 4, 10, 25, 60 fF for the
   shifters' 1.8 V outputs.
 - Thresholds: delay 50 %/50 %, slew 20 %/80 %, as the kit.
@@ -110,8 +128,10 @@ scales the load axis.
   the kit's dfxtp; Verilog `$width`; datasheet row. A pulse never narrower than 1.01 of its
   own ramp: a flop that works there gets that value (an upper bound).
 - **Pin capacitance** by Eq. 7: charge from the input source between 1 % and 99 % of the ramp,
-  over 0.98 VDD, for every input edge of a sequence that visits every state; Liberty
-  rise/fall capacitance is the mean over the states.
+  over 0.98 of the pin's swing (an isolation clamp's A: the corner's 1.8 V level), for every
+  input edge of a sequence that visits every state; every pin's ramp is the reference slew
+  of the 0.5 V axis, 1.8 V pins included. Liberty rise/fall capacitance is the mean over the
+  states.
 - **Leakage** per state: supply current averaged over the last fifth of a 40 u hold of each state
   of the same sequence (flops: all 8 CLK, D, Q states).
 - **Energy per cycle** (flops) at 250 kHz, 100 % (D toggles every cycle) and 0 % (D = 0 and
