@@ -6,6 +6,8 @@
                                           passes the corner's target and the static hold
   corner_report.py stated CELL MODEL TEMP TABLE   the clock CELL states there (its
                                           table entry, capped at the target; Monte Carlo)
+  corner_report.py statedres RES MODEL TEMP       the same from the sweep's result file
+                                          (make mc: each cell waits for its own corners only)
   corner_report.py regen RES MODEL TEMP CELL TABLE
                                           one corner re-run up to its target (CI): exit 0
                                           if it gives what TABLE (reports/corners.md) says
@@ -161,6 +163,18 @@ def main(a):
             return 2
         if best <= 0:
             print("corner_report: %s works at no clock at %s %s (%s)" % (a[1], a[2], a[3], a[4]), file=sys.stderr)
+            return 2
+        print("%g" % min(best, target(a[2], a[3])))
+        return 0
+    if len(a) == 4 and a[0] == "statedres":
+        # what `stated` reads from the table, read from the result the table is made from
+        try:
+            best, runs, sok, sfails = read(a[1])
+        except ValueError as e:
+            print("corner_report: %s" % e, file=sys.stderr)
+            return 2
+        if best <= 0:
+            print("corner_report: %s works at no clock" % a[1], file=sys.stderr)
             return 2
         print("%g" % min(best, target(a[2], a[3])))
         return 0

@@ -13,9 +13,11 @@ MC_SRC    := $(B)/models/sky130_slim.lib.spice checks/corner_deck.py char/ngspic
 .PHONY: mc
 mc: reports/mc.md
 define MC_RUN
-$(B)/mc/$(1)/$(2)_$(3).res: $(B)/ext/$(1)/$(1).pex.spice $(MC_SRC) reports/corners.md
+# the clock comes from the cell's own sweep result at the corner (what reports/corners.md
+# states there), so a sample run waits for that one sweep, not for the whole table
+$(B)/mc/$(1)/$(2)_$(3).res: $(B)/ext/$(1)/$(1).pex.spice $(MC_SRC) $(B)/corners/$(1)/$(2)_025.res
 	@mkdir -p $$(@D); d=$$@.tmp; rm -rf $$$$d; mkdir -p $$$$d; t0=$$$$(date +%s); \
-	clk=$$$$(python3 checks/corner_report.py stated $(1) $(2) 025 reports/corners.md) || exit 1; \
+	clk=$$$$(python3 checks/corner_report.py statedres $(B)/corners/$(1)/$(2)_025.res $(2) 025) || exit 1; \
 	python3 checks/corner_deck.py --mc $(MC_CHUNK) $$$$clk $(3) $$< $(1) $(2)_mm 25 0.5 \
 	  tests/cases/pattern40.txt $$$$d/deck.sp $$$$d/results && OMP_NUM_THREADS=1 ngspice -b $$$$d/deck.sp >$$$$d/ngspice.log 2>&1; \
 	grep -q '^E done' $$$$d/results 2>/dev/null || { tail -5 $$$$d/ngspice.log; echo "mc: $(1) $(2) seed $(3) did not finish (see $$$$d)"; exit 1; }; \
