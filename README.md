@@ -346,7 +346,7 @@ checks for CI.
 | `flow/` | the integration path for your own ORFS design: `flow/yafl.mk` and its hooks, `flow/signoff.sh` (section "Use YAFL in your design") |
 | `examples/` | three designs taken through `flow/` by CI: `aon_counter`, `wake`, `aon_ctrl` |
 | `synth/` | island synthesis onto yafl cells only (`synth/island.tcl`) |
-| `wip/` | cells with a hand CDL but no layout yet (`yafl__tspc18_1`) |
+| `wip/` | work in progress that is not in the kit (`wip/README.md`) |
 | `docs/` | reconstruction notes (`docs/tspc18_tspc24.md`) |
 | `tests/` | the runner (`run.sh`), the list of checks (`checks.sh`), the test command (`test.sh`); `tests/cases/` holds our own patterns and benches |
 
@@ -486,11 +486,17 @@ possible, so M14 is a ratioed keeper (long L) that the M12/M13 stack overpowers.
 
 | devices (V2) | W/L (um) | role |
 |---|---|---|
-| M9 | 0.42/2.0 | weak hold device (clocked) |
-| M8, M10 | 0.55/0.5 | evaluate LKP |
+| M9 | 0.42/1.5 | weak hold device (clocked): 1.5 is the shortest that holds the race at sf -40 °C with the wide M1 (at L=2 it was 60 % of the clocked gate area) |
+| M8 | 0.55/0.5 | evaluate LKP |
+| M10 | 0.42/0.5 (X2/X4 0.55/0.5) | evaluate LKP (clocked: no wider than the race needs) |
 | M6, M7 | 0.5/0.15 | keep / precharge LKP: at 0.42 the precharge misses the ss targets (ss 25 °C 200 kHz); at 0.63 it overlaps the falling CLK edge while M13 still conducts, and the slave loses its 0 at ff 125 °C |
 | M14 | 0.42/0.5 | weak keeper |
-| M1, M2 | 0.84/0.15 | pull SP up at the slow-p corners |
+| M1 | 1.68/0.15 (two fingers) | D pull-up: wide, so that the clocked M2 gets nearly all of VPWR at sf -40 °C |
+| M2 | 0.84/0.15 | clocked SP pull-up, kept at one finger (clock load) |
+| M5 | 0.42/0.35 | D pull-down: with D=1 it must pull SP down against the off two-finger M1 (28 nA at fs 125 °C) |
+| M12, M17 | 0.42/0.25 | slave and output nfets at L=0.25 (stronger lvt): win back the clk-to-Q the narrow M10 costs |
+
+The study behind this sizing, its clock-load and area limits: `docs/tspc17_clockload.md`.
 
 TSPC17-V2 X1/X2/X4 meet the corner targets at 14 of 15 corners, tt 25 °C at 2 MHz, ss 25 °C
 at 500 kHz and ss -40 °C at 20 kHz included. At sf -40 °C no sizing found works: SP has to

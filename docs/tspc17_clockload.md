@@ -5,9 +5,8 @@ Question (issue 10 targets, X1, R+C extraction, 0.5 V, 15 corners): CLK pin capa
 clock (tt 25 C 2 MHz, ss 25 C 500 kHz, ss -40 C 20 kHz, the others 10 kHz, plus the
 static-hold test).
 
-**Status.** The sizing below is `wip/tspc17v2_15corners.patch`, not yet in `cells/`: landing it
-re-makes the tables stamped with the V2 netlists (char, corners, Monte Carlo, minimum supply;
-`wip/README.md`). The committed V2 cells and `reports/*.md` are the earlier sizing.
+**Status.** The sizing below is in `cells/` (landed from `wip/tspc17v2_15corners.patch`);
+`reports/corners.md`, `reports/mc.md`, `reports/vmin.md` and the Liberty were re-made with it.
 
 **Result.**
 
