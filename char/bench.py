@@ -245,6 +245,12 @@ def flop(info, corner, key, ref_only=False):
                                      EOUT="$&earc $&ecf $&ecr $&ed", AFTER=after, **base))
                 code.append("set ucur = $urow0")
 
+    # a reset/set flop: its control held inactive (high) for every CLK/D bench
+    ctl = info.get("ctl")
+    hold_ctl = "alter @v_%s[pwl] = [ 0 %g 1 %g ]" % (ctl.lower(), V, V) if ctl else None
+    if ctl:
+        code.append(hold_ctl)
+
     # ---- NLDM: clk-to-Q and Q transition over CLK slew x load; energies
     code.append("set ucur = %g" % plan.U0[corner])
     nldm(ramp, loads, "nldm")
@@ -326,10 +332,16 @@ def flop(info, corner, key, ref_only=False):
                             % (c, j, c, j, floor, run(rc, rc, cl, c, mode), key, k, j, floor, floor,
                                res, floor, search))
 
+    # ---- the asynchronous control's arcs and checks (reset/set flops)
+    if ctl:
+        code.append(async_arcs(info, key, corner, ramp, loads, idx, rs, rl, S, base, onbad))
+
     # ---- pin capacitance, leakage per state, energy per cycle (reference slew and load)
-    ev, expect = flop_events()
+    ev, expect = flop_events(ctl, info.get("ctl_force"))
     code.append("set uref = $uc_1_%d" % rs)
     code.append(static(info, key, ev, expect, "uref", ramp[rs], loads[rl]))
+    if ctl:
+        code.append(hold_ctl)
     code.append(epc(info, key, corner, ramp[rs], loads[rl]))
 
     # ---- re-simulation point between table indices (checked against the Liberty)
@@ -416,18 +428,147 @@ def static(info, key, events, expect, uvar, rr, cl):
     return "\n".join(code)
 
 
-def flop_events():
+def flop_events(ctl=None, force=None):
     """Event sequence of the flop's static bench: every (CLK, D, Q) state once,
-    each input edge in both directions; EXPECT is Q after each event."""
+    each input edge in both directions; EXPECT is Q after each event.
+    CTL (RESET_B or SET_B, forcing Q = FORCE while low): it starts low (all
+    inputs start at 0), is released first, and at the end it is asserted and
+    held through every (CLK, D) state, then released: the four asserted
+    states and both of its edges."""
     ev = [("CLK", 1), ("D", 1), ("CLK", 0), ("D", 0), ("D", 1), ("CLK", 1),
           ("D", 0), ("CLK", 0), ("D", 1), ("CLK", 1), ("CLK", 0)]
     q, s, expect = None, {"CLK": 0, "D": 0}, []
+    if ctl:
+        ev = [(ctl, 1)] + ev + [(ctl, 0), ("CLK", 1), ("D", 0), ("CLK", 0), (ctl, 1)]
+        q, s[ctl] = force, 0
     for p, v in ev:
-        if p == "CLK" and v == 1 and s["CLK"] == 0:
+        if p == "CLK" and v == 1 and s["CLK"] == 0 and s.get(ctl, 1):
             q = s["D"]
         s[p] = v
+        if ctl and not s[ctl]:
+            q = force
         expect.append(q)
     return ev, expect
+
+
+def async_arcs(info, key, corner, ramp, loads, idx, rs, rl, S, base, onbad):
+    """Control code of a reset/set flop's asynchronous arcs (char/benches/async.ctl):
+      ctl_q    control-to-Q delay and Q transition over control slew x load, with
+               the energies of the assertion (Q changes), the release and an
+               assertion with Q already forced (the control pin's own energy);
+      recovery the release before the rising CLK edge after which the edge
+               still captures D (= U) within the 10 % clk-to-Q degradation rule
+               (nominal: clk-to-Q after a release long before the edge), over
+               control slew x CLK slew, searched as setup;
+      removal  the release after the rising CLK edge after which Q stays forced:
+               degradation cannot resolve it (Q does not switch when it passes),
+               so the glitch-peak rule (paper V-B): Q may move towards U by at
+               most 10 % of VDD; searched as hold's glitch-peak search;
+      mpwc     the narrowest low pulse of the control (50 %-50 %) that forces Q
+               within the 10 % degradation rule of its control-to-Q delay and
+               keeps it, per control slew (floor 1.01 ramps, as CLK's)."""
+    A = sections("async")
+    ctl, F = info["ctl"], info["ctl_force"]
+    V = info["swing"]["Q"]
+    U = 1 - F
+    cl = loads[rl]
+    code = []
+
+    def run(ra, rc, cl_, mode):
+        kv = dict(base, RC=rc, RA=ra, RS=ra if mode in ("ctl_q", "mpwc") else ramp[0], R0=ramp[0],
+                  CTL=ctl.lower(), DU=U * V, CL=cl_, NSTEP=plan.NSTEP if mode == "ctl_q" else plan.NSTEP_SEARCH,
+                  TRAN=tran("$&tmax", "$&tstop", key), LETS="", TAIL="", DEGRADE=plan.DEGRADE)
+        far = "tS + 1"             # no test edge in the run
+        tstop_rel = "t50 + 2.5 * u + (tR + ra + 2.5 * u - t50 - 2.5 * u) * (tR + ra gt t50)"
+        if mode == "ctl_q":
+            kv.update(TC=far, T50="tC + rc / 2", TR="s2 + 2 * u", TPRE="tS", QPRE=U * V, QEND=F * V,
+                      LETS="let a3 = r2 + 2 * u\nlet a4 = a3 + rs\nlet a5 = a4 + 2 * u\nlet a6 = a5 + ra\n"
+                           'set a3 = "$&a3"\nset a5 = "$&a5"',
+                      TAIL="$&a3 %g $&a4 0 $&a5 0 $&a6 %g" % (V, V), TSTOP="a6 + 2 * u")
+        elif mode == "recovery":     # released tau before the edge's 50 % point
+            kv.update(TC="s2 + u + ra + tau * (tau gt 0)", T50="tC + rc / 2", TR="t50 - tau - ra / 2",
+                      TPRE="tC", QPRE=F * V, QEND=U * V, TSTOP=tstop_rel)
+        elif mode == "removal":      # released tau after the edge's 50 % point
+            kv.update(TC="s2 + 2 * u + ra", T50="tC + rc / 2", TR="t50 + tau - ra / 2",
+                      TPRE="tC", QPRE=F * V, QEND=F * V, TSTOP=tstop_rel)
+        else:                        # mpwc: a low pulse of tau (50 %-50 %), CLK low
+            kv.update(TC=far, T50="tS + rs / 2", TR="t50 + tau - ra / 2", TPRE="tS", QPRE=U * V,
+                      QEND=F * V, TSTOP="tR + ra + 2.5 * u")
+        kv["LETS"] = fill(kv["LETS"], **kv) if kv["LETS"] else ""
+        text = fill(A["arun"], **kv)
+        if mode in ("recovery", "mpwc"):
+            text += fill(S["pass_deg"], **kv)
+        elif mode == "removal":
+            exc = "qmax" if F == 0 else "%g - qmin" % V
+            text += fill(S["pass_glitch"], EXCURSION=exc, GLITCH=plan.GLITCH, **kv)
+        return text
+
+    # ---- control-to-Q over control slew (j) x load (i); the time scale starts at
+    # the clk-to-Q one of the capture of U
+    edge = "rise" if F else "fall"
+    code.append("set ucur = $uc_%d_%d" % (U, rs))
+    for j, ra in enumerate(ramp):
+        for i, c_ in enumerate(loads):
+            after = "set ucur = $u"
+            if i == 0:
+                after += "\nset urow0 = $u"
+            if i == rl:
+                after += "\nset anom_%d = $tcqv\nset ua_%d = $uused" % (j, j)
+            code.append(fill(A["anldm"], UVAR="ucur", RUN=run(ra, ramp[0], c_, "ctl_q"), KEY="ctl_q",
+                             I=j, J=i, QEND=F * V, EDGE=edge, AFTER=after, **dict(base, CL=c_)))
+        code.append("set ucur = $urow0")
+
+    # ---- nominal clk-to-Q after a release long before the edge, per CLK slew
+    for j in idx:
+        code.append(fill(A["anom"], UVAR="uc_%d_%d" % (U, j), TAU="4 * $u + %g" % ramp[idx[-1]],
+                         RUN=run(ramp[idx[-1]], ramp[j], cl, "recovery"), NOMVAR="nomr_%d" % j,
+                         KEY="nom_rec", I=0, J=j, **base))
+
+    # ---- recovery and removal: control slew (i) x CLK slew (j), brackets seeded
+    # from the neighbours as the setup/hold tables
+    eps = "%g * $nom" % plan.EPS
+    for kind in ("recovery", "removal"):
+        for j in idx:
+            for a, i in enumerate(idx):
+                ra, rc = ramp[i], ramp[j]
+                res = "r_%s_%d_%d" % (kind, i, j)
+                name = lambda ii, jj: "$r_%s_%d_%d" % (kind, ii, jj)
+                b_ = idx.index(j)
+                if a and b_:
+                    ip, jp = idx[a - 1], idx[b_ - 1]
+                    mid = "(%s + %s - %s)" % (name(ip, j), name(i, jp), name(ip, jp))
+                    lo0, hi0 = "%s - 0.05 * $u" % mid, "%s + 0.05 * $u" % mid
+                elif a:
+                    d = "(0.1 * $u + %g)" % (0.5 * abs(ra - ramp[idx[a - 1]]))
+                    lo0, hi0 = "%s - %s" % (name(idx[a - 1], j), d), "%s + %s" % (name(idx[a - 1], j), d)
+                elif b_:
+                    d = "(0.1 * $u + %g)" % (0.5 * abs(rc - ramp[idx[b_ - 1]]))
+                    lo0, hi0 = "%s - %s" % (name(i, idx[b_ - 1]), d), "%s + %s" % (name(i, idx[b_ - 1]), d)
+                else:
+                    lo0, hi0 = ("-0.3 * $u", "0.7 * $u + 0.5 * %g" % ra) if kind == "recovery" \
+                        else ("-0.5 * $u - 0.5 * %g" % ra, "0.5 * $u + 0.5 * %g" % ra)
+                code.append(fill(S["search"], UVAR="uc_%d_%d" % (U, j), NOMVAR="nomr_%d" % j,
+                                 LO0=lo0, HI0=hi0, EPS=eps, RUN=run(ra, rc, cl, kind), KEY=kind,
+                                 I=i, J=j, RESVAR=res, FTOL=plan.FTOL, ONBAD=onbad(kind, i, j), **base))
+                if kind == "recovery":
+                    # the nominal's release (4 u + the slowest ramp before the edge)
+                    # must lead by twice the recovery found, or it was not undegraded
+                    code.append("let x = $%s gt 0.5 * (4 * $uc_%d_%d + %g)\nset x = \"$&x\"\nif $x eq 1\n"
+                                "  echo E %s recovery %d %d recovery beyond half the nominal's release lead\nend"
+                                % (res, U, j, ramp[idx[-1]], key, i, j))
+
+    # ---- minimum low pulse of the control, per control slew
+    for j in idx:
+        ra = ramp[j]
+        floor = 1.01 * ra
+        res = "r_mpwc_%d" % j
+        search = fill(S["search"], UVAR="ua_%d" % j, NOMVAR="anom_%d" % j, LO0="%g" % floor,
+                      HI0="%g + 2 * $u" % floor, EPS=eps, RUN=run(ra, ramp[0], cl, "mpwc"), KEY="mpwc",
+                      I=0, J=j, RESVAR=res, FTOL=plan.FTOL, ONBAD=onbad("mpwc", 0, j), **base)
+        code.append("set u = $ua_%d\nset nom = $anom_%d\nset tau = %g\n%s\n"
+                    "if $ok eq 1\n  echo R %s mpwc 0 %d %g %g $f $nom 1 0\n  set %s = %g\nelse\n%send"
+                    % (j, j, floor, run(ra, ramp[0], cl, "mpwc"), key, j, floor, floor, res, floor, search))
+    return "\n".join(code)
 
 
 def epc(info, key, corner, rr, cl):

@@ -5,7 +5,9 @@ and their directions (I/O/P/G); the Verilog model, run under Icarus, gives
 the function (a truth table for combinational cells, a capture test for
 flops).  The pin names of the kit conventions then give the family:
 
-  flop    inputs CLK and D, output Q, Q follows D at the rising CLK edge
+  flop    inputs CLK and D, output Q, Q follows D at the rising CLK edge;
+          with a third input RESET_B (SET_B): an active-low asynchronous
+          reset (set), checked as well (ctl, ctl_force, ctl_kind)
   lsupen  up-shifter with enable: power pin VDDL, inputs A and EN
   lsup    up-shifter: power pin VDDL, input A
   iso     isolation clamp: inputs A and SLEEP (SLEEP=1 forces X)
@@ -100,6 +102,34 @@ end""" % module
     return got == "00110"
 
 
+# the asynchronous controls a flop may have: pin -> (Q it forces, Liberty ff attribute)
+ASYNC = {"RESET_B": (0, "clear"), "SET_B": (1, "preset")}
+
+
+def is_async_flop(vfile, module, ctl):
+    """True if CTL (active low) forces Q to its value at once, whatever CLK and D
+    do, holds it across rising CLK edges, and after its release Q takes D at the
+    next rising CLK edge (and, with CTL high, Q takes D at a rising edge)."""
+    f = ASYNC[ctl][0]
+    body = """reg CLK=0, D=%d, C=1; wire Q;
+%s u (.CLK(CLK), .D(D), .%s(C), .Q(Q));
+initial begin
+ #1 CLK=1; #1 CLK=0; #1 $display("T a %%b", Q);
+ C=0; #1 $display("T b %%b", Q);
+ CLK=1; #1 $display("T c %%b", Q);
+ CLK=0; #1 C=1; #1 $display("T d %%b", Q);
+ CLK=1; #1 $display("T e %%b", Q);
+ CLK=0; D=%d; #1 $display("T f %%b", Q);
+ CLK=1; #1 $display("T g %%b", Q);
+ C=0; #1 $display("T h %%b", Q);
+ C=1; #1 $display("T i %%b", Q);
+end""" % (1 - f, module, ctl, f)
+    with tempfile.TemporaryDirectory(dir=_tmpdir()) as tmp:
+        got = "".join(v for _, _, v in _icarus(vfile, module, body, tmp))
+    u, f = str(1 - f), str(f)
+    return got == u + f + f + f + u + u + f + f + f
+
+
 def _tmpdir():
     d = os.path.join(ROOT, "build", "tmp")
     os.makedirs(d, exist_ok=True)
@@ -181,6 +211,13 @@ def load(cell, netlist=None, cells_dir=None):
     info["swing"] = {p: supply[r] for p, r in rel.items()}
     if set(ins) == {"CLK", "D"} and out == "Q" and is_posedge_flop(vfile, cell):
         info.update(family="flop", function="IQ", clock="CLK", data="D")
+        return info
+    ctl = [p for p in ins if p in ASYNC]
+    if len(ctl) == 1 and set(ins) == {"CLK", "D", ctl[0]} and out == "Q" and \
+            is_async_flop(vfile, cell, ctl[0]):
+        force, kind = ASYNC[ctl[0]]
+        info.update(family="flop", function="IQ", clock="CLK", data="D",
+                    ctl=ctl[0], ctl_force=force, ctl_kind=kind)
         return info
     if "CLK" in ins:
         raise CellError("%s: sequential cell of a kind the characteriser does not know" % cell)

@@ -123,7 +123,8 @@ def run(corner, out, spec, ref_only):
     for e in errs:
         print("char: %s" % e, file=sys.stderr)
     meta = {x: info[x] for x in ("name", "family", "ins", "out", "power", "ground", "supply", "swing",
-                                 "related_power", "function", "drive", "arcs", "truth", "clock", "data")
+                                 "related_power", "function", "drive", "arcs", "truth", "clock", "data",
+                                 "ctl", "ctl_force", "ctl_kind")
             if x in info}
     meta["netlist"] = os.path.relpath(info["netlist"], ROOT)
     slews, loads, cidx, rs, rl = bench.grid(info, corner, ref_only)

@@ -13,6 +13,9 @@ usage: check.py stamps ROOT                   every committed view's input stamp
        check.py pdf LIB...                     every output pin has a power_down_function
        check.py mpw LIB...                     every clock pin has a min_pulse_width group
                                                that names each primary supply of its cell
+       check.py async_ LIB...                  every reset/set flop (ff clear/preset) has its
+                                               control's arc on Q, recovery, removal, its low
+                                               pulse width and leakage states with the control
        check.py halve LIB CELL OUT.lib         damaged copy: CELL's checked delays halved
        check.py mutate FILE OUT                damaged copy: one digit of a number changed
 
@@ -276,7 +279,11 @@ def stanet(a):
     flops = [c for c in cells if c.find("ff")]
     if not flops:
         print("stanet: no flop in %s" % libpath); return 2
-    cap = flops[0].args[0]
+    # the capture flop: one without a reset or set (its pins are CLK, D, Q)
+    plain = [c for c in flops if not any(k in f.attrs for f in c.find("ff") for k in ("clear", "preset"))]
+    if not plain:
+        print("stanet: no flop without a reset or set in %s" % libpath); return 2
+    cap = plain[0].args[0]
     ports, body, checks = ["clk"], [], []
     for k, c in enumerate(cells):
         name = c.args[0]
@@ -367,6 +374,71 @@ def mpw(a):
     return 1 if bad else (0 if n else 2)
 
 
+def _q(v):
+    return str(v).strip().strip('"').strip()
+
+
+def async_(a):
+    """Every flop of each LIB whose ff group has a clear (preset) "!PIN": PIN is an
+    input with recovery_rising and removal_rising against CLK (rise_constraint
+    tables), a min_pulse_width of its low pulse (positive fall_constraint at every
+    slew); Q has a clear (preset) arc from PIN, positive_unate with cell_fall and
+    fall_transition (negative_unate, cell_rise and rise_transition), positive, and
+    an internal_power group of PIN; and every leakage state names PIN, some with
+    it asserted.  Exit 2 when no such flop is found (nothing was checked)."""
+    bad, n = [], 0
+    for path in a:
+        for c in libread.parse(open(path).read()).find("cell"):
+            for f in c.find("ff"):
+                for kind in ("clear", "preset"):
+                    if kind not in f.attrs:
+                        continue
+                    n += 1
+                    expr = _q(f.attrs[kind])
+                    pin = expr.lstrip("!")
+                    where = "%s: %s (%s %s)" % (os.path.basename(path), c.args[0], kind, expr)
+                    if not expr.startswith("!") or not pin:
+                        bad.append("%s: not an active-low pin" % where); continue
+                    pins = {p.args[0]: p for p in c.find("pin")}
+                    if pin not in pins or _q(pins[pin].attrs.get("direction")) != "input":
+                        bad.append("%s: no input pin %s" % (where, pin)); continue
+                    tg = pins[pin].find("timing")
+                    for tt in ("recovery_rising", "removal_rising"):
+                        g = [t for t in tg if _q(t.attrs.get("timing_type")) == tt and _q(t.attrs.get("related_pin")) == "CLK"]
+                        if len(g) != 1 or len(g[0].find("rise_constraint")) != 1:
+                            bad.append("%s: %d %s groups against CLK with a rise_constraint" % (where, len(g), tt))
+                    g = [t for t in tg if _q(t.attrs.get("timing_type")) == "min_pulse_width"]
+                    vals = [v for row in libread.table(g[0].find("fall_constraint")[0])[2] for v in row] \
+                        if len(g) == 1 and len(g[0].find("fall_constraint")) == 1 else []
+                    if not vals or min(vals) <= 0:
+                        bad.append("%s: min_pulse_width low of %s: %s" % (where, pin, vals or "missing"))
+                    q = [p for p in pins.values() if _q(p.attrs.get("direction")) == "output"]
+                    arcs = [t for p in q for t in p.find("timing") if _q(t.attrs.get("related_pin")) == pin]
+                    sense, e = ("positive_unate", "fall") if kind == "clear" else ("negative_unate", "rise")
+                    ok = [t for t in arcs if _q(t.attrs.get("timing_type")) == kind and
+                          _q(t.attrs.get("timing_sense")) == sense and
+                          len(t.find("cell_" + e)) == 1 and len(t.find(e + "_transition")) == 1]
+                    if len(arcs) != 1 or len(ok) != 1:
+                        bad.append("%s: want one %s arc %s -> Q (%s, cell_%s, %s_transition), found %d arc(s)"
+                                   % (where, kind, pin, sense, e, e, len(arcs)))
+                    else:
+                        v = [x for k in ("cell_" + e, e + "_transition")
+                             for row in libread.table(ok[0].find(k)[0])[2] for x in row]
+                        if min(v) <= 0:
+                            bad.append("%s: non-positive value in its %s arc" % (where, kind))
+                    if not [g for p in q for g in p.find("internal_power") if _q(g.attrs.get("related_pin")) == pin]:
+                        bad.append("%s: no internal_power of %s on Q" % (where, pin))
+                    whens = [_q(g.attrs.get("when", "")) for g in c.find("leakage_power")]
+                    names = [set(w.replace("!", "").split("&")) for w in whens]
+                    if not whens or not all(pin in x for x in names) or \
+                            not any(("!" + pin) in w.split("&") for w in whens):
+                        bad.append("%s: leakage states do not include %s (asserted and not)" % (where, pin))
+    print("async: %d reset/set controls in %d files" % (n, len(a)))
+    for b in bad:
+        print("FAIL " + b)
+    return 1 if bad else (0 if n else 2)
+
+
 def halve(a):
     """Copy of LIB with the checked arc's cell_rise and cell_fall of CELL halved."""
     libpath, cell, out = a
@@ -408,7 +480,7 @@ def mutate(a):
 
 
 def main(a):
-    cmds = dict(resim=resim, regen=regen, stanet=stanet, pdf=pdf, mpw=mpw, halve=halve, mutate=mutate, stamps=stamps, rotate=rotate, slot=slot)
+    cmds = dict(resim=resim, regen=regen, stanet=stanet, pdf=pdf, mpw=mpw, async_=async_, halve=halve, mutate=mutate, stamps=stamps, rotate=rotate, slot=slot)
     if not a or a[0] not in cmds:
         print(__doc__); return 2
     try:

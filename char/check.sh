@@ -19,6 +19,9 @@
 #                           (default: the first flop's) CLK->Q shows its typ delay
 #   mpw [LIB...]            every clock pin of every LIB (default: lib/*.lib) has a
 #                           min_pulse_width group with positive high and low widths
+#   async [LIB...]          every reset/set flop of every LIB (default: lib/*.lib): its
+#                           control's clear/preset arc on Q, recovery_rising, removal_rising,
+#                           min_pulse_width low, internal power and leakage states
 #   pdf [LIB...]            every output pin of every cell of every LIB (default: the
 #                           committed lib/yafl__*.lib) has a power_down_function naming
 #                           its cell's primary supplies
@@ -52,6 +55,9 @@ case $kind in
   mpw)
     [ $# -gt 0 ] || set -- lib/yafl__*.lib
     python3 char/check.py mpw "$@" ;;
+  async)
+    [ $# -gt 0 ] || set -- lib/yafl__*.lib
+    python3 char/check.py async_ "$@" ;;
   pdf)
     [ $# -gt 0 ] || set -- lib/yafl__*.lib
     python3 char/check.py pdf "$@" ;;
@@ -83,12 +89,14 @@ case $kind in
     flop=${1:-$(grep -l '\$setuphold' $views | head -1)}
     [ -n "$flop" ] || { echo "no flop timing view"; exit 2; }
     cell=$(sed -n 's/^module \([a-z0-9_]*\).*/\1/p' "$flop")
+    # a reset/set flop: its control held inactive (high) in the test bench
+    ctl=$(grep -oE '^ *input +(RESET_B|SET_B);' "$flop" | grep -oE 'RESET_B|SET_B' | head -1)
     want=$(grep -o 'posedge CLK => .*' "$(ls cells/$cell/$cell.specify.v)" | sed 's/.*= (\([^:]*\):\([^:]*\):.*/\2/')
     [ -n "$want" ] || { echo "no CLK->Q delay in cells/$cell/$cell.specify.v"; exit 2; }
     cat >"$out/tb.v" <<EOF
 \`timescale 1ns/1ps
 module tb; reg CLK = 0, D = 1; wire Q; real t0;
-$cell u (.Q(Q), .CLK(CLK), .D(D));
+$cell u (.Q(Q), .CLK(CLK), .D(D)${ctl:+, .$ctl(1'b1)});
 initial begin #1000 t0 = \$realtime; CLK = 1; @(Q); \$display("DELAY %.3f", \$realtime - t0); \$finish; end
 initial #100000 begin \$display("DELAY none"); \$finish; end
 endmodule
@@ -163,6 +171,12 @@ PY
                 sed '0,/timing_type : min_pulse_width;/s//timing_type : combinational;/' "$lib" >"$out/bad.lib"
                 cmp -s "$lib" "$out/bad.lib" && { echo "could not plant"; exit 2; }
                 bash "$0" mpw "$out/bad.lib" ;;
+      async)    # the first reset/set flop's clear (preset) arc on Q turned into a
+                # combinational one; the clean file must pass first
+                bash "$0" async "$lib" >/dev/null || { echo "$lib fails async itself (regenerate it: make char)"; exit 2; }
+                sed -E '0,/timing_type : (clear|preset);/s//timing_type : combinational;/' "$lib" >"$out/bad.lib"
+                cmp -s "$lib" "$out/bad.lib" && { echo "could not plant"; exit 2; }
+                bash "$0" async "$out/bad.lib" ;;
       *) echo "unknown fault $sub"; exit 2 ;;
     esac
     st=$?

@@ -153,13 +153,15 @@ def flop_cell(w, name, meta, t, area):
     o = ['  cell ("%s") {' % name,
          '    area : %s;' % fmt(area),
          '    cell_footprint : "%s";' % re.sub(r"_\d+$", "", name)]
+    a = t.get("ctl")          # a reset/set flop's asynchronous control
     leaks = t["leakage"]
     o.append('    cell_leakage_power : %s;' % fmt(sum(p for _, p in leaks) / len(leaks) * NW))
     for st, p in leaks:
         o += ['    leakage_power () {', '      value : %s;' % fmt(p * NW),
-              '      when : "%s";' % when(st, ["CLK", "D", "Q"]), '    }']
+              '      when : "%s";' % when(st, ([a["pin"]] if a else []) + ["CLK", "D", "Q"]), '    }']
     o += pg_pins(meta)
-    o += ['    ff ("IQ", "IQN") {', '      clocked_on : "CLK";', '      next_state : "D";', '    }']
+    o += ['    ff ("IQ", "IQN") {'] + (['      %s : "!%s";' % (a["kind"], a["pin"])] if a else []) + \
+         ['      clocked_on : "CLK";', '      next_state : "D";', '    }']
     c = t["caps"]
     for pin in ("CLK", "D"):
         o += ['    pin ("%s") {' % pin, '      direction : input;',
@@ -191,6 +193,8 @@ def flop_cell(w, name, meta, t, area):
                 o += w.table(ind + "  ", "fall_constraint", "constraint", cs, NS, t[kind + "_f"], cs, NS)
                 o += ['      }']
         o.append('    }')
+    if a:
+        o += async_pin(w, a, c[a["pin"]], s, cs)
     o += ['    pin ("Q") {', '      direction : output;', '      function : "IQ";',
           '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";', power_down(meta),
           '      max_capacitance : %s;' % fmt(L[-1] * PF),
@@ -199,10 +203,51 @@ def flop_cell(w, name, meta, t, area):
     for d in ("rise", "fall"):
         o += w.table(ind + "  ", "cell_" + d, "delay", s, NS, t[d]["delay"], L, PF)
         o += w.table(ind + "  ", d + "_transition", "delay", s, NS, t[d]["trans"], L, PF)
-    o += ['      }', '      internal_power () {', '        related_pin : "CLK";']
+    o += ['      }']
+    if a:
+        # the control's arc on Q, as the kit's dfrtp/dfstp: clear (Q falls,
+        # positive_unate) or preset (Q rises, negative_unate), over control slew x load
+        e = a["edge"]
+        o += ['      timing () {', '        related_pin : "%s";' % a["pin"],
+              '        timing_sense : %s;' % ("negative_unate" if a["force"] else "positive_unate"),
+              '        timing_type : %s;' % a["kind"]]
+        o += w.table(ind + "  ", "cell_" + e, "delay", s, NS, a["delay"], L, PF)
+        o += w.table(ind + "  ", e + "_transition", "delay", s, NS, a["trans"], L, PF)
+        o += ['      }']
+    o += ['      internal_power () {', '        related_pin : "CLK";']
     for d in ("rise", "fall"):
         o += w.table(ind + "  ", d + "_power", "power", s, NS, t[d]["energy"], L, PF, vscale=PJ)
-    o += ['      }', '    }', '  }']
+    o += ['      }']
+    if a:
+        o += ['      internal_power () {', '        related_pin : "%s";' % a["pin"]]
+        o += w.table(ind + "  ", a["edge"] + "_power", "power", s, NS, a["energy"], L, PF, vscale=PJ)
+        o += ['      }']
+    o += ['    }', '  }']
+    return o
+
+
+def async_pin(w, a, c, s, cs):
+    """The pin group of a flop's asynchronous control (RESET_B or SET_B), as the
+    kit's dfrtp/dfstp: recovery_rising and removal_rising on its release (rise)
+    against CLK, over control slew x CLK slew; min_pulse_width of its low pulse."""
+    ind = "      "
+    o = ['    pin ("%s") {' % a["pin"], '      direction : input;',
+         '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";',
+         '      capacitance : %s;' % fmt((c["rise"] + c["fall"]) / 2 * PF),
+         '      rise_capacitance : %s;' % fmt(c["rise"] * PF),
+         '      fall_capacitance : %s;' % fmt(c["fall"] * PF),
+         '      max_transition : %s;' % fmt(s[-1] * NS),
+         '      internal_power () {']
+    o += w.table(ind + "  ", "rise_power", "power1", s, NS, a["pin_energy"]["rise"], vscale=PJ)
+    o += w.table(ind + "  ", "fall_power", "power1", s, NS, a["pin_energy"]["fall"], vscale=PJ)
+    o += ['      }']
+    for kind in ("recovery", "removal"):
+        o += ['      timing () {', '        related_pin : "CLK";', '        timing_type : %s_rising;' % kind]
+        o += w.table(ind + "  ", "rise_constraint", "constraint", cs, NS, a[kind], cs, NS)
+        o += ['      }']
+    o += ['      timing () {', '        related_pin : "%s";' % a["pin"], '        timing_type : min_pulse_width;']
+    o += w.table(ind + "  ", "fall_constraint", "pulse", cs, NS, a["mpw_low"])
+    o += ['      }', '    }']
     return o
 
 

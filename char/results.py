@@ -65,9 +65,11 @@ def leakage(raw, states):
     return out
 
 
-def flop_states():
-    ev, expect = bench.flop_events()
+def flop_states(ctl=None, force=None):
+    ev, expect = bench.flop_events(ctl, force)
     s, states = {"CLK": 0, "D": 0}, []
+    if ctl:
+        s[ctl] = 0
     for (p, v), q in zip(ev, expect):
         s[p] = v
         states.append(dict(s, Q=q))
@@ -119,10 +121,37 @@ def flop(cell):
             v = [raw.get("%s_%s" % (key, d), {}).get("0,%d" % j) for d in "rf"]
             row.append(max(x[0] for x in v) if all(v) else None)
         t[kind] = row
-    t["caps"] = caps(raw, ["CLK", "D"])
-    t["leakage"] = leakage(raw, flop_states())
+    meta = cell["meta"]
+    ctl = meta.get("ctl")
+    if ctl:
+        t["ctl"] = async_tables(cell)
+    t["caps"] = caps(raw, ["CLK", "D"] + ([ctl] if ctl else []))
+    t["leakage"] = leakage(raw, flop_states(ctl, meta.get("ctl_force")))
     t["epc"] = {k.split(",")[0]: dict(supply=v[0], clk=v[1], d=v[2], ok=bool(v[3]))
                 for k, v in raw.get("epc", {}).items()}
+    return t
+
+
+def async_tables(cell):
+    """The asynchronous control of a reset/set flop: control-to-Q (delay,
+    transition, energy over control slew x load), the control pin's energy
+    (rise: release, fall: assertion with Q already forced) at the reference
+    load, recovery and removal (control slew x CLK slew) and the narrowest
+    low pulse of the control (per control slew)."""
+    raw, meta = cell["raw"], cell["meta"]
+    n, m = len(cell["slews"]), len(cell["loads"])
+    r, idx = cell["ref"][1], cell["cidx"]
+    q = raw.get("ctl_q", {})
+    at = lambda j, col: (q.get("%d,%d" % (j, r)) or [None] * 5)[col]
+    t = dict(pin=meta["ctl"], kind=meta["ctl_kind"], force=meta["ctl_force"],
+             edge="rise" if meta["ctl_force"] else "fall",
+             delay=_grid(raw, "ctl_q", 0, n, m), trans=_grid(raw, "ctl_q", 1, n, m),
+             energy=_grid(raw, "ctl_q", 2, n, m),
+             pin_energy=dict(rise=[at(j, 3) for j in range(n)], fall=[at(j, 4) for j in range(n)]))
+    for kind in ("recovery", "removal"):
+        t[kind] = _grid(raw, kind, 0, 0, 0, idx, idx)
+    t["mpw_low"] = [(raw.get("mpwc", {}).get("0,%d" % j) or [None])[0] for j in idx]
+    t["method"] = dict(recovery="degradation", removal="glitch-peak")
     return t
 
 

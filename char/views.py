@@ -101,6 +101,14 @@ def at_ref(d):
             fig["%s_%s_m" % (kind, e)] = sorted({x for row in m for x in row})
     for k in ("mpw_high", "mpw_low"):
         fig[k] = results.interp(cs, [0], [[v] for v in t[k]], s, 0) if k in t else None
+    a = t.get("ctl")
+    if a:
+        # the control: its arc at the reference point, recovery/removal at the
+        # reference slew of both pins, its low pulse at the reference slew
+        fig.update(ctl_q=a["delay"][rs][rl], ctl_tr=a["trans"][rs][rl],
+                   recovery=results.interp(cs, cs, a["recovery"], s, s),
+                   removal=results.interp(cs, cs, a["removal"], s, s),
+                   mpw_ctl=results.interp(cs, [0], [[v] for v in a["mpw_low"]], s, 0))
     c = t["caps"]
     fig.update(cclk=(c["CLK"]["rise"] + c["CLK"]["fall"]) / 2, cd=(c["D"]["rise"] + c["D"]["fall"]) / 2)
     fig["leak"] = sum(p for _, p in t["leakage"]) / len(t["leakage"])
@@ -151,12 +159,29 @@ def specify_view(cell, meta, by, corners):
     if meta["family"] == "flop":
         f = {c: at_ref(by[c]) for c in corners}
         fig = lambda k: (lambda d: f[d["corner"]][k])
-        o += ["    reg IQ;", "    reg notifier;",
-              "    always @(posedge CLK) IQ <= D;",
-              "    always @(notifier) IQ <= 1'bx;",
-              "    buf b0 (%s, IQ);" % out, "", "    specify",
-              "        (posedge CLK => (%s +: D)) = (%s, %s);" % (out, tri(fig("tcq_r")), tri(fig("tcq_f"))),
-              "        $setuphold(posedge CLK, posedge D, %s, %s, notifier);" % (tri(fig("setup_r")), tri(fig("hold_r"))),
+        ctl = meta.get("ctl")
+        if ctl:
+            # the asynchronous control: Q forced while it is low, whatever CLK does
+            o += ["    reg IQ;", "    reg notifier;",
+                  "    always @(posedge CLK or negedge %s)" % ctl,
+                  "        if (!%s) IQ <= 1'b%d;" % (ctl, meta["ctl_force"]),
+                  "        else IQ <= D;",
+                  "    always @(notifier) IQ <= 1'bx;",
+                  "    buf b0 (%s, IQ);" % out, "", "    specify"]
+        else:
+            o += ["    reg IQ;", "    reg notifier;",
+                  "    always @(posedge CLK) IQ <= D;",
+                  "    always @(notifier) IQ <= 1'bx;",
+                  "    buf b0 (%s, IQ);" % out, "", "    specify"]
+        o += ["        (posedge CLK => (%s +: D)) = (%s, %s);" % (out, tri(fig("tcq_r")), tri(fig("tcq_f")))]
+        if ctl:
+            # the control moves Q one way only (clear: fall, preset: rise): both delays that one
+            o += ["        (%s => %s) = (%s, %s);" % (ctl, out, tri(fig("ctl_q")), tri(fig("ctl_q"))),
+                  # recovery and removal in one $recrem: a limit may be negative there
+                  # (as in $setuphold), not in $recovery/$removal
+                  "        $recrem(posedge %s, posedge CLK, %s, %s, notifier);" % (ctl, tri(fig("recovery")), tri(fig("removal"))),
+                  "        $width(negedge %s, %s, 0, notifier);" % (ctl, tri(fig("mpw_ctl")))]
+        o += ["        $setuphold(posedge CLK, posedge D, %s, %s, notifier);" % (tri(fig("setup_r")), tri(fig("hold_r"))),
               "        $setuphold(posedge CLK, negedge D, %s, %s, notifier);" % (tri(fig("setup_f")), tri(fig("hold_f"))),
               "        $width(posedge CLK, %s, 0, notifier);" % tri(fig("mpw_high")),
               "        $width(negedge CLK, %s, 0, notifier);" % tri(fig("mpw_low")),
@@ -202,7 +227,10 @@ def datasheet(cell, meta, by_corner, corners):
          "*(layout picture rendered by KLayout at build time into `build/char/img/`; not committed)*", "",
          "| | |", "|---|---|",
          "| family | %s |" % meta["family"],
-         "| function | %s |" % ("Q <= D at the rising edge of CLK" if meta["family"] == "flop"
+         "| function | %s |" % (("Q <= D at the rising edge of CLK" + (
+                                   "; %s = 0 forces Q = %d at once (asynchronous %s)" % (
+                                       meta["ctl"], meta["ctl_force"], "reset" if meta["ctl_kind"] == "clear" else "set")
+                                   if meta.get("ctl") else "")) if meta["family"] == "flop"
                                else "%s = %s" % (meta["out"], meta["function"].strip("()"))),
          "| area | %.2f um2 (%d sites) |" % (area, nsites),
          "| transistors | %d%s |" % (total, " (%d clocked)" % clocked if meta["family"] == "flop" else ""),
@@ -222,7 +250,12 @@ def datasheet(cell, meta, by_corner, corners):
     for name, d, g, s, typ in devs:
         o.append("| %s | %s | %s | %s | %s | %s |" % (name, d, g, s, typ.replace("sky130_fd_pr__", ""), wl.get(name, "")))
     o.append("")
-    if meta["family"] == "flop":
+    if meta["family"] == "flop" and meta.get("ctl"):
+        k = meta["ctl"]
+        o += ["## Function", "", "| %s | CLK | D | Q next |" % k, "|---|---|---|---|",
+              "| 0 | x | x | %d |" % meta["ctl_force"],
+              "| 1 | rising | 0 | 0 |", "| 1 | rising | 1 | 1 |", "| 1 | 0, 1 or falling | x | Q |", ""]
+    elif meta["family"] == "flop":
         o += ["## Function", "", "| CLK | D | Q next |", "|---|---|---|",
               "| rising | 0 | 0 |", "| rising | 1 | 1 |", "| 0, 1 or falling | x | Q |", ""]
     else:
@@ -257,7 +290,16 @@ def datasheet(cell, meta, by_corner, corners):
                  ("setup D rise / fall, ns", ["%s / %s" % (ns(figs[c]["setup_r"]), ns(figs[c]["setup_f"])) for c in corners]),
                  ("hold D rise / fall, ns", ["%s / %s" % (ns(figs[c]["hold_r"]), ns(figs[c]["hold_f"])) for c in corners]),
                  ("min CLK pulse width high / low, ns", ["%s / %s" % (ns(figs[c]["mpw_high"]), ns(figs[c]["mpw_low"])) for c in corners]),
-                 ("hold method (D rise; D fall)", ["%s; %s" % (", ".join(figs[c]["hold_r_m"]), ", ".join(figs[c]["hold_f_m"])) for c in corners]),
+                 ("hold method (D rise; D fall)", ["%s; %s" % (", ".join(figs[c]["hold_r_m"]), ", ".join(figs[c]["hold_f_m"])) for c in corners])]
+        k = meta.get("ctl")
+        if k:
+            e = "fall" if meta["ctl_force"] == 0 else "rise"
+            rows += [("%s to Q (%s), ns" % (k, e), [ns(figs[c]["ctl_q"]) for c in corners]),
+                     ("Q transition (%s switching), ns" % k, [ns(figs[c]["ctl_tr"]) for c in corners]),
+                     ("recovery %s rise to CLK rise, ns (degradation)" % k, [ns(figs[c]["recovery"]) for c in corners]),
+                     ("removal %s rise after CLK rise, ns (glitch-peak)" % k, [ns(figs[c]["removal"]) for c in corners]),
+                     ("min %s pulse width low, ns" % k, [ns(figs[c]["mpw_ctl"]) for c in corners])]
+        rows += [
                  ("stated clock, kHz", ["%g" % (1e-3 / plan.CLOCK_PERIOD[c]) for c in corners]),
                  ("energy/cycle, 100 % activity, fJ", [epc(figs[c], "a100") for c in corners]),
                  ("energy/cycle, 0 % activity D=0 / D=1, fJ",
@@ -280,7 +322,7 @@ def datasheet(cell, meta, by_corner, corners):
         o.append("| %s | %s |" % (name, " | ".join(vals)))
     o += ["", "## Leakage per state, pW", "",
           "| state | %s |" % " | ".join(cname(c) for c in corners), "|---|%s" % ("---|" * len(corners))]
-    order = ["CLK", "D", "Q"] if meta["family"] == "flop" else meta["ins"]
+    order = ([meta["ctl"]] if meta.get("ctl") else []) + ["CLK", "D", "Q"] if meta["family"] == "flop" else meta["ins"]
     for k, (st, _) in enumerate(tt["tables"]["leakage"]):
         o.append("| %s | %s |" % (liberty.when(st, order),
                                   " | ".join(pw(by_corner[c]["tables"]["leakage"][k][1]) for c in corners)))
@@ -333,7 +375,7 @@ def report(data, corners, flops):
         # issue 10's figure: what a cycle costs the design (cell + its share of the clock driver)
         row("energy/cycle with CLK driver, 100 % / 0 % (D=0), fJ",
             lambda k: "%s / %s" % (epc_total(figs[k], "a100"), epc_total(figs[k], "a0d0")))
-        row("leakage (mean of 8 states), pW", lambda k: pw(figs[k]["leak"]))
+        row("leakage (mean over states: 8, 12 with a reset/set), pW", lambda k: pw(figs[k]["leak"]))
         row("area, um2", lambda k: "%.2f" % liberty.lef_area(
             k if k in flops else REF, None if k in flops else KIT_SPICE.replace("spice/sky130_fd_sc_hd.spice",
                                                                               "lef/sky130_fd_sc_hd.lef")))

@@ -26,8 +26,11 @@ out=$B/chk/$kind${cell:+_$cell}
 rm -rf "$out"; mkdir -p "$out"
 
 # pattern CORNER NETLIST: clock the pattern through the flop, compare with the model
-pattern() {
-    python3 checks/pattern_deck.py "$2" "$cell" "$1" $VDD $PERIOD $PATTERN "$out/deck.sp" "$out/samples" \
+pattern() {   # a reset/set flop: its control tied inactive (checks/ctl_wrap.py)
+    local n sub
+    read -r n sub <<<"$(python3 checks/ctl_wrap.py "$2" "$cell" "$out")"
+    [ -n "$sub" ] || exit 2
+    python3 checks/pattern_deck.py "$n" "$sub" "$1" $VDD $PERIOD $PATTERN "$out/deck.sp" "$out/samples" \
         && ngspice -b "$out/deck.sp" >"$out/ngspice.log" 2>&1
     bash checks/pattern_check.sh "$out/samples" $PATTERN $VDD "cells/$cell/$cell.v"
 }
@@ -129,7 +132,7 @@ case $kind in
                    else expect1 python3 checks/corner_report.py regen "$out/results" tt 025 $cell reports/corners.md; fi ;;
   clocked_report|fault_clocked_report)
                    kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice:sky130_fd_sc_hd__dfxtp_1
-                   cdls=$(ls cells/yafl__tspc*/*.cdl cells/yafl__tgl*/*.cdl 2>/dev/null | sort)
+                   cdls=$(ls cells/yafl__tspc*/*.cdl cells/yafl__tgl*/*.cdl cells/yafl__df*/*.cdl 2>/dev/null | sort)
                    if [ $kind = fault_clocked_report ]; then
                        # damaged copy: the first flop's M13 gated by D instead of CLK
                        first=$(ls cells/yafl__tspc*/*.cdl | sort | head -1); mkdir -p "$out/cdl"

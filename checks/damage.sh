@@ -43,7 +43,7 @@ for f in $B/cells/$cell/$cell.mag $B/cells/$cell/$cell.lef $B/ext/$cell/$cell.lv
 done
 echo "damage: $kind on $cell (SEED=$SEED; reproduce: SEED=$SEED bash checks/damage.sh $kind $cell)"
 
-is_flop() { case $cell in yafl__tspc*|yafl__tgl*) return 0 ;; esac; return 1; }
+is_flop() { case $cell in yafl__tspc*|yafl__tgl*|yafl__df*) return 0 ;; esac; return 1; }
 inputs() { awk '$1=="PIN"{p=$2} $1=="DIRECTION"&&$2=="INPUT"{print p}' $B/cells/$cell/$cell.lef | sort | tr '\n' ' '; }
 has_pin() { grep -q "^  PIN $1\$" $B/cells/$cell/$cell.lef; }
 
@@ -89,10 +89,12 @@ verify() {
     esac
 }
 # the same pattern test as checks/check.sh pex_tt (constants of check.sh)
-pattern_tt() {   # NETLIST OUTDIR
-    local net=$1 o=$2
+pattern_tt() {   # NETLIST OUTDIR (a reset/set flop: its control tied inactive, checks/ctl_wrap.py)
+    local net=$1 o=$2 sub
     mkdir -p "$o"
-    python3 checks/pattern_deck.py "$net" "$cell" tt 0.5 4e-6 tests/cases/pattern32.txt "$o/deck.sp" "$o/samples" \
+    read -r net sub <<<"$(python3 checks/ctl_wrap.py "$net" "$cell" "$o")" || return 2
+    [ -n "$sub" ] || return 2
+    python3 checks/pattern_deck.py "$net" "$sub" tt 0.5 4e-6 tests/cases/pattern32.txt "$o/deck.sp" "$o/samples" \
         && ngspice -b "$o/deck.sp" >"$o/ngspice.log" 2>&1
     bash checks/pattern_check.sh "$o/samples" tests/cases/pattern32.txt 0.5 "cells/$cell/$cell.v"
 }

@@ -22,6 +22,8 @@ the minimum supply is the lowest of the unbroken run of passes from 0.50 V.
 Exit 2 = tool or input failure.
 """
 import os, subprocess, sys, tempfile
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ctl_wrap
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = {"tt25": ("tt", 25), "ssn40": ("ss", -40)}
@@ -41,6 +43,9 @@ def flop_point(corner, vdd, cell, netlist, tmp, ladder=False):
     """corner_deck at VDD: (pass, result lines)."""
     model, temp = CORNERS[corner]
     deck, res = os.path.join(tmp, "deck.sp"), os.path.join(tmp, "results")
+    # a reset/set flop (yafl__dfrtp/dfstp): its control tied to VPWR, inactive
+    # (checks/ctl_wrap.py, as checks/dfr_corners.sh wraps it for the corners)
+    netlist, cell = ctl_wrap.wrap(netlist, cell, tmp)
     args = [] if ladder else ["--verdict", "%g" % CLOCK]
     r = run(["python3", "checks/corner_deck.py"] + args + [netlist, cell, model, str(temp), "%.2f" % vdd,
                                                             PATTERN, deck, res])

@@ -13,7 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 REF = "sky130_fd_sc_hd__dfxtp_1"
 # the model library by char/slimlib.py, which cuts it from the PDK (the cut library
 # names its own absolute path, which differs from clone to clone)
-SRC = ["checks/vmin.py", "checks/vmin_report.py", "checks/corner_deck.py", "checks/guard_func.py",
+SRC = ["checks/vmin.py", "checks/ctl_wrap.py", "checks/vmin_report.py", "checks/corner_deck.py", "checks/guard_func.py",
        "char/ngspice_options.spice", "char/slimlib.py", "tests/cases/pattern40.txt",
        "tests/cases/vmin_kit_models.v"]
 TARGET = {"tt25": 0.30, "ssn40": 0.40}      # issue 11: TSPC17 flops at 10 kHz

@@ -1,5 +1,5 @@
 # Flop family: the clocked-transistor table, counted from the hand CDLs (never typed).
-FLOP_CDLS := $(sort $(wildcard cells/yafl__tspc*/*.cdl cells/yafl__tgl*/*.cdl))
+FLOP_CDLS := $(sort $(wildcard cells/yafl__tspc*/*.cdl cells/yafl__tgl*/*.cdl cells/yafl__df*/*.cdl))
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 all ci-build: reports/clocked.md
 reports/clocked.md: $(FLOP_CDLS) checks/clocked_report.py

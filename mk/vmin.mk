@@ -14,7 +14,7 @@ VMIN_COMB     := $(filter yafl__clkinv_% yafl__clkbuf_% yafl__buf_% yafl__iso% y
 VMIN_KIT      := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__clkinv_1 sky130_fd_sc_hd__clkbuf_1 \
                  sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__lpflow_inputiso0p_1 sky130_fd_sc_hd__lpflow_inputiso1p_1
 VMIN_KITLEF   := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
-VMIN_SRC      := checks/vmin.py checks/corner_deck.py checks/guard_func.py char/ngspice_options.spice \
+VMIN_SRC      := checks/vmin.py checks/ctl_wrap.py checks/corner_deck.py checks/guard_func.py char/ngspice_options.spice \
                  $(B)/models/sky130_slim.lib.spice tests/cases/pattern40.txt tests/cases/vmin_kit_models.v
 VMIN_PLOTV    := 0.25 0.30 0.35 0.40 0.45 0.50 0.55
 vmin_net       = $(if $(filter $(CHAR_REF),$(1)),$(B)/char/ref/ext/$(1).pex.spice,$(B)/ext/$(1)/$(1).pex.spice)

@@ -9,8 +9,9 @@
 # Logic maps through ABC onto our gates; flops through dfflibmap onto our flops.
 # Cells that are not logic are never picked: the clock cells (CTS uses them),
 # the isolation clamps and up-shifters (power intent places them), the tie cells
-# (hilomap places them).  A flop kind our library lacks (e.g. an asynchronous
-# reset before yafl__dfrtp exists) stays unmapped and checks/synth_check.sh fails.
+# (hilomap places them).  Registers with an asynchronous active-low reset (set) map
+# onto yafl__dfrtp_* (yafl__dfstp_*: ff clear/preset in the Liberty); a flop kind
+# our library lacks (e.g. both reset and set) stays unmapped and checks/synth_check.sh fails.
 yosys -import
 set lib [expr {[info exists ::env(YAFL_LIB)] ? $::env(YAFL_LIB) : "lib/yafl__tt_025C_0v50.lib"}]
 foreach v {YAFL_RTL YAFL_TOP YAFL_OUT} {

@@ -3,7 +3,8 @@
 # every cell; every committed view stamped with today's inputs; a rotating share
 # of the cells re-characterised at every corner and compared byte for byte (with
 # its arcs re-simulated between table indices); the timing views; power_down_function
-# on every output pin; min_pulse_width on every clock pin; and a planted fault for each (exit 1 = caught).  `make char` regenerates everything.
+# on every output pin; min_pulse_width on every clock pin; the reset/set flops' clear/preset arcs, recovery,
+# removal and control pulse width (char_async); and a planted fault for each (exit 1 = caught).  `make char` regenerates everything.
 for corner in $(cd char && python3 -c "import plan; print(' '.join(plan.CORNERS))"); do
     c "char_sta_$corner" "bash char/check.sh sta $corner"
 done
@@ -12,7 +13,8 @@ c char_rotate        "bash char/check.sh rotate"
 c char_specify       "bash char/check.sh specify"
 c char_pdf           "bash char/check.sh pdf"
 c char_mpw           "bash char/check.sh mpw"
-for f in sta resim stamps rotate specify pdf mpw; do
+c char_async         "bash char/check.sh async"
+for f in sta resim stamps rotate specify pdf mpw async; do
     c "fault_char_$f" "bash char/check.sh fault $f"
 done
 unset corner f

@@ -7,6 +7,12 @@ for cell in "$@"; do
                  fault_spacing_magic fault_spacing_klayout fault_lkp_lvs fault_lkp_sim fault_pattern; do
             c "${k}_$cell" "bash checks/check.sh $k $cell"
         done ;;
+      yafl__df*)
+        # reset/set flops: the same pattern tests with the control tied inactive
+        # (checks/ctl_wrap.py); no LKP node, so no lkp faults
+        for k in sch_tt sch_ss fault_spacing_magic fault_spacing_klayout fault_pattern; do
+            c "${k}_$cell" "bash checks/check.sh $k $cell"
+        done ;;
     esac
 done
 # the clocked-transistor table is regenerated from the CDLs and must equal the committed one;
@@ -44,6 +50,19 @@ for cell in "$@"; do
     esac
 done
 echo "[checks] corners: $picked of $i flop-corner pairs re-run this commit (turn $turn of $share)" >&2
+# The reset/set flops (yafl__dfrtp_N, yafl__dfstp_N) are not rows of reports/corners.md:
+# their 15 corners are checks/dfr_corners.sh (the 40-bit pattern and static hold with the
+# control tied inactive, plus the reset/set bench checks/reset_deck.py, at each corner's
+# target clock), which must pass all 15.  One cell's full sweep (30 ngspice runs, two at a
+# time) costs (not yet measured on a quiet machine; see the commit message); CI runs one of these cells per commit, rotating with the
+# commit count, so every one is re-checked in four commits.
+dfr=()
+for cell in "$@"; do case $cell in yafl__df*) dfr+=("$cell") ;; esac; done
+if [ ${#dfr[@]} -gt 0 ]; then
+    cell=${dfr[$(( $(git -C "$(dirname "${BASH_SOURCE[0]}")" rev-list --count HEAD 2>/dev/null || echo 0) % ${#dfr[@]} ))]}
+    c "dfr_corners_$cell" "bash checks/dfr_corners.sh $cell build/ext/$cell/$cell.pex.spice build/chk/dfr_corners_$cell verdict both"
+fi
+unset dfr
 unset share turn i picked
 c corners_report "bash checks/check.sh corners_report"
 c fault_corners_leak "bash checks/check.sh fault_corners_leak"

@@ -351,6 +351,10 @@ the `lef_*` check fails if the committed copy is stale.
 | `yafl__tspc17v1_4` | TSPC17-V1 D flop, X4 | 29 | 36.28 | 4/17 | 138.9/225.4 ns (450.2/633.2 ns), 8 fF |
 | `yafl__tgl24_1` | TGL24 transmission-gate master-slave flop (baseline), X1 | 24 | 30.03 | 12/24 | see `reports/char_compare.md` |
 | `yafl__tgl24_2` | TGL24, X2 | 25 | 31.28 | 12/24 | see `reports/char_compare.md` |
+| `yafl__dfrtp_1` | D flop, asynchronous active-low reset (RESET_B), static C2MOS master-slave, X1 | 29 | 36.28 | 11/30 | datasheet (`make char`) |
+| `yafl__dfrtp_2` | the same, X2 | 30 | 37.54 | 11/32 | datasheet (`make char`) |
+| `yafl__dfstp_1` | D flop, asynchronous active-low set (SET_B), X1 | 33 | 41.29 | 11/32 | datasheet (`make char`) |
+| `yafl__dfstp_2` | the same, X2 | 34 | 42.54 | 11/34 | datasheet (`make char`) |
 
 The flops are drawn by one generator, `gen/tspc17.tcl`, from shared blocks: the master
 (V1 or V2), and the slave with its output stage, which scales with drive. The pattern clock
@@ -611,6 +615,9 @@ kit cell or anything left unmapped (a flop kind our library lacks stays a Yosys 
 cell and fails it). `make synth-aon` maps `block/rtl/yafl_aon_ctrl.v`, the always-on
 controller (24-bit wake-up timer, programmable compare, a four-state FSM, synchronous
 active-low reset); CI checks it (`synth_aon`, and `fault_synth_aon`: a kit cell put in).
+Registers with an asynchronous active-low reset or set map onto `yafl__dfrtp_*` /
+`yafl__dfstp_*` (their Liberty `ff` has `clear : "!RESET_B"` / `preset : "!SET_B"`); CI maps
+`tests/cases/synth_async.v` (`make synth-async`, check `synth_async`: both masters used).
 `YAFL_DONT_USE` names more cells to leave out. In an ORFS design, `flow/yafl.mk` runs this
 for you (`YAFL_ISLAND_RTL`); `examples/aon_ctrl` routes the controller that way.
 

@@ -58,6 +58,7 @@ the family:
 | family | recognised by | cells today |
 |---|---|---|
 | flop | inputs CLK, D; output Q; posedge capture | tspc17v1_*, tspc17v2_*, tgl24_* |
+| flop with reset / set | inputs CLK, D and RESET_B (SET_B); output Q; posedge capture with the control high, control low forces Q = 0 (1) at once and through clock edges, and the next edge after its release captures D | dfrtp_*, dfstp_* |
 | lsup / lsupen | power pin VDDL (with EN: enable shifter) | lsup_*, lsupen_* |
 | iso | input SLEEP | isolo_*, isohi_* |
 | comb | any other combinational cell | buf_*, clkbuf_*, clkinv_* |
@@ -109,6 +110,36 @@ scales the load axis.
   `timing_type : min_pulse_width` on CLK (rise_constraint = high, fall_constraint = low), as
   the kit's dfxtp; Verilog `$width`; datasheet row. A pulse never narrower than 1.01 of its
   own ramp: a flop that works there gets that value (an upper bound).
+- **Reset / set flops** (`benches/async.ctl`, `bench.async_arcs`): every CLK/D bench above runs
+  with the control (RESET_B or SET_B) held high, so their figures come out as for the other
+  flops. F is the value the control forces, U = 1 - F; D is held at U.
+  - control-to-Q (Liberty `timing_type : clear`, `positive_unate`, `cell_fall`/`fall_transition`
+    for RESET_B; `preset`, `negative_unate`, `cell_rise`/`rise_transition` for SET_B), 5 x 5 over
+    control slew x load, with the energy of the assertion (internal power of Q related to the
+    control), of the release and of an assertion with Q already forced (the control pin's
+    `rise_power` / `fall_power`).
+  - **recovery** (`recovery_rising`, related pin CLK, `rise_constraint` on the control, 3 x 3 over
+    control slew x CLK slew as setup): the release before the rising CLK edge after which the edge
+    still captures U within the 10 % clk-to-Q degradation rule, the nominal being the clk-to-Q of
+    a capture after a release long (4 u plus the slowest ramp) before the edge; searched exactly as
+    setup (same search section, bracket seeding, stop within 1 % of the nominal). A recovery
+    beyond half of that lead is an error, as a setup beyond half the D lead.
+  - **removal** (`removal_rising`): the release after the rising CLK edge after which Q stays
+    forced. Degradation cannot resolve it (when it passes Q does not switch, there is no delay to
+    degrade), so it is the glitch-peak rule (paper V-B), searched as hold's glitch-peak search:
+    Q may move towards U by at most 10 % of VDD and must end at F. The datasheet names the rule.
+  - **minimum pulse width** of the control, low (`min_pulse_width`, `fall_constraint`, related pin
+    the control): the narrowest low pulse (50 %-50 %, CLK low) after which Q is forced within the
+    10 % degradation rule of its control-to-Q delay and stays, per control slew, floor 1.01 ramps
+    as CLK's.
+  - Liberty `ff` gets `clear : "!RESET_B"` (`preset : "!SET_B"`); the static bench starts with the
+    control low, releases it, runs the flop sequence and ends with the control asserted through
+    every (CLK, D) state and released: 12 leakage states (`when` names the control) and its pin
+    capacitance. Timing view: `(RESET_B => Q)`, `$recrem` (recovery and removal: a limit may be
+    negative there, as in `$setuphold`, not in `$recovery`/`$removal`) and `$width(negedge RESET_B)`.
+  - `char/check.sh async` checks every such cell of every Liberty file (arc, sense, tables,
+    recovery, removal, pulse width, internal power, leakage states); its planted fault turns the
+    clear/preset arc into a combinational one.
 - **Pin capacitance** by Eq. 7: charge from the input source between 1 % and 99 % of the ramp,
   over 0.98 VDD, for every input edge of a sequence that visits every state; Liberty
   rise/fall capacitance is the mean over the states.

@@ -11,14 +11,6 @@ with the static-hold test (`checks/corner_deck.py --verdict`). They move to `cel
 their rows of `reports/corners.md` (`make corners`), their Liberty (`make char`) and the
 minimum-supply table (`make vmin`).
 
-`yafl__dfrtp_{1,2}`, `yafl__dfstp_{1,2}` (issue 13): D flops with an asynchronous active-low
-reset / set, a static C2MOS master-slave (`gen/dfr.tcl`: why this topology, and why TGL24
-fails at sf -40 C). Drawn, DRC clean in both decks, LVS match, pin access, and on their R+C
-extraction they pass all 15 corners at the corner targets (`checks/dfr_corners.sh`: the
-40-bit pattern, the static-hold test, and the reset/set bench `checks/reset_deck.py`).
-They wait here for the characteriser to learn reset and set arcs (recovery, removal,
-RESET_B->Q) and for the corner and Monte Carlo tables to include them.
-
 `tspc17v2_15corners.patch` (issue 10): a re-sizing of `yafl__tspc17v2_{1,2,4}` (the paper's
 17-device topology kept; M1 1.68 um in two fingers, M9 L 1.5, M5 L 0.35; X1 also M10 0.42 and
 M12/M17 L 0.25; a new master block `yafl::tspc17_master_v2f` in `gen/tspc17.tcl`) and their hand
