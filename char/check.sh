@@ -91,12 +91,13 @@ case $kind in
     cell=$(sed -n 's/^module \([a-z0-9_]*\).*/\1/p' "$flop")
     # a reset/set flop: its control held inactive (high) in the test bench
     ctl=$(grep -oE '^ *input +(RESET_B|SET_B);' "$flop" | grep -oE 'RESET_B|SET_B' | head -1)
+    tie=; [ -n "$ctl" ] && tie=", .$ctl(1'b1)"
     want=$(grep -o 'posedge CLK => .*' "$(ls cells/$cell/$cell.specify.v)" | sed 's/.*= (\([^:]*\):\([^:]*\):.*/\2/')
     [ -n "$want" ] || { echo "no CLK->Q delay in cells/$cell/$cell.specify.v"; exit 2; }
     cat >"$out/tb.v" <<EOF
 \`timescale 1ns/1ps
 module tb; reg CLK = 0, D = 1; wire Q; real t0;
-$cell u (.Q(Q), .CLK(CLK), .D(D)${ctl:+, .$ctl(1'b1)});
+$cell u (.Q(Q), .CLK(CLK), .D(D)$tie);
 initial begin #1000 t0 = \$realtime; CLK = 1; @(Q); \$display("DELAY %.3f", \$realtime - t0); \$finish; end
 initial #100000 begin \$display("DELAY none"); \$finish; end
 endmodule
@@ -117,7 +118,9 @@ EOF
                 bash "$0" sta "$corner" "$out/bad.lib" ;;
       resim)    # the first flop's clk-to-Q delays halved (its results made here if
                 # the build has none: CI characterises a rotating share of the kit)
-                cell=$(awk -F'"' '/^  cell \(/{c=$2} /^    ff \(/{print c; exit}' "$lib")
+                # (a flop without a reset or set: the cheapest to characterise here)
+                cell=$(awk -F'"' '/^  cell \(/{c=$2} /^    ff \(/{f=c; a=0} /^      (clear|preset) :/{a=1}
+                                  /^      clocked_on :/{if (f != "" && !a) {print f; exit} f=""}' "$lib")
                 [ -n "$cell" ] || { echo "no flop in $lib"; exit 2; }
                 make -s $CHAR/$corner/$cell/results.json || exit 2
                 python3 char/check.py halve "$lib" "$cell" "$out/bad.lib" || exit 2
