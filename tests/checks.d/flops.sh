@@ -54,7 +54,8 @@ echo "[checks] corners: $picked of $i flop-corner pairs re-run this commit (turn
 # their 15 corners are checks/dfr_corners.sh (the 40-bit pattern and static hold with the
 # control tied inactive, plus the reset/set bench checks/reset_deck.py, at each corner's
 # target clock), which must pass all 15.  One cell's full sweep (30 ngspice runs, two at a
-# time) costs (not yet measured on a quiet machine; see the commit message); CI runs one of these cells per commit, rotating with the
+# time) costs 17 min wall, 32 CPU min (yafl__dfrtp_1, measured on a
+# shared, loaded machine); CI runs one of these cells per commit, rotating with the
 # commit count, so every one is re-checked in four commits.
 dfr=()
 for cell in "$@"; do case $cell in yafl__df*) dfr+=("$cell") ;; esac; done
