@@ -568,6 +568,11 @@ re-runs nothing). CI does not re-run the whole characterisation:
   rise_constraint, low as fall_constraint, per CLK slew, by the 10 % clk-to-Q degradation
   rule, as the kit's dfxtp) with positive widths (planted fault: the group turned into
   another timing type).
+- `char_async`: every reset/set flop (`ff` with `clear`/`preset`) has its control's
+  `clear`/`preset` arc on Q (sense and tables as the kit's dfrtp/dfstp), `recovery_rising`
+  and `removal_rising` against CLK, a positive `min_pulse_width` low on the control, its
+  internal power and leakage states naming it (planted fault: the clear arc turned
+  combinational).
 
 All 54 cells are characterised at all six corners. What that took (char/README.md): the
 constraint brackets of edge rows were off (an offset outside its parentheses), a TSPC17
@@ -723,7 +728,10 @@ Added for issues 11-14 (each with its planted fault):
   compared digit for digit);
 - minimum supply: `vmin_report` and `vmin_point` (one flop-corner pair per commit at its
   stated minimum and 10 mV below);
-- island synthesis: `synth_aon` (the controller maps onto yafl cells only);
+- island synthesis: `synth_aon` (the controller maps onto yafl cells only), `synth_async`
+  (asynchronous reset/set registers map onto `yafl__dfrtp`/`yafl__dfstp`);
+- reset/set flops: `dfr_corners_<cell>` (one cell per commit, rotating: `checks/dfr_corners.sh`,
+  15 corners of pattern, static hold and the reset/set bench; about 17 min on two cores);
 - routed blocks: `block_<design>_base_sta_corners` (OpenSTA at every corner, hold must hold,
   a corner our Liberty cannot time is BLOCKED and fails);
 - the integration path: `example_*` (DRC both decks, LVS, supply domains, GLS, Liberty limits,
