@@ -4,8 +4,9 @@
 # of the cells re-characterised at every corner and compared byte for byte (with
 # its arcs re-simulated between table indices); the timing views; power_down_function
 # on every output pin; min_pulse_width on every clock pin; the isolation clamps as the
-# HL down-shift (input_signal_level VPWRH); and a planted fault for each (exit 1 =
-# caught).  `make char` regenerates everything.
+# HL down-shift (input_signal_level VPWRH); the reset/set flops' clear/preset arcs,
+# recovery, removal and control pulse width (char_async); and a planted fault for each
+# (exit 1 = caught).  `make char` regenerates everything.
 for corner in $(cd char && python3 -c "import plan; print(' '.join(plan.CORNERS))"); do
     c "char_sta_$corner" "bash char/check.sh sta $corner"
 done
@@ -15,7 +16,8 @@ c char_specify       "bash char/check.sh specify"
 c char_pdf           "bash char/check.sh pdf"
 c char_mpw           "bash char/check.sh mpw"
 c char_hl            "bash char/check.sh hl"
-for f in sta resim stamps rotate specify pdf mpw hl; do
+c char_async         "bash char/check.sh async"
+for f in sta resim stamps rotate specify pdf mpw hl async; do
     c "fault_char_$f" "bash char/check.sh fault $f"
 done
 unset corner f

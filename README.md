@@ -366,6 +366,10 @@ the `lef_*` check fails if the committed copy is stale.
 | `yafl__tspc17v1_4` | TSPC17-V1 D flop, X4 | 29 | 36.28 | 4/17 | 138.9/225.4 ns (450.2/633.2 ns), 8 fF |
 | `yafl__tgl24_1` | TGL24 transmission-gate master-slave flop (baseline), X1 | 24 | 30.03 | 12/24 | see `reports/char_compare.md` |
 | `yafl__tgl24_2` | TGL24, X2 | 25 | 31.28 | 12/24 | see `reports/char_compare.md` |
+| `yafl__dfrtp_1` | D flop, asynchronous active-low reset (RESET_B), static C2MOS master-slave, X1 | 29 | 36.28 | 11/30 | datasheet (`make char`) |
+| `yafl__dfrtp_2` | the same, X2 | 30 | 37.54 | 11/32 | datasheet (`make char`) |
+| `yafl__dfstp_1` | D flop, asynchronous active-low set (SET_B), X1 | 33 | 41.29 | 11/32 | datasheet (`make char`) |
+| `yafl__dfstp_2` | the same, X2 | 34 | 42.54 | 11/34 | datasheet (`make char`) |
 
 The flops are drawn by one generator, `gen/tspc17.tcl`, from shared blocks: the master
 (V1 or V2), and the slave with its output stage, which scales with drive. The pattern clock
@@ -589,7 +593,12 @@ re-runs nothing). CI does not re-run the whole characterisation:
   `is_level_shifter`, `level_shifter_type : HL` and the voltage ranges of `char/plan.py`.
   Its data pin has `level_shifter_data_pin` and `input_signal_level : "VPWRH"` (a
   `voltage_map` at the corner's 1.8 V level), and its arcs are tabulated on the 1.8 V slew
-  axis (planted fault: the first `input_signal_level` removed).
+  axis (planted fault: the first `input_signal_level` removed);
+- `char_async`: every reset/set flop (`ff` with `clear`/`preset`) has its control's
+  `clear`/`preset` arc on Q (sense and tables as the kit's dfrtp/dfstp), `recovery_rising`
+  and `removal_rising` against CLK, a positive `min_pulse_width` low on the control, its
+  internal power and leakage states naming it (planted fault: the clear arc turned
+  combinational).
 
 All 54 cells are characterised at all six corners. What that took (char/README.md): the
 constraint brackets of edge rows were off (an offset outside its parentheses), a TSPC17
@@ -637,6 +646,9 @@ kit cell or anything left unmapped (a flop kind our library lacks stays a Yosys 
 cell and fails it). `make synth-aon` maps `block/rtl/yafl_aon_ctrl.v`, the always-on
 controller (24-bit wake-up timer, programmable compare, a four-state FSM, synchronous
 active-low reset); CI checks it (`synth_aon`, and `fault_synth_aon`: a kit cell put in).
+Registers with an asynchronous active-low reset or set map onto `yafl__dfrtp_*` /
+`yafl__dfstp_*` (their Liberty `ff` has `clear : "!RESET_B"` / `preset : "!SET_B"`); CI maps
+`tests/cases/synth_async.v` (`make synth-async`, check `synth_async`: both masters used).
 `YAFL_DONT_USE` names more cells to leave out. In an ORFS design, `flow/yafl.mk` runs this
 for you (`YAFL_ISLAND_RTL`); `examples/aon_ctrl` routes the controller that way.
 
@@ -745,7 +757,10 @@ Added for issues 11-14 (each with its planted fault):
   compared digit for digit);
 - minimum supply: `vmin_report` and `vmin_point` (one flop-corner pair per commit at its
   stated minimum and 10 mV below);
-- island synthesis: `synth_aon` (the controller maps onto yafl cells only);
+- island synthesis: `synth_aon` (the controller maps onto yafl cells only), `synth_async`
+  (asynchronous reset/set registers map onto `yafl__dfrtp`/`yafl__dfstp`);
+- reset/set flops: `dfr_corners_<cell>` (one cell per commit, rotating: `checks/dfr_corners.sh`,
+  15 corners of pattern, static hold and the reset/set bench; about 17 min on two cores);
 - routed blocks: `block_<design>_base_sta_corners` (OpenSTA at every corner, hold must hold,
   a corner our Liberty cannot time is BLOCKED and fails);
 - the integration path: `example_*` (DRC both decks, LVS, supply domains, GLS, Liberty limits,
