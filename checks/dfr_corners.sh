@@ -1,5 +1,5 @@
 #!/bin/bash
-# dfr_corners.sh CELL NETLIST OUTDIR [verdict|full] [pattern|reset|both]
+# dfr_corners.sh CELL NETLIST OUTDIR [verdict|full|fault] [pattern|reset|both]
 # The reset/set flops (yafl__dfrtp_N, yafl__dfstp_N) at the 15 corners the
 # kit checks flops at (tt ss ff sf fs x -40 25 125 C, 0.5 V):
 #  pattern: checks/corner_deck.py on a thin wrapper subckt that ties RESET_B
@@ -20,6 +20,20 @@ case $cell in
     yafl__dfstp_*) ctl=SET_B;   flag="--set" ;;
     *) echo "dfr_corners: $cell is not a reset/set flop" >&2; exit 2 ;;
 esac
+# planted fault (mode "fault"): the cell with its control tied to VPWR inside, so an
+# assertion does nothing; the reset bench at tt 25 C must fail it (exit 0 = caught)
+if [ "$mode" = fault ]; then
+    mkdir -p "$od"; dead=$od/dead.spice
+    ports=$(tr -s ' \t' ' ' < "$net" | sed -n "s/^\.subckt $cell //Ip" | head -1)
+    [ -n "$ports" ] || { echo "dfr_corners: subckt $cell not in $net" >&2; exit 2; }
+    { echo ".include $net"; echo ".subckt ${cell}_dead $ports"
+      echo "Xd $(for p in $ports; do [ "$p" = "$ctl" ] && echo -n "VPWR " || echo -n "$p "; done)$cell"
+      echo ".ends"; } >"$dead"
+    DFR_CORNERS=tt:25 bash "$0" ${cell}_dead "$dead" "$od/run" verdict reset; rc=$?
+    [ $rc = 1 ] && { echo "fault_dfr: caught ($ctl tied inactive inside the cell)"; exit 0; }
+    [ $rc = 0 ] && { echo "fault_dfr: NOT caught"; exit 1; }
+    exit 2
+fi
 mkdir -p "$od/pattern" "$od/reset"
 # ---- the wrapper: ports in the cell's order, the control pin on VPWR
 wrap=$od/pattern/wrap.spice
@@ -47,17 +61,19 @@ one() {
 }
 export -f one
 kinds=$([ "$what" = both ] && echo "pattern reset" || echo "$what")
-for k in $kinds; do for m in tt ss ff sf fs; do for t in -40 25 125; do echo "$m $t $k"; done; done; done \
+# DFR_CORNERS="tt:25 ss:-40 ...": only these corners (CI re-runs a rotating share)
+pairs=${DFR_CORNERS:-$(for m in tt ss ff sf fs; do for t in -40 25 125; do echo -n "$m:$t "; done; done)}
+for k in $kinds; do for mt in $pairs; do echo "${mt%:*} ${mt#*:} $k"; done; done \
     | xargs -P 2 -n 3 bash -c 'one $0 $1 $2'
-python3 - "$od" $kinds <<'PY'
+python3 - "$od" "$pairs" $kinds <<'PY'
 import os, sys
-od, kinds = sys.argv[1], sys.argv[2:]
+od, pairs, kinds = sys.argv[1], sys.argv[2].split(), sys.argv[3:]
 tg = {'tt_25': 2e6, 'ss_25': 5e5, 'ss_-40': 2e4}
 bad = 0
 for k in kinds:
     n = 0
-    for m in 'tt ss ff sf fs'.split():
-        for t in '-40 25 125'.split():
+    for mt in pairs:
+            m, t = mt.split(':')
             f = os.path.join(od, k, '%s_%s.res' % (m, t))
             L = [l.split() for l in open(f) if l.strip()] if os.path.exists(f) else []
             done = any(l[0] == 'E' for l in L)
@@ -89,7 +105,7 @@ for k in kinds:
                       m, t, '%.3g' % max(A) if A else '-', '%g' % lim[0] if lim else '-', est('V'), est('M'),
                       'ok' if ok else 'FAIL ' + ' '.join(fails)))
             n += ok
-    print('%s: %d/15 corners pass' % (k, n))
-    bad += n != 15
+    print('%s: %d/%d corners pass' % (k, n, len(pairs)))
+    bad += n != len(pairs)
 sys.exit(1 if bad else 0)
 PY

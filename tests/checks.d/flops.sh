@@ -53,17 +53,30 @@ echo "[checks] corners: $picked of $i flop-corner pairs re-run this commit (turn
 # The reset/set flops (yafl__dfrtp_N, yafl__dfstp_N) are not rows of reports/corners.md:
 # their 15 corners are checks/dfr_corners.sh (the 40-bit pattern and static hold with the
 # control tied inactive, plus the reset/set bench checks/reset_deck.py, at each corner's
-# target clock), which must pass all 15.  One cell's full sweep (30 ngspice runs, two at a
-# time) costs 17 min wall, 32 CPU min (yafl__dfrtp_1, measured on a
-# shared, loaded machine); CI runs one of these cells per commit, rotating with the
-# commit count, so every one is re-checked in four commits.
-dfr=()
-for cell in "$@"; do case $cell in yafl__df*) dfr+=("$cell") ;; esac; done
-if [ ${#dfr[@]} -gt 0 ]; then
-    cell=${dfr[$(( $(git -C "$(dirname "${BASH_SOURCE[0]}")" rev-list --count HEAD 2>/dev/null || echo 0) % ${#dfr[@]} ))]}
-    c "dfr_corners_$cell" "bash checks/dfr_corners.sh $cell build/ext/$cell/$cell.pex.spice build/chk/dfr_corners_$cell verdict both"
-fi
-unset dfr
+# target clock), which must pass every corner.  A cell's full sweep is 30 ngspice runs,
+# about 32 CPU min (yafl__dfrtp_1 on a loaded machine), so CI re-runs a share of the
+# (cell, corner) pairs that turns with the commit count: one pair in YAFL_DFR_SHARE
+# (default 12; 1 = all), each pair its own check; every pair is re-run once in 12 commits.
+dshare=${YAFL_DFR_SHARE:-12}
+dturn=$(( $(git -C "$(dirname "${BASH_SOURCE[0]}")" rev-list --count HEAD 2>/dev/null || echo 0) % dshare ))
+i=0; picked=0
+for cell in "$@"; do
+    case $cell in
+      yafl__df*)
+        for m in tt ss ff sf fs; do for t in -40 25 125; do
+            if [ $(( i % dshare )) = $dturn ]; then
+                c "dfr_corner_${m}_${t/-/n}_$cell" "DFR_CORNERS=$m:$t bash checks/dfr_corners.sh $cell build/ext/$cell/$cell.pex.spice build/chk/dfr_corner_${m}_${t/-/n}_$cell verdict both"
+                picked=$((picked + 1))
+            fi
+            i=$((i + 1)); done; done ;;
+    esac
+done
+echo "[checks] reset/set flop corners: $picked of $i pairs re-run this commit (turn $dturn of $dshare)" >&2
+# its planted fault: dfrtp_1 with RESET_B tied inactive inside must fail the reset bench
+case " $* " in *" yafl__dfrtp_1 "*)
+    c fault_dfr_reset "bash checks/dfr_corners.sh yafl__dfrtp_1 build/ext/yafl__dfrtp_1/yafl__dfrtp_1.pex.spice build/chk/fault_dfr_reset fault" ;;
+esac
+unset dshare dturn
 unset share turn i picked
 c corners_report "bash checks/check.sh corners_report"
 c fault_corners_leak "bash checks/check.sh fault_corners_leak"
