@@ -1,20 +1,36 @@
-# Flop family (sourced by tests/checks.sh): pattern tests on the schematic and
-# on the R+C extraction at tt and ss, and the planted faults of each check.
+# Flop family (sourced by tests/checks.sh): pattern tests on the schematic of every
+# flop, and the planted faults of the checks.  A fault proves a checker (DRC, LVS, the
+# pattern bench and its comparison), the same code for every flop, so each commit plants
+# them in one flop of each kind, in turn with the commit count (every flop over
+# successive commits): 16 flops x 5 faults each time cost about 15 CPU min of CI.
+fturn=$(git -C "$(dirname "${BASH_SOURCE[0]}")" rev-list --count HEAD 2>/dev/null || echo 0)
+ftspc=() fdf=()
 for cell in "$@"; do
     case $cell in
       yafl__tspc*|yafl__tgl*)
-        for k in sch_tt sch_ss \
-                 fault_spacing_magic fault_spacing_klayout fault_lkp_lvs fault_lkp_sim fault_pattern; do
-            c "${k}_$cell" "bash checks/check.sh $k $cell"
-        done ;;
+        ftspc+=("$cell")
+        for k in sch_tt sch_ss; do c "${k}_$cell" "bash checks/check.sh $k $cell"; done ;;
       yafl__df*)
         # reset/set flops: the same pattern tests with the control tied inactive
-        # (checks/ctl_wrap.py); no LKP node, so no lkp faults
-        for k in sch_tt sch_ss fault_spacing_magic fault_spacing_klayout fault_pattern; do
-            c "${k}_$cell" "bash checks/check.sh $k $cell"
-        done ;;
+        # (checks/ctl_wrap.py)
+        fdf+=("$cell")
+        for k in sch_tt sch_ss; do c "${k}_$cell" "bash checks/check.sh $k $cell"; done ;;
     esac
 done
+if [ ${#ftspc[@]} -gt 0 ]; then
+    cell=${ftspc[$(( fturn % ${#ftspc[@]} ))]}
+    for k in fault_spacing_magic fault_spacing_klayout fault_lkp_lvs fault_lkp_sim fault_pattern; do
+        c "${k}_$cell" "bash checks/check.sh $k $cell"
+    done
+fi
+if [ ${#fdf[@]} -gt 0 ]; then
+    # no LKP node in these, so no lkp faults
+    cell=${fdf[$(( fturn % ${#fdf[@]} ))]}
+    for k in fault_spacing_magic fault_spacing_klayout fault_pattern; do
+        c "${k}_$cell" "bash checks/check.sh $k $cell"
+    done
+fi
+unset fturn ftspc fdf
 # the clocked-transistor table is regenerated from the CDLs and must equal the committed one;
 # a CDL copy with M13's gate moved off CLK must change it
 c clocked_report "bash checks/check.sh clocked_report"
