@@ -171,6 +171,29 @@ def resim_point(info, corner):
     return (s[2] + s[3]) / 2, (l[2] + l[3]) / 2
 
 
+def seed_bracket(name, idx, ramp, i, j, a, leads):
+    """Search bracket (lo, hi), nutmeg expressions, of a constraint at input slew
+    ramp[i] (i = idx[a]) x CLK slew ramp[j], seeded from the results already found
+    (name(ii, jj): the variable holding the result at ramp[ii] x ramp[jj]).  Both
+    neighbours known: the plane through the three nearest results; one: around it;
+    none: a wide bracket (leads: setup, recovery, the input before the edge; else
+    hold, removal, after it)."""
+    b = idx.index(j)
+    if a and b:
+        ip, jp = idx[a - 1], idx[b - 1]
+        mid = "(%s + %s - %s)" % (name(ip, j), name(i, jp), name(ip, jp))
+        return "%s - 0.05 * $u" % mid, "%s + 0.05 * $u" % mid
+    if a:
+        d = "(0.1 * $u + %g)" % (0.5 * abs(ramp[i] - ramp[idx[a - 1]]))
+        return "%s - %s" % (name(idx[a - 1], j), d), "%s + %s" % (name(idx[a - 1], j), d)
+    if b:
+        d = "(0.1 * $u + %g)" % (0.5 * abs(ramp[j] - ramp[idx[b - 1]]))
+        return "%s - %s" % (name(i, idx[b - 1]), d), "%s + %s" % (name(i, idx[b - 1]), d)
+    r = ramp[i]
+    return ("-0.3 * $u", "0.7 * $u + 0.5 * %g" % r) if leads \
+        else ("-0.5 * $u - 0.5 * %g" % r, "0.5 * $u + 0.5 * %g" % r)
+
+
 def flop(info, corner, key, ref_only=False):
     """Control code of the flop bench for one cell (KEY names it in results).
     REF_ONLY: every table reduced to the reference point (comparison only)."""
@@ -269,21 +292,7 @@ def flop(info, corner, key, ref_only=False):
                     rd, rc = ramp[i], ramp[j]
                     res = "r_%s%s_%d_%d" % (kind, ddir, i, j)
                     name = lambda ii, jj: "$r_%s%s_%d_%d" % (kind, ddir, ii, jj)
-                    b_ = idx.index(j)
-                    if a and b_:
-                        # both neighbours known: plane through the three nearest results
-                        ip, jp = idx[a - 1], idx[b_ - 1]
-                        mid = "(%s + %s - %s)" % (name(ip, j), name(i, jp), name(ip, jp))
-                        lo0, hi0 = "%s - 0.05 * $u" % mid, "%s + 0.05 * $u" % mid
-                    elif a:
-                        d = "(0.1 * $u + %g)" % (0.5 * abs(rd - ramp[idx[a - 1]]))
-                        lo0, hi0 = "%s - %s" % (name(idx[a - 1], j), d), "%s + %s" % (name(idx[a - 1], j), d)
-                    elif b_:
-                        d = "(0.1 * $u + %g)" % (0.5 * abs(rc - ramp[idx[b_ - 1]]))
-                        lo0, hi0 = "%s - %s" % (name(i, idx[b_ - 1]), d), "%s + %s" % (name(i, idx[b_ - 1]), d)
-                    else:
-                        lo0, hi0 = ("-0.3 * $u", "0.7 * $u + 0.5 * %g" % rd) if kind == "setup" \
-                            else ("-0.5 * $u - 0.5 * %g" % rd, "0.5 * $u + 0.5 * %g" % rd)
+                    lo0, hi0 = seed_bracket(name, idx, ramp, i, j, a, kind == "setup")
                     k = "%s_%s" % ("setup" if kind == "setup" else "holdd", ddir)
                     # a hold run holds D at c since the start of the low phase: twice the
                     # setup of that D edge (measured first) before the clock, at least
@@ -536,20 +545,7 @@ def async_arcs(info, key, corner, ramp, loads, idx, rs, rl, S, base, onbad):
                 ra, rc = ramp[i], ramp[j]
                 res = "r_%s_%d_%d" % (kind, i, j)
                 name = lambda ii, jj: "$r_%s_%d_%d" % (kind, ii, jj)
-                b_ = idx.index(j)
-                if a and b_:
-                    ip, jp = idx[a - 1], idx[b_ - 1]
-                    mid = "(%s + %s - %s)" % (name(ip, j), name(i, jp), name(ip, jp))
-                    lo0, hi0 = "%s - 0.05 * $u" % mid, "%s + 0.05 * $u" % mid
-                elif a:
-                    d = "(0.1 * $u + %g)" % (0.5 * abs(ra - ramp[idx[a - 1]]))
-                    lo0, hi0 = "%s - %s" % (name(idx[a - 1], j), d), "%s + %s" % (name(idx[a - 1], j), d)
-                elif b_:
-                    d = "(0.1 * $u + %g)" % (0.5 * abs(rc - ramp[idx[b_ - 1]]))
-                    lo0, hi0 = "%s - %s" % (name(i, idx[b_ - 1]), d), "%s + %s" % (name(i, idx[b_ - 1]), d)
-                else:
-                    lo0, hi0 = ("-0.3 * $u", "0.7 * $u + 0.5 * %g" % ra) if kind == "recovery" \
-                        else ("-0.5 * $u - 0.5 * %g" % ra, "0.5 * $u + 0.5 * %g" % ra)
+                lo0, hi0 = seed_bracket(name, idx, ramp, i, j, a, kind == "recovery")
                 code.append(fill(S["search"], UVAR="uc_%d_%d" % (U, j), NOMVAR="nomr_%d" % j,
                                  LO0=lo0, HI0=hi0, EPS=eps, RUN=run(ra, rc, cl, kind), KEY=kind,
                                  I=i, J=j, RESVAR=res, FTOL=plan.FTOL, ONBAD=onbad(kind, i, j), **base))
