@@ -107,6 +107,23 @@ case $kind in
                    was=$(sed -n 's/^inputs: sha256 //p' reports/corners.md)
                    echo "reports/corners.md inputs: ${was:-none}; today's: $now"
                    [ "$was" = "$now" ] && echo "corner table up to date" || { echo "stale: run make corners"; exit 1; } ;;
+  mc_stamps)       # each X1 flop's rows of reports/mc.md (make mc) were made from today's inputs
+                   cells=$(cd cells && ls -d yafl__tspc17*_1 2>/dev/null | sort)
+                   python3 checks/mc_report.py stamps reports/mc.md reports/corners.md $cells ;;
+  fault_mc_stamps) # a copy of the first TSPC17 X1 netlist with one resistor 1 % larger:
+                   # its stamp must no longer be the committed one
+                   cell=$(cd cells && ls -d yafl__tspc17*_1 | sort | head -1)
+                   net=$B/ext/$cell/$cell.pex.spice
+                   python3 checks/mc_report.py stamps reports/mc.md reports/corners.md $cell >/dev/null \
+                       || { echo "the clean rows of $cell are stale themselves (make mc)"; exit 2; }
+                   mkdir -p "$out/tree/build/ext/$cell"
+                   awk '!d && toupper(substr($1,1,1))=="R" && $4+0 > 0 { $4 = $4 * 1.01; d=1 } { print }' "$net" \
+                       >"$out/tree/build/ext/$cell/$cell.pex.spice"
+                   cmp -s "$net" "$out/tree/build/ext/$cell/$cell.pex.spice" && { echo "could not plant"; exit 2; }
+                   for f in checks/corner_deck.py checks/corner_report.py checks/mc_report.py char/stamp.py \
+                            char/ngspice_options.spice char/slimlib.py tests/cases/pattern40.txt; do
+                       mkdir -p "$out/tree/$(dirname $f)"; cp $f "$out/tree/$f"; done
+                   expect1 python3 "$out/tree/checks/mc_report.py" stamps reports/mc.md reports/corners.md $cell ;;
   fault_corners_leak|fault_mc_leak)
                    # a 10 Mohm leak from SP to ground (50 nA at 0.5 V, an on lvt nfet at tt;
                    # 1 Gohm changed nothing: the keepers hold SP against 0.5 nA) in a copy of the

@@ -25,5 +25,9 @@ $(B)/mc/$(1)/$(2)_$(3).res: $(B)/ext/$(1)/$(1).pex.spice $(MC_SRC) $(B)/corners/
 	echo "[mc] $(1) $(2) seed $(3): $$$$(awk '$$$$1=="M" && $$$$3+$$$$4>0' $$@ | wc -l) of $(MC_CHUNK) failed, $$$$(( $$$$(date +%s) - t0 )) s"
 endef
 $(foreach c,$(MC_CELLS),$(foreach k,tt ss,$(foreach s,$(MC_SEEDS),$(eval $(call MC_RUN,$(c),$(k),$(s))))))
-reports/mc.md: $(foreach c,$(MC_CELLS),$(foreach k,tt ss,$(foreach s,$(MC_SEEDS),$(B)/mc/$(c)/$(k)_$(s).res))) checks/mc_report.py
-	@python3 checks/mc_report.py report $(B)/mc $(MC_CELLS) > $(B)/mc/mc.md && cp $(B)/mc/mc.md $@ && echo "[report] $@"
+# reuse by content: only the cells whose committed rows are not of today's inputs are
+# run (checks/mc_report.py stale); the report keeps the others' rows
+MC_RUN_CELLS := $(shell MC_SEEDS=$(words $(MC_SEEDS)) python3 checks/mc_report.py stale reports/mc.md reports/corners.md $(MC_CELLS) 2>/dev/null || echo $(MC_CELLS))
+reports/mc.md: $(foreach c,$(MC_RUN_CELLS),$(foreach k,tt ss,$(foreach s,$(MC_SEEDS),$(B)/mc/$(c)/$(k)_$(s).res))) checks/mc_report.py reports/corners.md
+	@mkdir -p $(B)/mc; MC_SEEDS=$(words $(MC_SEEDS)) python3 checks/mc_report.py report $(B)/mc reports/mc.md reports/corners.md $(MC_CELLS) > $(B)/mc/mc.md \
+	  && cp $(B)/mc/mc.md $@ && echo "[report] $@ (run: $(or $(MC_RUN_CELLS),none))"

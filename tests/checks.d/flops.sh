@@ -97,3 +97,7 @@ unset share turn i picked
 c corners_report "bash checks/check.sh corners_report"
 c fault_corners_leak "bash checks/check.sh fault_corners_leak"
 c fault_mc_leak "bash checks/check.sh fault_mc_leak"
+# the Monte Carlo rows of each cell carry the stamp of their inputs (make mc re-runs only
+# a cell whose inputs changed): mc_stamps fails on a stale one; its fault, a netlist copy
+c mc_stamps "bash checks/check.sh mc_stamps"
+c fault_mc_stamps "bash checks/check.sh fault_mc_stamps"
