@@ -40,7 +40,7 @@ Liberty file and view against today's inputs by their stamps (`char_stamps`) and
 re-characterises a rotating 1/24 of the cell:corner pairs, compared byte for byte
 (`char_rotate`). The same rule holds for the other long runs, which are one `make` target
 each and not part of the build: the flop corner table (`make corners`, about 3 CPU hours),
-the Monte Carlo (`make mc`, about 6 CPU hours), the minimum-supply sweep (`make vmin`, about
+the Monte Carlo (`make mc`, about 3 CPU hours per X1 flop whose inputs changed), the minimum-supply sweep (`make vmin`, about
 2 CPU hours) and the gate-twin comparison (`make twins`, about 30 CPU minutes): CI checks
 each report's input stamp and re-runs a rotating part of it.
 CI wall time on a clean clone with two cores: see "CI time" at the end of this file.
@@ -732,7 +732,11 @@ For the flops across corners and mismatch (issue 10, `tests/checks.d/flops.sh`):
 - `make mc` runs 1000 mismatch samples (the kit's `tt_mm` / `ss_mm` sections) of each X1
   TSPC17 flop at tt and ss 25 °C at the clock the flop states there (its table entry, capped
   at the target), and writes `reports/mc.md` with the yield and its 95 % Clopper-Pearson
-  interval; CI runs 10 samples of the same bench (`mc_tt_*`, `mc_ss_*`).
+  interval; CI runs 10 samples of the same bench (`mc_tt_*`, `mc_ss_*`). Each cell's rows
+  carry the stamp of their inputs (netlist, deck writer, options, pattern, model cut, the
+  clocks it states): `make mc` re-runs only a cell whose stamp changed (about 3 CPU hours
+  per cell) and keeps the rows of the others; `mc_stamps` fails on a stale one
+  (`fault_mc_stamps`: a netlist copy with one resistor 1 % larger).
 - Every ngspice deck includes `char/ngspice_options.spice` (gmin 1e-15 and the tolerances,
   with their reasons; `guard_gmin`), and loads the kit's model library cut to our devices
   at build time (`models_equal` proves it equal, bit for bit, to the full library).
