@@ -16,8 +16,10 @@ c char_specify       "bash char/check.sh specify"
 c char_pdf           "bash char/check.sh pdf"
 c char_mpw           "bash char/check.sh mpw"
 c char_hl            "bash char/check.sh hl"
-c char_async         "bash char/check.sh async"
-for f in sta resim stamps rotate specify pdf mpw hl async; do
+# the reset/set flops' arcs: only while such a flop is a kit cell (they wait in wip/)
+char_async=; case " $* " in *" yafl__dfrtp_"*|*" yafl__dfstp_"*) char_async=async ;; esac
+[ -n "$char_async" ] && c char_async "bash char/check.sh async"
+for f in sta resim stamps rotate specify pdf mpw hl $char_async; do
     c "fault_char_$f" "bash char/check.sh fault $f"
 done
-unset corner f
+unset corner f char_async

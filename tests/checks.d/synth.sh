@@ -4,5 +4,8 @@
 c synth_aon       "make -s synth-aon && bash checks/synth_check.sh build/synth/yafl_aon_ctrl.v"
 c fault_synth_aon "bash checks/synth_fault.sh"
 # registers with an asynchronous reset and set map onto yafl__dfrtp_* and yafl__dfstp_*
-# (nothing unmapped, and both masters used: the async flops are picked, not emulated)
-c synth_async     "make -s synth-async && bash checks/synth_check.sh build/synth/synth_async.v && grep -q '^ *yafl__dfrtp_[0-9]* ' build/synth/synth_async.v && grep -q '^ *yafl__dfstp_[0-9]* ' build/synth/synth_async.v"
+# (nothing unmapped, and both masters used: the async flops are picked, not emulated);
+# while those cells wait in wip/ (no Liberty yet) there is nothing to map them onto
+case " $* " in *" yafl__dfrtp_"*" yafl__dfstp_"*)
+c synth_async     "make -s synth-async && bash checks/synth_check.sh build/synth/synth_async.v && grep -q '^ *yafl__dfrtp_[0-9]* ' build/synth/synth_async.v && grep -q '^ *yafl__dfstp_[0-9]* ' build/synth/synth_async.v" ;;
+esac

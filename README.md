@@ -365,10 +365,6 @@ the `lef_*` check fails if the committed copy is stale.
 | `yafl__tspc17v1_4` | TSPC17-V1 D flop, X4 | 29 | 36.28 | 4/17 | 138.9/225.4 ns (450.2/633.2 ns), 8 fF |
 | `yafl__tgl24_1` | TGL24 transmission-gate master-slave flop (baseline), X1 | 24 | 30.03 | 12/24 | see `reports/char_compare.md` |
 | `yafl__tgl24_2` | TGL24, X2 | 25 | 31.28 | 12/24 | see `reports/char_compare.md` |
-| `yafl__dfrtp_1` | D flop, asynchronous active-low reset (RESET_B), static C2MOS master-slave, X1 | 29 | 36.28 | 11/30 | datasheet (`make char`) |
-| `yafl__dfrtp_2` | the same, X2 | 30 | 37.54 | 11/32 | datasheet (`make char`) |
-| `yafl__dfstp_1` | D flop, asynchronous active-low set (SET_B), X1 | 33 | 41.29 | 11/32 | datasheet (`make char`) |
-| `yafl__dfstp_2` | the same, X2 | 34 | 42.54 | 11/34 | datasheet (`make char`) |
 
 The flops are drawn by one generator, `gen/tspc17.tcl`, from shared blocks: the master
 (V1 or V2), and the slave with its output stage, which scales with drive. The pattern clock

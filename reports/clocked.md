@@ -5,10 +5,6 @@ The kit's dfxtp_1 is read in place from the kit's spice, for comparison.
 
 | cell | clocked | total | clocked / total | clocked devices |
 |---|---|---|---|---|
-| yafl__dfrtp_1 | 11 | 30 | 0.37 | C1 C2 M10 M2a M2b M3 M9 S10 S11 S2 S3 |
-| yafl__dfrtp_2 | 11 | 32 | 0.34 | C1 C2 M10 M2a M2b M3 M9 S10 S11 S2 S3 |
-| yafl__dfstp_1 | 11 | 32 | 0.34 | C1 C2 M10 M11 M2a M2b M3 S10 S11 S2 S3 |
-| yafl__dfstp_2 | 11 | 34 | 0.32 | C1 C2 M10 M11 M2a M2b M3 S10 S11 S2 S3 |
 | yafl__tgl24_1 | 12 | 24 | 0.50 | MC1 MC2 MC3 MC4 MM1 MM2 MM6 MM7 MS1 MS2 MS6 MS7 |
 | yafl__tgl24_2 | 12 | 24 | 0.50 | MC1 MC2 MC3 MC4 MM1 MM2 MM6 MM7 MS1 MS2 MS6 MS7 |
 | yafl__tspc17v1_1 | 4 | 17 | 0.24 | M10 M13 M2 M7 |
