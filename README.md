@@ -593,7 +593,7 @@ re-runs nothing). CI does not re-run the whole characterisation:
   `clear`/`preset` arc on Q (sense and tables as the kit's dfrtp/dfstp), `recovery_rising`
   and `removal_rising` against CLK, a positive `min_pulse_width` low on the control, its
   internal power and leakage states naming it (planted fault: the clear arc turned
-  combinational).
+  combinational; it runs while a reset/set flop is a kit cell: they wait in `wip/`).
 
 All 54 cells are characterised at all six corners. What that took (char/README.md): the
 constraint brackets of edge rows were off (an offset outside its parentheses), a TSPC17
@@ -641,8 +641,9 @@ kit cell or anything left unmapped (a flop kind our library lacks stays a Yosys 
 cell and fails it). `make synth-aon` maps `block/rtl/yafl_aon_ctrl.v`, the always-on
 controller (24-bit wake-up timer, programmable compare, a four-state FSM, synchronous
 active-low reset); CI checks it (`synth_aon`, and `fault_synth_aon`: a kit cell put in).
-Registers with an asynchronous active-low reset or set map onto `yafl__dfrtp_*` /
-`yafl__dfstp_*` (their Liberty `ff` has `clear : "!RESET_B"` / `preset : "!SET_B"`); CI maps
+Registers with an asynchronous active-low reset or set will map onto `yafl__dfrtp_*` /
+`yafl__dfstp_*` (their Liberty `ff` has `clear : "!RESET_B"` / `preset : "!SET_B"`) once
+those cells leave `wip/` (they wait for their characterisation); then CI maps
 `tests/cases/synth_async.v` (`make synth-async`, check `synth_async`: both masters used).
 `YAFL_DONT_USE` names more cells to leave out. In an ORFS design, `flow/yafl.mk` runs this
 for you (`YAFL_ISLAND_RTL`); `examples/aon_ctrl` routes the controller that way.
@@ -757,9 +758,10 @@ Added for issues 11-14 (each with its planted fault):
 - minimum supply: `vmin_report` and `vmin_point` (one flop-corner pair per commit at its
   stated minimum and 10 mV below);
 - island synthesis: `synth_aon` (the controller maps onto yafl cells only), `synth_async`
-  (asynchronous reset/set registers map onto `yafl__dfrtp`/`yafl__dfstp`);
-- reset/set flops: `dfr_corners_<cell>` (one cell per commit, rotating: `checks/dfr_corners.sh`,
-  15 corners of pattern, static hold and the reset/set bench; about 17 min on two cores);
+  (asynchronous reset/set registers map onto `yafl__dfrtp`/`yafl__dfstp`; while they are kit cells);
+- reset/set flops (while they are kit cells): `dfr_corner_<model>_<temp>_<cell>`, one (cell,
+  corner) pair in 12 per commit, rotating (`checks/dfr_corners.sh`: pattern, static hold and
+  the reset/set bench), and `fault_dfr_reset` (RESET_B tied inactive inside dfrtp_1);
 - routed blocks: `block_<design>_base_sta_corners` (OpenSTA at every corner, hold must hold,
   a corner our Liberty cannot time is BLOCKED and fails);
 - the integration path: `example_*` (DRC both decks, LVS, supply domains, GLS, Liberty limits,
