@@ -101,12 +101,24 @@ case $kind in
                    OMP_NUM_THREADS=1 ngspice -b "$out/deck.sp" >"$out/ngspice.log" 2>&1
                    grep -q '^E done' "$out/results" || { tail -5 "$out/ngspice.log"; exit 2; }
                    python3 checks/corner_report.py regen "$out/results" $m $t $cell reports/corners.md ;;
-  corners_report)  # the committed table (make corners) was made from today's inputs
+  corners_report)  # every row of the committed table (make corners) was made from today's inputs
                    cells=$(cd cells && ls -d yafl__tspc* yafl__tgl* 2>/dev/null | sort)
-                   now=$(python3 checks/corner_report.py stamp $cells $CORNER_REF) || exit 2
-                   was=$(sed -n 's/^inputs: sha256 //p' reports/corners.md)
-                   echo "reports/corners.md inputs: ${was:-none}; today's: $now"
-                   [ "$was" = "$now" ] && echo "corner table up to date" || { echo "stale: run make corners"; exit 1; } ;;
+                   python3 checks/corner_report.py stamps reports/corners.md $cells $CORNER_REF ;;
+  fault_corners_report)
+                   # a copy of the first TSPC17 netlist with one resistor 1 % larger: its
+                   # row's stamp must no longer be the committed one
+                   cell=$(cd cells && ls -d yafl__tspc17* | sort | head -1)
+                   net=$B/ext/$cell/$cell.pex.spice
+                   python3 checks/corner_report.py stamps reports/corners.md $cell >/dev/null \
+                       || { echo "the clean row of $cell is stale itself (make corners)"; exit 2; }
+                   mkdir -p "$out/tree/build/ext/$cell"
+                   awk '!d && toupper(substr($1,1,1))=="R" && $4+0 > 0 { $4 = $4 * 1.01; d=1 } { print }' "$net" \
+                       >"$out/tree/build/ext/$cell/$cell.pex.spice"
+                   cmp -s "$net" "$out/tree/build/ext/$cell/$cell.pex.spice" && { echo "could not plant"; exit 2; }
+                   for f in checks/corner_deck.py checks/corner_report.py char/ngspice_options.spice \
+                            char/slimlib.py tests/cases/pattern40.txt; do
+                       mkdir -p "$out/tree/$(dirname $f)"; cp $f "$out/tree/$f"; done
+                   expect1 python3 "$out/tree/checks/corner_report.py" stamps reports/corners.md $cell ;;
   mc_stamps)       # each X1 flop's rows of reports/mc.md (make mc) were made from today's inputs
                    cells=$(cd cells && ls -d yafl__tspc17*_1 2>/dev/null | sort)
                    python3 checks/mc_report.py stamps reports/mc.md reports/corners.md $cells ;;

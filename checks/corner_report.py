@@ -12,8 +12,12 @@
                                           one corner re-run up to its target (CI): exit 0
                                           if it gives what TABLE (reports/corners.md) says
                                           for CELL there, below the target or not
-  corner_report.py report RESDIR CELL...  the Markdown table on stdout, stamped with
-                                          the hash of its inputs
+  corner_report.py report RESDIR [TABLE] CELL...  the Markdown table on stdout, each
+                                          row stamped with the hash of its inputs; a
+                                          cell without results in RESDIR keeps its row
+                                          of TABLE when that row's stamp is today's
+  corner_report.py stale TABLE CELL...    the cells whose row is not of today's inputs
+  corner_report.py stamps TABLE CELL...   exit 1 if there is one (CI: corners_report)
   corner_report.py stamp CELL...          that hash (netlists, deck writer, options,
                                           pattern), for the check that the committed
                                           table is not stale
@@ -119,7 +123,10 @@ REF = "sky130_fd_sc_hd__dfxtp_1"
 
 
 def stamp(cells):
-    """sha256 over every input of the table, by content (paths relative to the repo)."""
+    """sha256 over every input of the rows of CELLS, by content (paths relative to the
+    repo): the deck writer, options, model cut, pattern and each cell's netlist.  One
+    cell's row carries stamp([cell]); `make corners` re-runs only a cell whose stamp
+    changed and keeps the others' rows."""
     import hashlib
     files = ["checks/corner_deck.py", "char/ngspice_options.spice", "char/slimlib.py",
              "tests/cases/pattern40.txt"]
@@ -134,7 +141,43 @@ def stamp(cells):
     return h.hexdigest()
 
 
+def committed_stamp(table, cell):
+    """the stamp TABLE gives CELL's row, or None"""
+    if os.path.isfile(table):
+        for line in open(table):
+            w = line.split()
+            if len(w) == 4 and w[0] == "-" and w[1] == cell and w[2] == "sha256":
+                return w[3]
+    return None
+
+
+def committed_row(table, cell):
+    for line in open(table):
+        if line.startswith("| %s |" % cell):
+            return line.rstrip("\n")
+    raise ValueError("%s has no row for %s" % (table, cell))
+
+
+def fresh(resdir, cell):
+    """True when RESDIR holds a result of CELL at every corner (a make corners run)."""
+    return all(os.path.isfile(os.path.join(resdir, cell, "%s_%s.res" % (m, t))) for m, t in CORNERS)
+
+
 def main(a):
+    if len(a) >= 3 and a[0] in ("stale", "stamps"):
+        # stale TABLE CELL...: the cells whose row is not of today's inputs (make corners
+        # runs them); stamps TABLE CELL...: exit 1 if there is one (CI: corners_report)
+        try:
+            old = [c for c in a[2:] if committed_stamp(a[1], c) != stamp([c])]
+        except ValueError as e:
+            print("corner_report: %s" % e, file=sys.stderr)
+            return 2
+        if a[0] == "stale":
+            print(" ".join(old))
+            return 0
+        for c in a[2:]:
+            print("corners: %s row %s" % (c, "STALE (run make corners)" if c in old else "of today's inputs"))
+        return 1 if old else 0
     if len(a) >= 1 and a[0] == "stamp":
         try:
             print(stamp(a[1:]))
@@ -198,6 +241,9 @@ def main(a):
     if len(a) < 3 or a[0] not in ("check", "report"):
         sys.exit(__doc__)
     mode, resdir, cells = a[0], a[1], a[2:]
+    table = None
+    if mode == "report" and cells and cells[0].endswith(".md"):
+        table, cells = cells[0], cells[1:]
     try:
         if mode == "check":
             ok, rows = verdict(resdir, cells[0])
@@ -217,14 +263,23 @@ def main(a):
                "with D toggling every 100 us). Targets: tt 25 C >= 2M, ss 25 C >= 500k,",
                "ss -40 C >= 20k, every other corner >= 10k; **bold** = below its target.",
                "CI re-runs corners up to their target (corner_* checks: the re-run must give",
-               "this table's entry) and checks that this table's inputs are unchanged",
-               "(corners_report).", "",
-               "inputs: sha256 %s" % stamp(cells), ""]
+               "this table's entry) and checks that each row's inputs are unchanged",
+               "(corners_report, by the stamps below the table).", ""]
         head = ["cell"] + ["%s %s" % (m, t.replace("n", "-").lstrip("0") or "0") for m, t in CORNERS] + \
                ["corners passed"]
         out.append("| " + " | ".join(head) + " |")
         out.append("|" + "---|" * len(head))
+        stamps = []
         for c in cells:
+            st = stamp([c])
+            stamps.append("- %s sha256 %s" % (c, st))
+            if not fresh(resdir, c):
+                # reuse by content: the committed row, when it was made from today's inputs
+                if table is None or committed_stamp(table, c) != st:
+                    raise ValueError("%s: no results at every corner in %s and no row of today's "
+                                     "inputs in %s (run make corners)" % (c, resdir, table))
+                out.append(committed_row(table, c))
+                continue
             ok, rows = verdict(resdir, c)
             cols = []
             for m, t, best, sok, sfails, good in rows:
@@ -232,6 +287,9 @@ def main(a):
                 cols.append(s if good else "**%s**" % s)
             cols.append("%d/%d" % (sum(r[5] for r in rows), len(rows)))
             out.append("| " + " | ".join([c] + cols) + " |")
+        out += ["", "Input stamp of each row (the deck writer, options, model cut, pattern and the",
+                "cell's R+C netlist; `make corners` re-runs a cell whose stamp changed and keeps",
+                "the other rows):", ""] + stamps
         print("\n".join(out))
         return 0
     except ValueError as e:

@@ -2,7 +2,8 @@
 # tt ss ff sf fs x -40 25 125 C, 0.5 V, one ngspice session per cell and corner
 # (checks/corner_deck.py: 10 kHz, a binary search over the clock ladder, then the
 # static-hold test).  The kit's dfxtp_1 (extracted in place, mk/char.mk) runs beside.
-#   make corners     every flop at every corner; reports/corners.md
+#   make corners     every flop whose inputs changed, at every corner; reports/corners.md
+#                    (the other rows are kept: each row carries the stamp of its inputs)
 # The corners_<cell> checks read the results (tests/checks.d/flops.sh).
 CORNER_MODELS := tt ss ff sf fs
 CORNER_TEMPS  := n40 025 125
@@ -29,6 +30,11 @@ $(B)/corners/$(1)/$(2)_$(3).res: $(call corner_net,$(1)) $(CORNER_SRC)
 endef
 $(foreach c,$(CORNER_FLOPS) $(CORNER_REF),$(foreach m,$(CORNER_MODELS),$(foreach t,$(CORNER_TEMPS),$(eval $(call CORNER_RUN,$(c),$(m),$(t))))))
 
-reports/corners.md: $(CORNER_ALL) checks/corner_report.py
-	@python3 checks/corner_report.py report $(B)/corners $(CORNER_FLOPS) $(CORNER_REF) > $(B)/corners/corners.md \
+# reuse by content: only the cells whose committed row is not of today's inputs run
+# (checks/corner_report.py stale); the report keeps the other rows
+CORNER_RUN_CELLS := $(shell python3 checks/corner_report.py stale reports/corners.md $(CORNER_FLOPS) $(CORNER_REF) 2>/dev/null \
+                      || echo $(CORNER_FLOPS) $(CORNER_REF))
+CORNER_NEED := $(foreach c,$(CORNER_RUN_CELLS),$(foreach m,$(CORNER_MODELS),$(foreach t,$(CORNER_TEMPS),$(B)/corners/$(c)/$(m)_$(t).res)))
+reports/corners.md: $(CORNER_NEED) checks/corner_report.py
+	@mkdir -p $(B)/corners; python3 checks/corner_report.py report $(B)/corners reports/corners.md $(CORNER_FLOPS) $(CORNER_REF) > $(B)/corners/corners.md \
 	  && { cmp -s $(B)/corners/corners.md $@ || { cp $(B)/corners/corners.md $@; echo "[report] $@ updated"; }; }

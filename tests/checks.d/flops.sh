@@ -95,6 +95,7 @@ esac
 unset dshare dturn
 unset share turn i picked
 c corners_report "bash checks/check.sh corners_report"
+c fault_corners_report "bash checks/check.sh fault_corners_report"
 c fault_corners_leak "bash checks/check.sh fault_corners_leak"
 c fault_mc_leak "bash checks/check.sh fault_mc_leak"
 # the Monte Carlo rows of each cell carry the stamp of their inputs (make mc re-runs only

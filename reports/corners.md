@@ -25,3 +25,14 @@ inputs: sha256 d0e0cd8533f485e4b7024b31b8bc51cfc3c8d57be235acbc1623a552d094a040
 | yafl__tspc17v2_2 | 50k | 2M | 10M | 20k | 500k | 10M | 100k | 5M | 10M | **none*** | 200k | 10M | 10k | 200k | 1M | 14/15 |
 | yafl__tspc17v2_4 | 50k | 2M | 10M | 20k | 500k | 5M | 100k | 5M | 10M | **none*** | 200k | 10M | 10k | 200k | 1M | 14/15 |
 | sky130_fd_sc_hd__dfxtp_1 | **none*** | **100k** | 5M | **none*** | **10k** | 1M | 10k | 500k | 10M | **none*** | **none*** | 500k | **none*** | 20k | 1M | 8/15 |
+
+Input stamp of each row (the deck writer, options, model cut, pattern and the
+cell's R+C netlist; `make corners` re-runs a cell whose stamp changed and keeps
+the other rows):
+
+- yafl__tgl24_1 sha256 f541361f23919a45aba934461cdffdd53ae7a572ed1acdb733628e67cabb55e5
+- yafl__tgl24_2 sha256 61a1d8addd02deba490dc0011dea99b70360fe33de3ea4cafc57b5a3080d2f40
+- yafl__tspc17v1_1 sha256 79079dfb47dc8c230896e5109f01a6af8010e7bb5fec834103f9a918fb86a11c
+- yafl__tspc17v1_2 sha256 527d454ded8769e7fd5399314f8cb1154cd1a48879273a382ce185a373befb93
+- yafl__tspc17v1_4 sha256 0914001e314d2828454b91bd89a7bcbc981f36a03d9c722f512e51a927062fcc
+- sky130_fd_sc_hd__dfxtp_1 sha256 0c14892407435ceb8f55b92073e0fc3c76b4ba9ef3541b8fbe60d2da20576ed2
