@@ -346,6 +346,7 @@ checks for CI.
 | `flow/` | the integration path for your own ORFS design: `flow/yafl.mk` and its hooks, `flow/signoff.sh` (section "Use YAFL in your design") |
 | `examples/` | three designs taken through `flow/` by CI: `aon_counter`, `wake`, `aon_ctrl` |
 | `synth/` | island synthesis onto yafl cells only (`synth/island.tcl`) |
+| `wip/` | cells drawn and checked that wait for their characterisation and tables (`wip/README.md`: TSPC18, the reset/set flops) |
 | `docs/` | reconstruction notes (`docs/tspc18_tspc24.md`) |
 | `tests/` | the runner (`run.sh`), the list of checks (`checks.sh`), the test command (`test.sh`); `tests/cases/` holds our own patterns and benches |
 

@@ -13,6 +13,4 @@ The kit's dfxtp_1 is read in place from the kit's spice, for comparison.
 | yafl__tspc17v2_1 | 5 | 17 | 0.29 | M10 M13 M2 M7 M9 |
 | yafl__tspc17v2_2 | 5 | 17 | 0.29 | M10 M13 M2 M7 M9 |
 | yafl__tspc17v2_4 | 5 | 17 | 0.29 | M10 M13 M2 M7 M9 |
-| yafl__tspc18_1 | 4 | 18 | 0.22 | M1 M10 M2 M8 |
-| yafl__tspc18_2 | 4 | 18 | 0.22 | M1 M10 M2 M8 |
 | sky130_fd_sc_hd__dfxtp_1 | 12 | 24 | 0.50 | 0 12 13 15 16 17 18 19 2 20 3 4 |

@@ -16,3 +16,11 @@ RESET_B->Q 150, recovery -123, removal 331, RESET_B pulse 170; dfstp_1 356/303, 
 136; dfrtp_1 at ss -40 C: removal 93 us, longer than the 50 us period of its 20 kHz target.
 They move to `cells/` (`git mv wip/yafl__df* cells/`) with a characterisation at six corners
 (about 3 CPU hours for the four) and their minimum-supply runs (`make vmin`).
+
+`yafl__tspc18_{1,2}` (issue 12): TSPC18 (Cai et al., JSSC 2019) reconstructed from public
+sources (`docs/tspc18_tspc24.md`), laid out by `gen/tspc18.tcl` (27 and 29 sites). DRC clean
+in both decks (between taps and in the array), LVS match, router pin access, the extracted
+pattern test at tt and ss, and on the R+C extraction every one of the 15 corners passes its
+target with the static-hold test (`checks/corner_deck.py --verdict`). They move to `cells/`
+with their rows of `reports/corners.md` (`make corners` now runs only the rows whose inputs
+changed: about 1 CPU hour for the two), their characterisation and the minimum-supply runs.
