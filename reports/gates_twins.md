@@ -8,25 +8,25 @@ session: v_in (ramp 1 ns + H/10^4) -> driver (the same cell) -> DUT -> 4 copies 
 the Verilog truth table. tpd 50 %-50 % from the DUT input to its output, rise / fall of the
 output. Each phase lasts H, grown 4x from the corner's start until the DUT input and output
 reach full levels (< 10 % / > 90 %); none within H = 1 s: "does not work".
-Leakage: the DUT's own VPWR+VPB current in a DC operating point, mean over every input
+Leakage: the DUT's own VPWR+VPB current in every input state held 10 windows (last fifth), mean over every input
 state (all inputs, the first through the driver); gmin 1e-15 S (char/ngspice_options.spice)
 puts a floor of about 0.5 fA per junction at 0.5 V under the smallest numbers: at ss -40 C
 both sides are at that floor (a few fA), which is no comparison.
 Sites: LEF SIZE width / 0.46. Targets: at tt 25 C each tpd of the twin >= 10x ours;
 ours works at ss -40 C (transient and every DC state at full level); sites <= 1.25x the twin's.
 
-inputs: sha256 22666b58334282340f23772519176211f13a0ec90860c43dc0604604c560dcd7
+inputs: sha256 f7b71287261ea15d6c637fe6b356acf87ae9ba4f37eae062ed3b9f6430974124
 
-34 gates compared; speed target met by 33, ss -40 C by 32, area by 23; all three by 22.
+34 gates compared; speed target met by 33, ss -40 C by 34, area by 23; all three by 23.
 kit/ours tpd at tt 25 C: lowest 9.99 (yafl__buf_4 rise), median 15.6, highest 31.3 (yafl__nor3_1 rise).
-Leakage at tt 25 C, ours/kit: 221 to 1.18e+03x (median 304): our standard-Vt pfets and lvt nfets against the kit's hvt pfets and standard-Vt nfets.
+Leakage at tt 25 C, ours/kit: 26.8 to 1.23e+03x (median 282): our standard-Vt pfets and lvt nfets against the kit's hvt pfets and standard-Vt nfets.
 
 ## Targets
 
 | cell | kit twin | sites ours/kit | area <= 1.25x | tpd tt ours (rise / fall) | tpd tt kit | kit/ours tt (rise / fall) | >= 10x | tpd ss -40 C ours | works at ss -40 C |
 |---|---|---|---|---|---|---|---|---|---|
 | yafl__a21oi_1 | sky130_fd_sc_hd__a21oi_1 | 5/4 | pass | 221 ns / 205.2 ns | 5.339 us / 2.371 us | 24.2 / 11.6 | pass | 23.76 us / 21.46 us | pass |
-| yafl__a22oi_1 | sky130_fd_sc_hd__a22oi_1 | 7/6 | pass | 234.5 ns / 225.6 ns | 5.334 us / 2.722 us | 22.7 / 12.1 | pass | 25.42 us / 23.06 us | **fail** |
+| yafl__a22oi_1 | sky130_fd_sc_hd__a22oi_1 | 7/6 | pass | 234.5 ns / 225.6 ns | 5.334 us / 2.722 us | 22.7 / 12.1 | pass | 25.42 us / 23.06 us | pass |
 | yafl__and2_1 | sky130_fd_sc_hd__and2_1 | 6/5 | pass | 215.3 ns / 146 ns | 2.748 us / 1.83 us | 12.8 / 12.5 | pass | 23.16 us / 14.76 us | pass |
 | yafl__buf_1 | sky130_fd_sc_hd__buf_1 | 5/3 | **fail** | 129.2 ns / 125.2 ns | 1.911 us / 1.327 us | 14.8 / 10.6 | pass | 13.39 us / 12.6 us | pass |
 | yafl__buf_2 | sky130_fd_sc_hd__buf_2 | 6/4 | **fail** | 110 ns / 120.2 ns | 1.641 us / 1.491 us | 14.9 / 12.4 | pass | 11.11 us / 12.46 us | pass |
@@ -55,10 +55,10 @@ Leakage at tt 25 C, ours/kit: 221 to 1.18e+03x (median 304): our standard-Vt pfe
 | yafl__nor2_4 | sky130_fd_sc_hd__nor2_4 | 10/9 | pass | 193.2 ns / 126.9 ns | 4.055 us / 1.72 us | 21 / 13.6 | pass | 20.38 us / 12.46 us | pass |
 | yafl__nor3_1 | sky130_fd_sc_hd__nor3_1 | 5/4 | pass | 283.9 ns / 185.4 ns | 8.89 us / 3.673 us | 31.3 / 19.8 | pass | 30.12 us / 19.18 us | pass |
 | yafl__o21ai_1 | sky130_fd_sc_hd__o21ai_1 | 5/4 | pass | 189.1 ns / 213.4 ns | 4.932 us / 2.563 us | 26.1 / 12 | pass | 20.41 us / 22.41 us | pass |
-| yafl__o22ai_1 | sky130_fd_sc_hd__o22ai_1 | 7/5 | **fail** | 212.4 ns / 275.8 ns | 5.418 us / 2.918 us | 25.5 / 10.6 | pass | 9.041 us / 27.91 us | **fail** |
+| yafl__o22ai_1 | sky130_fd_sc_hd__o22ai_1 | 7/5 | **fail** | 212.4 ns / 275.8 ns | 5.418 us / 2.918 us | 25.5 / 10.6 | pass | 9.041 us / 27.91 us | pass |
 | yafl__or2_1 | sky130_fd_sc_hd__or2_1 | 6/5 | pass | 146.6 ns / 224.2 ns | 2.287 us / 3.417 us | 15.6 / 15.2 | pass | 14.91 us / 23.29 us | pass |
 | yafl__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 8/7 | pass | 329.2 ns / 338.7 ns | 7.846 us / 3.681 us | 23.8 / 10.9 | pass | 34.84 us / 35.09 us | pass |
-| yafl__xor2_1 | sky130_fd_sc_hd__xor2_1 | 8/7 | pass | 376.2 ns / 295.3 ns | 9.181 us / 4.109 us | 24.4 / 13.9 | pass | 39.72 us / 30.26 us | pass |
+| yafl__xor2_1 | sky130_fd_sc_hd__xor2_1 | 8/7 | pass | 392.3 ns / 303.7 ns | 9.181 us / 4.109 us | 23.4 / 13.5 | pass | 41.52 us / 31.12 us | pass |
 
 ## Delays
 
@@ -99,7 +99,7 @@ tpd rise / fall, ours; kit.
 | yafl__o22ai_1 | 212.4 ns / 275.8 ns; 5.418 us / 2.918 us | 715.2 ns / 1.338 us; 33.39 us / 14.45 us | 9.041 us / 27.91 us; 17.2 ms / 4.501 ms |
 | yafl__or2_1 | 146.6 ns / 224.2 ns; 2.287 us / 3.417 us | 603.8 ns / 795.1 ns; 16.09 us / 43.55 us | 14.91 us / 23.29 us; 5.942 ms / 10.07 ms |
 | yafl__xnor2_1 | 329.2 ns / 338.7 ns; 7.846 us / 3.681 us | 1.074 us / 1.768 us; 47.98 us / 17.63 us | 34.84 us / 35.09 us; 24.76 ms / 5.427 ms |
-| yafl__xor2_1 | 376.2 ns / 295.3 ns; 9.181 us / 4.109 us | 1.136 us / 1.16 us; 54.9 us / 23.17 us | 39.72 us / 30.26 us; 26.26 ms / 9.846 ms |
+| yafl__xor2_1 | 392.3 ns / 303.7 ns; 9.181 us / 4.109 us | 1.18 us / 1.202 us; 54.9 us / 23.17 us | 41.52 us / 31.12 us; 26.26 ms / 9.846 ms |
 
 ## Leakage
 
@@ -107,50 +107,50 @@ Mean over input states, ours; kit.
 
 | cell | tt 25 C | ss 25 C | ss -40 C |
 |---|---|---|---|
-| yafl__a21oi_1 | 4.95 pA; 17.9 fA | 717 fA; 6.21 fA | 1.2 fA; 0.823 fA |
-| yafl__a22oi_1 | 5.58 pA; 22.9 fA | 809 fA; 8.61 fA | 38.8 pA; 1.36 fA |
-| yafl__and2_1 | 10.5 pA; 13.5 fA | 1.47 pA; 4.83 fA | 4.86 fA; 1.48 fA |
-| yafl__buf_1 | 8.48 pA; 17.4 fA | 1.18 pA; 4.25 fA | 1.29 fA; 1.02 fA |
-| yafl__buf_2 | 12.7 pA; 28.8 fA | 1.77 pA; 5.71 fA | 4.98 fA; 0.0143 fA |
-| yafl__buf_4 | 21.2 pA; 72.3 fA | 2.95 pA; 22.6 fA | 7.26 fA; 6 fA |
-| yafl__buf_8 | 42.4 pA; 152 fA | 5.9 pA; 51.1 fA | 12.1 fA; 8.43 fA |
-| yafl__clkbuf_1 | 8.48 pA; 17.2 fA | 1.18 pA; 4.74 fA | 1.29 fA; 1.51 fA |
-| yafl__clkbuf_2 | 12.7 pA; 13.4 fA | 1.77 pA; 2.67 fA | 4.98 fA; 1.56 fA |
-| yafl__clkbuf_4 | 25.4 pA; 21.6 fA | 3.54 pA; 4.74 fA | 9.29 fA; 2.42 fA |
-| yafl__clkbuf_8 | 50.9 pA; 43.3 fA | 7.08 pA; 7.82 fA | 14.4 fA; 5.48 fA |
-| yafl__clkinv_1 | 4.24 pA; 5.43 fA | 590 fA; 1.1 fA | 0.75 fA; 0.656 fA |
-| yafl__clkinv_2 | 8.47 pA; 9.92 fA | 1.18 pA; 2.26 fA | 1.4 fA; 1.37 fA |
-| yafl__clkinv_4 | 17 pA; 18.4 fA | 2.36 pA; 4.17 fA | 5.23 fA; 3.84 fA |
-| yafl__clkinv_8 | 33.9 pA; 40.4 fA | 4.72 pA; 10.2 fA | 8.91 fA; 9.57 fA |
-| yafl__inv_1 | 4.24 pA; 14 fA | 590 fA; 4.72 fA | 0.75 fA; 0.524 fA |
-| yafl__inv_2 | 8.47 pA; 27.2 fA | 1.18 pA; 8.74 fA | 1.4 fA; 1.29 fA |
-| yafl__inv_4 | 17 pA; 48.6 fA | 2.36 pA; 13 fA | 5.23 fA; -1.4 fA |
-| yafl__isohi_1 | 6.28 pA; 24.7 fA | 900 fA; 7.74 fA | 1.7 fA; 1.24 fA |
-| yafl__isolo_1 | 14.7 pA; 17.6 fA | 2.06 pA; 5.56 fA | 1.56 fA; 1.48 fA |
-| yafl__mux2_1 | 15.6 pA; 25.9 fA | 2.2 pA; 7.56 fA | 0.827 fA; 1.81 fA |
-| yafl__nand2_1 | 4.19 pA; 14.9 fA | 591 fA; 5.42 fA | 1.09 fA; 1.03 fA |
-| yafl__nand2_2 | 8.45 pA; 29.3 fA | 1.2 pA; 9.8 fA | 2.95 fA; 4.36 fA |
-| yafl__nand2_4 | 16.8 pA; 57.5 fA | 2.39 pA; 20.2 fA | 6.18 fA; 4 fA |
-| yafl__nand3_1 | 3.16 pA; 13.2 fA | 446 fA; 5.26 fA | 1.17 fA; 0.958 fA |
-| yafl__nor2_1 | 4.05 pA; 14.3 fA | 594 fA; 5.02 fA | 1.05 fA; 0.713 fA |
-| yafl__nor2_2 | 8.1 pA; 28.2 fA | 1.19 pA; 9.51 fA | 2.59 fA; 1.43 fA |
-| yafl__nor2_4 | 16.2 pA; 56.1 fA | 2.38 pA; 18.7 fA | 7.84 fA; 2.87 fA |
-| yafl__nor3_1 | 3.27 pA; 11.6 fA | 499 fA; 4.48 fA | 1.19 fA; 0.787 fA |
-| yafl__o21ai_1 | 5.21 pA; 17.5 fA | 740 fA; 5.73 fA | 0.872 fA; 0.661 fA |
-| yafl__o22ai_1 | 6.07 pA; 20.3 fA | 891 fA; 7.4 fA | 3.88 pA; 1.45 fA |
-| yafl__or2_1 | 6.28 pA; 24.7 fA | 900 fA; 7.74 fA | 1.7 fA; 1.24 fA |
-| yafl__xnor2_1 | 12 pA; 29.7 fA | 1.7 pA; 7.49 fA | 6.05 fA; 0.0536 fA |
-| yafl__xor2_1 | 9.04 pA; 40.8 fA | 1.32 pA; 14.3 fA | 2.42 fA; 1.78 fA |
+| yafl__a21oi_1 | 5.26 pA; 46.6 fA | 808 fA; 13.7 fA | 5.18 fA; 0.818 fA |
+| yafl__a22oi_1 | 6.6 pA; 91.2 fA | 1.1 pA; 26.3 fA | 36.1 fA; 1.33 fA |
+| yafl__and2_1 | 10.7 pA; 77.3 fA | 1.53 pA; 8.32 fA | 6.27 fA; 1.16 fA |
+| yafl__buf_1 | 8.48 pA; 17.4 fA | 1.18 pA; 4.19 fA | 1.38 fA; 0.936 fA |
+| yafl__buf_2 | 12.7 pA; 25.4 fA | 1.78 pA; 11.6 fA | 3.3 fA; -1.18 fA |
+| yafl__buf_4 | 21.2 pA; 69.2 fA | 2.95 pA; 16.4 fA | 8.18 fA; 3.99 fA |
+| yafl__buf_8 | 42.4 pA; 150 fA | 5.9 pA; 54.2 fA | 4.77 fA; 11.1 fA |
+| yafl__clkbuf_1 | 8.48 pA; 17.9 fA | 1.18 pA; 3.74 fA | 1.38 fA; 0.433 fA |
+| yafl__clkbuf_2 | 12.7 pA; 13.4 fA | 1.78 pA; 2.52 fA | 3.3 fA; 1.49 fA |
+| yafl__clkbuf_4 | 25.4 pA; 20.7 fA | 3.54 pA; 3.31 fA | 7.74 fA; 2.85 fA |
+| yafl__clkbuf_8 | 50.9 pA; 46.8 fA | 7.08 pA; 4.82 fA | 2.26 fA; 7.86 fA |
+| yafl__clkinv_1 | 4.24 pA; 5.48 fA | 590 fA; 1.14 fA | 0.748 fA; 0.775 fA |
+| yafl__clkinv_2 | 8.47 pA; 10.2 fA | 1.18 pA; 2.09 fA | 1.53 fA; 1.13 fA |
+| yafl__clkinv_4 | 17 pA; 20.9 fA | 2.36 pA; 9.22 fA | 3.76 fA; 4.1 fA |
+| yafl__clkinv_8 | 33.9 pA; 45.8 fA | 4.73 pA; 17.8 fA | 8.3 fA; 19 fA |
+| yafl__inv_1 | 4.24 pA; 14 fA | 590 fA; 4.74 fA | 0.748 fA; 0.557 fA |
+| yafl__inv_2 | 8.47 pA; 26.9 fA | 1.18 pA; 8.75 fA | 1.53 fA; 1.08 fA |
+| yafl__inv_4 | 17 pA; 54.5 fA | 2.36 pA; 18.2 fA | 3.76 fA; 1.51 fA |
+| yafl__isohi_1 | 6.42 pA; 32.6 fA | 954 fA; 9.88 fA | 6.01 fA; 1.25 fA |
+| yafl__isolo_1 | 15 pA; 35.1 fA | 2.17 pA; 5.5 fA | 4.44 fA; 1.71 fA |
+| yafl__mux2_1 | 16.2 pA; 51.1 fA | 2.4 pA; 8.92 fA | 12.4 fA; 1.71 fA |
+| yafl__nand2_1 | 5.23 pA; 113 fA | 854 fA; 10.9 fA | 9.1 fA; 0.899 fA |
+| yafl__nand2_2 | 11.2 pA; 314 fA | 1.92 pA; 86.4 fA | 24.1 fA; 4.63 fA |
+| yafl__nand2_4 | 20.9 pA; 597 fA | 3.43 pA; 162 fA | 32.9 fA; 1.1 fA |
+| yafl__nand3_1 | 5.14 pA; 191 fA | 935 fA; 16.2 fA | 14.9 fA; 0.902 fA |
+| yafl__nor2_1 | 5.46 pA; 32.6 fA | 958 fA; 9.73 fA | 11.3 fA; 0.71 fA |
+| yafl__nor2_2 | 11 pA; 78.2 fA | 1.93 pA; 22.4 fA | 23 fA; 1.41 fA |
+| yafl__nor2_4 | 21.8 pA; 145 fA | 3.84 pA; 41.9 fA | 46.5 fA; 2.96 fA |
+| yafl__nor3_1 | 3.74 pA; 47 fA | 1.2 pA; 6.45 fA | 5.5 fA; 0.792 fA |
+| yafl__o21ai_1 | 5.6 pA; 48.1 fA | 848 fA; 13.7 fA | 5.73 fA; 0.153 fA |
+| yafl__o22ai_1 | 7.22 pA; 97.2 fA | 1.21 pA; 27.2 fA | 34.1 fA; 1.28 fA |
+| yafl__or2_1 | 6.41 pA; 39.5 fA | 950 fA; 11.4 fA | 5.73 fA; 1.24 fA |
+| yafl__xnor2_1 | 12.4 pA; 79.7 fA | 1.82 pA; 26 fA | 11.8 fA; 2.53 fA |
+| yafl__xor2_1 | 9.84 pA; 137 fA | 1.57 pA; 19.1 fA | 15.2 fA; 1.82 fA |
 
 ## DC levels
 
-The DUT's output in every input state (DC operating point) against the truth table of our
+The DUT's output in every input state (held 10 windows, not an operating point: see checks/twin_deck.py) against the truth table of our
 Verilog model: ok, or the states (inputs in PININFO order) without a full level.
 
 | cell | tt 25 C ours | tt 25 C kit | ss 25 C ours | ss 25 C kit | ss -40 C ours | ss -40 C kit |
 |---|---|---|---|---|---|---|
 | yafl__a21oi_1 | ok | ok | ok | ok | ok | ok |
-| yafl__a22oi_1 | ok | ok | ok | ok | **0000=0.375 V, 1000=0.375 V, 0100=0.222 V, 0010=0.353 V** | ok |
+| yafl__a22oi_1 | ok | ok | ok | ok | ok | ok |
 | yafl__and2_1 | ok | ok | ok | ok | ok | ok |
 | yafl__buf_1 | ok | ok | ok | ok | ok | ok |
 | yafl__buf_2 | ok | ok | ok | ok | ok | ok |
@@ -179,7 +179,7 @@ Verilog model: ok, or the states (inputs in PININFO order) without a full level.
 | yafl__nor2_4 | ok | ok | ok | ok | ok | ok |
 | yafl__nor3_1 | ok | ok | ok | ok | ok | ok |
 | yafl__o21ai_1 | ok | ok | ok | ok | ok | ok |
-| yafl__o22ai_1 | ok | ok | ok | ok | **1010=0.226 V, 0110=0.094 V, 1110=0.094 V, 1001=0.229 V** | ok |
+| yafl__o22ai_1 | ok | ok | ok | ok | ok | ok |
 | yafl__or2_1 | ok | ok | ok | ok | ok | ok |
 | yafl__xnor2_1 | ok | ok | ok | ok | ok | ok |
 | yafl__xor2_1 | ok | ok | ok | ok | ok | ok |
@@ -206,3 +206,5 @@ Verilog model: ok, or the states (inputs in PININFO order) without a full level.
 - `yafl__tspc17v2_1`: not a logic gate (flop)
 - `yafl__tspc17v2_2`: not a logic gate (flop)
 - `yafl__tspc17v2_4`: not a logic gate (flop)
+- `yafl__tspc18_1`: not a logic gate (flop)
+- `yafl__tspc18_2`: not a logic gate (flop)
