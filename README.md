@@ -498,10 +498,11 @@ possible, so M14 is a ratioed keeper (long L) that the M12/M13 stack overpowers.
 
 The study behind this sizing, its clock-load and area limits: `docs/tspc17_clockload.md`.
 
-TSPC17-V2 X1/X2/X4 meet the corner targets at 14 of 15 corners, tt 25 °C at 2 MHz, ss 25 °C
-at 500 kHz and ss -40 °C at 20 kHz included. At sf -40 °C no sizing found works: SP has to
-rise through M1/M2 within 25 us of a 10 kHz clock, and two 0.84 pfets in series give about
-45 pA there (the widest single finger the p row holds; M1/M2 in fingers is the next step).
+TSPC17-V2 X1/X2/X4 meet the corner targets at all 15 corners on the full clock ladder of
+`make corners`: tt 25 °C at 2 MHz, ss 25 °C at 500 kHz, ss -40 °C at 20 kHz, and sf -40 °C,
+where the earlier sizing worked at no clock, at 10 kHz. What made sf -40 °C: SP has to rise
+through M1/M2 within a quarter period there, and the wide two-finger M1 gives the clocked
+M2 nearly all of VPWR (`docs/tspc17_clockload.md`).
 The kit's dfxtp_1 in the same bench reaches its target at 8 of 15 corners and works at no clock
 at tt -40, ss -40, sf -40, sf 25 and fs -40 °C (hvt pfets).
 Every corner and clock: `reports/corners.md`; what is not met: `reports/unmet.md`.

@@ -24,3 +24,18 @@ pattern test at tt and ss, and on the R+C extraction every one of the 15 corners
 target with the static-hold test (`checks/corner_deck.py --verdict`). They move to `cells/`
 with their rows of `reports/corners.md` (`make corners` now runs only the rows whose inputs
 changed: about 1 CPU hour for the two), their characterisation and the minimum-supply runs.
+
+`sr320_flops.patch` (issue 12, Tables I and II): a routed sr320 per flop type (TSPC17-V1,
+TSPC17-V2, TSPC18, TGL24, and dfxtp_1), each with a clock tree that TritonCTS builds from
+`yafl__clkbuf_*` after detailed placement (`block/scripts/cts.tcl`), the ngspice decks for
+the whole tree, per-part power and a clock search (`block/scripts/chain_deck.py --tree
+--power --clkmax`), `block/scripts/flops.sh`, `flops_report.py`, `make sr320-flops`, and CI
+that routes and signs off one block per commit in turn. Made against a development Liberty
+(before this landing's characterisation): OpenSTA power at 100 % activity, tt, 100 kHz:
+TSPC17-V1 0.466 uW, V2 0.477, TSPC18 0.564, TGL24 0.661, dfxtp_1 1.003 uW; ngspice of the
+extracted block: TSPC17-V1 0.540 uW (-13.8 %), TSPC18 0.640 uW (-11.9 %), the 16 up-shifters
+-31..-36 % (half the block's power), the clock tree within 2 %; Clk_max TSPC17-V1 tt: OpenSTA
+709.6 ns, ngspice 747-751 ns (+5.3..5.8 %). It waits because its table needs TSPC18 in
+`cells/` and a full `make sr320-flops` on the landed Liberty (15-25 CPU hours of ngspice at
+this machine's load). Apply with `git apply wip/sr320_flops.patch`.
+
