@@ -14,17 +14,18 @@ Yield interval: Clopper-Pearson, 95 %. CI re-runs the first 10 samples of seed 1
 |---|---|---|---|---|---|---|
 | yafl__tspc17v1_1 | tt 25 C | 1 MHz | 1000 | 84 | 91.60 % | 89.71-93.24 % |
 | yafl__tspc17v1_1 | ss 25 C | 200 kHz | 1000 | 2 | 99.80 % | 99.28-99.98 % |
-| yafl__tspc17v2_1 | tt 25 C | 2 MHz | 1000 | 324 | 67.60 % | 64.60-70.50 % |
-| yafl__tspc17v2_1 | ss 25 C | 500 kHz | 1000 | 450 | 55.00 % | 51.86-58.11 % |
+| yafl__tspc17v2_1 | tt 25 C | 2 MHz | 1000 | 100 | 90.00 % | 87.97-91.79 % |
+| yafl__tspc17v2_1 | ss 25 C | 500 kHz | 1000 | 45 | 95.50 % | 94.02-96.70 % |
 
 Failures per seed (seed:count), and the failing samples of seed 1:
 
 - yafl__tspc17v1_1 tt: failures per seed 1:6 2:11 3:11 4:7 5:10 6:10 7:6 8:9 9:8 10:6; seed 1 fails at 10 23 38 41 49 69
 - yafl__tspc17v1_1 ss: failures per seed 1:0 2:0 3:0 4:1 5:0 6:0 7:0 8:0 9:0 10:1; seed 1 fails at none
-- yafl__tspc17v2_1 tt: failures per seed 1:34 2:29 3:33 4:32 5:32 6:26 7:36 8:28 9:33 10:41; seed 1 fails at 2 3 9 10 13 14 15 16 17 20 21 26 30 32 33 45 46 47 48 52 55 59 63 64 71 75 76 79 80 81 86 87 92 96
-- yafl__tspc17v2_1 ss: failures per seed 1:48 2:46 3:45 4:47 5:39 6:41 7:42 8:47 9:43 10:52; seed 1 fails at 1 3 5 8 9 11 12 14 15 16 17 20 21 26 27 31 32 33 36 37 40 41 42 45 46 47 50 51 52 55 56 57 59 67 68 70 71 72 75 76 79 88 91 92 96 97 98 99
+- yafl__tspc17v2_1 tt: failures per seed 1:15 2:12 3:9 4:12 5:5 6:7 7:9 8:10 9:12 10:9; seed 1 fails at 3 9 18 22 29 32 48 55 59 71 73 82 83 87 88
+- yafl__tspc17v2_1 ss: failures per seed 1:9 2:3 3:5 4:4 5:1 6:3 7:5 8:3 9:6 10:6; seed 1 fails at 9 22 32 39 55 76 82 87 92
 
 Input stamp of each cell's rows (`make mc` re-runs a cell whose inputs changed, and
 keeps the rows of the others; `mc_stamps` fails on a stale one):
 
 - yafl__tspc17v1_1 inputs: sha256 73812226f2f0d9f77e138d165d7b7b520111a9eebd0e5319165e34a73d4213b7
+- yafl__tspc17v2_1 inputs: sha256 8d5ce961e9913f76039b02b8a6388a865eb7f6edb91c38692323e41bffe6e01c
