@@ -358,9 +358,9 @@ the `lef_*` check fails if the committed copy is stale.
 
 | cell | function | sites | area (um²) | clocked/total | clk-to-Q rise/fall, R+C extraction, 0.5 V tt (ss), 60 (200) ns slew (datasheets, `make char`) |
 |---|---|---|---|---|---|
-| `yafl__tspc17v2_1` | TSPC17-V2 D flop, X1 | 22 | 27.53 | 5/17 | 166.2/197.7 ns (881.6/706.2 ns), 2 fF |
-| `yafl__tspc17v2_2` | TSPC17-V2 D flop, X2 | 23 | 28.78 | 5/17 | 113.5/181.7 ns (377.5/583.1 ns), 4 fF |
-| `yafl__tspc17v2_4` | TSPC17-V2 D flop, X4 | 24 | 30.03 | 5/17 | 129.7/192.7 ns (428.5/604.2 ns), 8 fF |
+| `yafl__tspc17v2_1` | TSPC17-V2 D flop, X1 | 21 | 26.28 | 5/17 | 146.1/191.9 ns (701.6/574.7 ns), 2 fF |
+| `yafl__tspc17v2_2` | TSPC17-V2 D flop, X2 | 22 | 27.53 | 5/17 | 115.8/173.6 ns (383.8/467 ns), 4 fF |
+| `yafl__tspc17v2_4` | TSPC17-V2 D flop, X4 | 23 | 28.78 | 5/17 | 133.9/184.1 ns (440.9/481.1 ns), 8 fF |
 | `yafl__tspc17v1_1` | TSPC17-V1 D flop, X1 | 26 | 32.53 | 4/17 | 108.1/224.9 ns (356.9/707 ns), 2 fF |
 | `yafl__tspc17v1_2` | TSPC17-V1 D flop, X2 | 28 | 35.03 | 4/17 | 119.7/212.9 ns (390.8/614.5 ns), 4 fF |
 | `yafl__tspc17v1_4` | TSPC17-V1 D flop, X4 | 29 | 36.28 | 4/17 | 138.9/225.4 ns (450.2/633.2 ns), 8 fF |
@@ -612,13 +612,13 @@ layout in place with our R and C settings, and from the kit's schematic netlist.
 
 At 0.5 V tt, 2 fF and 60 ns slews:
 
-- **Clock to Q:** TSPC17-V2 X1 takes 166/198 ns, against 4.2/4.0 us for dfxtp_1 (extracted).
-- **Energy per cycle at 100 % activity:** TSPC17-V2 X1 uses 3.1 fJ, against 4.9 fJ for dfxtp_1.
-- **Clock pin capacitance:** TSPC17-V2 X1 has 9.2 fF, against 1.3 fF for dfxtp_1. The
-  long hold device M9 (L=2) and the L=0.5 evaluation pair set it; V1 has 5.4 fF. A
-  re-sizing of V2 that passes all 15 corners with 7.5 fF and one site less waits in
-  `wip/tspc17v2_15corners.patch` (docs/tspc17_clockload.md).
-  Reducing it is the next design step.
+- **Clock to Q:** TSPC17-V2 X1 takes 146/192 ns, against 4.2/4.0 us for dfxtp_1 (extracted).
+- **Energy per cycle at 100 % activity:** TSPC17-V2 X1 uses 3.2 fJ, against 4.9 fJ for dfxtp_1;
+  with the clock driver's C·V² 5.1 fJ against 5.3 fJ.
+- **Clock pin capacitance:** TSPC17-V2 X1 has 7.5 fF (9.2 fF before this sizing), against
+  1.3 fF for dfxtp_1; V1 has 5.4 fF. The clocked hold device M9 (L=1.5), the L=0.5
+  evaluation pair and 3-4 fF of CLK wiring in this floorplan set it
+  (`docs/tspc17_clockload.md`). Reducing it further is the next design step.
 
 ## Minimum supply (issue 11)
 
