@@ -2,9 +2,9 @@
 // logic, and 1.8 V signals entering the island.
 //
 //   island u_aon (0.5 V, VPWR_L, clock CLKL):
-//     8-bit Johnson counter: 8 yafl__tspc17v1_1, feedback through yafl__clkinv_1
-//       and a yafl__isolo_1 clamp whose SLEEP is CLR (CLR=1 shifts in zeros: the
-//       flops have no reset, so CLR held for 8 CLKL edges clears the counter)
+//     8-bit Johnson counter: 8 yafl__tspc17v1_1, feedback through a yafl__nor2_1
+//       of the last bit and CLR (CLR=1 shifts in zeros: the flops have no reset,
+//       so CLR held for 8 CLKL edges clears the counter)
 //     4 capture flops: CFG (registered in the 1.8 V part) enters the island through
 //       yafl__isolo_1 clamps (SLEEP = ISO): X = A & !ISO
 //     12 yafl__lsup_1 up-shifters carry the 12 flop outputs to 1.8 V
@@ -29,9 +29,10 @@ module aon_island (
 );
     wire [7:0] j;
     wire [3:0] c, ci;
-    wire jn, j0d;
-    yafl__clkinv_1 u_inv (.A(j[7]), .Y(jn));
-    yafl__isolo_1  u_clr (.A(jn), .SLEEP(CLR), .X(j0d));
+    wire j0d;
+    // an island gate, not a clamp: the clamps' A is characterised at the 1.8 V
+    // level (the down-shift), a 0.5 V signal there is outside its tables
+    yafl__nor2_1   u_clr (.A(j[7]), .B(CLR), .Y(j0d));
     yafl__tspc17v1_1 u_j0 (.CLK(CLKL), .D(j0d), .Q(j[0]));
     genvar i;
     generate

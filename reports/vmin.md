@@ -17,7 +17,7 @@ gmin 1e-15 (char/ngspice_options.spice).
 - Targets (issue 11): TSPC17 flops at 10 kHz <= 0.30 V at tt 25 C and <= 0.40 V at ss -40 C;
   **bold** = not met.
 
-inputs: sha256 081b8a69650521b4aeb677d6b80cf9cdfc88e1ddb2ef1b642fe463fc3a2d76db
+inputs: sha256 65a676a17771160580b79694abd1eae741fad1ee41eb4ee35556e511ab93fba4
 
 ## Flops at 10 kHz
 
@@ -28,9 +28,9 @@ inputs: sha256 081b8a69650521b4aeb677d6b80cf9cdfc88e1ddb2ef1b642fe463fc3a2d76db
 | yafl__tspc17v1_1 | 0.22 V | **0.49 V** |
 | yafl__tspc17v1_2 | 0.22 V | **0.49 V** |
 | yafl__tspc17v1_4 | 0.22 V | **0.49 V** |
-| yafl__tspc17v2_1 | 0.24 V | **0.47 V** |
-| yafl__tspc17v2_2 | 0.22 V | **0.47 V** |
-| yafl__tspc17v2_4 | 0.21 V | **0.47 V** |
+| yafl__tspc17v2_1 | 0.22 V | **0.45 V** |
+| yafl__tspc17v2_2 | 0.21 V | **0.45 V** |
+| yafl__tspc17v2_4 | 0.20 V | **0.45 V** |
 | sky130_fd_sc_hd__dfxtp_1 | 0.39 V | none |
 
 ## Clock cells, buffers, isolation cells, up-shifters (VDDL) and the kit's gates
@@ -82,7 +82,7 @@ and the static-hold test at each supply; `*` = the static-hold test failed there
 | yafl__tspc17v1_1 | 20k | 50k | 200k | 200k | 500k | 1M | 2M |
 | yafl__tspc17v1_2 | 20k | 50k | 200k | 200k | 500k | 1M | 2M |
 | yafl__tspc17v1_4 | 20k | 50k | 200k | 200k | 500k | 1M | 2M |
-| yafl__tspc17v2_1 | 10k | 50k | 100k | 500k | 1M | 2M | 2M |
-| yafl__tspc17v2_2 | 20k | 50k | 200k | 500k | 1M | 2M | 2M |
-| yafl__tspc17v2_4 | 20k | 50k | 200k | 500k | 1M | 2M | 2M |
+| yafl__tspc17v2_1 | 20k | 50k | 200k | 500k | 1M | 2M | 5M |
+| yafl__tspc17v2_2 | 20k | 100k | 200k | 500k | 1M | 2M | 5M |
+| yafl__tspc17v2_4 | 20k | 100k | 200k | 500k | 1M | 2M | 5M |
 | sky130_fd_sc_hd__dfxtp_1 | none* | none* | none* | 10k | 20k | 100k | 200k |
