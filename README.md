@@ -108,6 +108,9 @@ attributes, and that A's tables are on the 1.8 V axis, in every `lib/*.lib` (pla
 fault: one `input_signal_level` removed). At tt, `isolo_1`'s A->X at the reference point
 (A slew 0.6 ns, 2 fF) is 99.3/109.3 ns rise/fall, with C(A) 1.66/1.79 fF; with A swinging
 0..0.5 V at 60 ns it was 187.2/132.8 ns and 1.53/1.65 fF.
+So a clamp's A takes 1.8 V signals only: inside the island use the logic gates (a 0.5 V net
+on A has 25-100 ns edges, far beyond its 5 ns table, and the resizer stops with RSZ-0090;
+`examples/aon_counter` gated its CLR with a clamp before and now uses `yafl__nor2_1`).
 
 **Island logic from RTL.** Set `YAFL_ISLAND_RTL` (files) and `YAFL_ISLAND_TOP` (their top
 module), and instantiate that module in your island module by name. Before the flow's own
