@@ -9,10 +9,8 @@ clock (each one run) gives every bit right and a full level.
 with D toggling every 100 us). Targets: tt 25 C >= 2M, ss 25 C >= 500k,
 ss -40 C >= 20k, every other corner >= 10k; **bold** = below its target.
 CI re-runs corners up to their target (corner_* checks: the re-run must give
-this table's entry) and checks that this table's inputs are unchanged
-(corners_report).
-
-inputs: sha256 d0e0cd8533f485e4b7024b31b8bc51cfc3c8d57be235acbc1623a552d094a040
+this table's entry) and checks that each row's inputs are unchanged
+(corners_report, by the stamps below the table).
 
 | cell | tt -40 | tt 25 | tt 125 | ss -40 | ss 25 | ss 125 | ff -40 | ff 25 | ff 125 | sf -40 | sf 25 | sf 125 | fs -40 | fs 25 | fs 125 | corners passed |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -21,9 +19,9 @@ inputs: sha256 d0e0cd8533f485e4b7024b31b8bc51cfc3c8d57be235acbc1623a552d094a040
 | yafl__tspc17v1_1 | 20k | **1M** | 10M | **10k** | **200k** | 10M | 50k | 2M | 10M | **none*** | 200k | 5M | 100k | 1M | 10M | 11/15 |
 | yafl__tspc17v1_2 | 20k | **1M** | 10M | **10k** | **200k** | 10M | 50k | 2M | 10M | **none*** | 200k | 5M | 100k | 1M | 10M | 11/15 |
 | yafl__tspc17v1_4 | 20k | **1M** | 10M | **10k** | **200k** | 10M | 50k | 2M | 10M | **none*** | 200k | 5M | 100k | 1M | 10M | 11/15 |
-| yafl__tspc17v2_1 | 50k | 2M | 10M | 20k | 500k | 5M | 100k | 5M | 10M | **none*** | 200k | 10M | 10k | 200k | 1M | 14/15 |
-| yafl__tspc17v2_2 | 50k | 2M | 10M | 20k | 500k | 10M | 100k | 5M | 10M | **none*** | 200k | 10M | 10k | 200k | 1M | 14/15 |
-| yafl__tspc17v2_4 | 50k | 2M | 10M | 20k | 500k | 5M | 100k | 5M | 10M | **none*** | 200k | 10M | 10k | 200k | 1M | 14/15 |
+| yafl__tspc17v2_1 | 100k | 2M | 10M | 20k | 500k | 10M | 100k | 5M | 10M | 10k | 500k | 10M | 20k | 500k | 5M | 15/15 |
+| yafl__tspc17v2_2 | 100k | 2M | 10M | 20k | 500k | 10M | 100k | 5M | 10M | 10k | 500k | 10M | 50k | 1M | 5M | 15/15 |
+| yafl__tspc17v2_4 | 100k | 2M | 10M | 20k | 500k | 10M | 100k | 5M | 10M | 10k | 500k | 10M | 50k | 1M | 5M | 15/15 |
 | sky130_fd_sc_hd__dfxtp_1 | **none*** | **100k** | 5M | **none*** | **10k** | 1M | 10k | 500k | 10M | **none*** | **none*** | 500k | **none*** | 20k | 1M | 8/15 |
 
 Input stamp of each row (the deck writer, options, model cut, pattern and the
@@ -35,4 +33,7 @@ the other rows):
 - yafl__tspc17v1_1 sha256 79079dfb47dc8c230896e5109f01a6af8010e7bb5fec834103f9a918fb86a11c
 - yafl__tspc17v1_2 sha256 527d454ded8769e7fd5399314f8cb1154cd1a48879273a382ce185a373befb93
 - yafl__tspc17v1_4 sha256 0914001e314d2828454b91bd89a7bcbc981f36a03d9c722f512e51a927062fcc
+- yafl__tspc17v2_1 sha256 71be6d13562a9d61db599389473d54ddb708d6164d190c29729ee327de167819
+- yafl__tspc17v2_2 sha256 7ad32fceffdb727505c95bd2682016182ee7be486d831a4ba125192dae6d4140
+- yafl__tspc17v2_4 sha256 fcf2451bd5f1baa92ad975da84965561fb1b0533c76ddef6d83a73412a326810
 - sky130_fd_sc_hd__dfxtp_1 sha256 0c14892407435ceb8f55b92073e0fc3c76b4ba9ef3541b8fbe60d2da20576ed2
