@@ -6,8 +6,8 @@ shows the goal met. No release is tagged while a row stands.
 
 | issue | figure | goal | measured | command |
 |---|---|---|---|---|
-| 10 | TSPC17 corners at which the flop reaches its target clock (of 15: tt/ss/ff/sf/fs x -40/25/125 C), every drive | 15 | V2 X1/X2/X4: 14 (sf -40 C: no clock works; SP rises through two 0.84 pfets, ~45 pA there); V1 X1/X2/X4: 11 (tt 25 C, ss 25 C, ss -40 C below target; sf -40 C none). A re-sizing of V2 (`wip/tspc17v2_15corners.patch`, `docs/tspc17_clockload.md`) passes 15/15 at X1/X2/X4 on its own extraction; it lands with the re-made char, corner, Monte Carlo and minimum-supply tables | `make corners` -> reports/corners.md |
-| 10 | X1 highest clock tt 25 C / ss 25 C / ss -40 C / worst other corner | >= 2 MHz / 500 kHz / 20 kHz / 10 kHz | v2_1 2 MHz / 500 kHz / 20 kHz / none (sf -40 C); v1_1 1 MHz / 200 kHz / 10 kHz / none (sf -40 C) | `make corners` -> reports/corners.md |
+| 10 | TSPC17 corners at which the flop reaches its target clock (of 15: tt/ss/ff/sf/fs x -40/25/125 C), every drive | 15 | V2 X1/X2/X4: 15 (met with the landed re-sizing; sf -40 C 10 kHz, was none); V1 X1/X2/X4: 11 (tt 25 C, ss 25 C, ss -40 C below target; sf -40 C none: the V1 path LKP -> M8 -> LN -> M9 -> SN -> M5 holds LKP low against the precharge there). Next: the V2 recipe (wide two-finger D pull-up) for V1 | `make corners` -> reports/corners.md |
+| 10 | X1 highest clock tt 25 C / ss 25 C / ss -40 C / worst other corner | >= 2 MHz / 500 kHz / 20 kHz / 10 kHz | v2_1 2 MHz / 500 kHz / 20 kHz / 10 kHz (met); v1_1 1 MHz / 200 kHz / 10 kHz / none (sf -40 C) | `make corners` -> reports/corners.md |
 | 10 | CLK pin capacitance at tt, V2 / V1 (X1) | <= 2.5 fF / <= 2.0 fF | 7.48 / 5.40 fF (dfxtp_1 1.34 fF; V2 was 9.19 before the landed re-sizing). Limits (docs/tspc17_clockload.md): the sf -40 C D pull-up through two svt pfets in series ties M2 to 0.84 um; the V2 hold race sits on the clocked M9 (L 1.5 is the shortest that holds sf -40 C); this floorplan adds 3-4 fF of CLK poly and met1 whatever the gates | `make char` -> reports/char_compare.md |
 | 10 | TSPC17 X1 area | <= 20.02 um2 (16 sites) | v2_1 26.28 um2 (21 sites; was 22), v1_1 32.53 um2 (26 sites). Limits: one row pair with gate pads between the rows; M9 L=1.5 and the two-finger M1/M8 alone take ~3 um | `make` -> cells/*/datasheet.md |
 | 10 | energy per cycle + CLK driver, tt, 100 % activity (X1) | <= 3.0 fJ | v2_1 5.07 fJ (was 5.40), v1_1 5.61 fJ (dfxtp_1 5.25 fJ). Limits: the CLK pin (1.89 fJ of v2_1's driver energy) | `make char` -> reports/char_compare.md |
@@ -17,8 +17,8 @@ shows the goal met. No release is tagged while a row stands.
 | 10 | sr320 max clock at tt with no Liberty limit violated | >= 2 MHz | 1.262 MHz, 0 max_transition / max_capacitance violations at tt and ss. Limits: v1_1's clk-to-Q 324.9 ns + setup 467.4 ns at the tree's CLK slew (v1_1 reaches 1 MHz in the cell's own corner test) | `make block-report` -> reports/block_sr320.md |
 | 11 | TSPC17 minimum supply at 10 kHz, tt 25 C / ss -40 C (R+C, pattern + static hold) | <= 0.30 V / <= 0.40 V | tt: v2_{1,2,4} 0.22/0.21/0.20 V, v1_{1,2,4} 0.22 V (met); ss -40 C: v2 0.45 V (was 0.47 before the landed re-sizing), v1 0.49 V (dfxtp_1: 0.39 V at tt, none at ss -40 C). Limits: at ss -40 C the svt pfets of the master's precharge and the keepers are too weak below 0.45 V for a 10 kHz clock | `make vmin` -> reports/vmin.md |
 | 11 | characterisation of the whole kit at every corner, wall time on 2 cores | <= 30 min | 14 100 s of single-run time summed over 54 cells x 6 corners on an unloaded share (`make char-times`, last landing), about 2 h on 2 cores. This landing's run summed 61 919 s (tt 12 875, ss 16 043, ss_n40C 10 737, ss_125C 6 820, ff_n40C 10 422, ff_125C 5 022 s) on a machine loaded 2-3x (the Monte Carlo, corner and supply runs beside it, load 20-30 on 8 cores): not comparable. Limits: each flop takes 100-1000 s per corner (setup/hold and minimum-pulse-width searches: 400-530 ngspice runs). Next: assemble each Liberty from the committed cell groups whose per-cell stamp is today's, so that only changed cells run | `make char-times` |
-| 12 | TSPC18 and TSPC24 cells at every corner on their extracted layouts | 15 corners each, both cells | TSPC18: hand CDL passes all 15 corners (docs/tspc18_tspc24.md), no layout yet (wip/); TSPC24: not reconstructed (no public device-level description reachable) | `python3 checks/corner_deck.py` per docs/tspc18_tspc24.md |
-| 12 | STA vs ngspice on every sr320 (power, Clk_max); TSPC17 against TSPC18/TSPC24 power at 100 % activity | within 2 %; TSPC17 lower | not measured: the per-flop sr320 blocks are not built yet | (issue 12) |
+| 12 | TSPC18 and TSPC24 cells at every corner on their extracted layouts | 15 corners each, both cells | TSPC18 X1/X2: drawn, DRC/LVS clean, all 15 corners at their targets on the R+C extraction (`checks/corner_deck.py --verdict`), waiting in wip/ for their characterisation and table rows; TSPC24: not reconstructed (no public device-level description reachable) | `python3 checks/corner_deck.py` per docs/tspc18_tspc24.md |
+| 12 | STA vs ngspice on every sr320 (power, Clk_max); TSPC17 against TSPC18/TSPC24 power at 100 % activity | within 2 %; TSPC17 lower | not met on a development Liberty (wip/sr320_flops.patch, not landed): power at tt, 100 %: TSPC17-V1 -13.8 %, TSPC18 -11.9 % (the 16 up-shifters -31..-36 %, half the block's power; the clock tree within 2 %); Clk_max TSPC17-V1 tt +5.3..5.8 %; TSPC17 below TSPC18 by OpenSTA at tt and ss (V1 0.466, V2 0.477, TSPC18 0.564 uW) and by ngspice for V1 at tt. The other blocks, 20 % activity and ss not measured | `make sr320-flops` (wip/sr320_flops.patch) |
 | 13 | every logic gate >= 10x faster than its kit twin at tt 25 C (fanout of 4, both edges) | 10x | 33 of 34 gates; buf_4 rise 9.99x (one first-stage finger drives four: the clkbuf_4 form with two is 15.9x but 9 sites) | `make twins` -> reports/gates_twins.md |
 | 13 | area within 1.25x of the kit twin (sites) | <= 1.25x | 23 of 34: buf_1/2/4 and clkbuf_1/2/4/8 (two stages, hvtp corner margin), inv_2, nand2_1 and nor2_1 (4 vs 3), o22ai_1 (7 vs 5): every pfet gate 0.56 um inside the cell (template) | `make twins` -> reports/gates_twins.md |
 | 13 | always-on controller (examples/aon_ctrl: RTL mapped by flow/yafl.mk, routed in the island, CTS and repair with yafl cells; DRC both decks 0, LVS, domains, GLS, limits and timing at tt/ss, ngspice path vs Icarus pass): >= 1 MHz at tt; slack at 32.768 kHz ss 25 C > 50 %; STA vs ngspice on its critical path within 5 % | >= 1 MHz; > 50 %; 5 % | tt 0.273 MHz (register-to-register min period 3658.7 ns); ss slack 16564.1 ns = 54.3 % by OpenSTA (met), 52.4 % with ngspice's arrivals on the simulated path (OpenSTA's third worst: the two worst need two inputs of one gate to move at once); STA error on that path's period -8.6 % at tt, -5.3 % at ss (OpenSTA optimistic at nearly every stage). Limits: tt: the flop alone takes 715 of the 1000 ns (clk-to-Q 378 ns + setup 337 ns at the tree's slew), and the path is 17-19 cells (24-bit compare, then the FSM and counter next state, 7 buffers from repair). STA: the 20-80 % slews agree at every pin but the xnor2 output (so loads and wires agree), and ngspice is 4-20 % slower at nearly every stage: the tables are right for the linear ramps the char benches drive, but not for real 0.5 V edges: on the tt path, buf_2 `wire57` driven in the same deck by a linear ramp of its in-place 20-80 % slew (59.2 ns) takes 147.7 ns in ngspice (STA 147.3 ns), and 162.3 ns driven by the real edge of the buf_2 before it (slow tail above 80 %, where a 0.5 V gate still switches); the xnor2_1 A->Y arc is short as well. Next: characterise with a real driver's waveform. Also: no yafl__xor2_1 (pin A unreachable by the router, DRT-0073); pins with li1 and met1 shapes (e.g. nor2_2 A) let the router drop an mcon 0.055 um from the cell's own (mcon.2 in one aon_ctrl layout); no flop with an asynchronous reset yet | `make example-report-aon_ctrl` -> reports/aon_ctrl.md |
