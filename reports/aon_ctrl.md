@@ -7,77 +7,79 @@ the 1.8 V part from the kit's tt 1.8 V Liberty. Island clock: `clkl`.
 
 | flow stage | wall time |
 |---|---|
-| synth | 5.7 s  |
-| floorplan | 8.5 s  |
-| place | 22.3 s  |
-| cts | 6.4 s  |
-| route | 54.9 s  |
-| finish | 12.8 s  |
-| total | 110.6 s  |
+| synth | 9.5 s  |
+| floorplan | 13.9 s  |
+| place | 43.1 s  |
+| cts | 10.0 s  |
+| route | 79.8 s  |
+| finish | 11.7 s  |
+| total | 168.0 s  |
 
 | sign-off (`flow/signoff.sh aon_ctrl KIND`) | result |
 |---|---|
 | drc_magic | pass: drc_magic: aon_ctrl: 0 error(s)  (build/examples/aon_ctrl/signoff/base/drc_magic/drc_magic.rpt) |
 | drc_klayout | pass: drc_klayout: aon_ctrl: 0 item(s)  (build/examples/aon_ctrl/signoff/base/drc_klayout/drc_klayout.lyrdb) |
 | lvs | pass: lvs: aon_ctrl: PASS (circuits match uniquely; VPWR, VPWR_L, VGND separate pins)  (build/examples/aon_ctrl/signoff/base/lvs/lvs.rpt) |
-| domains | pass: DOMAINS OK 5436 supply pins |
+| domains | pass: DOMAINS OK 5448 supply pins |
 | gls | pass: GLS PASS 414 cycles checked (13 wake-ups, 4 ticks) |
 | limits_tt | pass: limits tt: LIMIT max_transition 0 limits tt: LIMIT max_capacitance 0 |
 | limits_ss | pass: limits ss: LIMIT max_transition 0 limits ss: LIMIT max_capacitance 0 |
-| timing_tt | pass: timing tt: SETUP 8.050 timing tt: HOLD 0.130 |
-| timing_ss | pass: timing ss: SETUP 8.050 timing ss: HOLD 0.130 |
-| path_tt | pass: path: chain_check: PASS 8 cycles, same bits path tt: STA arrival 3460.8 ns, ngspice 3797.4 ns (3 edges), STA error -8.9 % |
-| path_ss | pass: path: chain_check: PASS 8 cycles, same bits path ss: STA arrival 13959.0 ns, ngspice 14707.7 ns (3 edges), STA error -5.1 % |
+| timing_tt | pass: timing tt: SETUP 8.029 timing tt: HOLD 0.130 |
+| timing_ss | pass: timing ss: SETUP 8.029 timing ss: HOLD 0.130 |
+| path_tt | pass: path: chain_check: PASS 8 cycles, same bits path tt: STA arrival 3608.9 ns, ngspice 3988.0 ns (3 edges), STA error -9.5 % |
+| path_ss | pass: path: chain_check: PASS 8 cycles, same bits path ss: STA arrival 13982.6 ns, ngspice 15683.2 ns (3 edges), STA error -10.8 % |
 
 ## Timing of the island clock
 
 | | tt 0.5 V 25 C | ss 0.5 V 25 C |
 |---|---|---|
-| min period, register to register (ns) | 3658.7 | 13953.5 |
-| max clock (MHz) | 0.273 | 0.072 |
-| hold slack at that clock (ns) | 503.939 | 2115.239 |
-| setup slack at the SDC period 30517.578 ns, every path to the island's flops (ns) | 26858.8 (88.0 %) | 16564.1 (54.3 %) |
-| island clock tree: cells, wire + pin cap (fF) | 3, 317.4 | 3, 313.5 |
+| min period, register to register (ns) | 3610.3 | 13644.9 |
+| max clock (MHz) | 0.277 | 0.073 |
+| hold slack at that clock (ns) | 393.689 | 1139.443 |
+| setup slack at the SDC period 30517.578 ns, every path to the island's flops (ns) | 26907.3 (88.2 %) | 16872.7 (55.3 %) |
+| island clock tree: cells, wire + pin cap (fF) | 4, 290.5 | 4, 284.7 |
 
 ## Area and cells
 
 | | |
 |---|---|
-| die (um) | 103.03 x 103.03 |
-| island band (um2) | 4636.9 |
-| island cells (um2, yafl cells but the up-shifters) | 2623.8 |
-| 1.8 V cells (um2, kit cells and up-shifters) | 2382.3 |
+| die (um) | 104.08 x 104.08 |
+| island band (um2) | 4700.8 |
+| island cells (um2, yafl cells but the up-shifters) | 2738.9 |
+| 1.8 V cells (um2, kit cells and up-shifters) | 2371.0 |
 
-In the island band: 287 yafl cells;
+In the island band: 311 yafl cells;
 kit cells other than taps and fillers: none.
 
 | master | in the band |
 |---|---|
-| `sky130_fd_sc_hd__fill_1` | 132 |
-| `sky130_fd_sc_hd__fill_2` | 105 |
-| `sky130_fd_sc_hd__fill_4` | 82 |
-| `sky130_fd_sc_hd__fill_8` | 109 |
+| `sky130_fd_sc_hd__fill_1` | 119 |
+| `sky130_fd_sc_hd__fill_2` | 115 |
+| `sky130_fd_sc_hd__fill_4` | 78 |
+| `sky130_fd_sc_hd__fill_8` | 105 |
 | `sky130_fd_sc_hd__tapvpwrvgnd_1` | 67 |
-| `yafl__a21oi_1` | 31 |
-| `yafl__a22oi_1` | 12 |
-| `yafl__and2_1` | 6 |
+| `yafl__a21oi_1` | 29 |
+| `yafl__a22oi_1` | 10 |
+| `yafl__and2_1` | 7 |
 | `yafl__buf_1` | 1 |
-| `yafl__buf_2` | 19 |
-| `yafl__buf_8` | 1 |
-| `yafl__clkbuf_1` | 2 |
-| `yafl__clkbuf_8` | 10 |
-| `yafl__inv_1` | 23 |
+| `yafl__buf_2` | 25 |
+| `yafl__buf_8` | 3 |
+| `yafl__clkbuf_1` | 1 |
+| `yafl__clkbuf_8` | 7 |
+| `yafl__clkinv_8` | 1 |
+| `yafl__inv_1` | 28 |
 | `yafl__isolo_1` | 28 |
 | `yafl__nand2_1` | 28 |
-| `yafl__nand3_1` | 14 |
-| `yafl__nor2_1` | 18 |
-| `yafl__nor2_2` | 1 |
+| `yafl__nand3_1` | 17 |
+| `yafl__nor2_1` | 20 |
+| `yafl__nor2_2` | 2 |
 | `yafl__nor3_1` | 23 |
-| `yafl__o21ai_1` | 17 |
-| `yafl__o22ai_1` | 1 |
-| `yafl__or2_1` | 5 |
+| `yafl__o21ai_1` | 22 |
+| `yafl__o22ai_1` | 6 |
+| `yafl__or2_1` | 3 |
 | `yafl__tspc17v2_1` | 28 |
-| `yafl__xnor2_1` | 19 |
+| `yafl__xnor2_1` | 10 |
+| `yafl__xor2_1` | 12 |
 
 Up-shifters (in the 1.8 V row): 4 `yafl__lsup_1` 
 
@@ -94,69 +96,65 @@ port's 50 % to each pin's 50 %, in the first cycle that launches the STA's edge.
 period is the data arrival at the capture D, less the capture clock's arrival, plus the
 Liberty setup time (the same in both columns).
 
-**tt 0.5 V 25 C** (clock 6000 ns): pass: path: chain_check: PASS 8 cycles, same bits path tt: STA arrival 3460.8 ns, ngspice 3797.4 ns (3 edges), STA error -8.9 %
+**tt 0.5 V 25 C** (clock 6000 ns): pass: path: chain_check: PASS 8 cycles, same bits path tt: STA arrival 3608.9 ns, ngspice 3988.0 ns (3 edges), STA error -9.5 %
 
-- skipped path 1 (u_aon.u_ctrl._409_): u_aon.u_ctrl._382_ (yafl__o21ai_1): no side values pass A2 -> Y
-- skipped path 2 (u_aon.u_ctrl._409_): u_aon.u_ctrl._383_ (yafl__a21oi_1): no side values pass B1 -> Y
 
 | pin | cell | edge | STA (ns) | ngspice (ns) | STA - ngspice (ns) | slew 20-80 %, STA / ngspice (ns) |
 |---|---|---|---|---|---|---|
-| u_aon.u_ctrl._409_:CLK | `clock` | r | 287.6 | 295.0 | -7.4 | 211.6 / 213.1 |
-| u_aon.u_ctrl._409_:Q | `yafl__tspc17v2_1` | r | 693.6 | 743.0 | -49.4 | 226.5 / 232.3 |
-| u_aon.u_ctrl._231_:Y | `yafl__xnor2_1` | r | 987.7 | 1147.0 | -159.3 | 188.3 / 96.8 |
-| wire69:X | `yafl__buf_2` | r | 1215.2 | 1332.8 | -117.6 | 59.7 / 59.5 |
-| u_aon.u_ctrl._234_:Y | `yafl__nand3_1` | f | 1365.9 | 1495.5 | -129.6 | 118.6 / 120.5 |
-| u_aon.u_ctrl._236_:X | `yafl__or2_1` | f | 1595.4 | 1734.4 | -139.0 | 52.1 / 51.9 |
-| u_aon.u_ctrl._249_:Y | `yafl__nor3_1` | r | 1898.9 | 2046.1 | -147.2 | 309.9 / 309.1 |
-| wire75:X | `yafl__clkbuf_8` | r | 2175.2 | 2375.3 | -200.1 | 28.9 / 38.5 |
-| u_aon.u_ctrl._274_:Y | `yafl__nand3_1` | f | 2287.3 | 2493.8 | -206.5 | 97.2 / 96.6 |
-| u_aon.u_ctrl._281_:Y | `yafl__o21ai_1` | r | 2489.1 | 2706.1 | -217.0 | 161.1 / 160.9 |
-| max_cap59:X | `yafl__buf_2` | r | 2693.3 | 2939.0 | -245.7 | 53.0 / 54.1 |
-| wire58:X | `yafl__buf_2` | r | 2827.7 | 3086.7 | -259.0 | 59.0 / 59.2 |
-| wire57:X | `yafl__buf_2` | r | 2975.0 | 3249.0 | -274.0 | 71.7 / 71.9 |
-| u_aon.u_ctrl._288_:Y | `yafl__nor3_1` | f | 3080.2 | 3372.6 | -292.4 | 73.0 / 76.9 |
-| load_slew53:X | `yafl__buf_2` | f | 3234.6 | 3543.8 | -309.2 | 49.4 / 51.1 |
-| u_aon.u_ctrl._291_:Y | `yafl__o21ai_1` | r | 3360.7 | 3683.8 | -323.1 | 101.9 / 102.5 |
-| u_aon.u_ctrl._292_:Y | `yafl__a21oi_1` | f | 3460.8 | 3802.9 | -342.1 | 99.7 / 54.6 |
-| u_aon.u_ctrl._406_:D | `yafl__tspc17v2_1` | f | 3460.8 | 3802.9 | -342.1 | 99.7 / 54.6 |
-| u_aon.u_ctrl._406_:CLK | `clock` | r | 287.7 | 295.0 | -7.3 | 211.6 / 213.1 |
+| u_aon.u_ctrl._448_:CLK | `clock` | r | 285.6 | 293.9 | -8.3 | 207.5 / 208.2 |
+| u_aon.u_ctrl._448_:Q | `yafl__tspc17v2_1` | r | 618.3 | 670.8 | -52.5 | 156.6 / 158.3 |
+| u_aon.u_ctrl._246_:Y | `yafl__xnor2_1` | r | 852.5 | 1005.3 | -152.8 | 158.6 / 84.4 |
+| wire73:X | `yafl__buf_2` | r | 1062.2 | 1182.7 | -120.5 | 63.1 / 64.4 |
+| max_cap72:X | `yafl__buf_2` | r | 1205.0 | 1343.9 | -138.9 | 61.2 / 63.3 |
+| u_aon.u_ctrl._294_:Y | `yafl__o21ai_1` | f | 1324.5 | 1476.3 | -151.8 | 92.3 / 94.2 |
+| u_aon.u_ctrl._295_:Y | `yafl__nor3_1` | r | 1589.9 | 1749.3 | -159.4 | 281.1 / 285.2 |
+| u_aon.u_ctrl._298_:Y | `yafl__nand3_1` | f | 1905.0 | 2104.8 | -199.8 | 150.3 / 171.2 |
+| u_aon.u_ctrl._305_:Y | `yafl__nor3_1` | r | 2130.5 | 2348.0 | -217.5 | 160.8 / 162.4 |
+| wire61:X | `yafl__buf_2` | r | 2335.2 | 2586.5 | -251.3 | 54.0 / 55.0 |
+| load_slew60:X | `yafl__buf_2` | r | 2474.1 | 2740.1 | -266.0 | 64.4 / 66.8 |
+| u_aon.u_ctrl._312_:Y | `yafl__a21oi_1` | f | 2698.0 | 2979.3 | -281.3 | 205.1 / 207.7 |
+| max_cap59:X | `yafl__buf_2` | f | 2926.5 | 3229.6 | -303.1 | 44.9 / 45.4 |
+| max_cap58:X | `yafl__buf_2` | f | 3060.3 | 3370.5 | -310.2 | 44.4 / 44.4 |
+| u_aon.u_ctrl._393_:Y | `yafl__nand3_1` | r | 3224.8 | 3548.1 | -323.3 | 198.8 / 206.2 |
+| u_aon.u_ctrl._409_:Y | `yafl__o21ai_1` | f | 3454.0 | 3817.5 | -363.5 | 88.0 / 94.4 |
+| u_aon.u_ctrl._411_:X | `yafl__and2_1` | f | 3608.9 | 3984.4 | -375.5 | 40.1 / 39.5 |
+| u_aon.u_ctrl._449_:D | `yafl__tspc17v2_1` | f | 3608.9 | 3984.4 | -375.5 | 40.1 / 39.5 |
+| u_aon.u_ctrl._449_:CLK | `clock` | r | 285.6 | 293.9 | -8.3 | 207.5 / 208.2 |
 
-Period of this path: STA 3536.5 ns (0.283 MHz), with ngspice's arrivals 3871.3 ns (0.258 MHz): STA error -8.6 %.
+Period of this path: STA 3610.3 ns (0.277 MHz), with ngspice's arrivals 3977.5 ns (0.251 MHz): STA error -9.2 %.
 
-**ss 0.5 V 25 C** (clock 21000 ns): pass: path: chain_check: PASS 8 cycles, same bits path ss: STA arrival 13959.0 ns, ngspice 14707.7 ns (3 edges), STA error -5.1 %
+**ss 0.5 V 25 C** (clock 21000 ns): pass: path: chain_check: PASS 8 cycles, same bits path ss: STA arrival 13982.6 ns, ngspice 15683.2 ns (3 edges), STA error -10.8 %
 
-- skipped path 1 (u_aon.u_ctrl._409_): u_aon.u_ctrl._383_ (yafl__a21oi_1): no side values pass A2 -> Y
-- skipped path 2 (u_aon.u_ctrl._409_): u_aon.u_ctrl._382_ (yafl__o21ai_1): no side values pass A2 -> Y
 
 | pin | cell | edge | STA (ns) | ngspice (ns) | STA - ngspice (ns) | slew 20-80 %, STA / ngspice (ns) |
 |---|---|---|---|---|---|---|
-| u_aon.u_ctrl._409_:CLK | `clock` | r | 1123.5 | 1127.3 | -3.8 | 540.6 / 538.9 |
-| u_aon.u_ctrl._409_:Q | `yafl__tspc17v2_1` | f | 2735.6 | 2885.8 | -150.2 | 1278.8 / 1413.8 |
-| u_aon.u_ctrl._231_:Y | `yafl__xnor2_1` | f | 4683.9 | 4859.6 | -175.7 | 1134.3 / 1077.3 |
-| wire69:X | `yafl__buf_2` | f | 5735.5 | 5975.7 | -240.2 | 304.5 / 305.1 |
-| u_aon.u_ctrl._234_:Y | `yafl__nand3_1` | r | 6082.0 | 6370.2 | -288.2 | 266.4 / 236.9 |
-| u_aon.u_ctrl._236_:X | `yafl__or2_1` | r | 6697.8 | 7006.2 | -308.4 | 163.0 / 159.3 |
-| u_aon.u_ctrl._249_:Y | `yafl__nor3_1` | f | 7262.9 | 7580.6 | -317.7 | 600.5 / 614.0 |
-| wire75:X | `yafl__clkbuf_8` | f | 7879.2 | 8301.2 | -422.0 | 123.5 / 128.9 |
-| u_aon.u_ctrl._274_:Y | `yafl__nand3_1` | r | 8088.5 | 8531.8 | -443.3 | 184.1 / 177.1 |
-| u_aon.u_ctrl._281_:Y | `yafl__o21ai_1` | f | 9141.9 | 9583.2 | -441.3 | 980.1 / 987.7 |
-| max_cap59:X | `yafl__buf_2` | f | 10088.3 | 10611.9 | -523.6 | 269.4 / 270.9 |
-| wire58:X | `yafl__buf_2` | f | 10659.5 | 11232.0 | -572.5 | 297.8 / 300.7 |
-| wire57:X | `yafl__buf_2` | f | 11294.0 | 11934.1 | -640.1 | 363.6 / 381.5 |
-| u_aon.u_ctrl._357_:Y | `yafl__nor3_1` | r | 11836.5 | 12546.2 | -709.7 | 441.1 / 344.5 |
-| wire52:X | `yafl__buf_2` | r | 12615.3 | 13344.7 | -729.4 | 187.6 / 193.8 |
-| u_aon.u_ctrl._372_:X | `yafl__and2_1` | r | 13574.1 | 14332.5 | -758.4 | 228.2 / 232.1 |
-| u_aon.u_ctrl._376_:Y | `yafl__nor3_1` | f | 13959.0 | 14725.9 | -766.9 | 304.4 / 300.1 |
-| u_aon.u_ctrl._410_:D | `yafl__tspc17v2_1` | f | 13959.0 | 14725.9 | -766.9 | 304.4 / 300.1 |
-| u_aon.u_ctrl._410_:CLK | `clock` | r | 1123.4 | 1127.3 | -3.9 | 540.6 / 538.9 |
+| u_aon.u_ctrl._448_:CLK | `clock` | r | 1115.5 | 1123.0 | -7.5 | 526.5 / 525.2 |
+| u_aon.u_ctrl._448_:Q | `yafl__tspc17v2_1` | r | 2322.4 | 2436.2 | -113.8 | 515.8 / 521.4 |
+| u_aon.u_ctrl._246_:Y | `yafl__xnor2_1` | r | 2963.6 | 3977.1 | -1013.5 | 380.5 / 310.8 |
+| wire73:X | `yafl__buf_2` | r | 3700.3 | 4675.1 | -974.8 | 187.3 / 189.7 |
+| max_cap72:X | `yafl__buf_2` | r | 4299.8 | 5306.0 | -1006.2 | 184.1 / 187.8 |
+| u_aon.u_ctrl._294_:Y | `yafl__o21ai_1` | f | 4961.9 | 5990.2 | -1028.3 | 620.5 / 632.5 |
+| u_aon.u_ctrl._295_:Y | `yafl__nor3_1` | r | 5782.0 | 6852.7 | -1070.7 | 677.6 / 695.2 |
+| u_aon.u_ctrl._298_:Y | `yafl__nand3_1` | f | 6796.6 | 7970.3 | -1173.7 | 625.3 / 683.7 |
+| u_aon.u_ctrl._305_:Y | `yafl__nor3_1` | r | 7476.7 | 8718.3 | -1241.6 | 387.9 / 406.2 |
+| wire61:X | `yafl__buf_2` | r | 8198.0 | 9528.5 | -1330.5 | 167.8 / 169.0 |
+| load_slew60:X | `yafl__buf_2` | r | 8790.0 | 10141.6 | -1351.6 | 189.6 / 194.6 |
+| u_aon.u_ctrl._312_:Y | `yafl__a21oi_1` | f | 10114.9 | 11489.6 | -1374.7 | 1360.0 / 1387.3 |
+| max_cap59:X | `yafl__buf_2` | f | 11252.7 | 12703.5 | -1450.8 | 262.2 / 264.9 |
+| max_cap58:X | `yafl__buf_2` | f | 11789.4 | 13287.5 | -1498.1 | 255.1 / 256.3 |
+| u_aon.u_ctrl._393_:Y | `yafl__nand3_1` | r | 12302.2 | 13858.2 | -1556.0 | 495.9 / 516.5 |
+| u_aon.u_ctrl._409_:Y | `yafl__o21ai_1` | f | 13268.1 | 14904.3 | -1636.2 | 587.4 / 594.9 |
+| u_aon.u_ctrl._411_:X | `yafl__and2_1` | f | 13982.6 | 15668.4 | -1685.8 | 235.6 / 232.6 |
+| u_aon.u_ctrl._449_:D | `yafl__tspc17v2_1` | f | 13982.6 | 15668.4 | -1685.8 | 235.6 / 232.6 |
+| u_aon.u_ctrl._449_:CLK | `clock` | r | 1115.5 | 1123.0 | -7.5 | 526.5 / 525.2 |
 
-Period of this path: STA 13752.4 ns (0.073 MHz), with ngspice's arrivals 14515.4 ns (0.069 MHz): STA error -5.3 %.
+Period of this path: STA 13644.9 ns (0.073 MHz), with ngspice's arrivals 15323.2 ns (0.065 MHz): STA error -11.0 %.
 
 Path that sets the period at tt (at that period):
 
 ```
-Startpoint: u_aon.u_ctrl._409_ (rising edge-triggered flip-flop clocked by clkl)
-Endpoint: u_aon.u_ctrl._409_ (rising edge-triggered flip-flop clocked by clkl)
+Startpoint: u_aon.u_ctrl._448_ (rising edge-triggered flip-flop clocked by clkl)
+Endpoint: u_aon.u_ctrl._449_ (rising edge-triggered flip-flop clocked by clkl)
 Path Group: clkl
 Path Type: max
  Delay   Time   Description
@@ -164,40 +162,39 @@ Path Type: max
    0.0    0.0   clock clkl (rise edge)
    0.0    0.0   clock source latency
    0.0    0.0 ^ CLKL (in)
-  72.4   72.4 ^ clkbuf_0_CLKL/X (yafl__clkbuf_8)
- 215.2  287.6 ^ clkbuf_1_0__f_CLKL/X (yafl__clkbuf_8)
-   0.0  287.6 ^ u_aon.u_ctrl._409_/CLK (yafl__tspc17v2_1)
- 405.9  693.6 ^ u_aon.u_ctrl._409_/Q (yafl__tspc17v2_1)
- 294.1  987.7 ^ u_aon.u_ctrl._231_/Y (yafl__xnor2_1)
- 227.6 1215.2 ^ wire69/X (yafl__buf_2)
- 150.7 1365.9 v u_aon.u_ctrl._234_/Y (yafl__nand3_1)
- 229.5 1595.4 v u_aon.u_ctrl._236_/X (yafl__or2_1)
- 303.5 1898.9 ^ u_aon.u_ctrl._249_/Y (yafl__nor3_1)
- 276.2 2175.2 ^ wire75/X (yafl__clkbuf_8)
- 112.2 2287.3 v u_aon.u_ctrl._274_/Y (yafl__nand3_1)
- 201.8 2489.1 ^ u_aon.u_ctrl._281_/Y (yafl__o21ai_1)
- 204.3 2693.3 ^ max_cap59/X (yafl__buf_2)
- 134.4 2827.7 ^ wire58/X (yafl__buf_2)
- 147.3 2975.0 ^ wire57/X (yafl__buf_2)
-  85.6 3060.7 v u_aon.u_ctrl._357_/Y (yafl__nor3_1)
- 145.1 3205.7 v wire52/X (yafl__buf_2)
- 143.4 3349.2 v max_cap51/X (yafl__buf_2)
- 128.2 3477.4 ^ u_aon.u_ctrl._382_/Y (yafl__o21ai_1)
- 105.7 3583.1 v u_aon.u_ctrl._383_/Y (yafl__a21oi_1)
-   0.0 3583.1 v u_aon.u_ctrl._409_/D (yafl__tspc17v2_1)
-       3583.1   data arrival time
-3658.7 3658.7   clock clkl (rise edge)
-   0.0 3658.7   clock source latency
-   0.0 3658.7 ^ CLKL (in)
-  72.4 3731.2 ^ clkbuf_0_CLKL/X (yafl__clkbuf_8)
- 215.2 3946.4 ^ clkbuf_1_0__f_CLKL/X (yafl__clkbuf_8)
-   0.0 3946.4 ^ u_aon.u_ctrl._409_/CLK (yafl__tspc17v2_1)
-   0.0 3946.4   clock reconvergence pessimism
--363.2 3583.1   library setup time
-       3583.1   data required time
+  72.8   72.8 ^ clkbuf_0_CLKL/X (yafl__clkbuf_8)
+ 212.8  285.6 ^ clkbuf_1_0__f_CLKL/X (yafl__clkbuf_8)
+   0.0  285.6 ^ u_aon.u_ctrl._448_/CLK (yafl__tspc17v2_1)
+ 332.7  618.3 ^ u_aon.u_ctrl._448_/Q (yafl__tspc17v2_1)
+ 234.2  852.5 ^ u_aon.u_ctrl._246_/Y (yafl__xnor2_1)
+ 209.7 1062.2 ^ wire73/X (yafl__buf_2)
+ 142.9 1205.0 ^ max_cap72/X (yafl__buf_2)
+ 119.5 1324.5 v u_aon.u_ctrl._294_/Y (yafl__o21ai_1)
+ 265.4 1589.9 ^ u_aon.u_ctrl._295_/Y (yafl__nor3_1)
+ 315.1 1905.0 v u_aon.u_ctrl._298_/Y (yafl__nand3_1)
+ 225.5 2130.5 ^ u_aon.u_ctrl._305_/Y (yafl__nor3_1)
+ 204.7 2335.2 ^ wire61/X (yafl__buf_2)
+ 138.9 2474.1 ^ load_slew60/X (yafl__buf_2)
+ 223.9 2698.0 v u_aon.u_ctrl._312_/Y (yafl__a21oi_1)
+ 228.5 2926.5 v max_cap59/X (yafl__buf_2)
+ 133.8 3060.3 v max_cap58/X (yafl__buf_2)
+ 164.5 3224.8 ^ u_aon.u_ctrl._393_/Y (yafl__nand3_1)
+ 229.3 3454.0 v u_aon.u_ctrl._409_/Y (yafl__o21ai_1)
+ 154.8 3608.9 v u_aon.u_ctrl._411_/X (yafl__and2_1)
+   0.0 3608.9 v u_aon.u_ctrl._449_/D (yafl__tspc17v2_1)
+       3608.9   data arrival time
+3610.3 3610.3   clock clkl (rise edge)
+   0.0 3610.3   clock source latency
+   0.0 3610.3 ^ CLKL (in)
+  72.8 3683.1 ^ clkbuf_0_CLKL/X (yafl__clkbuf_8)
+ 212.8 3895.9 ^ clkbuf_1_0__f_CLKL/X (yafl__clkbuf_8)
+   0.0 3895.9 ^ u_aon.u_ctrl._449_/CLK (yafl__tspc17v2_1)
+   0.0 3895.9   clock reconvergence pessimism
+-287.0 3608.9   library setup time
+       3608.9   data required time
 -------------------------------------------------------
-       3583.1   data required time
-       -3583.1   data arrival time
+       3608.9   data required time
+       -3608.9   data arrival time
 -------------------------------------------------------
           0.0   slack (MET)
 ```
@@ -205,8 +202,8 @@ Path Type: max
 Path that sets the period at ss (at that period):
 
 ```
-Startpoint: u_aon.u_ctrl._409_ (rising edge-triggered flip-flop clocked by clkl)
-Endpoint: u_aon.u_ctrl._409_ (rising edge-triggered flip-flop clocked by clkl)
+Startpoint: u_aon.u_ctrl._448_ (rising edge-triggered flip-flop clocked by clkl)
+Endpoint: u_aon.u_ctrl._449_ (rising edge-triggered flip-flop clocked by clkl)
 Path Group: clkl
 Path Type: max
  Delay   Time   Description
@@ -214,39 +211,39 @@ Path Type: max
    0.0    0.0   clock clkl (rise edge)
    0.0    0.0   clock source latency
    0.0    0.0 ^ CLKL (in)
- 360.1  360.1 ^ clkbuf_0_CLKL/X (yafl__clkbuf_8)
- 763.4 1123.5 ^ clkbuf_1_0__f_CLKL/X (yafl__clkbuf_8)
-   0.0 1123.5 ^ u_aon.u_ctrl._409_/CLK (yafl__tspc17v2_1)
-1612.1 2735.6 v u_aon.u_ctrl._409_/Q (yafl__tspc17v2_1)
-1948.3 4683.9 v u_aon.u_ctrl._231_/Y (yafl__xnor2_1)
-1051.6 5735.5 v wire69/X (yafl__buf_2)
- 346.5 6082.0 ^ u_aon.u_ctrl._234_/Y (yafl__nand3_1)
- 615.8 6697.8 ^ u_aon.u_ctrl._236_/X (yafl__or2_1)
- 565.1 7262.9 v u_aon.u_ctrl._249_/Y (yafl__nor3_1)
- 616.3 7879.2 v wire75/X (yafl__clkbuf_8)
- 209.3 8088.5 ^ u_aon.u_ctrl._274_/Y (yafl__nand3_1)
-1053.4 9141.9 v u_aon.u_ctrl._281_/Y (yafl__o21ai_1)
- 946.4 10088.3 v max_cap59/X (yafl__buf_2)
- 571.2 10659.5 v wire58/X (yafl__buf_2)
- 634.6 11294.0 v wire57/X (yafl__buf_2)
- 542.4 11836.5 ^ u_aon.u_ctrl._357_/Y (yafl__nor3_1)
- 778.8 12615.3 ^ wire52/X (yafl__buf_2)
- 589.7 13205.0 ^ max_cap51/X (yafl__buf_2)
- 766.2 13971.2 v u_aon.u_ctrl._383_/Y (yafl__a21oi_1)
-   0.0 13971.2 v u_aon.u_ctrl._409_/D (yafl__tspc17v2_1)
-       13971.2   data arrival time
-13953.5 13953.5   clock clkl (rise edge)
-   0.0 13953.5   clock source latency
-   0.0 13953.5 ^ CLKL (in)
- 360.1 14313.5 ^ clkbuf_0_CLKL/X (yafl__clkbuf_8)
- 763.4 15076.9 ^ clkbuf_1_0__f_CLKL/X (yafl__clkbuf_8)
-   0.0 15076.9 ^ u_aon.u_ctrl._409_/CLK (yafl__tspc17v2_1)
-   0.0 15076.9   clock reconvergence pessimism
--1105.7 13971.2   library setup time
-       13971.2   data required time
+ 361.4  361.4 ^ clkbuf_0_CLKL/X (yafl__clkbuf_8)
+ 754.2 1115.5 ^ clkbuf_1_0__f_CLKL/X (yafl__clkbuf_8)
+   0.0 1115.5 ^ u_aon.u_ctrl._448_/CLK (yafl__tspc17v2_1)
+1206.9 2322.4 ^ u_aon.u_ctrl._448_/Q (yafl__tspc17v2_1)
+ 641.2 2963.6 ^ u_aon.u_ctrl._246_/Y (yafl__xnor2_1)
+ 736.6 3700.3 ^ wire73/X (yafl__buf_2)
+ 599.5 4299.8 ^ max_cap72/X (yafl__buf_2)
+ 662.1 4961.9 v u_aon.u_ctrl._294_/Y (yafl__o21ai_1)
+ 820.1 5782.0 ^ u_aon.u_ctrl._295_/Y (yafl__nor3_1)
+1014.7 6796.6 v u_aon.u_ctrl._298_/Y (yafl__nand3_1)
+ 680.1 7476.7 ^ u_aon.u_ctrl._305_/Y (yafl__nor3_1)
+ 721.2 8198.0 ^ wire61/X (yafl__buf_2)
+ 592.0 8790.0 ^ load_slew60/X (yafl__buf_2)
+1325.0 10114.9 v u_aon.u_ctrl._312_/Y (yafl__a21oi_1)
+1137.8 11252.7 v max_cap59/X (yafl__buf_2)
+ 536.7 11789.4 v max_cap58/X (yafl__buf_2)
+ 512.8 12302.2 ^ u_aon.u_ctrl._393_/Y (yafl__nand3_1)
+ 965.9 13268.1 v u_aon.u_ctrl._409_/Y (yafl__o21ai_1)
+ 714.5 13982.6 v u_aon.u_ctrl._411_/X (yafl__and2_1)
+   0.0 13982.6 v u_aon.u_ctrl._449_/D (yafl__tspc17v2_1)
+       13982.6   data arrival time
+13644.9 13644.9   clock clkl (rise edge)
+   0.0 13644.9   clock source latency
+   0.0 13644.9 ^ CLKL (in)
+ 361.4 14006.3 ^ clkbuf_0_CLKL/X (yafl__clkbuf_8)
+ 754.2 14760.4 ^ clkbuf_1_0__f_CLKL/X (yafl__clkbuf_8)
+   0.0 14760.4 ^ u_aon.u_ctrl._449_/CLK (yafl__tspc17v2_1)
+   0.0 14760.4   clock reconvergence pessimism
+-777.8 13982.6   library setup time
+       13982.6   data required time
 -------------------------------------------------------
-       13971.2   data required time
-       -13971.2   data arrival time
+       13982.6   data required time
+       -13982.6   data arrival time
 -------------------------------------------------------
           0.0   slack (MET)
 ```

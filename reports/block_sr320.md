@@ -10,14 +10,14 @@ Full tables: `build/block/report.md`.
 
 | | tt 0.5 V 25 C | ss 0.5 V 25 C |
 |---|---|---|
-| min period, register to register (ns) | 786.2 | 2075.3 |
-| max clock (MHz) | 1.272 | 0.482 |
-| hold slack at max clock (ns) | 109.793 | 327.435 |
-| clock net cap, wire + pins (fF) | 2085.2 | 2050.0 |
-| power at 0.2500 / 0.2500 MHz, data activity 100 % (uW) | 1.047 (internal 0.8545 switching 0.188 leakage 0.00419) | 0.8922 (internal 0.7056 switching 0.1862 leakage 0.0004051) |
-| power at 0.2500 / 0.2500 MHz, data activity 20 % (uW) | 0.4497 (internal 0.304 switching 0.1415 leakage 0.00419) | 0.4136 (internal 0.2738 switching 0.1394 leakage 0.0004051) |
-| power at 1.2719 / 0.4819 MHz, data activity 100 % (uW) | 5.308 (internal 4.347 switching 0.9564 leakage 0.00419) | 1.719 (internal 1.36 switching 0.3589 leakage 0.0004051) |
-| power at 1.2719 / 0.4819 MHz, data activity 20 % (uW) | 2.271 (internal 1.547 switching 0.72 leakage 0.00419) | 0.7967 (internal 0.5276 switching 0.2687 leakage 0.0004051) |
+| min period, register to register (ns) | 788.8 | 2082.4 |
+| max clock (MHz) | 1.268 | 0.480 |
+| hold slack at max clock (ns) | 109.787 | 327.389 |
+| clock net cap, wire + pins (fF) | 2082.2 | 2047.0 |
+| power at 0.2500 / 0.2500 MHz, data activity 100 % (uW) | 1.046 (internal 0.8545 switching 0.1877 leakage 0.00419) | 0.8918 (internal 0.7056 switching 0.1859 leakage 0.0004051) |
+| power at 0.2500 / 0.2500 MHz, data activity 20 % (uW) | 0.4495 (internal 0.304 switching 0.1413 leakage 0.00419) | 0.4133 (internal 0.2737 switching 0.1392 leakage 0.0004051) |
+| power at 1.2677 / 0.4802 MHz, data activity 100 % (uW) | 5.289 (internal 4.333 switching 0.9517 leakage 0.00419) | 1.713 (internal 1.355 switching 0.357 leakage 0.0004051) |
+| power at 1.2677 / 0.4802 MHz, data activity 20 % (uW) | 2.262 (internal 1.542 switching 0.7165 leakage 0.00419) | 0.7936 (internal 0.5258 switching 0.2674 leakage 0.0004051) |
 | same block with `sky130_fd_sc_hd__dfxtp_1` (sr320/dfxtp; its 0.5 V Liberty from our benches): min period (ns) | 9073.5 | 76927.9 |
 | same, power at 0.2500 MHz, data activity 100 % (uW) | 2.434 (internal 2.338 switching 0.09258 leakage 0.00254) | 1.865 (internal 1.783 switching 0.08172 leakage 0.0002225) |
 
@@ -34,17 +34,17 @@ block check. A corner our Liberty lacks a cell for is BLOCKED.
 
 | corner | island Liberty | 1.8 V Liberty | fmax reg-to-reg (setup) | min period | worst hold slack reg-to-reg | hold violations reg-to-reg | worst hold slack, every path (ports: SDC delays 0) |
 |---|---|---|---|---|---|---|---|
-| tt | yafl__tt_025C_0v50.lib | sky130_fd_sc_hd__tt_025C_1v80.lib | 1271.93 kHz | 786.2 ns | 109.793 ns | 0 | -684.559 ns |
-| ss | yafl__ss_025C_0v50.lib | sky130_fd_sc_hd__ss_n40C_1v76.lib | 481.86 kHz | 2075.3 ns | 327.435 ns | 0 | -2151.159 ns |
-| ss_n40C | yafl__ss_n40C_0v45.lib | sky130_fd_sc_hd__ss_n40C_1v60.lib | 5.33 kHz | 187620.2 ns | 22296.664 ns | 0 | -194877.734 ns |
-| ss_125C | yafl__ss_125C_0v45.lib | sky130_fd_sc_hd__ss_100C_1v60.lib | 4571.07 kHz | 218.8 ns | 44.512 ns | 0 | -229.89 ns |
-| ff_n40C | yafl__ff_n40C_0v55.lib | sky130_fd_sc_hd__ff_n40C_1v95.lib | 289.14 kHz | 3458.5 ns | 221.22 ns | 0 | -2548.809 ns |
-| ff_125C | yafl__ff_125C_0v55.lib | sky130_fd_sc_hd__ff_100C_1v95.lib | 61018.72 kHz | 16.4 ns | 3.56 ns | 0 | -9.286 ns |
+| tt | yafl__tt_025C_0v50.lib | sky130_fd_sc_hd__tt_025C_1v80.lib | 1267.74 kHz | 788.8 ns | 109.787 ns | 0 | -687.786 ns |
+| ss | yafl__ss_025C_0v50.lib | sky130_fd_sc_hd__ss_n40C_1v76.lib | 480.21 kHz | 2082.4 ns | 327.389 ns | 0 | -2159.597 ns |
+| ss_n40C | yafl__ss_n40C_0v45.lib | sky130_fd_sc_hd__ss_n40C_1v60.lib | 5.31 kHz | 188463.3 ns | 22295.049 ns | 0 | -195675.0 ns |
+| ss_125C | yafl__ss_125C_0v45.lib | sky130_fd_sc_hd__ss_100C_1v60.lib | 4571.02 kHz | 218.8 ns | 44.512 ns | 0 | -230.288 ns |
+| ff_n40C | yafl__ff_n40C_0v55.lib | sky130_fd_sc_hd__ff_n40C_1v95.lib | 287.80 kHz | 3474.6 ns | 221.221 ns | 0 | -2563.211 ns |
+| ff_125C | yafl__ff_125C_0v55.lib | sky130_fd_sc_hd__ff_100C_1v95.lib | 61017.88 kHz | 16.4 ns | 3.56 ns | 0 | -9.316 ns |
 
 Sign-off of this run: DRC Magic 0 errors, KLayout 0 items; LVS Circuits match uniquely.;
 DOMAINS OK 7196 supply pins; GLS PASS 29 cycles checked; ngspice chain_check: PASS 29 cycles, same bits; tt 0 Liberty limit violations, ss 0 Liberty limit violations.
 
-At tt the period is the flop's clock-to-Q (320.7 ns) plus its setup time (465.5 ns); launch and
+At tt the period is the flop's clock-to-Q (322.1 ns) plus its setup time (466.7 ns); launch and
 capture flop share one leaf buffer, so the clock tree (latency only) adds no skew.
 
 Path that sets the period at tt (at that period):
@@ -60,23 +60,23 @@ Path Type: max
    0.0    0.0   clock source latency
    0.0    0.0 ^ CLK (in)
  216.6  216.6 ^ u_ckroot/X (yafl__clkbuf_8)
- 344.5  561.1 ^ ch[4].u_ckleaf0/X (yafl__clkbuf_4)
-   0.0  561.1 ^ ch[4].ff[7].u_ff/CLK (yafl__tspc17v1_1)
- 320.7  881.8 v ch[4].ff[7].u_ff/Q (yafl__tspc17v1_1)
-   0.0  881.8 v ch[4].ff[8].u_ff/D (yafl__tspc17v1_1)
-        881.8   data arrival time
- 786.2  786.2   clock clk (rise edge)
-   0.0  786.2   clock source latency
-   0.0  786.2 ^ CLK (in)
- 216.6 1002.8 ^ u_ckroot/X (yafl__clkbuf_8)
- 344.5 1347.3 ^ ch[4].u_ckleaf0/X (yafl__clkbuf_4)
-   0.0 1347.3 ^ ch[4].ff[8].u_ff/CLK (yafl__tspc17v1_1)
-   0.0 1347.3   clock reconvergence pessimism
--465.5  881.8   library setup time
-        881.8   data required time
+ 346.3  562.8 ^ ch[4].u_ckleaf0/X (yafl__clkbuf_4)
+   0.0  562.8 ^ ch[4].ff[7].u_ff/CLK (yafl__tspc17v1_1)
+ 322.1  884.9 v ch[4].ff[7].u_ff/Q (yafl__tspc17v1_1)
+   0.0  884.9 v ch[4].ff[8].u_ff/D (yafl__tspc17v1_1)
+        884.9   data arrival time
+ 788.8  788.8   clock clk (rise edge)
+   0.0  788.8   clock source latency
+   0.0  788.8 ^ CLK (in)
+ 216.6 1005.4 ^ u_ckroot/X (yafl__clkbuf_8)
+ 346.3 1351.6 ^ ch[4].u_ckleaf0/X (yafl__clkbuf_4)
+   0.0 1351.6 ^ ch[4].ff[8].u_ff/CLK (yafl__tspc17v1_1)
+   0.0 1351.6   clock reconvergence pessimism
+-466.7  884.9   library setup time
+        884.9   data required time
 -------------------------------------------------------
-        881.8   data required time
-       -881.8   data arrival time
+        884.9   data required time
+       -884.9   data arrival time
 -------------------------------------------------------
           0.0   slack (MET)
 ```

@@ -21,5 +21,5 @@ shows the goal met. No release is tagged while a row stands.
 | 12 | STA vs ngspice on every sr320 (power, Clk_max); TSPC17 against TSPC18/TSPC24 power at 100 % activity | within 2 %; TSPC17 lower | not met on a development Liberty (wip/sr320_flops.patch, not landed): power at tt, 100 %: TSPC17-V1 -13.8 %, TSPC18 -11.9 % (the 16 up-shifters -31..-36 %, half the block's power; the clock tree within 2 %); Clk_max TSPC17-V1 tt +5.3..5.8 %; TSPC17 below TSPC18 by OpenSTA at tt and ss (V1 0.466, V2 0.477, TSPC18 0.564 uW) and by ngspice for V1 at tt. The other blocks, 20 % activity and ss not measured | `make sr320-flops` (wip/sr320_flops.patch) |
 | 13 | every logic gate >= 10x faster than its kit twin at tt 25 C (fanout of 4, both edges) | 10x | 33 of 34 gates; buf_4 rise 9.99x (one first-stage finger drives four: the clkbuf_4 form with two is 15.9x but 9 sites) | `make twins` -> reports/gates_twins.md |
 | 13 | area within 1.25x of the kit twin (sites) | <= 1.25x | 23 of 34: buf_1/2/4 and clkbuf_1/2/4/8 (two stages, hvtp corner margin), inv_2, nand2_1 and nor2_1 (4 vs 3), o22ai_1 (7 vs 5): every pfet gate 0.56 um inside the cell (template) | `make twins` -> reports/gates_twins.md |
-| 13 | always-on controller (examples/aon_ctrl: RTL mapped by flow/yafl.mk, routed in the island, CTS and repair with yafl cells; DRC both decks 0, LVS, domains, GLS, limits and timing at tt/ss, ngspice path vs Icarus pass): >= 1 MHz at tt; slack at 32.768 kHz ss 25 C > 50 %; STA vs ngspice on its critical path within 5 % | >= 1 MHz; > 50 %; 5 % | tt 0.273 MHz (register-to-register min period 3658.7 ns); ss slack 16564.1 ns = 54.3 % by OpenSTA (met), 52.4 % with ngspice's arrivals on the simulated path (OpenSTA's third worst: the two worst need two inputs of one gate to move at once); STA error on that path's period -8.6 % at tt, -5.3 % at ss (OpenSTA optimistic at nearly every stage). Limits: tt: the flop alone takes 715 of the 1000 ns (clk-to-Q 378 ns + setup 337 ns at the tree's slew), and the path is 17-19 cells (24-bit compare, then the FSM and counter next state, 7 buffers from repair). STA: the 20-80 % slews agree at every pin but the xnor2 output (so loads and wires agree), and ngspice is 4-20 % slower at nearly every stage: the tables are right for the linear ramps the char benches drive, but not for real 0.5 V edges: on the tt path, buf_2 `wire57` driven in the same deck by a linear ramp of its in-place 20-80 % slew (59.2 ns) takes 147.7 ns in ngspice (STA 147.3 ns), and 162.3 ns driven by the real edge of the buf_2 before it (slow tail above 80 %, where a 0.5 V gate still switches); the xnor2_1 A->Y arc is short as well. Next: characterise with a real driver's waveform. Also: no yafl__xor2_1 (pin A unreachable by the router, DRT-0073); pins with li1 and met1 shapes (e.g. nor2_2 A) let the router drop an mcon 0.055 um from the cell's own (mcon.2 in one aon_ctrl layout); no flop with an asynchronous reset yet | `make example-report-aon_ctrl` -> reports/aon_ctrl.md |
+| 13 | always-on controller (examples/aon_ctrl: RTL mapped by flow/yafl.mk, routed in the island, CTS and repair with yafl cells; DRC both decks 0, LVS, domains, GLS, limits and timing at tt/ss, ngspice path vs Icarus pass): >= 1 MHz at tt; slack at 32.768 kHz ss 25 C > 50 %; STA vs ngspice on its critical path within 5 % | >= 1 MHz; > 50 %; 5 % | tt 0.277 MHz (register-to-register min period 3610.3 ns); ss slack 16872.7 ns = 55.3 % by OpenSTA (met); STA error on the simulated path's period -9.5 % at tt, -10.8 % at ss (OpenSTA optimistic at nearly every stage). Limits: tt: the flop alone takes about 715 of the 1000 ns (clk-to-Q + setup at the tree's slew), and the path is 17-19 cells (24-bit compare, then the FSM and counter next state, buffers from repair). STA: ngspice is slower than the tables at nearly every stage: they are right for the linear ramps the char benches drive, but not for real 0.5 V edges with their slow tail above 80 % (a buf_2 driven by the real edge of the buf_2 before it took 162.3 ns in ngspice against 147.3 ns by STA; the same buf_2 from a linear ramp of its in-place slew 147.7 ns). Next: characterise with a real driver's waveform. yafl__xor2_1 is now used (12 in this layout, router pin access fixed) and every LEF lists its mcons (no router mcon beside one); the flops with asynchronous reset/set wait in wip/ | `make example-report-aon_ctrl` -> reports/aon_ctrl.md |
 
