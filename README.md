@@ -789,7 +789,17 @@ Apache-2.0 (`LICENSE`), as the SKY130 kit's own libraries.
 
 ## CI time
 
-Measured on a clean clone with two cores (`CI=true taskset -c 0,1 ./.ci/run`, 2026-12-17,
+This landing (2026-12-17, second session): `JOBS=8 ./tests/test.sh` in the working tree on
+an 8-core machine, 501 checks: checks 597 s wall, **3617 s summed over the checks**, so about
+1810 s on two cores plus the build (382 s from a clean clone last time): about 37 min
+estimated, not measured on two cores (the session's CPU went to the characterisation,
+corner and Monte Carlo runs). The 16 flop faults now run in one flop of each kind per
+commit (about 15 CPU min less); new: router pin access (`pinaccess`, 60-120 s), the per-row
+stamp checks. The longest checks: `block_sr320_base_chain` 440 s, `guard_func_ss`/`_tt`
+275/246 s, the `corner_*` tt/ss 25 C re-runs 55-130 s. The previous landing's CI run took
+2798 s (46.6 min) on two cores.
+
+Earlier: measured on a clean clone with two cores (`CI=true taskset -c 0,1 ./.ci/run`, 2026-12-17,
 commit c585ab0, 531 checks): build (`make ci-build`) 382 s, checks 2060 s, **total 2442 s
 (40.7 min), 531 passed, 0 failed**. The longest checks: `block_sr320_base_chain` 345 s (the
 routed chain in ngspice, 85 min before its deck was reduced: block/README.md, "Chain run

@@ -14,7 +14,7 @@ shows the goal met. No release is tagged while a row stands.
 | 10 | energy per cycle + CLK driver, tt, 0 % activity, D=0 (X1) | <= 2.0 fJ | v2_1 4.20 fJ (was 4.61), v1_1 4.78 fJ (dfxtp_1 2.79 fJ). Limits: the CLK pin, and LKP precharged and discharged every cycle while D=0 (dynamic master) | `make char` -> reports/char_compare.md |
 | 10 | clk-to-Q rise/fall at tt, 2 fF (X1), no worse than release 1 (v2_1 161.8/193 ns, v1_1 159.6/223.6 ns) | no worse | v2_1 146.1/191.9 ns (met), v1_1 108.1/224.9 ns (fall +0.6 %) | `make char` -> reports/char_compare.md |
 | 10 | Monte Carlo mismatch failures, 1000 samples per X1 flop at tt and ss 25 C, at the clock it states | 0 | v1_1 tt (1 MHz) 84, ss (200 kHz) 2; v2_1 tt (2 MHz) 100, ss (500 kHz) 45 (the landed re-sizing; was 324 / 450; yields and 95 % intervals in reports/mc.md). Limits: the stated clock is the nominal edge of the ladder; the failures are speed: one ladder step lower (v1_1 tt 500 kHz, v2_1 tt 1 MHz, ss 200 kHz) 0 of 100 seed-1 samples failed (earlier sizing) | `make mc` -> reports/mc.md |
-| 10 | sr320 max clock at tt with no Liberty limit violated | >= 2 MHz | 1.262 MHz, 0 max_transition / max_capacitance violations at tt and ss. Limits: v1_1's clk-to-Q 324.9 ns + setup 467.4 ns at the tree's CLK slew (v1_1 reaches 1 MHz in the cell's own corner test) | `make block-report` -> reports/block_sr320.md |
+| 10 | sr320 max clock at tt with no Liberty limit violated | >= 2 MHz | 1.268 MHz, 0 max_transition / max_capacitance violations at tt and ss. Limits: v1_1's clk-to-Q 324.9 ns + setup 467.4 ns at the tree's CLK slew (v1_1 reaches 1 MHz in the cell's own corner test) | `make block-report` -> reports/block_sr320.md |
 | 11 | TSPC17 minimum supply at 10 kHz, tt 25 C / ss -40 C (R+C, pattern + static hold) | <= 0.30 V / <= 0.40 V | tt: v2_{1,2,4} 0.22/0.21/0.20 V, v1_{1,2,4} 0.22 V (met); ss -40 C: v2 0.45 V (was 0.47 before the landed re-sizing), v1 0.49 V (dfxtp_1: 0.39 V at tt, none at ss -40 C). Limits: at ss -40 C the svt pfets of the master's precharge and the keepers are too weak below 0.45 V for a 10 kHz clock | `make vmin` -> reports/vmin.md |
 | 11 | characterisation of the whole kit at every corner, wall time on 2 cores | <= 30 min | 14 100 s of single-run time summed over 54 cells x 6 corners on an unloaded share (`make char-times`, last landing), about 2 h on 2 cores. This landing's run summed 61 919 s (tt 12 875, ss 16 043, ss_n40C 10 737, ss_125C 6 820, ff_n40C 10 422, ff_125C 5 022 s) on a machine loaded 2-3x (the Monte Carlo, corner and supply runs beside it, load 20-30 on 8 cores): not comparable. Limits: each flop takes 100-1000 s per corner (setup/hold and minimum-pulse-width searches: 400-530 ngspice runs). Next: assemble each Liberty from the committed cell groups whose per-cell stamp is today's, so that only changed cells run | `make char-times` |
 | 12 | TSPC18 and TSPC24 cells at every corner on their extracted layouts | 15 corners each, both cells | TSPC18 X1/X2: drawn, DRC/LVS clean, all 15 corners at their targets on the R+C extraction (`checks/corner_deck.py --verdict`), waiting in wip/ for their characterisation and table rows; TSPC24: not reconstructed (no public device-level description reachable) | `python3 checks/corner_deck.py` per docs/tspc18_tspc24.md |
