@@ -789,11 +789,10 @@ Apache-2.0 (`LICENSE`), as the SKY130 kit's own libraries.
 
 ## CI time
 
-This landing (2026-12-17, second session): `JOBS=8 ./tests/test.sh` in the working tree on
+This landing, clean clone with two cores (`CI=true taskset -c 0,1 ./.ci/run`, commit f45e28d, 501 checks): build 420 s, checks 1968.8 s, **total 2389.8 s (39.8 min), 500 passed, 1 failed** (`char_rotate`: its share held the ss 125 C gates, whose rise tables are 12-19 % off a re-simulation: a row of `reports/unmet.md`). In the working tree first: `JOBS=8 ./tests/test.sh` in the working tree on
 an 8-core machine, 501 checks: checks 597 s wall, **3617 s summed over the checks**, so about
 1810 s on two cores plus the build (382 s from a clean clone last time): about 37 min
-estimated, not measured on two cores (the session's CPU went to the characterisation,
-corner and Monte Carlo runs). The 16 flop faults now run in one flop of each kind per
+estimated before the two-core run above. The 16 flop faults now run in one flop of each kind per
 commit (about 15 CPU min less); new: router pin access (`pinaccess`, 60-120 s), the per-row
 stamp checks. The longest checks: `block_sr320_base_chain` 440 s, `guard_func_ss`/`_tt`
 275/246 s, the `corner_*` tt/ss 25 C re-runs 55-130 s. The previous landing's CI run took
