@@ -2,11 +2,11 @@
 """Checks of the characterisation views (thin glue; char/check.sh runs them).
 
 usage: check.py stamps ROOT                   every committed view's input stamp is today's
-       check.py rotate [--corners A,B] CHARDIR CELL...
+       check.py rechar [--corners A,B] [--no-resim] CHARDIR CELL[:CORNER]...
                                                CELL's re-run results give the committed text:
                                                its Liberty group at every corner, its timing
-                                               view and datasheet; and its re-simulated arcs
-       check.py slot SHARE K                   the cells of rotation slot K (of SHARE)
+                                               view and datasheet; and (unless --no-resim)
+                                               its re-simulated arcs
        check.py resim LIB CHARDIR CORNER [CELL]  re-simulated arc vs the table, 10 %
        check.py regen VIEWSDIR ROOT            committed views equal regenerated ones
        check.py stanet LIB OUT.v OUT.sdc       a netlist using every cell of LIB
@@ -18,7 +18,7 @@ usage: check.py stamps ROOT                   every committed view's input stamp
        check.py async_ LIB...                  every reset/set flop (ff clear/preset) has its
                                                control's arc on Q, recovery, removal, its low
                                                pulse width and leakage states with the control
-       check.py halve LIB CELL OUT.lib         damaged copy: CELL's checked delays halved
+       check.py halve LIB CELL... OUT.lib      damaged copy: every CELL's delays halved
        check.py mutate FILE OUT                damaged copy: one digit of a number changed
 
 Exit 0 = pass, 1 = the check found a fault, 2 = tool or input failure.
@@ -159,33 +159,24 @@ def stamps(a):
     return 1 if bad else 0
 
 
-def slot(a):
-    """The cell:corner pairs of rotation slot K of SHARE: the flops' pairs (the
-    costly ones) dealt first, then the rest, round robin, so that every slot
-    costs about the same."""
-    share, k = int(a[0]), int(a[1])
-    root = stamp.ROOT
-    cells = kit_cells(root)
-    order = [c for c in cells if is_flop(root, c)] + [c for c in cells if not is_flop(root, c)]
-    pairs = ["%s:%s" % (c, x) for c in order for x in plan.CORNERS]
-    print(" ".join(p for i, p in enumerate(pairs) if i % share == k % share))
-    return 0
-
-
 def group(text, cell):
     """The text of CELL's group in a Liberty file (None if absent)."""
     m = re.search(r'^  cell \("%s"\) \{\n.*?^  \}\n' % re.escape(cell), text, re.M | re.S)
     return m.group(0) if m else None
 
 
-def rotate(a):
+def rechar(a):
     """Re-characterised CELLs (results in CHARDIR at every corner) must give the
-    committed text byte for byte; their re-simulated arcs must match."""
+    committed text byte for byte; their re-simulated arcs must match (unless
+    --no-resim: char/check.sh resim_pair judges them apart)."""
     import views
     corners = list(plan.CORNERS)
     part = a[0] == "--corners"
     if part:                  # some corners only: Liberty groups, no views
         corners, a = a[1].split(","), a[2:]
+    with_resim = a[0] != "--no-resim"
+    if not with_resim:
+        a = a[1:]
     chardir, items = a[0], a[1:]
     root = stamp.ROOT
     bad, n = [], 0
@@ -199,7 +190,7 @@ def rotate(a):
         for c in [x for x in corners if x in cs]:
             p = os.path.join(chardir, c, cell, "results.json")
             if not os.path.exists(p):
-                print("rotate: no %s (make it first)" % p); return 2
+                print("rechar: no %s (make it first)" % p); return 2
             doc = results.load(p)
             by[c] = doc
             libp = os.path.join(root, "lib", plan.CORNERS[c]["lib"] + ".lib")
@@ -219,10 +210,10 @@ def rotate(a):
             old = group(open(libp).read(), cell) if os.path.exists(libp) else None
             n += 1
             if new is None:
-                print("rotate: no group written for %s" % cell); return 2
+                print("rechar: no group written for %s" % cell); return 2
             if new != old:
                 bad.append("%s in lib/%s.lib differs from the re-characterised one" % (cell, plan.CORNERS[c]["lib"]))
-            if doc["meta"]["family"] != "tie":        # a tie cell has no arc to re-simulate
+            if with_resim and doc["meta"]["family"] != "tie":   # a tie cell has no arc to re-simulate
                 e, b, k = resim_one(libread.parse(open(libp).read()) if old else libread.parse(open(tmp).read()), doc)
                 bad += b
         # the views need the cell at every corner: compared where all are here
@@ -240,9 +231,9 @@ def rotate(a):
             p = os.path.join(root, f)
             if not os.path.exists(p) or open(p).read() != text:
                 bad.append("%s differs from the re-generated one" % f)
-        print("rotate: %s re-characterised at %s%s" % (cell, ", ".join(c for c in corners if c in cs),
+        print("rechar: %s re-characterised at %s%s" % (cell, ", ".join(c for c in corners if c in cs),
                                                      "" if len(by) == len(plan.CORNERS) else " (its datasheet and timing view: by their stamps only)"))
-    print("rotate: %d views of %d cells compared" % (n, len(want)))
+    print("rechar: %d views of %d cells compared" % (n, len(want)))
     for b in bad:
         print("FAIL " + b)
     return 1 if bad else 0
@@ -505,28 +496,33 @@ def async_(a):
 
 
 def halve(a):
-    """Copy of LIB with the checked arc's cell_rise and cell_fall of CELL halved."""
-    libpath, cell, out = a
+    """Copy of LIB with the cell_rise and cell_fall tables (the checked arc's among
+    them) of every CELL halved, all in one copy."""
+    if len(a) < 3:
+        print("halve: LIB CELL... OUT.lib"); return 2
+    libpath, cells, out = a[0], a[1:-1], a[-1]
     text = open(libpath).read()
-    m = re.search(r'cell \("%s"\) \{' % re.escape(cell), text)
-    if not m:
-        print("halve: no cell %s" % cell); return 2
-    start = m.end()
-    end = text.find('\n  cell (', start)
-    end = len(text) if end < 0 else end
-    block = text[start:end]
 
     def half(mm):
         vals = re.sub(r"-?[\d.]+(?:e-?\d+)?", lambda x: "%.6g" % (float(x.group(0)) / 2), mm.group(2))
         return mm.group(1) + vals
-    n = 0
-    for kind in ("cell_rise", "cell_fall"):
-        block, k = re.subn(r'(%s \("[^"]+"\) \{[^}]*?values\()([^;]*)' % kind, half, block)
-        n += k
-    if not n:
-        print("halve: no delay table in %s" % cell); return 2
+    for cell in cells:
+        m = re.search(r'cell \("%s"\) \{' % re.escape(cell), text)
+        if not m:
+            print("halve: no cell %s" % cell); return 2
+        start = m.end()
+        end = text.find('\n  cell (', start)
+        end = len(text) if end < 0 else end
+        block = text[start:end]
+        n = 0
+        for kind in ("cell_rise", "cell_fall"):
+            block, k = re.subn(r'(%s \("[^"]+"\) \{[^}]*?values\()([^;]*)' % kind, half, block)
+            n += k
+        if not n:
+            print("halve: no delay table in %s" % cell); return 2
+        text = text[:start] + block + text[end:]
     with open(out, "w") as f:
-        f.write(text[:start] + block + text[end:])
+        f.write(text)
     return 0
 
 
@@ -545,7 +541,7 @@ def mutate(a):
 
 
 def main(a):
-    cmds = dict(resim=resim, regen=regen, stanet=stanet, pdf=pdf, mpw=mpw, hl=hl, async_=async_, halve=halve, mutate=mutate, stamps=stamps, rotate=rotate, slot=slot)
+    cmds = dict(resim=resim, regen=regen, stanet=stanet, pdf=pdf, mpw=mpw, hl=hl, async_=async_, halve=halve, mutate=mutate, stamps=stamps, rechar=rechar)
     if not a or a[0] not in cmds:
         print(__doc__); return 2
     try:

@@ -7,13 +7,18 @@
 #   resim CORNER [LIB [CELL]]  the arc each cell's bench re-simulated between table
 #                           indices lies within 10 % of LIB's interpolation (every
 #                           cell with results in build/char, or CELL)
+#   spot CORNER [LIB [CELL...]]  no full characterisation needed: each cell's checked
+#                           arc (CLK->Q of a flop, the first input's otherwise) re-simulated
+#                           at the re-simulation point alone, one ngspice per cell (JOBS
+#                           at a time, default 2, at most 3), within 10 % of LIB's
+#                           interpolation (every cell of LIB with an input, or CELL...)
 #   stamps                  every committed Liberty group, Liberty file, datasheet, timing
 #                           view and the comparison report carries today's input stamp
-#   rotate [K]              rotation slot K (default: the commit count mod YAFL_CHAR_SHARE,
-#                           24) of the cell:corner pairs: each re-characterised (make) must
-#                           give its committed Liberty group byte for byte and its
-#                           re-simulated arc the table; a cell whose every corner is in
+#   rechar CELL:CORNER...   each pair re-characterised (make) must give its committed
+#                           Liberty group byte for byte; a cell whose every corner is in
 #                           build/char also its timing view and datasheet
+#   resim_pair CELL:CORNER...  each pair's re-simulated arc within 10 % of the committed
+#                           table (the pairs are the fixed set of tests/checks.d/char.sh)
 #   regen [VIEWS]           committed views equal regenerated ones (dates aside)
 #   specify [FILE]          every timing view compiles (iverilog -gspecify); in FILE
 #                           (default: the first flop's) CLK->Q shows its typ delay
@@ -72,21 +77,42 @@ case $kind in
   resim)
     corner=${1:?corner}; lib=${2:-$(lib_of "$corner")}
     python3 char/check.py resim "$lib" "$CHAR" "$corner" ${3:-} ;;
+  spot)
+    corner=${1:?corner}; lib=${2:-$(lib_of "$corner")}
+    # SPOT_OUT: the planted fault's runs keep apart from a plain run's folder
+    out=${SPOT_OUT:-$B/chk/char_spot_$corner${2:+_alt}}; shift; [ $# -gt 0 ] && shift
+    rm -rf "$out"; mkdir -p "$out"
+    [ -r "$lib" ] || { echo "no $lib"; exit 2; }
+    python3 char/spot.py run "$corner" "$lib" "$out" "${JOBS:-2}" "$@" ;;
   regen)
     python3 char/check.py regen "${1:-$CHAR/views}" "$root" ;;
   stamps)
     python3 char/check.py stamps "$root" ;;
-  rotate)
-    share=${YAFL_CHAR_SHARE:-24}
-    k=${1:-$(( $(git rev-list --count HEAD 2>/dev/null || echo 0) % share ))}
-    pairs=$(python3 char/check.py slot "$share" "$k") || exit 2
-    [ -n "$pairs" ] || { echo "rotate: slot $k of $share is empty"; exit 2; }
-    echo "rotate: slot $k of $share (commit count mod $share): $pairs"
-    targets=; for p in $pairs; do targets="$targets $CHAR/${p#*:}/${p%%:*}/results.json"; done
-    t0=$(date +%s)
-    make -s -j"${JOBS:-2}" $targets || { echo "rotate: characterisation failed"; exit 2; }
-    echo "rotate: characterised in $(( $(date +%s) - t0 )) s"
-    python3 char/check.py rotate "$CHAR" $pairs ;;
+  rechar|resim_pair)
+    # the fixed cell:corner pairs of tests/checks.d/char.sh, re-characterised (make; the
+    # results are shared by the two kinds, made once under a lock):
+    #   rechar      each pair's Liberty group equals the committed one byte for byte
+    #   resim_pair  each pair's re-simulated arc lies within 10 % of the committed table
+    [ $# -gt 0 ] || { echo "$kind: no cell:corner pair given"; exit 2; }
+    for p in "$@"; do
+        c=${p%%:*} k=${p#*:}
+        [ -d cells/$c ] && [ -n "$(cd char && python3 -c "import plan; print(plan.CORNERS.get('$k', {}).get('lib', ''))")" ] \
+            || { echo "$kind: $p is no cell:corner of the kit"; exit 2; }
+        mkdir -p $CHAR/$k
+        t0=$(date +%s)
+        flock $CHAR/$k/.lock.$c make -s $CHAR/$k/$c/results.json || { echo "$kind: characterisation of $p failed"; exit 2; }
+        echo "$kind: $p characterised (or found made) in $(( $(date +%s) - t0 )) s"
+    done
+    if [ $kind = rechar ]; then python3 char/check.py rechar --no-resim "$CHAR" "$@"
+    else
+        st=0
+        for p in "$@"; do
+            c=${p%%:*} k=${p#*:}
+            python3 char/check.py resim "$(lib_of "$k")" "$CHAR" "$k" "$c"; r=$?
+            [ $r -gt $st ] && st=$r
+        done
+        exit $st
+    fi ;;
   specify)
     out=$B/chk/char_specify${1:+_alt}; rm -rf "$out"; mkdir -p "$out"
     views=$(ls cells/*/*.specify.v 2>/dev/null)
@@ -124,15 +150,33 @@ EOF
                 sed '0,/("delay_[0-9a-f]*")/s//("delay_undefined")/' "$lib" >"$out/bad.lib"
                 cmp -s "$lib" "$out/bad.lib" && { echo "could not plant"; exit 2; }
                 bash "$0" sta "$corner" "$out/bad.lib" ;;
-      resim)    # the first flop's clk-to-Q delays halved (its results made here if
-                # the build has none: CI characterises a rotating share of the kit)
-                # (a flop without a reset or set: the cheapest to characterise here)
-                cell=$(awk -F'"' '/^  cell \(/{c=$2} /^    ff \(/{f=c; a=0} /^      (clear|preset) :/{a=1}
-                                  /^      clocked_on :/{if (f != "" && !a) {print f; exit} f=""}' "$lib")
+      resim)    # a flop's clk-to-Q delays halved (CELL, default the first flop without a
+                # reset or set; its results made here under the rechar checks' lock)
+                cell=${3:-$(awk -F'"' '/^  cell \(/{c=$2} /^    ff \(/{f=c; a=0} /^      (clear|preset) :/{a=1}
+                                  /^      clocked_on :/{if (f != "" && !a) {print f; exit} f=""}' "$lib")}
                 [ -n "$cell" ] || { echo "no flop in $lib"; exit 2; }
-                make -s $CHAR/$corner/$cell/results.json || exit 2
+                mkdir -p $CHAR/$corner
+                flock $CHAR/$corner/.lock.$cell make -s $CHAR/$corner/$cell/results.json || exit 2
+                bash "$0" resim "$corner" "$lib" "$cell" >/dev/null || { echo "$lib fails resim itself for $cell"; exit 2; }
                 python3 char/check.py halve "$lib" "$cell" "$out/bad.lib" || exit 2
                 bash "$0" resim "$corner" "$out/bad.lib" "$cell" ;;
+      spot)     # every cell's delays halved, all in one copy of the corner's file: the
+                # clean file must pass first, then every cell must fail on the copy (a
+                # cell that passes there, or a run that could not finish, is no catch)
+                SPOT_OUT=$out/clean bash "$0" spot "$corner" >"$out/clean.log"; rc=$?
+                [ $rc -eq 0 ] || { cat "$out/clean.log"; echo "$lib fails spot itself (exit $rc)"; exit 2; }
+                echo "clean: $(grep '^spot ' "$out/clean.log")"
+                cells=$(python3 char/spot.py cells "$lib") || exit 2
+                [ -n "$cells" ] || { echo "no cell with an arc in $lib"; exit 2; }
+                python3 char/check.py halve "$lib" $cells "$out/bad.lib" || exit 2
+                SPOT_OUT=$out/bad bash "$0" spot "$corner" "$out/bad.lib" >"$out/bad.log"; rc=$?
+                grep -E '^(spot |FAIL |ERROR )' "$out/bad.log"
+                if [ $rc -eq 1 ]; then
+                    passed=$(for c in $cells; do grep -q "^FAIL $c " "$out/bad.log" || echo "$c"; done)
+                    echo "halved: $(echo $cells | wc -w) cells, $(( $(echo $cells | wc -w) - $(echo $passed | wc -w) )) failed"
+                    [ -z "$passed" ] || { echo "passed on the halved copy: $(echo $passed)"; rc=0; }
+                fi
+                (exit $rc) ;;
       stamps)   # a copy of the tree whose first cell's hand CDL gained a comment line:
                 # its stamps must no longer match the committed views
                 mkdir -p "$out/root/build"
@@ -142,12 +186,13 @@ EOF
                 echo "* planted: a changed input" >>"$out/root/cells/$first/$first.cdl"
                 YAFL_STAMP_ROOT=$out/root python3 char/check.py stamps "$out/root" | grep -q "$first" || { echo "the planted cell is not named"; exit 2; }
                 YAFL_STAMP_ROOT=$out/root python3 char/check.py stamps "$out/root" ;;
-      rotate)   # the committed Liberty of a cell one digit off: rotating it must fail
+      rechar)   # the committed Liberty of a cell one digit off: its re-characterisation
+                # compare (no re-simulation) must fail
                 cell=$(ls -d cells/yafl__clkinv_1 2>/dev/null) || { echo "no clkinv_1"; exit 2; }
                 cell=${cell#cells/}
                 corners=$(cd char && python3 -c "import plan; print(' '.join(plan.CORNERS))")
                 targets=; for c in $corners; do targets="$targets $CHAR/$c/$cell/results.json"; done
-                make -s $targets || exit 2
+                for c in $corners; do flock $CHAR/$c/.lock.$cell make -s $CHAR/$c/$cell/results.json || exit 2; done
                 mkdir -p "$out/root/build"
                 cp -r cells lib reports char checks "$out/root/" || exit 2
                 ln -s "$root/build/models" "$root/build/ext" "$root/build/char" "$out/root/build/"
@@ -160,7 +205,7 @@ m = re.compile(r"\d").search(t, k)
 open(p, "w").write(t[:m.start()] + str((int(m.group(0)) + 1) % 10) + t[m.end():])
 PY
                 cmp -s "$lib" "$out/root/$lib" && { echo "could not plant"; exit 2; }
-                YAFL_STAMP_ROOT=$out/root python3 char/check.py rotate "$CHAR" "$cell" ;;
+                YAFL_STAMP_ROOT=$out/root python3 char/check.py rechar --no-resim "$CHAR" "$cell" ;;
       regen)    # a regenerated Liberty value differs from the committed one
                 cp -r "$CHAR/views" "$out/views" || exit 2
                 python3 char/check.py mutate "$CHAR/views/$lib" "$out/views/$lib" || exit 2

@@ -7,7 +7,8 @@
 #   pex_tt pex_ss   R+C extracted netlist clocks tests/cases/pattern32.txt at 0.5 V,
 #                   Q must hold full levels every cycle and match the Verilog model
 #   sch_tt sch_ss   the same on the hand CDL (checks the schematic itself)
-#   lef             committed LEF equals the one Magic regenerates
+#   lef             committed LEF equals the one Magic regenerates in build/
+#   originality_report  checks/guard_originality.md equals the build's report
 #   corner_<m>_<t>  one flop corner (model tt..fs, temp n40/025/125) re-run up to its
 #                   target clock, against reports/corners.md (issue 10)
 #   corners_report  reports/corners.md was made from today's inputs
@@ -33,6 +34,13 @@ pattern() {   # a reset/set flop: its control tied inactive (checks/ctl_wrap.py)
     python3 checks/pattern_deck.py "$n" "$sub" "$1" $VDD $PERIOD $PATTERN "$out/deck.sp" "$out/samples" \
         && ngspice -b "$out/deck.sp" >"$out/ngspice.log" 2>&1
     bash checks/pattern_check.sh "$out/samples" $PATTERN $VDD "cells/$cell/$cell.v"
+}
+# view_cmp COMMITTED BUILT: the committed view equals the one the build wrote in build/
+# (0), differs (1: `make update-views` copies it over, on purpose), or is missing (2)
+view_cmp() {
+    [ -s "$1" ] && [ -s "$2" ] || { echo "missing: $1 or $2"; return 2; }
+    cmp -s "$1" "$2" && { echo "$1 up to date"; return 0; }
+    echo "FAIL $1 differs from $2 (make update-views writes it)"; diff "$1" "$2" | head -10; return 1
 }
 # expect1 CMD...: a fault check passes only if CMD reports the fault (exit 1);
 # exit 2 (tool or input failure) or 0 (fault missed) fail it.
@@ -63,7 +71,33 @@ case $kind in
   pex_ss) pattern ss $B/ext/$cell/$cell.pex.spice ;;
   sch_tt) pattern tt cells/$cell/$cell.cdl ;;
   sch_ss) pattern ss cells/$cell/$cell.cdl ;;
-  lef)    cmp $B/cells/$cell/$cell.lef cells/$cell/$cell.lef && echo "LEF up to date" ;;
+  lef)    view_cmp cells/$cell/$cell.lef $B/cells/$cell/$cell.lef ;;
+  originality_report)   # the committed report equals the one the build wrote (mk/guards.mk)
+          view_cmp checks/guard_originality.md $B/guards/originality.md ;;
+  fault_lef|fault_originality_report)
+          # a copy of each committed view with one character changed must fail the compare:
+          # every cell's LEF (fault_lef), the originality report
+          if [ $kind = fault_lef ]; then pairs=$(cd cells && for c in yafl__*; do echo "cells/$c/$c.lef:$B/cells/$c/$c.lef"; done)
+          else pairs=checks/guard_originality.md:$B/guards/originality.md; fi
+          n=0 missed=0
+          for p in $pairs; do
+              v=${p%%:*} b=${p#*:}
+              view_cmp "$v" "$b" >/dev/null || { echo "the clean $v already differs from $b"; exit 2; }
+              mkdir -p "$out/$(dirname "$v")"
+              # the first letter of the file's first word line turned into another
+              awk '!d && match($0, /[A-Za-z]/) { c = substr($0, RSTART, 1); r = (c == "x") ? "y" : "x"
+                                                 $0 = substr($0, 1, RSTART - 1) r substr($0, RSTART + 1); d = 1 } { print }' \
+                  "$v" >"$out/$v"
+              cmp -s "$v" "$out/$v" && { echo "could not change $v"; exit 2; }
+              view_cmp "$out/$v" "$b" >/dev/null; st=$?
+              case $st in
+                1) n=$((n + 1)) ;;
+                0) echo "MISSED: a changed copy of $v passes the compare"; missed=$((missed + 1)) ;;
+                *) echo "compare broke (exit $st) on $v"; exit 2 ;;
+              esac
+          done
+          echo "$n changed view(s) caught, $missed missed"
+          [ $missed = 0 ] && echo "fault caught" || exit 1 ;;
   # planted faults -------------------------------------------------------
   fault_spacing_magic)   damage spacing; taps_of "$out/cell"
                          expect1 bash checks/drc_magic.sh "$out/abut" ${cell}__taps "$out/drc.rpt" "$out/cell" ;;

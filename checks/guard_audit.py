@@ -1,7 +1,7 @@
 """guard_audit.py -- layout, LEF and netlist audits of every YAFL cell (one KLayout run).
 
   klayout -b -r checks/guard_audit.py -rd manifest=FILE -rd rules_file=gen/yafl.tcl
-          [-rd selftest=OUTDIR -rd seed=N]
+          [-rd selftest=OUTDIR]
 
 manifest: lines "cell gds lef lvs_spice" (checks/guard_audit.sh writes it).
 Audit mode: one line per violation, "guard_audit: FAIL <cell> <rule>: <why>",
@@ -40,13 +40,12 @@ Rules (the numbers come from gen/yafl.tcl's rules dict):
   lvt_width     nfet_01v8_lvt W >= 0.42
   pfet_well     shifters: 0.5 V-side pfets have bulk VDDL, 1.8 V-side pfets bulk VPB
 
-Self-test mode (-rd selftest=OUTDIR): copies of real cells (one per family,
-chosen with the seed among the cells the audit passes) are damaged one way each -- files written under OUTDIR and
-audited from there -- and each must fail its named rule.  Exit 0 only if every
+Self-test mode (-rd selftest=OUTDIR): copies of every cell the audit passes are
+damaged one way each -- files written under OUTDIR and audited from there -- and
+each must fail its named rule.  Exit 0 only if every
 damage is caught, 1 if one is missed, 2 on input errors.
 """
 import os
-import random
 import re
 import sys
 
@@ -468,31 +467,24 @@ def family(cell):
     return "other"
 
 
-def damaged_copies(rows, T, outdir, seed):
-    """Yield (fault, expected_rule, row, must_fail) for damaged copies written under outdir."""
-    rng = random.Random(seed)
-    # the guard is tested, not the cells: bases are cells the audit passes (the
-    # guard_audit check reports the others); a family with none falls back to all
-    clean = {r["cell"] for r in rows if not audit(Cell(r), T)[0]}
-    fams = {}
-    for r in rows:
-        fams.setdefault(family(r["cell"]), []).append(r)
-    for k, v in fams.items():
-        if any(r["cell"] in clean for r in v):
-            fams[k] = [r for r in v if r["cell"] in clean]
-    picks = [rng.choice(sorted(v, key=lambda r: r["cell"])) for k, v in sorted(fams.items())]
-    vddl_real = [r for r in rows if "VDDL" in read_spice(r["spice"], r["cell"])["ports"]]
-    if any(r["cell"] in clean for r in vddl_real):
-        vddl_real = [r for r in vddl_real if r["cell"] in clean]
-    for base in picks:
-        print("guard_audit selftest: seed %s, %s cell %s" % (seed, family(base["cell"]), base["cell"]))
+def damaged_copies(rows, T, outdir):
+    """Yield (fault, expected_rule, row, must_fail) for damaged copies written under outdir:
+    every fault on every cell the audit passes (the guard is tested, not the cells: the
+    guard_audit check reports the others), the VDDL faults on every cell with VDDL."""
+    clean = [r for r in sorted(rows, key=lambda r: r["cell"]) if not audit(Cell(r), T)[0]]
+    if not clean:
+        raise InputError("no cell passes the audit: nothing to damage")
+    for base in clean:
+        print("guard_audit selftest: %s cell %s" % (family(base["cell"]), base["cell"]))
         for fault in FAULTS:
             yield from make_fault(fault, base, T, outdir)
-    base = rng.choice(sorted(vddl_real, key=lambda r: r["cell"])) if vddl_real else picks[0]
-    print("guard_audit selftest: VDDL faults on %s%s" % (base["cell"], "" if vddl_real else
-          " (no cell with VDDL yet: a VDDL met2 pin is added to a copy first)"))
-    for fault in ("vddl_clean", "vddl_layer", "vddl_rail"):
-        yield from make_fault(fault, base, T, outdir, synth=not vddl_real)
+    vddl_real = [r for r in clean if "VDDL" in read_spice(r["spice"], r["cell"])["ports"]]
+    if not vddl_real:
+        print("guard_audit selftest: VDDL faults on %s (no cell with VDDL yet: a VDDL met2 pin "
+              "is added to a copy first)" % clean[0]["cell"])
+    for base in vddl_real or clean[:1]:
+        for fault in ("vddl_clean", "vddl_layer", "vddl_rail"):
+            yield from make_fault(fault, base, T, outdir, synth=not vddl_real)
 
 
 FAULTS = ["areaid_sc", "height", "width_sites", "pin_li", "pin_track", "pin_clock", "lef_pin_shape",
@@ -626,7 +618,7 @@ def make_fault(fault, base, T, outdir, synth=False):
     elif fault == "lvt_width":
         spice, n = re.subn(r"(sky130_fd_pr__nfet_01v8_lvt\b[^\n]*?\bw=)[\d.]+", r"\g<1>0.36", spice, count=1)
         if not n:
-            print("guard_audit selftest: %s has no lvt nfet: lvt_width fault skipped on it" % cell)
+            print("guard_audit selftest: %s has no lvt nfet: lvt_width fault does not apply to it" % cell)
             return
     out = os.path.join(outdir, fault + "__" + cell)
     os.makedirs(out, exist_ok=True)
@@ -638,11 +630,11 @@ def make_fault(fault, base, T, outdir, synth=False):
     yield fault, expect, row, must_fail
 
 
-def run_selftest(rows, T, outdir, seed):
+def run_selftest(rows, T, outdir):
     missed = 0
     lines = []
     base_res = {}
-    for fault, expect, row, must_fail in damaged_copies(rows, T, outdir, seed):
+    for fault, expect, row, must_fail in damaged_copies(rows, T, outdir):
         base = [r for r in rows if r["cell"] == row["cell"]][0]
         if row["cell"] not in base_res:
             base_res[row["cell"]] = run_audit([base], T, tag="  audit(clean)")[row["cell"]]
@@ -683,7 +675,7 @@ def run_selftest(rows, T, outdir, seed):
         lines.append("%-14s %-24s %s" % (fault, "guards_shifter (fixture)",
                      ("caught by %s" % expect if ok else "NOT caught (%s)" % (res or "none")) if must_fail
                      else ("clean fixture passes %s" % expect if ok else "clean fixture FAILS %s" % hit)))
-    print("\nguard_audit selftest (seed %s): damage | cell | verdict" % seed)
+    print("\nguard_audit selftest: damage | cell | verdict")
     for l in lines:
         print("  " + l)
     print("guard_audit selftest: %d of %d damaged copies %s" %
@@ -699,7 +691,7 @@ def main():
         if not rows:
             raise InputError("manifest %s lists no cells" % g["manifest"])
         if g.get("selftest"):
-            return run_selftest(rows, T, g["selftest"], g.get("seed", "0"))
+            return run_selftest(rows, T, g["selftest"])
         res = run_audit(rows, T)
     except InputError as e:
         print("guard_audit: input error: %s" % e)

@@ -3,8 +3,8 @@
 # cells (default: every cells/yafl__*), in one KLayout run (checks/guard_audit.py
 # names the rules).  Reads build/cells/<c>/<c>.{gds,lef} and build/ext/<c>/<c>.lvs.spice,
 # or the manifest GA_MANIFEST ("cell gds lef lvs_spice" lines: damaged copies).
-#   --selftest  damage copies (one cell per family, SEED) and require that each
-#               damage fails its rule (exit 0 = every damage caught)
+#   --selftest  damage copies (every fault on every cell the audit passes) and
+#               require that each damage fails its rule (exit 0 = every damage caught)
 # Exit 0 pass, 1 violation (or a missed damage), 2 input/tool failure.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd); cd "$root"
@@ -27,12 +27,8 @@ else
         echo "$c build/cells/$c/$c.gds build/cells/$c/$c.lef build/ext/$c/$c.lvs.spice"
     done > "$man"
 fi
-seed=${SEED:-$(date +%Y%m%d)}
 args=(-rd manifest="$man" -rd rules_file=gen/yafl.tcl)
-if [ $mode = selftest ]; then
-    echo "guard_audit: SEED=$seed (reproduce: SEED=$seed bash checks/guard_audit.sh --selftest)"
-    args+=(-rd selftest="$out/copies" -rd seed="$seed")
-fi
+[ $mode = selftest ] && args+=(-rd selftest="$out/copies")
 klayout -b -r checks/guard_audit.py "${args[@]}" </dev/null >"$out/audit.log" 2>&1
 st=$?
 cat "$out/audit.log"

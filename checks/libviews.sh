@@ -10,8 +10,10 @@
 #                         lib/yafl.lef (the committed copy) equals DIR/yafl.lef; OpenROAD
 #                         reads the LEF and Icarus compiles both Verilog files
 #   fault missing|stale   planted faults, each must fail `check` (exit 0 = caught):
-#                         missing: a merge with one cell (seeded) left out;
-#                         stale: a merge, then one cell's CDL (seeded) changed after it
+#                         missing: a merge with the first cell of each family (flops,
+#                         crossing cells, buffers, other gates) left out; `check` must
+#                         name each of them;
+#                         stale: a merge, then the first cell's CDL changed after it
 # Exit 0 pass, 1 fail (or a fault not caught), 2 input/tool failure.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd); cd "$root"
@@ -39,7 +41,7 @@ merge() {
     mkdir -p "$out"
     for c in "${cells[@]}"; do
         for f in cells/$c/$c.lef cells/$c/$c.v cells/$c/$c.specify.v cells/$c/$c.cdl $B/cells/$c/$c.gds; do
-            [ -s "$f" ] || { echo "libviews: $f missing (run make cells views)" >&2; return 2; }
+            [ -s "$f" ] || { echo "libviews: $f missing (run make cells; make update-views for a changed LEF)" >&2; return 2; }
         done
     done
     # LEF: Magic writes the same header in every cell's file; keep one, then the
@@ -86,7 +88,7 @@ check() {
         fi
     done
     if ! cmp -s lib/yafl.lef "$dir/yafl.lef"; then
-        echo "libviews: FAIL lib/yafl.lef differs from $dir/yafl.lef (make lib-views, then commit it)"; bad=1
+        echo "libviews: FAIL lib/yafl.lef differs from $dir/yafl.lef (make update-views, then commit it)"; bad=1
     fi
     # the tools read them: OpenROAD the LEF (with the kit's tech LEF), Icarus both models
     local log=$fresh/read.log
@@ -106,15 +108,24 @@ case $kind in
   check) check "${1:-$B/lib}"; exit $? ;;
   fault)
     sub=${1:?fault missing|stale}
-    cells=($(all_cells)); seed=${SEED:-$(date +%Y%m%d)}
-    pick=${cells[$(( $(echo "$seed libviews" | cksum | cut -d' ' -f1) % ${#cells[@]} ))]}
+    cells=($(all_cells)); pick=${cells[0]}
     out=$B/chk/libviews_fault_$sub; rm -rf "$out"
     case $sub in
-      missing) echo "libviews fault: SEED=$seed, $pick left out of every merged view"
-               merge "$out" $(printf '%s\n' "${cells[@]}" | grep -vx "$pick") || exit 2
-               check "$out" ;;
+      missing) # the first cell of each family, by name
+               picks=$(printf '%s\n' "${cells[@]}" | awk '{ f = "gate" }
+                   /^yafl__(tspc|tgl|df)/ { f = "flop" } /^yafl__(lsup|iso)/ { f = "crossing" }
+                   /^yafl__(clkinv|clkbuf|buf)/ { f = "buffer" } !s[f]++')
+               [ -n "$picks" ] || { echo "libviews fault: no cell to leave out"; exit 2; }
+               echo "libviews fault: left out of every merged view: $(echo $picks)"
+               merge "$out" $(printf '%s\n' "${cells[@]}" | grep -vxF "$picks") || exit 2
+               check "$out" >"$out.log"; st=$?
+               cat "$out.log"
+               if [ $st = 1 ]; then
+                   for p in $picks; do grep -q "^< $p\$" "$out.log" || { echo "libviews fault: $p left out but not named"; st=0; }; done
+               fi
+               (exit $st) ;;
       stale)   # the tree copied, the merge made, then a cell's CDL gains a line
-               echo "libviews fault: SEED=$seed, cells/$pick/$pick.cdl changed after the merge"
+               echo "libviews fault: cells/$pick/$pick.cdl changed after the merge"
                mkdir -p "$out/root/$B" && cp -r cells checks lib "$out/root/" || exit 2
                ln -s "$root/$B/cells" "$out/root/$B/cells"
                (cd "$out/root" && bash checks/libviews.sh merge $B/lib) || exit 2

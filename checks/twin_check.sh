@@ -3,8 +3,8 @@
 #   report                 the committed report was made from today's inputs (its stamp:
 #                          every netlist ours and the kit's, models, Verilog, CDL, LEF,
 #                          the deck writer and the report script)
-#   rerun CORNER TURN K    re-run the gates of pair index i with (i + corner) % K = TURN
-#                          (both ours and the twin) at CORNER in one ngspice session; every
+#   rerun CORNER GATE...   re-run the named gates (both ours and the twin; the fixed set of
+#                          tests/checks.d/twins.sh) at CORNER in one ngspice session; every
 #                          delay and leakage must equal the report's (each bench is its own
 #                          circuit, so a subset gives the same numbers as the full run)
 #   fault_stamp            a 10 Mohm leak from the output to VGND planted in a copy of the
@@ -49,16 +49,15 @@ case $kind in
     echo "$REPORT inputs: ${was:-none}; today's: $now"
     [ "$was" = "$now" ] && echo "twin report up to date" || { echo "stale: run make twins"; exit 1; } ;;
   rerun)
-    corner=${2:?corner}; turn=${3:?turn}; k=${4:?share}
-    off=$(python3 -c "import sys; sys.path.insert(0, 'checks'); import twin_deck as D; print(D.CORNER_ORDER.index('$corner'))") || exit 2
-    pick=() i=0
-    for c in $pairs; do
-        [ $(( (i + off) % k )) = "$turn" ] && pick+=("$c")
-        i=$((i + 1))
+    corner=${2:?corner}; shift 2
+    [ $# -gt 0 ] || { echo "twin_check: rerun $corner names no gate"; exit 2; }
+    python3 -c "import sys; sys.path.insert(0, 'checks'); import twin_deck as D; D.CORNER_ORDER.index('$corner')" \
+        || { echo "twin_check: no corner $corner"; exit 2; }
+    for g in "$@"; do
+        echo "$pairs" | grep -qx "$g" || { echo "twin_check: $g is no compared gate (twin_deck.py map)"; exit 2; }
     done
-    [ ${#pick[@]} -gt 0 ] || { echo "twin_check: no pair in turn $turn of $k at $corner"; exit 0; }
-    echo "re-run at $corner (turn $turn of $k): ${pick[*]}"
-    run "$corner" "$out/run" "${pick[@]}" ;;
+    echo "re-run at $corner: $*"
+    run "$corner" "$out/run" "$@" ;;
   fault_stamp)
     plant || exit 2
     now=$(python3 checks/twin_report.py stamp $cells) || exit 2

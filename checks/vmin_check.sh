@@ -1,15 +1,16 @@
 #!/bin/bash
 # vmin_check.sh KIND -- checks of reports/vmin.md (issue 11); exit 0 pass, 1 fault, 2 input.
 #   report        the table's input stamp equals today's (vmin_report.py stamp)
-#   point [K]     flop-corner pair K (default: commit count mod their number): the flop
-#                 passes at the minimum supply the table states and fails 10 mV below
+#   point CELL CORNER   the flop (CORNER tt25 or ssn40; the fixed pairs of
+#                 tests/checks.d/vmin.sh) passes at the minimum supply the table states
+#                 and fails 10 mV below
 #   fault_report  a copy of the first flop's netlist with a 1 Mohm leak on its output:
 #                 the stamp must differ
 #   fault_point   the same leak: the re-run at the stated minimum must fail
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd); cd "$root"
 kind=${1:?kind}
-out=build/chk/vmin_$kind; rm -rf "$out"; mkdir -p "$out"
+out=build/chk/vmin_$kind${2:+_$2_${3:-}}; rm -rf "$out"; mkdir -p "$out"
 flops=$(cd cells && ls -d yafl__tspc* yafl__tgl* yafl__df* 2>/dev/null | sort)
 comb=$(cd cells && ls -d yafl__clkinv_* yafl__clkbuf_* yafl__buf_* yafl__iso* yafl__lsup* 2>/dev/null | sort)
 kit="sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__clkinv_1 sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__lpflow_inputiso0p_1 sky130_fd_sc_hd__lpflow_inputiso1p_1"
@@ -41,11 +42,11 @@ case $kind in
   report) now=$(stamp) || exit 2; was=$(sed -n 's/^inputs: sha256 //p' reports/vmin.md)
           echo "reports/vmin.md inputs: ${was:-none}; today's: $now"
           [ "$was" = "$now" ] && echo "vmin table up to date" || { echo "stale: run make vmin"; exit 1; } ;;
-  point)  pairs=(); for c in $flops; do for k in tt25 ssn40; do pairs+=("$c $k"); done; done
-          n=${#pairs[@]}; k=${2:-$(( $(git rev-list --count HEAD 2>/dev/null || echo 0) % n ))}
-          set -- ${pairs[$k]}
-          echo "vmin_point: pair $k of $n (commit count mod $n): $1 $2"
-          point "$1" "$2" build/ext/$1/$1.pex.spice ;;
+  point)  c=${2:?usage: vmin_check.sh point CELL tt25|ssn40} k=${3:?usage: vmin_check.sh point CELL tt25|ssn40}
+          case " $flops " in *" $c "*) ;; *) echo "vmin_point: $c is no flop of cells/"; exit 2 ;; esac
+          case $k in tt25|ssn40) ;; *) echo "vmin_point: corner $k is not tt25 or ssn40"; exit 2 ;; esac
+          echo "vmin_point: $c $k"
+          point "$c" "$k" build/ext/$c/$c.pex.spice ;;
   fault_report)
           c=$(leaky) || exit 2
           now=$(stamp) || exit 2

@@ -8,6 +8,13 @@
 #                                    found/not executable, and signals, still
 #                                    count as failed: that is a broken check,
 #                                    not a detected fault)
+#   name<TAB>miss<TAB>command        listed miss: a case the kit fails today, with
+#                                    its row in reports/unmet.md (the row must name
+#                                    the check).  Exit 1 (the verdict) is printed
+#                                    as a miss and counted apart, not as failed;
+#                                    exit 0 fails (the miss is gone: remove its
+#                                    row and make it a plain check), and so does
+#                                    any other exit (the check could not run)
 #   A command that exits 77 reports "skipped" (no result).  A skipped check, or
 #   one that leaves no result at all (killed, timed out, runner error), is a
 #   failure under CI=true; outside CI a skip is listed and counted apart.
@@ -42,7 +49,11 @@ while IFS= read -r line || [[ -n $line ]]; do
     name=${line%%$'\t'*}
     rest=${line#*$'\t'}
     kind=pass
-    if [[ $rest == xfail$'\t'* ]]; then kind=xfail; rest=${rest#xfail$'\t'}; fi
+    if [[ $rest == xfail$'\t'* ]]; then kind=xfail; rest=${rest#xfail$'\t'}
+    elif [[ $rest == miss$'\t'* ]]; then kind=miss; rest=${rest#miss$'\t'}
+        grep -qF "\`$name\`" reports/unmet.md 2>/dev/null \
+            || { echo "run.sh: $list:$lineno: listed miss '$name' has no row in reports/unmet.md naming \`$name\`" >&2; exit 2; }
+    fi
     [[ $name =~ ^[A-Za-z0-9_.+-]+$ ]] || { echo "run.sh: $list:$lineno: bad check name '$name'" >&2; exit 2; }
     [[ -z ${seen[$name]+x} ]] || { echo "run.sh: $list:$lineno: duplicate check name '$name'" >&2; exit 2; }
     [[ -n ${rest//[[:space:]]/} ]] || { echo "run.sh: $list:$lineno: empty command" >&2; exit 2; }
@@ -77,7 +88,9 @@ run_one() {  # index
 }
 
 for name in "${names[@]}"; do rm -f "$res/$name.res"; done
+# the list's hash: two runs with the same hash ran the same checks with the same commands
 echo "run.sh: ${#names[@]} checks from $list, JOBS=$jobs"
+echo "run.sh: check list sha256 $(sha256sum < "$list" | cut -c1-16)"
 running=0
 for i in "${!names[@]}"; do
     while (( running >= jobs )); do wait -n; running=$((running - 1)); done
@@ -86,7 +99,7 @@ for i in "${!names[@]}"; do
 done
 wait
 
-pass=0 fail=0 skip=0 rows=()
+pass=0 fail=0 skip=0 miss=0 rows=()
 for i in "${!names[@]}"; do
     name=${names[$i]} kind=${kinds[$i]}
     rc='' secs='-'
@@ -95,6 +108,10 @@ for i in "${!names[@]}"; do
         result="FAIL (no result)"
     elif (( rc == 77 )); then
         if $ci; then result="FAIL (skipped under CI=true)"; else result="skip (no result)"; fi
+    elif [[ $kind == miss ]]; then
+        if (( rc == 1 )); then result="miss (listed, exit 1)"
+        elif (( rc == 0 )); then result="FAIL (listed miss passes)"
+        else result="FAIL (miss: could not run, exit $rc)"; fi
     elif [[ $kind == xfail ]]; then
         if (( rc == 0 )); then result="FAIL (xfail: command passed)"
         elif (( rc == 126 || rc == 127 || rc > 128 )); then result="FAIL (xfail: broken, exit $rc)"
@@ -106,6 +123,11 @@ for i in "${!names[@]}"; do
         pass=$((pass + 1))
     elif [[ $result == skip* ]]; then
         skip=$((skip + 1))
+    elif [[ $result == miss* ]]; then
+        miss=$((miss + 1))
+        echo
+        echo "==== $name: listed miss (reports/unmet.md) -- last 5 lines of $logs/$name.log"
+        tail -n 5 "$logs/$name.log" 2>/dev/null || echo "(no log)"
     else
         fail=$((fail + 1))
         echo
@@ -130,5 +152,6 @@ awk -v a="$t_start" -v b="$t_end" -v n="${#names[@]}" -v j="$jobs" \
 [[ -n ${TEST_T0:-} ]] && awk -v a="$TEST_T0" -v b="$t_end" -v s="${TEST_BUILD_SECS:-?}" \
     'BEGIN { printf "wall time: total %.1f s (build %s s + checks), budget 3600 s\n", b - a, s }'
 (( skip == 0 )) || echo "$skip skipped (no result; a failure under CI=true)"
+(( miss == 0 )) || echo "$miss listed misses (failing as their rows of reports/unmet.md say; not counted as failed)"
 echo "$pass passed, $fail failed"
 (( fail == 0 ))

@@ -1,10 +1,9 @@
 # Routed blocks (issue 6; sourced by tests/checks.sh).  Each check makes its run
 # first if needed (make block-<design>-<variant>, mk/block.mk); see
 # block/scripts/signoff.sh for what each kind proves.
-# On by default; YAFL_BLOCK=0 leaves them out (e.g. a machine without ORFS).
+# They need OpenROAD-flow-scripts ($FLOW_HOME); without it they fail (checks/tools.sh).
 # The ngspice chain (the longest block check, about 5 min on CI) is listed first, so that
 # tests/run.sh (JOBS at a time) runs the other block checks beside it.
-[ "${YAFL_BLOCK:-1}" = 0 ] && return 0
 # one full chain in ngspice (our flop, tt, 0.5 V) against Icarus
 c block_sr320_base_chain "bash block/scripts/signoff.sh sr320 base chain"
 for r in sr320/base sr320/dfxtp every/base; do

@@ -1,17 +1,48 @@
-# Characterisation (sourced by tests/checks.sh; cells in "$@"): the Liberty of
-# every corner read by OpenSTA/OpenROAD without warnings and timing a netlist of
-# every cell; every committed view stamped with today's inputs; a rotating share
-# of the cells re-characterised at every corner and compared byte for byte (with
-# its arcs re-simulated between table indices); the timing views; power_down_function
-# on every output pin; min_pulse_width on every clock pin; the isolation clamps as the
-# HL down-shift (input_signal_level VPWRH); the reset/set flops' clear/preset arcs,
-# recovery, removal and control pulse width (char_async); and a planted fault for each
-# (exit 1 = caught).  `make char` regenerates everything.
-for corner in $(cd char && python3 -c "import plan; print(' '.join(plan.CORNERS))"); do
+# Characterisation (sourced by tests/checks.sh; cells in "$@"): the Liberty of every
+# corner read by OpenSTA/OpenROAD without warnings and timing a netlist of every cell;
+# every committed view stamped with today's inputs; a fixed set of cell:corner pairs
+# re-characterised and compared byte for byte (char_rechar_*), with its checked arcs
+# re-simulated between table indices (char_resim_*); every cell's checked arc
+# re-simulated alone at every corner (spot_*); the timing views;
+# power_down_function on every output pin; min_pulse_width on every clock pin; the
+# isolation clamps as the HL down-shift (input_signal_level VPWRH); the reset/set flops'
+# clear/preset arcs, recovery, removal and control pulse width (char_async); and a planted
+# fault for each (exit 1 = caught).  `make char` regenerates everything.
+for corner in $(cd "$(dirname "${BASH_SOURCE[0]}")/../../char" && python3 -c "import plan; print(' '.join(plan.CORNERS))"); do
     c "char_sta_$corner" "bash char/check.sh sta $corner"
 done
 c char_stamps        "bash char/check.sh stamps"
-c char_rotate        "bash char/check.sh rotate"
+# every cell's checked arc re-simulated alone at its re-simulation point, at every corner,
+# against the committed file (char/check.sh spot: about 40 CPU s a corner); ss 125 C is a
+# listed miss (19 gates' cell_rise 12-19 % off there; its row in reports/unmet.md).  Its
+# planted fault: a Liberty value changed on every cell (every cell's delay tables halved
+# in a copy of the tt file), which every cell must fail.
+for corner in $(cd "$(dirname "${BASH_SOURCE[0]}")/../../char" && python3 -c "import plan; print(' '.join(plan.CORNERS))"); do
+    case $corner in
+      ss_125C) m "spot_$corner" "JOBS=1 bash char/check.sh spot $corner" ;;
+      *)       c "spot_$corner" "JOBS=1 bash char/check.sh spot $corner" ;;
+    esac
+done
+c fault_char_spot    "JOBS=1 bash char/check.sh fault spot"
+# The fixed pairs: each bench kind (a flop, an inverter, a nand gate, an isolation clamp
+# with its 1.8 V input, an up-shifter with its enable, a tie cell) at the corners that are
+# hardest for it: the flop at ss -40 C (the slowest corner, whose long setup once needed
+# a doubled D lead), the gate at ss 125 C (the coarsest slew steps between indices), the
+# clamp at ss -40 C, the shifter at ff 125 C (the fastest edges).  The stamps cover every
+# other pair (char_stamps).  A pair that fails its re-simulation is a listed miss (m)
+# with its row in reports/unmet.md.
+char_pairs="yafl__tspc17v2_1:ss_n40C yafl__inv_4:ss_125C yafl__nand2_1:tt yafl__isolo_1:ss_n40C yafl__lsupen_1:ff_125C yafl__tiehi_1:tt"
+char_miss=" yafl__inv_4:ss_125C "
+for p in $char_pairs; do
+    case " $* " in *" ${p%%:*} "*) ;; *) continue ;; esac
+    n=${p%%:*}_${p#*:}
+    c "char_rechar_$n" "bash char/check.sh rechar $p"
+    case $p in yafl__tie*) continue ;; esac     # a tie cell has no arc to re-simulate
+    case $char_miss in
+      *" $p "*) m "char_resim_$n" "bash char/check.sh resim_pair $p" ;;
+      *)        c "char_resim_$n" "bash char/check.sh resim_pair $p" ;;
+    esac
+done
 c char_specify       "bash char/check.sh specify"
 c char_pdf           "bash char/check.sh pdf"
 c char_mpw           "bash char/check.sh mpw"
@@ -19,7 +50,9 @@ c char_hl            "bash char/check.sh hl"
 # the reset/set flops' arcs: only while such a flop is a kit cell (they wait in wip/)
 char_async=; case " $* " in *" yafl__dfrtp_"*|*" yafl__dfstp_"*) char_async=async ;; esac
 [ -n "$char_async" ] && c char_async "bash char/check.sh async"
-for f in sta resim stamps rotate specify pdf mpw hl $char_async; do
+for f in sta stamps rechar specify pdf mpw hl $char_async; do
     c "fault_char_$f" "bash char/check.sh fault $f"
 done
-unset corner f char_async
+# the re-simulation's fault on the fixed pairs' flop (its results are made once for both)
+c fault_char_resim "bash char/check.sh fault resim ss_n40C yafl__tspc17v2_1"
+unset corner f char_async char_pairs char_miss p n

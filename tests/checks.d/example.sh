@@ -8,8 +8,6 @@
 # at tt (path_tt; planted fault: a side input flipped in the deck), and the island
 # synthesis with no flop it may use must stop the flow, and so must an island repair
 # pass that resizes an up-shifter.  The other planted faults run on aon_counter/base.
-# YAFL_BLOCK=0 (no ORFS on the machine) leaves them out, as it does the blocks.
-[ "${YAFL_BLOCK:-1}" = 0 ] && return 0
 for r in aon_counter/base aon_counter/names wake/base aon_ctrl/base; do
     d=${r%/*} v=${r#*/}
     for k in drc_magic drc_klayout lvs domains gls limits_tt limits_ss timing_tt timing_ss; do

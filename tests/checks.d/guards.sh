@@ -1,97 +1,47 @@
-# CI guards (issue 7), sourced by tests/checks.sh with the cell list in "$@".
+# CI guards, sourced by tests/checks.sh with the cell list in "$@".
 #   guard_originality          no cell equals a kit cell (diff/poly/li1/met1, mirrored too)
 #   guard_audit                layout / LEF / netlist audits of every cell (one KLayout run)
 #   guard_gmin                 every ngspice deck includes the shared options (gmin <= 1e-15)
 #   guard_func_tt, _ss         truth table of every combinational cell on its R+C netlist
 #   *_selftest                 each guard is shown to catch damaged copies / kit copies
-#   damage_<kind>_<check>_<cell>  a damaged copy of the cell must fail that check
-# Every damage kind hits one cell of each family present (flops, crossing, buffers),
-# chosen from SEED (default: today's date, printed on stderr), so a run reproduces
-# with SEED=<n> ./tests/test.sh.  Families without cells yet, and damage kinds whose
-# checks do not exist yet, are named on stderr as pending.
-g_seed=${SEED:-$(date +%Y%m%d)}
-echo "guards: SEED=$g_seed (reproduce with SEED=$g_seed ./tests/test.sh)" >&2
-
-g_fam() {   # family of a cell
-    case $1 in
-      yafl__tspc*|yafl__tgl*|yafl__df*)  echo flops ;;
-      yafl__lsup*|yafl__iso*)            echo crossing ;;
-      yafl__clkinv*|yafl__clkbuf*|yafl__buf*) echo buffers ;;
-      *) echo other ;;
-    esac
-}
-g_pick() {  # g_pick KIND CELL... -> one cell, from SEED and KIND
-    local kind=$1; shift
-    [ $# -gt 0 ] || return 1
-    local n; n=$(printf '%s %s' "$g_seed" "$kind" | cksum | cut -d' ' -f1)
-    shift $(( n % $# )); echo "$1"
-}
-g_lefpin() { grep -q "^  PIN $2\$" "cells/$1/$1.lef" 2>/dev/null; }
-
+#   damage_<kind>_<check>      every cell the damage applies to gets a damaged copy, which
+#                              that check must reject (checks/damage_all.sh: one batch a
+#                              kind, no cell chosen by date, commit or draw)
 c guard_originality          "bash checks/guard_originality.sh"
 c guard_originality_selftest "bash checks/guard_originality.sh --selftest"
+# the committed originality report equals the build's (only make update-views writes it)
+c originality_report         "bash checks/check.sh originality_report"
+c fault_originality_report   "bash checks/check.sh fault_originality_report"
 c guard_audit                "bash checks/guard_audit.sh"
-c guard_audit_selftest       "SEED=$g_seed bash checks/guard_audit.sh --selftest"
-# every ngspice deck writer includes char/ngspice_options.spice (gmin <= 1e-15, issue 10)
+c guard_audit_selftest       "bash checks/guard_audit.sh --selftest"
+# every ngspice deck writer includes char/ngspice_options.spice (gmin <= 1e-15)
 c guard_gmin                 "bash checks/guard_gmin.sh"
 c guard_gmin_selftest        "bash checks/guard_gmin.sh --selftest"
 # the kit's model library equals the PDK's combined one, bit for bit (mk/models.mk)
 c models_equal               "bash char/slimlib_check.sh"
 c models_equal_selftest      "bash char/slimlib_check.sh --selftest"
 g_comb=()
-for g_c in "$@"; do [ "$(g_fam "$g_c")" = flops ] || g_comb+=("$g_c"); done
+for g_c in "$@"; do case $g_c in yafl__tspc*|yafl__tgl*|yafl__df*) ;; *) g_comb+=("$g_c") ;; esac; done
 if [ ${#g_comb[@]} -gt 0 ]; then
     c guard_func_tt "bash checks/guard_func.sh tt"
     c guard_func_ss "bash checks/guard_func.sh ss"
 fi
 
-# ---- damaged copies: each kind x each family present ---------------------
-g_kinds="spacing:magic,klayout contact:lvs,sim swap:lvs,sim lefpin:audit,compare"
-if [ -f char/check.sh ] && [ -f char/check.py ] && [ -s lib/yafl__tt_025C_0v50.lib ]; then
-    g_kinds="$g_kinds libhalf:compare,resim"
-else
-    echo "guards: pending: Liberty delay halved (needs char/check.sh, char/check.py and lib/yafl__tt_025C_0v50.lib)" >&2
-fi
-for g_kc in $g_kinds; do
-    g_k=${g_kc%%:*}
-    for g_f in flops crossing buffers; do
-        g_el=()
-        for g_c in "$@"; do
-            [ "$(g_fam "$g_c")" = $g_f ] || continue
-            # one-input buffers with no inner node (plain inverters) cannot take swap/cut
-            [ $g_k = swap ] && [[ $g_c == yafl__clkinv* ]] && continue
-            # Liberty damage: only cells the committed tt Liberty holds
-            [ $g_k = libhalf ] && ! grep -q "cell (\"$g_c\")" lib/yafl__tt_025C_0v50.lib && continue
-            g_el+=("$g_c")
-        done
-        if ! g_cell=$(g_pick "$g_k $g_f" "${g_el[@]}"); then
-            echo "guards: pending: $g_k damage on $g_f (no eligible cell yet)" >&2; continue
-        fi
-        for g_chk in ${g_kc#*:}; do g_chk=${g_chk//,/ }
-            for g_x in $g_chk; do
-                c "damage_${g_k}_${g_x}_$g_cell" "SEED=$g_seed bash checks/damage.sh ${g_k}_$g_x $g_cell"
-            done
-        done
-    done
+# ---- damaged copies: every damage kind on every cell it applies to -------
+#   spacing   met1 0.07 um from a rail, cell between kit taps: Magic DRC / KLayout deck
+#   contact   the only contact of an input's gate node removed: LVS / simulation
+#   swap      two inputs of an asymmetric cell swapped, else an inner net cut: LVS / simulation
+#   lefpin    a LEF pin's li1 shapes one site off: guard_audit / compare with the build's LEF
+#   lkp       the contacts of a flop's LKP node cut: LVS / simulation
+#   dclk      D and CLK swapped on a TSPC17-V1 layout: LVS / simulation
+#   vddlrail  an up-shifter's VDDL pin carried onto the VPWR rail: LVS / guard_audit
+#   pattern   the flops' pattern checker fed the inverted pattern
+# "simulation" is the pattern test (tests/cases/pattern32.txt, tt) of a flop and the
+# truth-table test (checks/guard_func.sh, tt) of every other cell.
+for g_k in spacing_magic spacing_klayout contact_lvs contact_sim swap_lvs swap_sim \
+           lefpin_audit lefpin_compare lkp_lvs lkp_sim dclk_lvs dclk_sim \
+           vddlrail_lvs vddlrail_audit pattern; do
+    c "damage_$g_k" "bash checks/damage_all.sh $g_k"
 done
-
-# ---- the mission's planted faults, on the cells they name once they exist --
-g_v1=() g_tspc=() g_vddl=()
-for g_c in "$@"; do
-    [[ $g_c == yafl__tspc17v1_* ]] && g_v1+=("$g_c")
-    [[ $g_c == yafl__tspc17* ]] && g_tspc+=("$g_c")
-    g_lefpin "$g_c" VDDL && g_vddl+=("$g_c")
-done
-for g_m in "dclk:${g_v1[*]}" "lkp:${g_tspc[*]}" "vddlrail:${g_vddl[*]}"; do
-    g_k=${g_m%%:*}
-    if ! g_cell=$(g_pick "mission $g_k" ${g_m#*:}); then
-        case $g_k in dclk) g_x="yafl__tspc17v1_* cell" ;; lkp) g_x="yafl__tspc17* cell" ;; *) g_x="cell with a VDDL pin" ;; esac
-        echo "guards: pending: mission fault $g_k (no $g_x yet)" >&2
-        continue
-    fi
-    case $g_k in vddlrail) g_xs="lvs audit" ;; *) g_xs="lvs sim" ;; esac
-    for g_x in $g_xs; do
-        c "damage_mission_${g_k}_${g_x}_$g_cell" "SEED=$g_seed bash checks/damage.sh ${g_k}_$g_x $g_cell"
-    done
-done
-unset g_seed g_comb g_kinds g_kc g_k g_f g_el g_c g_cell g_chk g_x g_v1 g_tspc g_vddl g_m g_xs
+# a Liberty value changed on every cell: fault_char_spot (tests/checks.d/char.sh)
+unset g_comb g_c g_k

@@ -3,7 +3,7 @@
 YAFL is a small standard-cell kit for SKY130 (`sky130A`): flip-flops that work at
 0.5 V and cells that carry signals up to the 1.8 V `sky130_fd_sc_hd` domain. Every
 cell is generated from Magic Tcl, built into `build/`, and checked by DRC (Magic and
-the kit's KLayout deck), LVS against a hand-written CDL, and ngspice on the extracted
+the kit's KLayout deck), LVS against a CDL written from the topology, and ngspice on the extracted
 netlist with parasitics.
 
 ## First commands
@@ -18,7 +18,7 @@ make lib-views    # only the library views, in under a minute on 2 cores (below)
 
 `make lib-views` builds every cell's layout and merges the per-cell files into one file per
 view: `build/lib/yafl.lef`, `yafl.v` (functional models), `yafl.specify.v` (timing views),
-`yafl.cdl` (hand CDLs) and `yafl.gds`. With the committed Liberty files `lib/*.lib`
+`yafl.cdl` (the CDLs written from the topology) and `yafl.gds`. With the committed Liberty files `lib/*.lib`
 that is GDS, LEF, Liberty and Verilog of the whole kit, without characterisation.
 `lib/yafl.lef` is the committed copy of the merged LEF. The GDS stays in `build/`. The
 `lib_views` check fails when a merged file misses a cell of `cells/` or differs from a
@@ -34,15 +34,38 @@ package registry. `.ci/run` runs exactly `./tests/test.sh`. `make check-<name>` 
 check (`make list-checks` names them). Checks run two at a time (`JOBS=2`); each
 ngspice run is single-threaded.
 
+**The same checks on every run.** CI runs the fixed list `tests/checks.list`: every check
+and every planted fault by name and command. `tests/checks.sh` writes it from the cells of
+`cells/` (`make update-checks`), and the `check_list` check fails when the committed list
+differs from today's. Nothing in it is chosen by the date, the commit or a draw, and
+`tests/run.sh` prints the list's sha256 at the top of the run, so two runs can be compared.
+Every damage kind runs on every cell it applies to (`checks/damage_all.sh`, one batch a kind:
+one DRC run a deck over an array of damaged copies, one netgen run, a few ngspice sessions).
+A cell waiting in `wip/` has no check in the list: the run names it on a "not run" line, and
+its row in `reports/unmet.md` says so (`wip_rows`). A case the kit fails today and cannot fix
+yet stays in the list as a *listed miss*: its row in `reports/unmet.md` names the check, the
+run prints it as a miss and does not count it as failed, and the run fails when a listed
+miss passes (its row must then go).
+
+**The build writes no tracked file.** The LEF Magic writes, the merged LEF, the
+clocked-transistor table and the originality report stay in `build/`; their checks
+(`lef_<cell>`, `lib_views`, `clocked_report`, `originality_report`) compare the committed
+copies with them and fail on any difference (planted: one changed character in a copy of
+each committed LEF, and of the report). `make update-views` copies them over on purpose.
+`tree_clean` compares the work tree with the snapshot `./tests/test.sh` takes before the
+build (planted: a changed character of a tracked file in a scratch worktree).
+
 `./tests/test.sh` builds `make ci-build`: everything `make` builds except the full
 characterisation at six corners, which CI does not repeat: it checks every committed
-Liberty file and view against today's inputs by their stamps (`char_stamps`) and
-re-characterises a rotating 1/24 of the cell:corner pairs, compared byte for byte
-(`char_rotate`). The same rule holds for the other long runs, which are one `make` target
+Liberty file and view against today's inputs by their stamps (`char_stamps`),
+re-characterises a fixed set of cell:corner pairs and compares them byte for byte
+(`char_rechar_*`, "Characterisation" below), and re-simulates every cell's checked arc at
+every corner (`spot_<corner>`). The same rule holds for the other long runs, which are one `make` target
 each and not part of the build: the flop corner table (`make corners`, about 3 CPU hours),
 the Monte Carlo (`make mc`, about 3 CPU hours per X1 flop whose inputs changed), the minimum-supply sweep (`make vmin`, about
 2 CPU hours) and the gate-twin comparison (`make twins`, about 30 CPU minutes): CI checks
-each report's input stamp and re-runs a rotating part of it.
+each report's input stamp and re-runs a fixed part of it. Run the long target before a
+landing that changes its inputs.
 CI wall time on a clean clone with two cores: see "CI time" at the end of this file.
 
 ## Use YAFL in your design
@@ -174,7 +197,7 @@ band of the core, so put its ports on the top edge with `IO_CONSTRAINTS`.
 ### What the include does
 
 - **Views:** it adds the LEF, the tt Liberty and the GDS of every YAFL cell.
-  `YAFL_CDL_FILES` lists the hand CDLs for LVS.
+  `YAFL_CDL_FILES` lists the cells' CDLs (written from the topology) for LVS.
 - **Corners:** the flow's STA has two corners (ORFS `CORNERS = tt ss`): tt, and ss for the
   island with the 1.8 V part at tt, as the sign-off times it. The resizer then repairs the
   island for both; with tt alone, `aon_ctrl` had 15 max_transition violations at ss (some
@@ -253,7 +276,7 @@ Exit 0 means pass, 1 a fault found, 2 a tool failure. The check scripts are the 
 |---|---|
 | `drc_magic` | Magic `drc(full)` of the flattened merged GDS: 0 errors |
 | `drc_klayout` | the PDK deck `sky130A_mr.drc` (feol, beol, offgrid): 0 items |
-| `lvs` | Magic extraction against `write_cdl` of the final odb (kit spice + our hand CDLs): circuits match uniquely, the three supplies separate pins on both sides |
+| `lvs` | Magic extraction against `write_cdl` of the final odb (kit spice + our CDLs): circuits match uniquely, the three supplies separate pins on both sides |
 | `domains` | every supply pin on the net its master and place ask for; no kit cell in the band (`flow/scripts/domains.tcl`) |
 | `gls` | Icarus on the powered routed netlist with `examples/NAME/tb.v`: `GLS PASS` |
 | `limits_tt`, `limits_ss` | OpenSTA, final odb + SPEF, propagated clocks; the island with our Liberty of the corner, the 1.8 V part with the kit's tt: no max_transition or max_capacitance violation |
@@ -308,7 +331,7 @@ shifter row holds one shifter, and 1.8 V cells fill the rest of it. The die is g
 (`DIE_AREA`/`CORE_AREA`, 80 x 80 um), and the band as `YAFL_ISLAND_ROWS`. The config has
 no `YAFL_ISLAND_CLOCKS`: the flow finds the island's clock itself.
 
-**`examples/aon_ctrl`.** The always-on controller of issue 13 (`block/rtl/yafl_aon_ctrl.v`:
+**`examples/aon_ctrl`.** The always-on controller (`block/rtl/yafl_aon_ctrl.v`:
 24-bit wake-up timer, programmable compare, four-state FSM, synchronous reset) as RTL in the
 island, mapped by the include (`YAFL_ISLAND_RTL`), with a real clock tree from TritonCTS and
 timing repair in the island. Its 1.8 V inputs (compare, enable, prescale, ack) are registered
@@ -343,7 +366,7 @@ checks for CI.
 | `gen/<topology>.tcl` | one procedure per topology, drive as a parameter, with `_defaults` / `_check` / `_draw` as in the PDK's device generators |
 | `gen/build.tcl` | Magic batch driver |
 | `lib/` | Liberty per corner (`yafl__<corner>.lib`), and `yafl.lef`, the merged LEF of every cell (`make lib-views`) |
-| `cells/<cell>/` | per cell: hand CDL (`.cdl`), the generator call (`.tcl`), the Verilog model (`.v`), the committed LEF (`.lef`, written by Magic) |
+| `cells/<cell>/` | per cell: the CDL written from the topology (`.cdl`), the generator call (`.tcl`), the Verilog model (`.v`), the committed LEF (`.lef`, written by Magic) |
 | `checks/` | DRC (Magic, KLayout), abutment layouts, extraction, LVS, the pattern bench, fault planting, `check.sh` (every named check) |
 | `block/` | routed blocks (ORFS sky130hd, two voltage domains): RTL, configs, flow hooks, sign-off; see `block/README.md` |
 | `flow/` | the integration path for your own ORFS design: `flow/yafl.mk` and its hooks, `flow/signoff.sh` (section "Use YAFL in your design") |
@@ -422,7 +445,7 @@ tt). With SLEEP active the clamps hold X while A floats anywhere in 0..1.8 V (te
 model, delays, static-current bound from per-corner Ioff, clock balance, the float test, and
 pin access: every signal pin keeps an li track point where an li-met1 via fits).
 
-### 0.5 V logic gates (issue 13)
+### 0.5 V logic gates
 
 | cell | function | sites (kit twin) | area (um²) | devices |
 |---|---|---|---|---|
@@ -471,7 +494,7 @@ circuit is rebuilt from Section III's description:
 With a single clocked slave device, a fully contention-free static keeper is not
 possible, so M14 is a ratioed keeper (long L) that the M12/M13 stack overpowers.
 
-**Sizing for SKY130 at 0.5 V (issue 10).** Every size comes from one table in
+**Sizing for SKY130 at 0.5 V.** Every size comes from one table in
 `gen/tspc17.tcl`, checked on the extracted layout at 15 corners (tt, ss, ff, sf, fs at
 -40, 25 and 125 °C; `make corners`, `reports/corners.md`). What decides the sizes:
 
@@ -544,7 +567,7 @@ Our cells therefore carry:
 ## Characterisation, Liberty and the comparison with dfxtp_1
 
 `char/` characterises every cell with our own ngspice benches on the R+C extraction, one
-session per cell and corner, at six corners (`char/plan.py`; issue 11):
+session per cell and corner, at six corners (`char/plan.py`):
 
 | Liberty file | models, temperature | island supply (and VDDL) | 1.8 V row (up-shifters' VPWR) | for |
 |---|---|---|---|---|
@@ -574,11 +597,17 @@ extraction that comes out the same keeps its file, so a rebuilt layout that did 
 re-runs nothing). CI does not re-run the whole characterisation:
 
 - `char_stamps` recomputes every stamp from today's files and fails on any stale view;
-- `char_rotate` re-characterises one slot of the cell:corner pairs (the commit count
-  modulo `YAFL_CHAR_SHARE`, 24; the flops' pairs are dealt first so that every slot costs
-  about the same), prints which, and compares each regenerated Liberty group byte for byte
-  with the committed one (and re-simulates its check arc); over 24 commits every pair is
-  regenerated and compared;
+- `char_rechar_<cell>_<corner>` re-characterises a fixed set of cell:corner pairs and
+  compares each regenerated Liberty group byte for byte with the committed one: every
+  bench kind at the corner hardest for it (`yafl__tspc17v2_1` at ss -40 °C, `yafl__inv_4`
+  at ss 125 °C, `yafl__nand2_1` at tt, `yafl__isolo_1` at ss -40 °C, `yafl__lsupen_1` at ff
+  125 °C, `yafl__tiehi_1` at tt; `tests/checks.d/char.sh`); `char_resim_<cell>_<corner>`
+  re-simulates each pair's checked arc halfway between table indices (within 10 %;
+  `yafl__inv_4` at ss 125 °C is a listed miss, its row in `reports/unmet.md`);
+- `spot_<corner>` re-simulates every cell's checked arc at that point alone, without a full
+  characterisation, against the committed file of each corner (`char/check.sh spot`;
+  `spot_ss_125C` is a listed miss); its planted fault halves every cell's delay tables in a
+  copy of the tt file and every cell must fail;
 - `char_sta_<corner>`: OpenSTA and OpenROAD read each file without a warning and time a
   path through every cell; each check has a planted fault (`fault_char_*`);
 - `char_pdf`: every output pin of every cell in every `lib/*.lib` has a
@@ -623,7 +652,7 @@ At 0.5 V tt, 2 fF and 60 ns slews:
   evaluation pair and 3-4 fF of CLK wiring in this floorplan set it
   (`docs/tspc17_clockload.md`). Reducing it further is the next design step.
 
-## Minimum supply (issue 11)
+## Minimum supply
 
 `make vmin` (mk/vmin.mk, `checks/vmin.py`) lowers the supply of every flop, clock cell,
 buffer, isolation cell and up-shifter (VDDL) until its own functional test fails, on the R+C
@@ -636,7 +665,7 @@ clock ladder at 0.25-0.55 V (tt) for the plot. `reports/vmin.md` and `reports/vm
 the stamp (`vmin_report`) and re-runs one flop-corner pair per commit at its stated minimum
 (must pass) and 10 mV below (must fail, `vmin_point`), with planted faults for both.
 
-## Synthesising island logic (issue 13)
+## Synthesising island logic
 
 `synth/island.tcl` maps island RTL onto yafl cells only: Yosys `synth -flatten`,
 `dfflibmap` and `abc -liberty` with `lib/yafl__tt_025C_0v50.lib`, `hilomap` onto our tie
@@ -677,7 +706,7 @@ dfxtp_1, and a block that uses every cell. Sign-off (`tests/checks.d/block.sh`):
   violation (one leaf for 20 flops drove 0.14 pF, above the clkbuf_4's 0.12 pF).
 
 Each check has a planted fault. See `block/README.md`. The block is part of `make all` and its
-checks run in `./tests/test.sh` (`YAFL_BLOCK=0` leaves them out): DRC 0/0, LVS match, GLS and
+checks run in `./tests/test.sh` (they need `$FLOW_HOME`; without it they fail): DRC 0/0, LVS match, GLS and
 chain pass. Max clock and power of the routed sr320 (OpenSTA, our Liberty):
 `reports/block_sr320.md`, from `make block-report`.
 
@@ -689,13 +718,13 @@ For every cell:
   offgrid). Each runs on the cell between two `sky130_fd_sc_hd__tapvpwrvgnd_1` cells, and
   on one abutment array of all cells in three rows (flipped rows above and below), beside
   themselves, mirrored, and next to kit tap, fill, decap and inv cells.
-- netgen LVS of the extracted layout against the hand CDL: circuits must match uniquely
+- netgen LVS of the extracted layout against the cell's CDL (written from the topology, never from the layout): circuits must match uniquely
   with no property errors.
 - ngspice on the Magic R+C extraction at 0.5 V, tt and ss, 25 °C, clocked at 250 kHz
   (4 us). A 32-bit pattern (`tests/cases/pattern32.txt`) must give full logic levels
   (below 0.1 VDD or above 0.9 VDD) every cycle, and the same Q sequence as the Verilog
   model in Icarus.
-- The same bench on the hand CDL, and the committed LEF against a freshly written one.
+- The same bench on the CDL, and the committed LEF against a freshly written one.
 - The layout, LEF and netlist audit (`guard_audit`, rules in `checks/guard_audit.py`):
   among them, a flop's `CLK` is LEF `USE CLOCK` as in the kit's `dfxtp_1`, and no other
   pin is (`pin_clock`).
@@ -711,13 +740,13 @@ Each check has a planted fault that must make it fail (exit code 1, not a tool e
 For the up-shifters (`tests/checks.d/crossing.sh`): the extracted bench at tt and ss
 (levels 1.71/0.09 V, delays, energy, static current < 1 nA, VDDL sweep, and for lsupen the
 EN = 0 clamp with A at 0, at VDDL, toggling, and floating through 1 Gohm swept 0-1.8 V, with
-VDDL at 0.5 and 0 V), the same on the hand CDL for X1, a Magic check that no VDDL shape
+VDDL at 0.5 and 0 V), the same on the CDL for X1, a Magic check that no VDDL shape
 touches a rail, a LEF check (VDDL a POWER pin on met2 at the fixed height), and the Verilog
 model's truth table with and without power pins. Planted faults: VDDL moved onto the VPWR
 rail (LVS, rail check, LEF check), every contact of D1 removed (extracted bench), a 1 Gohm
 VPWR leak and EN left high (bench limits), the model against the inverted function.
 
-For the flops across corners and mismatch (issue 10, `tests/checks.d/flops.sh`):
+For the flops across corners and mismatch (`tests/checks.d/flops.sh`):
 
 - `make corners` runs the extracted pattern test of every flop (and dfxtp_1 beside them)
   at tt, ss, ff, sf, fs at -40, 25 and 125 °C, 0.5 V, the 40-bit pattern
@@ -728,9 +757,10 @@ For the flops across corners and mismatch (issue 10, `tests/checks.d/flops.sh`):
   in `make all`.
 - CI: `corners_report` fails when the table's stamp differs from today's inputs;
   `corner_<model>_<temp>_<cell>` re-runs one cell and corner up to the corner's target and
-  must give the table's entry. A full re-run is about 50 CPU minutes, so CI re-runs one pair
-  in four, rotating with the commit count (`YAFL_CORNER_SHARE=1` runs them all), and prints
-  which share it ran. `fault_corners_leak` and `fault_mc_leak` plant a 10 Mohm leak on SP, which must change both.
+  must give the table's entry. A full re-run is about 50 CPU minutes, so CI re-runs a fixed
+  set (`tests/checks.d/flops.sh`): each kind's X1 at tt and ss 25 °C, ss -40 °C and sf -40 °C,
+  every other drive at tt 25 °C, TGL24 at ff 125 °C and TSPC17-V2 at fs 125 °C; the stamps
+  cover every row. `fault_corners_leak` and `fault_mc_leak` plant a 10 Mohm leak on SP, which must change both.
 - `make mc` runs 1000 mismatch samples (the kit's `tt_mm` / `ss_mm` sections) of each X1
   TSPC17 flop at tt and ss 25 °C at the clock the flop states there (its table entry, capped
   at the target), and writes `reports/mc.md` with the yield and its 95 % Clopper-Pearson
@@ -749,24 +779,24 @@ GLS on both sr320 runs, the ngspice chain on `sr320/base`, no Liberty max_transi
 max_capacitance violation at tt and ss on the base runs (OpenSTA on the final odb + SPEF,
 `limits_tt` / `limits_ss`), and nine planted faults (see `block/README.md`).
 
-Added for issues 11-14 (each with its planted fault):
+Further checks (each with its planted fault):
 
 - characterisation: `char_sta_<corner>` for all six Liberty files, `char_stamps`,
-  `char_rotate` (above, "Characterisation");
+  `char_rechar_*`, `char_resim_*`, `spot_<corner>` (above, "Characterisation");
 - every cell: pin access by OpenROAD's detailed router in four orientations, and the
   LEF's mcon cuts against the GDS (`pinaccess`, `pinaccess_fault_drt`, `pinaccess_fault_mcon`;
   the earlier LEF model passed `yafl__xor2_1`, whose pin A the router could not reach);
 - logic gates: their truth tables on the extraction
   (`guard_func_tt/ss`, tie cells included), `twins_report` (the stamp of
-  `reports/gates_twins.md`) and `twins_rerun_<corner>` (a rotating part of it re-run and
-  compared digit for digit);
-- minimum supply: `vmin_report` and `vmin_point` (one flop-corner pair per commit at its
-  stated minimum and 10 mV below);
+  `reports/gates_twins.md`) and `twins_rerun_<corner>` (a fixed set of six gates a corner,
+  every topology once or more, re-run and compared digit for digit);
+- minimum supply: `vmin_report` and `vmin_point_<corner>_<cell>` (a fixed set of flop-corner
+  pairs at the stated minimum and 10 mV below);
 - island synthesis: `synth_aon` (the controller maps onto yafl cells only), `synth_async`
   (asynchronous reset/set registers map onto `yafl__dfrtp`/`yafl__dfstp`; while they are kit cells);
-- reset/set flops (while they are kit cells): `dfr_corner_<model>_<temp>_<cell>`, one (cell,
-  corner) pair in 12 per commit, rotating (`checks/dfr_corners.sh`: pattern, static hold and
-  the reset/set bench), and `fault_dfr_reset` (RESET_B tied inactive inside dfrtp_1);
+- reset/set flops (while they are kit cells): `dfr_corner_<model>_<temp>_<cell>` at tt 25 °C
+  and ss -40 °C (`checks/dfr_corners.sh`: pattern, static hold and the reset/set bench), and
+  `fault_dfr_reset` (RESET_B tied inactive inside dfrtp_1);
 - routed blocks: `block_<design>_base_sta_corners` (OpenSTA at every corner, hold must hold,
   a corner our Liberty cannot time is BLOCKED and fails);
 - the integration path: `example_*` (DRC both decks, LVS, supply domains, GLS, Liberty limits,

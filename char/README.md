@@ -1,4 +1,4 @@
-# Characterisation (issue 5)
+# Characterisation
 
 `make char` runs our own ngspice benches on the R+C extracted netlist of every cell
 (`build/ext/<cell>/<cell>.pex.spice`) at the six corners of `char/plan.py` (tt and ss 25 C
@@ -14,9 +14,23 @@ the isolation clamps' A at 1.80/1.60/1.95 V), and writes into `build/char/`:
 | layout pictures | `build/char/img/<cell>.png` | never |
 | dfxtp_1 Liberty at 0.5 V (comparison only) | `build/char/<corner>/sky130_fd_sc_hd__dfxtp_1.lib` | never |
 
-CI (`./tests/test.sh`) regenerates everything and `char_regen` compares the committed copies
-with the regenerated ones, byte for byte (only `date` lines are ignored). After changing a
-cell, run `make char-update` and commit what it lists.
+`make char` regenerates everything (hours on 2 cores: run it before a landing that changes
+its inputs), `char/check.sh regen` compares the committed copies with the regenerated ones,
+byte for byte (only `date` lines are ignored), and `make char-update` copies them; commit what
+it lists. CI (`./tests/test.sh`) does not re-run it all: `char_stamps` proves every committed
+view was made from today's inputs, `char_rechar_<cell>_<corner>` re-characterises a fixed set
+of cell:corner pairs (each bench kind at the corner hardest for it; `tests/checks.d/char.sh`)
+and compares each Liberty group byte for byte, `char_resim_<cell>_<corner>` re-simulates
+their checked arcs, and `spot_<corner>` re-simulates every cell's checked arc at every corner.
+
+**The spot re-simulation** (`char/check.sh spot CORNER [LIB [CELL...]]`, `char/spot.py`) needs
+no full characterisation: for each cell it takes the characteriser's own control text for the
+re-simulation point (the last section of `bench.BENCHES[family]`), runs only that, one
+single-threaded ngspice session a cell, and compares the arc of `check.py checked_arc` with the
+Liberty's interpolation there (within 10 %). At tt it takes about 40 CPU seconds for the 52
+cells with an arc. It sees the four table entries around the point of one arc a cell, not the
+rest of the tables. Its planted fault (`fault_char_spot`) halves every cell's delay tables in a
+copy of the tt file: every cell must fail.
 
 **Why that can be byte-equal.** Magic writes an extraction's capacitors in an order (and with
 fifth-digit sums) that changes from run to run and with the path of the tree, and ngspice's
@@ -168,7 +182,8 @@ no 1.8 V pin. The per-pin `swing` and `input_signal_level` live in `cellinfo.py`
 - **Energy per cycle** (flops) at 250 kHz, 100 % (D toggles every cycle) and 0 % (D = 0 and
   D = 1) activity; the CLK driver's energy is reported beside.
 - **Re-simulation point**: each bench also simulates its first arc halfway between table
-  indices 2 and 3 (slew and load); `char_resim_*` compares it with the committed Liberty.
+  indices 2 and 3 (slew and load); `char_resim_*` and `spot_*` compare it with the committed
+  Liberty.
 
 **Negative extracted capacitors.** Magic's extresist spreads a net's capacitance over its
 sub-nodes and can give one a negative share (TGL24: -0.15 fF on a drain node beside +0.316 fF

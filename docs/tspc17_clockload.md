@@ -162,7 +162,7 @@ failed there went no further.
 The delivered X1 is F10 with M12 and M17 at L = 0.25; X2/X4 are W8 with M5 L = 0.35
 and M17 at L = 0.25 (the layout trials below show why).
 
-## Layout trials (R+C extraction, `make cells views abut ext`, 15-corner verdict)
+## Layout trials (R+C extraction, `make cells abut ext`, 15-corner verdict)
 
 | trial | sizes (V2 X1, against the committed cell) | C(CLK) fF | gate area (um2) | width | corners | failing / clk-to-Q |
 |---|---|---|---|---|---|---|
