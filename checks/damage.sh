@@ -1,11 +1,14 @@
 #!/bin/bash
 # damage.sh KIND CELL -- copy a built cell (and its views) into build/chk/,
-# damage the copy in ONE way, and run the named check on it.  The damage must
+# damage the copy in ONE way, and run the named check on it (the one-cell form of
+# checks/damage_all.sh, which CI runs on every cell; this one reproduces a cell).  The damage must
 # be caught: exit 0 = the check failed on the copy (exit 1), as it must;
 # exit 1 = the damage went unnoticed (the check passed); exit 2 = the copy could
 # not be made, the check broke (tool/input failure), or the check already fails
 # on the clean cell, so that a "catch" would prove nothing (also a failed run).
-# Which cell gets which damage is chosen in tests/checks.d/guards.sh from SEED.
+# SEED picks the damaged node or pin where a cell offers several: `first` (the default,
+# as checks/damage_all.sh: the first candidate by net name, then position; the first
+# signal pin in sorted order) or a number.
 #
 # KIND = DAMAGE_CHECK:
 #   spacing_magic  spacing_klayout  met1 0.07 um from the VGND rail (plant_fault.tcl
@@ -17,14 +20,14 @@
 #                                   (flops D/CLK, lsupen A/EN (0.5 V vs 1.8 V input), isolo
 #                                   A/SLEEP), else an inner node cut (damage_plant.tcl
 #                                   inner_cut: lsup, isohi, buffers): LVS / simulation
-#   lefpin_audit   lefpin_compare   a LEF pin's li1 rectangles moved one site right, off
+#   lefpin_audit   lefpin_compare   a LEF pin's li1 rectangles (SEED) moved one site right, off
 #                                   its shape: guard_audit lef_pin_shape / compare with regenerated LEF
 #   dclk_lvs       dclk_sim         mission: D and CLK swapped on a TSPC17-V1 layout
 #   lkp_lvs        lkp_sim          mission: the contacts of LKP removed
 #   vddlrail_lvs   vddlrail_audit   mission: VDDL moved onto the VPWR rail of an up-shifter
 #   libhalf_compare libhalf_resim   CELL's delay tables halved in a copy of the committed tt
-#                                   Liberty (char/check.py halve): the characterisation
-#                                   helper's regenerate-and-compare (char/check.py regen) and
+#                                   Liberty (char/check.py halve): the re-characterisation
+#                                   compare (char/check.py rechar) and
 #                                   arc re-simulation (char/check.sh resim tt LIB)
 # "sim" is the pattern test (tests/cases/pattern32.txt, tt) for flops and the
 # truth-table test (checks/guard_func.sh, tt) for every other cell.
@@ -32,7 +35,7 @@ set -u
 kind=${1:?usage: damage.sh KIND CELL}; cell=${2:?usage: damage.sh KIND CELL}
 root=$(cd "$(dirname "$0")/.." && pwd); cd "$root"
 : "${PDK_ROOT:?PDK_ROOT not set}"
-SEED=${SEED:-$(date +%Y%m%d)}
+SEED=${SEED:-first}
 B=build
 MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 out=$B/chk/damage_${kind}_$cell
@@ -155,7 +158,8 @@ case $dmg in
     # a seeded signal pin; its li1 RECTs move one site (0.46 um) right
     pins=($(awk '$1=="PIN"{p=$2} $1=="USE"&&($2=="SIGNAL"||$2=="CLOCK"){print p}' $B/cells/$cell/$cell.lef | sort))
     [ ${#pins[@]} -gt 0 ] || { echo "damage: no signal pin in the LEF"; exit 2; }
-    pin=${pins[$(( $(echo "$SEED $cell" | cksum | cut -d' ' -f1) % ${#pins[@]} ))]}
+    if [ "$SEED" = first ]; then pin=${pins[0]}
+    else pin=${pins[$(( $(echo "$SEED $cell" | cksum | cut -d' ' -f1) % ${#pins[@]} ))]}; fi
     awk -v pin="$pin" '
         $1=="PIN" {inpin = ($2==pin)} $1=="END" && $2==pin {inpin=0}
         $1=="LAYER" {layer=$2}
@@ -171,26 +175,27 @@ case $dmg in
                verify cmp cells/$cell/$cell.lef $B/cells/$cell/$cell.lef -- cmp "$out/$cell.lef" $B/cells/$cell/$cell.lef ;;
     esac ;;
   libhalf)
-    # the characterisation helper's tools (char/check.sh, char/check.py halve)
+    # the characterisation tools (char/check.sh, char/check.py halve)
     lib=lib/yafl__tt_025C_0v50.lib
     [ -s "$lib" ] || { echo "damage: no $lib"; exit 2; }
     grep -q "cell (\"$cell\")" "$lib" || { echo "damage: $cell is not in $lib"; exit 2; }
     python3 char/check.py halve "$lib" "$cell" "$out/$(basename "$lib")" || { echo "damage: could not halve"; exit 2; }
     cmp -s "$lib" "$out/$(basename "$lib")" && { echo "damage: halving changed nothing"; exit 2; }
     echo "damage: cell_rise/cell_fall tables of $cell halved in a copy of $lib (char/check.py halve)"
-    # the cell's own tt results (made here if the build has none: CI characterises
-    # a rotating share of the kit, char/check.sh rotate)
-    make -s $B/char/tt/$cell/results.json || { echo "damage: could not characterise $cell at tt"; exit 2; }
+    # the cell's own tt results (made here if the build has none: CI characterises a
+    # fixed set of pairs only, char_rechar_*; the lock is theirs)
+    mkdir -p $B/char/tt
+    flock $B/char/tt/.lock.$cell make -s $B/char/tt/$cell/results.json || { echo "damage: could not characterise $cell at tt"; exit 2; }
     case $chk in
       resim)   verify bash char/check.sh resim tt "$lib" $cell -- bash char/check.sh resim tt "$out/$(basename "$lib")" $cell ;;
       compare) # regenerate-and-compare: the cell re-characterised at tt against a committed
-               # tree whose Liberty is the damaged copy (char/check.py rotate, YAFL_STAMP_ROOT)
+               # tree whose Liberty is the damaged copy (char/check.py rechar, YAFL_STAMP_ROOT)
                mkdir -p "$out/root/build"
                for f in lib cells reports char checks; do [ -e $f ] && cp -r $f "$out/root/"; done
                ln -s "$root/$B/models" "$root/$B/ext" "$root/$B/char" "$out/root/build/"
                cp "$out/$(basename "$lib")" "$out/root/$lib"
-               verify python3 char/check.py rotate --corners tt $B/char $cell \
-                   -- env YAFL_STAMP_ROOT="$out/root" python3 char/check.py rotate --corners tt $B/char $cell ;;
+               verify python3 char/check.py rechar --corners tt $B/char $cell \
+                   -- env YAFL_STAMP_ROOT="$out/root" python3 char/check.py rechar --corners tt $B/char $cell ;;
     esac ;;
   *) echo "damage: unknown KIND '$kind'"; exit 2 ;;
 esac

@@ -7,14 +7,19 @@
 # DP_FAULT:
 #   gate_contact SEED PINS  remove the only contact of a node: a poly contact whose
 #                           poly island has no other contact, on the net of one of
-#                           the input PINS (a Tcl list); chosen with SEED
+#                           the input PINS (a Tcl list); chosen with SEED, or with
+#                           SEED = first: the first by net name, then x, then y
 #   inner_cut SEED PORTS    cut every licon/mcon of one internal net (no port label
-#                           of PORTS on it), reached from a poly contact; chosen with SEED
+#                           of PORTS on it), reached from a poly contact; chosen with
+#                           SEED, or SEED = first: the leftmost, then lowest contact
 #   vddl_rail               the VDDL met2 pin carried onto the VPWR rail, with via1
 #                           down to the rail (the mission's planted fault)
 # Writes DP_OUT/CELL.mag and DP_OUT/CELL.gds (same cell name).  Prints
 # "damage: ..." saying what was done.  Magic's exit code means nothing: we
 # exit 1 on any error (and 3 when the cell offers no place for the fault).
+# Sourced with ::plant_lib set (checks/damage_all.tcl: many cells in one Magic
+# session), it only defines dp_plant MAGDIR CELL OUT FAULT; the caller's `die`
+# then raises an error (code 3 in its -errorcode) instead of exiting.
 
 locking disable
 proc die {msg {code 1}} {
@@ -22,16 +27,6 @@ proc die {msg {code 1}} {
     if {[info exists ::tmp]} { file delete -force $::tmp }
     exit $code
 }
-foreach v {DP_MAGDIR DP_CELL DP_OUT DP_FAULT} {
-    if {![info exists ::env($v)] || [string trim $::env($v)] eq ""} { die "env $v not set" }
-}
-set magdir [file normalize $::env(DP_MAGDIR)]
-set cell   $::env(DP_CELL)
-set out    [file normalize $::env(DP_OUT)]
-set fault  $::env(DP_FAULT)
-if {![file exists $magdir/$cell.mag]} { die "$magdir/$cell.mag not found" }
-if {$out eq $magdir} { die "DP_OUT must differ from DP_MAGDIR (never damage the clean cell)" }
-
 # contact -> the layers it joins (the cut leaves both, unconnected)
 array set residue {
     polycont {poly locali}   ndiffc {ndiff locali}        pdiffc {pdiff locali}
@@ -73,6 +68,20 @@ proc shuffle {lst seed} {
     }
     return $out
 }
+# the candidate to damage: `first` = a fixed rule (sorted order, no draw), else a seeded shuffle
+proc bypos {a b} {
+    foreach i {1 2} { set d [expr {[lindex $a $i] - [lindex $b $i]}] ; if {$d} { return $d } }
+    return 0
+}
+proc bynet {a b} {
+    set d [string compare [lindex $a 1] [lindex $b 1]]
+    if {$d} { return $d }
+    return [bypos [lindex $a 0] [lindex $b 0]]
+}
+proc pick {cands seed cmp} {
+    if {$seed eq "first"} { return [lindex [lsort -command $cmp $cands] 0] }
+    return [lindex [shuffle $cands $seed] 0]
+}
 proc net_labels {rect} {
     if {[info exists ::env(DP_DEBUG)]} { puts "net_labels $rect" }
     lassign $rect - x1 y1 x2 y2
@@ -101,12 +110,16 @@ proc cut_net {rect} {
     return $n
 }
 
-if {[catch {
+# dp_plant MAGDIR CELL OUT FAULT: the damaged copy OUT/CELL.{mag,gds} (errors through die)
+proc dp_plant {magdir cell out fault} {
+    if {![file exists $magdir/$cell.mag]} { die "$magdir/$cell.mag not found" }
+    if {$out eq $magdir} { die "DP_OUT must differ from DP_MAGDIR (never damage the clean cell)" }
     snap internal ; units internal
     addpath $magdir
     load $cell
     if {[property FIXED_BBOX] eq ""} { die "$cell has no FIXED_BBOX" }
     set tmp $out/.tmp[pid]
+    set ::tmp $tmp
     file mkdir $tmp
     lassign [property FIXED_BBOX] bx1 by1 bx2 by2
     # every tile of the cell
@@ -145,7 +158,7 @@ if {[catch {
             puts "damage: [llength $cands] candidate(s): poly contacts alone on their poly island, on input nets $pins"
             foreach cd $cands { puts "damage:   candidate [lindex $cd 1] at [expr {[lindex $cd 0 1]/200.0}],[expr {[lindex $cd 0 2]/200.0}]" }
             if {![llength $cands]} { die "no single-contact gate node on $pins" 3 }
-            lassign [lindex [shuffle $cands $seed] 0] rect net
+            lassign [pick $cands $seed bynet] rect net
             lassign $rect layer a b c d
             box values $a $b $c $d ; erase polycont ; paint poly ; paint locali
             puts "damage: removed the only contact of a gate node of $net: polycont at [expr {$a/200.0}],[expr {$b/200.0}] um"
@@ -160,7 +173,7 @@ if {[catch {
             }
             puts "damage: [llength $cands] poly contact(s) on internal nets (no port of $ports)"
             if {![llength $cands]} { die "no internal net reached from a poly contact" 3 }
-            set t [lindex [shuffle $cands $seed] 0]
+            set t [pick $cands $seed bypos]
             set n [cut_net $t]
             puts "damage: cut $n contact(s) of the internal net through the poly contact at [expr {[lindex $t 1]/200.0}],[expr {[lindex $t 2]/200.0}] um"
         }
@@ -190,6 +203,15 @@ if {[catch {
         file rename -force $tmp/$cell.$f $out/$cell.$f
     }
     file delete -force $tmp
+    unset ::tmp
     puts "damage: wrote $out/$cell.mag (DP_FAULT=$fault)"
+}
+if {[info exists ::plant_lib]} return
+
+foreach v {DP_MAGDIR DP_CELL DP_OUT DP_FAULT} {
+    if {![info exists ::env($v)] || [string trim $::env($v)] eq ""} { die "env $v not set" }
+}
+if {[catch {
+    dp_plant [file normalize $::env(DP_MAGDIR)] $::env(DP_CELL) [file normalize $::env(DP_OUT)] $::env(DP_FAULT)
 } e]} { die $e }
 exit 0

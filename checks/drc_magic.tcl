@@ -8,6 +8,9 @@
 # subcell's own tap errors (nwell.4, LU.2/3), which `drc listall count` keeps
 # in the subcell, disappear once a tap cell is beside it.  Verified by
 # planting errors (see checks/README or the session report).
+# DRC_BOXES=file (optional): every error box too, one line "x1 y1 x2 y2<TAB>why"
+# (um, top-cell coordinates), for callers that place errors in regions
+# (checks/damage_all.sh).
 
 # several Magic runs read the same cells at once: no file locks
 locking disable
@@ -34,7 +37,8 @@ if {[catch {
     select top cell
     drc check ; drc catchup
     set total 0 ; set body ""
-    foreach {why boxes} [drc listall why] {
+    set listing [drc listall why]
+    foreach {why boxes} $listing {
         set n [llength $boxes] ; incr total $n
         set xy {}
         foreach b [lrange $boxes 0 2] {
@@ -48,6 +52,14 @@ if {[catch {
     puts $f "TOTAL $total"
     puts -nonewline $f $body
     close $f
+    if {[info exists ::env(DRC_BOXES)] && $::env(DRC_BOXES) ne ""} {
+        set f [open $::env(DRC_BOXES).tmp w]
+        foreach {why boxes} $listing {
+            foreach b $boxes { puts $f "[join [lmap v $b {format %.3f [expr {$v/200.0}]}] { }]\t$why" }
+        }
+        close $f
+        file rename -force $::env(DRC_BOXES).tmp $::env(DRC_BOXES)
+    }
     file rename -force $rep.tmp $rep
     puts "DRC_TOTAL $total"
 } e]} { file delete -force $rep.tmp ; die $e }

@@ -5,12 +5,16 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc checks/plant_fault.tcl
 #
 # FAULT is one of
-#   spacing          met1 square 0.07 um above the VGND rail (m1.2 needs 0.14)
+#   spacing          met1 square 0.07 um above the VGND rail (m1.2 needs 0.14); the first
+#                    free site, else below the VPWR rail, else the first free 0.01 um step
 #   cut_contact NODE replace every licon/mcon on net NODE (found from its label)
 #                    by its two layers without the cut: the net is opened
 #   swap_pins A B    swap the texts of pin labels A and B (ports keep position)
 # Output: PF_OUT/CELL.mag and PF_OUT/CELL.gds, same cell name as the clean one.
 # Magic's exit code means nothing: we exit 1 on any error.
+# Sourced with ::plant_lib set (checks/damage_all.tcl: many cells in one Magic
+# session), it only defines pf_plant MAGDIR CELL OUT FAULT; the caller's `die`
+# then raises an error instead of exiting.
 
 # exit, not quit: quit always exits 0. Leaves no temp folder behind.
 # several Magic runs read the same cells at once: no file locks
@@ -20,16 +24,6 @@ proc die {msg} {
     if {[info exists ::tmp]} { file delete -force $::tmp }
     exit 1
 }
-
-foreach v {PF_MAGDIR PF_CELL PF_OUT FAULT} {
-    if {![info exists ::env($v)] || [string trim $::env($v)] eq ""} { die "env $v not set" }
-}
-set magdir [file normalize $::env(PF_MAGDIR)]
-set cell   $::env(PF_CELL)
-set out    [file normalize $::env(PF_OUT)]
-set fault  $::env(FAULT)
-if {![file exists $magdir/$cell.mag]} { die "$magdir/$cell.mag not found" }
-if {$out eq $magdir} { die "PF_OUT must differ from PF_MAGDIR (never damage the clean cell)" }
 
 # Box (internal units) of pin label NAME; exactly one label of that text.
 proc labelbox {name} {
@@ -44,13 +38,19 @@ array set residue {
     psubdiffcont {psubdiff locali}  nsubdiffcont {nsubdiff locali}  viali {locali metal1}
 }
 
-if {[catch {
+# pf_plant MAGDIR CELL OUT FAULT: the damaged copy OUT/CELL.{mag,gds} (errors through die)
+proc pf_plant {magdir cell out fault} {
+    global residue
+    set ::cell $cell
+    if {![file exists $magdir/$cell.mag]} { die "$magdir/$cell.mag not found" }
+    if {$out eq $magdir} { die "PF_OUT must differ from PF_MAGDIR (never damage the clean cell)" }
     snap internal ; units internal
     addpath $magdir
     load $cell
     if {[property FIXED_BBOX] eq ""} { die "$cell has no FIXED_BBOX" }
     box values 0 0 0 0
     set tmp $out/.tmp[pid]
+    set ::tmp $tmp
     file mkdir $tmp
     switch -- [lindex $fault 0] {
         spacing {
@@ -78,6 +78,20 @@ if {[catch {
                 box values $x [expr {$H-90}] [expr {$x+28}] [expr {$H-62}] ; paint metal1
                 puts "planted met1 0.14x0.14 at x=[expr {$x/200.0}] y=[expr {($H-90)/200.0}] (0.07 um from VPWR rail)"
                 set done 1
+            }
+            # else every 0.01 um along either rail: cells whose rail-side met1 rows leave
+            # no site free (nand3_1, nor2_2, nor3_1: a gap at the cell edge; isolo_1: between rows)
+            # (window: 0.14 um around the square, up to the rail's edge)
+            foreach {side y lo hi} [list VGND 62 49 118 VPWR [expr {$H-90}] [expr {$H-118}] [expr {$H-49}]] {
+                for {set x 28} {!$done && $x + 56 <= $W} {incr x 2} {
+                    box values [expr {$x-28}] $lo [expr {$x+56}] $hi
+                    select clear ; select area metal1
+                    if {[lindex [what -list] 0] ne ""} { continue }
+                    select clear
+                    box values $x $y [expr {$x+28}] [expr {$y+28}] ; paint metal1
+                    puts "planted met1 0.14x0.14 at x=[expr {$x/200.0}] y=[expr {$y/200.0}] (0.07 um from $side rail)"
+                    set done 1
+                }
             }
             if {!$done} { die "no free spot for the spacing fault" }
         }
@@ -136,6 +150,15 @@ if {[catch {
         file rename -force $tmp/$cell.$f $out/$cell.$f
     }
     file delete -force $tmp
+    unset ::tmp
     puts "wrote $out/$cell.mag $out/$cell.gds (FAULT=$fault)"
+}
+if {[info exists ::plant_lib]} return
+
+foreach v {PF_MAGDIR PF_CELL PF_OUT FAULT} {
+    if {![info exists ::env($v)] || [string trim $::env($v)] eq ""} { die "env $v not set" }
+}
+if {[catch {
+    pf_plant [file normalize $::env(PF_MAGDIR)] $::env(PF_CELL) [file normalize $::env(PF_OUT)] $::env(FAULT)
 } e]} { die $e }
 quit -noprompt

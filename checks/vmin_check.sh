@@ -43,7 +43,7 @@ case $kind in
           echo "reports/vmin.md inputs: ${was:-none}; today's: $now"
           [ "$was" = "$now" ] && echo "vmin table up to date" || { echo "stale: run make vmin"; exit 1; } ;;
   point)  c=${2:?usage: vmin_check.sh point CELL tt25|ssn40} k=${3:?usage: vmin_check.sh point CELL tt25|ssn40}
-          case " $flops " in *" $c "*) ;; *) echo "vmin_point: $c is no flop of cells/"; exit 2 ;; esac
+          case " $(echo $flops) " in *" $c "*) ;; *) echo "vmin_point: $c is no flop of cells/"; exit 2 ;; esac
           case $k in tt25|ssn40) ;; *) echo "vmin_point: corner $k is not tt25 or ssn40"; exit 2 ;; esac
           echo "vmin_point: $c $k"
           point "$c" "$k" build/ext/$c/$c.pex.spice ;;

@@ -26,4 +26,4 @@ for k in fault_drc_magic fault_drc_klayout fault_lvs_short fault_lvs_ref fault_d
          fault_gls_vddl fault_gls_pattern fault_chain_check; do
     c "block_sr320_dfxtp_$k" "bash block/scripts/signoff.sh sr320 dfxtp $k"
 done
-unset r d v k
+unset -v r d v k

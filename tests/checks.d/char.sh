@@ -55,4 +55,4 @@ for f in sta stamps rechar specify pdf mpw hl $char_async; do
 done
 # the re-simulation's fault on the fixed pairs' flop (its results are made once for both)
 c fault_char_resim "bash char/check.sh fault resim ss_n40C yafl__tspc17v2_1"
-unset corner f char_async char_pairs char_miss p n
+unset -v corner f char_async char_pairs char_miss p n

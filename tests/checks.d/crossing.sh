@@ -23,4 +23,4 @@ for cell in "$@"; do
     esac
 done
 [ $shifters = 1 ] && c crossing_rails "bash checks/crossing_check.sh rails"
-unset shifters
+unset -v shifters

@@ -5,4 +5,4 @@
 case " $* " in *" yafl__isolo_1 "*)
     for k in tt ss fault_junction fault_leak; do c "downshift_$k" "bash checks/downshift.sh $k"; done ;;
 esac
-unset k
+unset -v k

@@ -22,4 +22,4 @@ c example_aon_ctrl_fault_island_synth "bash flow/signoff.sh aon_ctrl fault_islan
 c example_aon_ctrl_base_path_tt "bash flow/signoff.sh aon_ctrl path_tt"
 c example_aon_ctrl_fault_path "bash flow/signoff.sh aon_ctrl fault_path"
 c example_aon_ctrl_fault_island_shifter "bash flow/signoff.sh aon_ctrl fault_island_shifter"
-unset r d v k
+unset -v r d v k

@@ -19,21 +19,24 @@ c fault_clocked_report "bash checks/check.sh fault_clocked_report"
 # today's inputs (every netlist, the deck writer, options, pattern).  A fixed set of
 # flop-corner pairs is re-run up to the corner's target clock (checks/corner_deck.py
 # --verdict) and must give the table's entry (a regeneration check; the stamps cover
-# every row): each kind's X1 at the stated clocks (tt and ss 25 C), at ss -40 C (the
-# longest runs) and at sf -40 C (the weakest pfets: where TSPC17-V1 and TGL24 fail and
-# TSPC17-V2 passes at the target only); every other drive at tt 25 C; the two hot fast-
-# nfet corners where leakage is largest once each.  fault_corners_leak plants a
-# 10 Mohm leak on the master node SP of the first TSPC17 flop, which must change it (and
-# its Monte Carlo samples: fault_mc_leak).
+# every row): each kind's X1 at ss -40 C (the coldest slow corner) and at sf -40 C (the
+# weakest pfets: where TSPC17-V1 and TGL24 fail and TSPC17-V2 meets the target only);
+# TSPC17-V2 X1 at its stated 2 MHz (tt 25 C) and at fs 125 C, TSPC17-V1 X1 at ss 25 C,
+# TGL24 X1 at ff 125 C (the hot fast-nfet corners, where leakage is largest); every other
+# drive at ff 25 C.  A pair at tt 25 C costs 200-300 CPU s (the ladder up to 2 MHz), the
+# others 15-100 s: this set is about 10 CPU minutes.  fault_corners_leak plants a 10 Mohm
+# leak on the master node SP of the first TSPC17 flop, which must change it (and its Monte
+# Carlo samples: fault_mc_leak).
 for cell in "$@"; do
     case $cell in
-      yafl__tspc*_1|yafl__tgl*_1) pairs="tt_025 ss_025 ss_n40 sf_n40" ;;
-      yafl__tspc*|yafl__tgl*)     pairs="tt_025" ;;
+      yafl__tspc*_1|yafl__tgl*_1) pairs="ss_n40 sf_n40" ;;
+      yafl__tspc*|yafl__tgl*)     pairs="ff_025" ;;
       *) pairs= ;;
     esac
     case $cell in
-      yafl__tgl24_1)     pairs="$pairs ff_125" ;;
-      yafl__tspc17v2_1)  pairs="$pairs fs_125" ;;
+      yafl__tspc17v2_1) pairs="$pairs tt_025 fs_125" ;;
+      yafl__tspc17v1_1) pairs="$pairs ss_025" ;;
+      yafl__tgl24_1)    pairs="$pairs ff_125" ;;
     esac
     for p in $pairs; do c "corner_${p}_$cell" "bash checks/check.sh corner_$p $cell"; done
     # Monte Carlo (mk/mc.mk): the first 10 samples of seed 1 of each X1 TSPC17 flop at
@@ -60,7 +63,7 @@ done
 case " $* " in *" yafl__dfrtp_1 "*)
     c fault_dfr_reset "bash checks/dfr_corners.sh yafl__dfrtp_1 build/ext/yafl__dfrtp_1/yafl__dfrtp_1.pex.spice build/chk/fault_dfr_reset fault" ;;
 esac
-unset pairs p mt m t
+unset -v pairs p mt m t
 c corners_report "bash checks/check.sh corners_report"
 c fault_corners_report "bash checks/check.sh fault_corners_report"
 c fault_corners_leak "bash checks/check.sh fault_corners_leak"

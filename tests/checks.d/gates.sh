@@ -27,4 +27,4 @@ if [ ${#gates_cells[@]} -gt 0 ]; then
     gates_has yafl__clkinv_1 && c gates_fault_balance   "bash checks/gates_check.sh fault_balance"
     unset -f gates_has
 fi
-unset gates_cells gates_iso gates_logic
+unset -v gates_cells gates_iso gates_logic

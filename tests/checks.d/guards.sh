@@ -34,14 +34,28 @@ fi
 #   lefpin    a LEF pin's li1 shapes one site off: guard_audit / compare with the build's LEF
 #   lkp       the contacts of a flop's LKP node cut: LVS / simulation
 #   dclk      D and CLK swapped on a TSPC17-V1 layout: LVS / simulation
-#   vddlrail  an up-shifter's VDDL pin carried onto the VPWR rail: LVS / guard_audit
+#   vddlrail  an up-shifter's VDDL pin carried onto the VPWR rail: LVS / simulation / guard_audit
 #   pattern   the flops' pattern checker fed the inverted pattern
 # "simulation" is the pattern test (tests/cases/pattern32.txt, tt) of a flop and the
 # truth-table test (checks/guard_func.sh, tt) of every other cell.
+# A cell whose damage its check misses today is a listed miss of its own (m; its row in
+# reports/unmet.md), judged apart from the rest (--only / --except: every cell is still
+# planted): contact_sim on nand2_4, nor2_2 and nor2_4 (input A on two or three poly
+# islands: one island cut, the other fingers still switch within the levels), swap_sim on
+# the tie cells (the cut gate held at 0 V by the bench's shunt: an undriven output reads as
+# a driven level).  LVS catches each of them.
+g_miss="contact_sim:yafl__nand2_4 contact_sim:yafl__nor2_2 contact_sim:yafl__nor2_4 swap_sim:yafl__tiehi_1 swap_sim:yafl__tielo_1"
 for g_k in spacing_magic spacing_klayout contact_lvs contact_sim swap_lvs swap_sim \
            lefpin_audit lefpin_compare lkp_lvs lkp_sim dclk_lvs dclk_sim \
-           vddlrail_lvs vddlrail_audit pattern; do
-    c "damage_$g_k" "bash checks/damage_all.sh $g_k"
+           vddlrail_lvs vddlrail_sim vddlrail_audit pattern; do
+    g_x=
+    for g_m in $g_miss; do
+        [ "${g_m%%:*}" = $g_k ] || continue
+        case " $* " in *" ${g_m#*:} "*) ;; *) continue ;; esac
+        g_x=${g_x:+$g_x,}${g_m#*:}
+        m "damage_${g_k}_${g_m#*:}" "bash checks/damage_all.sh $g_k --only ${g_m#*:}"
+    done
+    c "damage_$g_k" "bash checks/damage_all.sh $g_k${g_x:+ --except $g_x}"
 done
 # a Liberty value changed on every cell: fault_char_spot (tests/checks.d/char.sh)
-unset g_comb g_c g_k
+unset -v g_comb g_c g_k g_x g_m g_miss

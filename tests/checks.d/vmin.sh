@@ -9,6 +9,6 @@ for p in yafl__tspc17v2_1:tt25 yafl__tspc17v2_1:ssn40 yafl__tspc17v1_1:ssn40 yaf
         c "vmin_point_${p#*:}_${p%%:*}" "bash checks/vmin_check.sh point ${p%%:*} ${p#*:}" ;;
     esac
 done
-unset p
+unset -v p
 c fault_vmin_report "bash checks/vmin_check.sh fault_report"
 c fault_vmin_point  "bash checks/vmin_check.sh fault_point"

@@ -758,9 +758,9 @@ For the flops across corners and mismatch (`tests/checks.d/flops.sh`):
 - CI: `corners_report` fails when the table's stamp differs from today's inputs;
   `corner_<model>_<temp>_<cell>` re-runs one cell and corner up to the corner's target and
   must give the table's entry. A full re-run is about 50 CPU minutes, so CI re-runs a fixed
-  set (`tests/checks.d/flops.sh`): each kind's X1 at tt and ss 25 °C, ss -40 °C and sf -40 °C,
-  every other drive at tt 25 °C, TGL24 at ff 125 °C and TSPC17-V2 at fs 125 °C; the stamps
-  cover every row. `fault_corners_leak` and `fault_mc_leak` plant a 10 Mohm leak on SP, which must change both.
+  set (`tests/checks.d/flops.sh`): each kind's X1 at ss -40 °C and sf -40 °C, TSPC17-V2 X1 at
+  tt 25 °C and fs 125 °C, TSPC17-V1 X1 at ss 25 °C, TGL24 X1 at ff 125 °C, every other drive
+  at ff 25 °C; the stamps cover every row. `fault_corners_leak` and `fault_mc_leak` plant a 10 Mohm leak on SP, which must change both.
 - `make mc` runs 1000 mismatch samples (the kit's `tt_mm` / `ss_mm` sections) of each X1
   TSPC17 flop at tt and ss 25 °C at the clock the flop states there (its table entry, capped
   at the target), and writes `reports/mc.md` with the yield and its 95 % Clopper-Pearson
