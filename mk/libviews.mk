@@ -1,4 +1,4 @@
-# Merged library views (issue 14): one file per view of the whole kit, from the
+# Merged library views: one file per view of the whole kit, from the
 # per-cell files, in a minute or two (no characterisation; the Liberty files are
 # the committed lib/*.lib).
 #   make lib-views   build/lib/yafl.{lef,v,specify.v,cdl,gds}; lib/yafl.lef is the

@@ -1,4 +1,4 @@
-# Routed blocks (issue 6; sourced by tests/checks.sh).  Each check makes its run
+# Routed blocks (sourced by tests/checks.sh).  Each check makes its run
 # first if needed (make block-<design>-<variant>, mk/block.mk); see
 # block/scripts/signoff.sh for what each kind proves.
 # They need OpenROAD-flow-scripts ($FLOW_HOME); without it they fail (checks/tools.sh).
@@ -12,9 +12,9 @@ for r in sr320/base sr320/dfxtp every/base; do
         c "block_${d}_${v}_$k" "bash block/scripts/signoff.sh $d $v $k"
     done
     [ "$d" = sr320 ] && c "block_${d}_${v}_gls" "bash block/scripts/signoff.sh $d $v gls"
-    # no Liberty limit violated at tt or ss (issue 10); the dfxtp variant is a comparison
+    # no Liberty limit violated at tt or ss; the dfxtp variant is a comparison
     # whose flop has no 0.5 V limits of ours
-    # and OpenSTA at every corner: fmax and hold per corner, no hold violation (issue 11)
+    # and OpenSTA at every corner: fmax and hold per corner, no hold violation
     if [ "$v" = base ]; then
         for k in limits_tt limits_ss sta_corners; do c "block_${d}_${v}_$k" "bash block/scripts/signoff.sh $d $v $k"; done
     fi

@@ -1,4 +1,4 @@
-# A 1.8 V signal entering the 0.5 V island (issue 14; sourced by tests/checks.sh, cells
+# A 1.8 V signal entering the 0.5 V island (sourced by tests/checks.sh, cells
 # in "$@"): every isolation clamp with A at the 1.8 V level on its R+C extraction, tt and
 # ss 25 C: no forward-biased junction, every terminal's static current within the
 # leakage bound (checks/downshift.sh); planted faults: A on a pfet drain, A leaking to VPWR.

@@ -1,4 +1,4 @@
-# Examples of the integration path (issue 14; sourced by tests/checks.sh): each
+# Examples of the integration path (sourced by tests/checks.sh): each
 # example design, routed through flow/yafl.mk by flow/run.sh, gets the full
 # sign-off (flow/signoff.sh; the first check of a run makes it).  Variants are in
 # examples/<name>/variants.txt (aon_counter/names: the supplies called

@@ -1,7 +1,7 @@
 # Simple-gate family of the 0.5 V island (sourced by tests/checks.sh; cells in "$@"):
 # clkinv, clkbuf, buf, isolo, isohi.  Every cell of a corner runs in one ngspice
 # session; see checks/gates_check.sh for what each check proves.  The logic gates
-# (issue 13: inv, nand, nor, and, or, aoi/oai, xor, mux, tie): pin access is the
+# (inv, nand, nor, and, or, aoi/oai, xor, mux, tie): pin access is the
 # router's own for every cell (pinaccess, tests/checks.sh); their truth tables on the extraction are guard_func_tt/ss
 # (tests/checks.d/guards.sh), their delays the Liberty and reports/gates_twins.md.
 gates_cells=() gates_iso=() gates_logic=()

@@ -1,4 +1,4 @@
-# Merged library views (issue 14; sourced by tests/checks.sh): build/lib/yafl.{lef,v,
+# Merged library views (sourced by tests/checks.sh): build/lib/yafl.{lef,v,
 # specify.v,cdl,gds} hold exactly the cells in cells/ and equal a merge of today's
 # per-cell files, lib/yafl.lef is their committed LEF; planted faults: a cell left
 # out of the merge, a cell's file changed after it (checks/libviews.sh).

@@ -729,13 +729,23 @@ For every cell:
   among them, a flop's `CLK` is LEF `USE CLOCK` as in the kit's `dfxtp_1`, and no other
   pin is (`pin_clock`).
 
-Each check has a planted fault that must make it fail (exit code 1, not a tool error):
+Each check has a planted fault that must make it fail (exit code 1, not a tool error). Every
+damage runs on every cell it applies to, on every run (`checks/damage_all.sh KIND`, one check
+a kind and check, `damage_<kind>_<check>`); a cell the damage does not apply to is named with
+the reason. `checks/damage.sh KIND CELL` does the same on one cell.
 
-| planted fault | caught by |
-|---|---|
-| met1 0.07 um from the rail | Magic DRC, KLayout DRC |
-| every contact of LKP removed | LVS, extracted pattern test |
-| the pattern checked against its inverse | the pattern checker |
+| planted fault | cells | caught by |
+|---|---|---|
+| met1 0.07 um from a rail, the copy between kit taps | all 54 (one layout of all copies, each region must show its own error; the same layout of the clean cells has none) | Magic DRC, KLayout DRC |
+| the only contact of an input's gate node removed | 52 (the tie cells have no input) | LVS; the extracted pattern test (flops) or truth-table test (the rest), except 3 listed misses |
+| two asymmetric inputs swapped (flops D/CLK, lsupen A/EN, isolo A/SLEEP), else an inner net cut | 35 (a gate whose every net is a port has neither) | LVS; simulation, except 2 listed misses (tie cells) |
+| a LEF pin's li1 shapes one site off | all 54 | `guard_audit` (lef_pin_shape), the compare with the regenerated LEF |
+| every contact of LKP removed | the 8 flops | LVS, extracted pattern test |
+| D and CLK swapped | TSPC17-V1 X1/X2/X4 | LVS, extracted pattern test |
+| VDDL carried onto the VPWR rail | the 6 up-shifters | LVS, simulation, `guard_audit` |
+| the pattern checked against its inverse | the 8 flops | the pattern checker |
+| every cell's delay tables halved in a copy of the tt Liberty | all 52 with an arc | the spot re-simulation (`fault_char_spot`) |
+| one character changed in a copy of the committed LEF | all 54 | the LEF compare (`fault_lef`) |
 
 For the up-shifters (`tests/checks.d/crossing.sh`): the extracted bench at tt and ss
 (levels 1.71/0.09 V, delays, energy, static current < 1 nA, VDDL sweep, and for lsupen the

@@ -1,4 +1,4 @@
-# Routed blocks (issue 6)
+# Routed blocks
 
 OpenROAD-flow-scripts (`$FLOW_HOME`, platform sky130hd, used where it lies) on our cells,
 in two voltage domains. Everything is generated under `build/block/`.
@@ -18,8 +18,8 @@ make block-report          # build/block/report.md: wall time per stage, sign-of
 bash block/scripts/signoff.sh sr320 dfxtp lvs    # one sign-off check (tests/checks.d/block.sh lists them)
 ```
 
-The block is in `make all`, and its checks (`tests/checks.d/block.sh`) are in `./tests/test.sh`;
-`YAFL_BLOCK=0` leaves the checks out. From scratch on 2 cores: `make -j2 block` about 2.3 min,
+The block is in `make all`, and its checks (`tests/checks.d/block.sh`) are in `./tests/test.sh`
+on every run (without `$FLOW_HOME` they fail; nothing leaves them out). From scratch on 2 cores: `make -j2 block` about 2.3 min,
 the 23 block checks run beside the ngspice chain, the long pole (about 4.5 min on one loaded core;
 see "Chain run time").
 
