@@ -142,6 +142,12 @@ EOF
     awk -v g="$got" -v w="$want" 'BEGIN{d=g-w; if (d<0) d=-d; exit !(g!="none" && d<0.002)}' || { echo "FAIL: delay not applied"; exit 1; } ;;
   fault)
     # planted faults: each damaged copy must make its check exit 1 (not 0, not 2)
+    # stamp_root DIR: a copy of the tree for YAFL_STAMP_ROOT, with build/ext copied (a
+    # stamp names each file by its real path: a link back into build/ renames them all)
+    stamp_root() {
+        mkdir -p "$1/build/char/ref" && cp -r cells lib reports char checks "$1/" && cp -r "$root/build/ext" "$1/build/" \
+            && cp -r "$root/build/char/ref/ext" "$1/build/char/ref/" && ln -s "$root/build/models" "$1/build/"
+    }
     sub=${1:?fault kind}; corner=${2:-tt}
     out=$B/chk/char_fault_$sub; rm -rf "$out"; mkdir -p "$out"
     lib=$(lib_of "$corner")
@@ -177,30 +183,39 @@ EOF
                     [ -z "$passed" ] || { echo "passed on the halved copy: $(echo $passed)"; rc=0; }
                 fi
                 (exit $rc) ;;
-      stamps)   # a copy of the tree whose first cell's hand CDL gained a comment line:
-                # its stamps must no longer match the committed views
-                mkdir -p "$out/root/build"
-                cp -r cells lib reports char checks "$out/root/" || exit 2
-                ln -s "$root/build/models" "$root/build/ext" "$root/build/char" "$out/root/build/"
+      stamps)   # a copy of the tree whose first cell's CDL gained a comment line: its
+                # stamps, and only its, must no longer match the committed views; the
+                # unplanted copy must pass first (the stamps name files by their real
+                # path: the netlists are copied, a link into build/ would change them all)
+                stamp_root "$out/root" || exit 2
+                YAFL_STAMP_ROOT=$out/root python3 char/check.py stamps "$out/root" >"$out/clean.log" \
+                    || { tail -3 "$out/clean.log"; echo "the unplanted copy fails itself: no catch could prove anything"; exit 2; }
                 first=$(ls -d cells/yafl__* | sort | head -1); first=${first#cells/}
                 echo "* planted: a changed input" >>"$out/root/cells/$first/$first.cdl"
-                YAFL_STAMP_ROOT=$out/root python3 char/check.py stamps "$out/root" | grep -q "$first" || { echo "the planted cell is not named"; exit 2; }
-                YAFL_STAMP_ROOT=$out/root python3 char/check.py stamps "$out/root" ;;
-      rechar)   # the committed Liberty of a cell one digit off: its re-characterisation
-                # compare (no re-simulation) must fail
-                cell=$(ls -d cells/yafl__clkinv_1 2>/dev/null) || { echo "no clkinv_1"; exit 2; }
-                cell=${cell#cells/}
+                YAFL_STAMP_ROOT=$out/root python3 char/check.py stamps "$out/root" >"$out/bad.log"; st=$?
+                cat "$out/bad.log"
+                grep "^FAIL" "$out/bad.log" | grep -vq "$first" && { echo "cells other than the planted $first are named"; exit 2; }
+                grep -q "^FAIL.*$first" "$out/bad.log" || { echo "the planted cell is not named"; (exit $st); exit 2; }
+                (exit $st) ;;
+      rechar)   # the committed Liberty of a cell (CELL, default clkinv_1) one digit off, in
+                # its leakage: its re-characterisation compare (no re-simulation) must fail
+                cell=${3:-yafl__clkinv_1}
+                [ -d cells/$cell ] || { echo "no cell $cell"; exit 2; }
                 corners=$(cd char && python3 -c "import plan; print(' '.join(plan.CORNERS))")
                 targets=; for c in $corners; do targets="$targets $CHAR/$c/$cell/results.json"; done
                 for c in $corners; do flock $CHAR/$c/.lock.$cell make -s $CHAR/$c/$cell/results.json || exit 2; done
-                mkdir -p "$out/root/build"
-                cp -r cells lib reports char checks "$out/root/" || exit 2
-                ln -s "$root/build/models" "$root/build/ext" "$root/build/char" "$out/root/build/"
+                stamp_root "$out/root" || exit 2
+                YAFL_STAMP_ROOT=$out/root python3 char/check.py rechar --no-resim "$CHAR" "$cell" >"$out/clean.log" \
+                    || { tail -3 "$out/clean.log"; echo "the unplanted copy fails itself: no catch could prove anything"; exit 2; }
                 python3 - "$out/root/$lib" "$cell" <<'PY' || exit 2
 import re, sys
 p, cell = sys.argv[1:]
 t = open(p).read()
-k = t.find('cell ("%s")' % cell); k = t.find("values(", k)
+k = t.find('cell ("%s")' % cell)
+e = t.find("\n  }\n", k)
+k = t.find("cell_leakage_power : ", k)
+if k < 0 or k > e:
+    sys.exit("no cell_leakage_power in the group of %s" % cell)
 m = re.compile(r"\d").search(t, k)
 open(p, "w").write(t[:m.start()] + str((int(m.group(0)) + 1) % 10) + t[m.end():])
 PY

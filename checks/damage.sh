@@ -192,7 +192,8 @@ case $dmg in
                # tree whose Liberty is the damaged copy (char/check.py rechar, YAFL_STAMP_ROOT)
                mkdir -p "$out/root/build"
                for f in lib cells reports char checks; do [ -e $f ] && cp -r $f "$out/root/"; done
-               ln -s "$root/$B/models" "$root/$B/ext" "$root/$B/char" "$out/root/build/"
+               # the netlists copied: a stamp names each file by its real path (a link renames it)
+               cp -r "$root/$B/ext" "$out/root/build/"; ln -s "$root/$B/models" "$root/$B/char" "$out/root/build/"
                cp "$out/$(basename "$lib")" "$out/root/$lib"
                verify python3 char/check.py rechar --corners tt $B/char $cell \
                    -- env YAFL_STAMP_ROOT="$out/root" python3 char/check.py rechar --corners tt $B/char $cell ;;
