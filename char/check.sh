@@ -202,8 +202,7 @@ EOF
                 cell=${3:-yafl__clkinv_1}
                 [ -d cells/$cell ] || { echo "no cell $cell"; exit 2; }
                 corners=$(cd char && python3 -c "import plan; print(' '.join(plan.CORNERS))")
-                targets=; for c in $corners; do targets="$targets $CHAR/$c/$cell/results.json"; done
-                for c in $corners; do flock $CHAR/$c/.lock.$cell make -s $CHAR/$c/$cell/results.json || exit 2; done
+                for c in $corners; do mkdir -p $CHAR/$c; flock $CHAR/$c/.lock.$cell make -s $CHAR/$c/$cell/results.json || exit 2; done
                 stamp_root "$out/root" || exit 2
                 YAFL_STAMP_ROOT=$out/root python3 char/check.py rechar --no-resim "$CHAR" "$cell" >"$out/clean.log" \
                     || { tail -3 "$out/clean.log"; echo "the unplanted copy fails itself: no catch could prove anything"; exit 2; }
