@@ -38,6 +38,9 @@
 #                        the clean LEFs, which must not) / each damaged LEF compared with the
 #                        LEF Magic regenerates (the lef_<cell> compare; the clean committed
 #                        LEF must equal it)
+#   clean_ref            no damage: the simulation of every clean cell (pex netlists; the
+#                        up-shifters' LVS netlists too), kept for the sim kinds; a clean
+#                        cell that fails is named (exit 1), as a MISSED line
 #   pattern              the pattern checker (checks/pattern_check.sh) fed ideal samples
 #                        and the inverted pattern (check.sh fault_pattern), every flop; the
 #                        true pattern must pass
@@ -84,6 +87,7 @@ case $kind in
   spacing_magic|spacing_klayout) dmg=spacing checks=${kind#spacing_} ;;
   lefpin_audit|lefpin_compare)   dmg=lefpin checks=${kind#lefpin_} ;;
   pattern)                       dmg=pattern checks=pattern ;;
+  clean_ref)                     dmg=clean checks=ref ;;
   contact|swap|lkp|dclk)         dmg=$kind checks="lvs sim" ;;
   vddlrail)                      dmg=$kind checks="lvs sim audit" ;;
   contact_lvs|contact_sim|swap_lvs|swap_sim|lkp_lvs|lkp_sim|dclk_lvs|dclk_sim|vddlrail_lvs|vddlrail_sim|vddlrail_audit)
@@ -97,6 +101,7 @@ case $dmg in
   spacing) need+=(magic flock); [ "$checks" = klayout ] && need+=(klayout) ;;
   lefpin)  [ "$checks" = audit ] && need+=(klayout) ;;
   pattern) need+=(iverilog vvp) ;;
+  clean)   need+=(flock ngspice iverilog vvp) ;;
   *)       need+=(magic flock netgen ngspice iverilog vvp klayout) ;;
 esac
 for t in "${need[@]}"; do
@@ -175,28 +180,33 @@ verdict() {   # LABEL CELL CLASS TEXT; CLASS caught|missed|na|noplant|broke
     local l=$1 c=$2 k=$3 t=${4:0:240}
     [[ " ${labels[*]} " == *" $l "* ]] || { labels+=("$l"); NC[$l]=0 NM[$l]=0 NA[$l]=0 NP[$l]=0 NB[$l]=0; MISSED_CELLS[$l]=""; }
     case $k in
-      caught)  NC[$l]=$((NC[$l] + 1)); echo "damage_all: $l $c: caught${t:+ ($t)}" ;;
-      missed)  NM[$l]=$((NM[$l] + 1)); MISSED_CELLS[$l]+=" $c"; echo "damage_all: $l $c: MISSED${t:+ ($t)}" ;;
+      caught)  NC[$l]=$((NC[$l] + 1)); echo "damage_all: $l $c: $W_OK${t:+ ($t)}" ;;
+      missed)  NM[$l]=$((NM[$l] + 1)); MISSED_CELLS[$l]+=" $c"; echo "damage_all: $l $c: $W_BAD${t:+ ($t)}" ;;
       na)      NA[$l]=$((NA[$l] + 1)); echo "damage_all: $l $c: not applicable: $t" ;;
       noplant) NP[$l]=$((NP[$l] + 1)); echo "damage_all: $l $c: could not plant: $t" ;;
       broke)   NB[$l]=$((NB[$l] + 1)); echo "damage_all: $l $c: could not check: $t" ;;
     esac
 }
+# the words of a verdict: a damage is caught or MISSED; a clean reference passes or FAILS
+W_OK=caught W_BAD=MISSED
+[ "$dmg" = clean ] && W_OK=passes W_BAD=FAILS
 GLOBAL_FAIL=""   # a failure of the whole batch (clean construction, unattributed errors)
 finish() {
     local st=0 l n
     [ ${#labels[@]} -gt 0 ] || { echo "damage_all: $kind: no verdicts"; exit 2; }
     for l in "${labels[@]}"; do
         n=$((NC[$l] + NM[$l] + NA[$l] + NP[$l] + NB[$l]))
-        echo "damage_all: summary $l: $n cells: ${NC[$l]} caught, ${NM[$l]} MISSED, ${NA[$l]} not applicable, ${NP[$l]} could not plant, ${NB[$l]} could not check"
-        [ ${NM[$l]} -gt 0 ] && { echo "damage_all: $l MISSED on:${MISSED_CELLS[$l]}"; [ $st = 0 ] && st=1; }
+        echo "damage_all: summary $l: $n cells: ${NC[$l]} $W_OK, ${NM[$l]} $W_BAD, ${NA[$l]} not applicable, ${NP[$l]} could not plant, ${NB[$l]} could not check"
+        [ ${NM[$l]} -gt 0 ] && { echo "damage_all: $l $W_BAD on:${MISSED_CELLS[$l]}"; [ $st = 0 ] && st=1; }
         [ $((NP[$l] + NB[$l])) -gt 0 ] && st=2
         [ $((NC[$l] + NM[$l] + NP[$l] + NB[$l])) -gt 0 ] || { echo "damage_all: $l: no cell to damage: proves nothing"; st=2; }
     done
     [ -n "$GLOBAL_FAIL" ] && { echo "damage_all: $kind: $GLOBAL_FAIL"; st=2; }
     case $st in
-      0) echo "damage_all: $kind: PASS: every damaged copy rejected by its check" ;;
-      1) echo "damage_all: $kind: FAIL: a damaged copy passed its check" ;;
+      0) [ "$dmg" = clean ] && echo "damage_all: $kind: PASS: every clean cell passes its simulation" \
+             || echo "damage_all: $kind: PASS: every damaged copy rejected by its check" ;;
+      1) [ "$dmg" = clean ] && echo "damage_all: $kind: FAIL: a clean cell fails its simulation" \
+             || echo "damage_all: $kind: FAIL: a damaged copy passed its check" ;;
       2) echo "damage_all: $kind: could not run to the end (exit 2)" ;;
     esac
     exit $st
@@ -721,7 +731,32 @@ check_pattern() {
     done
 }
 
+# the clean reference of every cell at once (the simulation the sim kinds compare with),
+# listed early in CI so that the sim kinds find it made instead of waiting on its lock
+check_clean_ref() {
+    local c nk
+    for nk in pex lvs; do
+        local sel=()
+        for c in "${judge[@]}"; do
+            # the LVS netlist is the reference of the up-shifters only (vddlrail_sim)
+            [ $nk = lvs ] && ! has_pin "$c" VDDL && continue
+            sel+=("$c")
+        done
+        [ ${#sel[@]} -gt 0 ] || continue
+        CREF=()
+        clean_ref $nk "${sel[@]}"
+        for c in "${sel[@]}"; do
+            case ${CREF[$c]%% *} in
+              pass) verdict clean_ref_$nk $c caught "the clean cell passes: ${CREF[$c]#* }" ;;
+              fail) verdict clean_ref_$nk $c missed "the clean cell fails: ${CREF[$c]#* }" ;;
+              *)    verdict clean_ref_$nk $c broke "${CREF[$c]#* }" ;;
+            esac
+        done
+    done
+}
+
 case $dmg in
+  clean)   check_clean_ref ;;
   lefpin)  check_lefpin ;;
   pattern) check_pattern ;;
   spacing) prepare; check_drc ;;

@@ -16,6 +16,9 @@ c check_list       "bash checks/check_list.sh check"
 c fault_check_list "bash checks/check_list.sh fault"
 c tree_clean       "bash checks/tree_clean.sh check build/logs/tree.before"
 c fault_tree_clean "bash checks/tree_clean.sh fault"
+# the clean reference of the damage checks' simulations (checks/damage_all.sh clean_ref):
+# listed first so that the damage_*_sim checks of tests/checks.d/guards.sh find it made
+c damage_clean_ref "bash checks/damage_all.sh clean_ref"
 if ls -d "$(dirname "$0")"/../wip/yafl__* >/dev/null 2>&1; then
     c wip_rows       "bash checks/check_list.sh wip"
     c fault_wip_rows "bash checks/check_list.sh fault_wip"

@@ -13,6 +13,21 @@ for corner in $char_corners; do
     c "char_sta_$corner" "bash char/check.sh sta $corner"
 done
 c char_stamps        "bash char/check.sh stamps"
+# The fixed pairs: each bench kind (a flop, an inverter, a nand gate, an isolation clamp
+# with its 1.8 V input, an up-shifter with its enable; the tie cells below) at the corners that are
+# hardest for it: the flop at ss -40 C (the slowest corner, whose long setup once needed
+# a doubled D lead), the gate at ss 125 C (the coarsest slew steps between indices), the
+# clamp at ss -40 C, the shifter at ff 125 C (the fastest edges).  The stamps cover every
+# other pair (char_stamps).  A pair that fails its re-simulation is a listed miss (m)
+# with its row in reports/unmet.md.
+char_pairs="yafl__tspc17v2_1:ss_n40C yafl__inv_4:ss_125C yafl__nand2_1:tt yafl__isolo_1:ss_n40C yafl__lsupen_1:ff_125C"
+char_miss=" yafl__inv_4:ss_125C "
+# (each pair's re-simulation is listed after the spot checks below: it reads the results
+# its rechar check makes, and would wait for them on their lock if it started beside it)
+for p in $char_pairs; do
+    case " $* " in *" ${p%%:*} "*) ;; *) continue ;; esac
+    c "char_rechar_${p%%:*}_${p#*:}" "bash char/check.sh rechar $p"
+done
 # every cell's checked arc re-simulated alone at its re-simulation point, at every corner,
 # against the committed file (char/check.sh spot: about 40 CPU s a corner); ss 125 C is a
 # listed miss (19 gates' cell_rise 12-19 % off there; its row in reports/unmet.md).  Its
@@ -25,20 +40,9 @@ for corner in $char_corners; do
     esac
 done
 c fault_char_spot    "JOBS=1 bash char/check.sh fault spot"
-# The fixed pairs: each bench kind (a flop, an inverter, a nand gate, an isolation clamp
-# with its 1.8 V input, an up-shifter with its enable; the tie cells below) at the corners that are
-# hardest for it: the flop at ss -40 C (the slowest corner, whose long setup once needed
-# a doubled D lead), the gate at ss 125 C (the coarsest slew steps between indices), the
-# clamp at ss -40 C, the shifter at ff 125 C (the fastest edges).  The stamps cover every
-# other pair (char_stamps).  A pair that fails its re-simulation is a listed miss (m)
-# with its row in reports/unmet.md.
-char_pairs="yafl__tspc17v2_1:ss_n40C yafl__inv_4:ss_125C yafl__nand2_1:tt yafl__isolo_1:ss_n40C yafl__lsupen_1:ff_125C"
-char_miss=" yafl__inv_4:ss_125C "
 for p in $char_pairs; do
     case " $* " in *" ${p%%:*} "*) ;; *) continue ;; esac
     n=${p%%:*}_${p#*:}
-    c "char_rechar_$n" "bash char/check.sh rechar $p"
-    case $p in yafl__tie*) continue ;; esac     # a tie cell has no arc to re-simulate
     case $char_miss in
       *" $p "*) m "char_resim_$n" "bash char/check.sh resim_pair $p" ;;
       *)        c "char_resim_$n" "bash char/check.sh resim_pair $p" ;;

@@ -51,11 +51,10 @@ for g_k in spacing_magic spacing_klayout contact_lvs contact_sim swap_lvs swap_s
     g_x=
     for g_m in $g_miss; do
         [ "${g_m%%:*}" = $g_k ] || continue
-        case " $* " in *" ${g_m#*:} "*) ;; *) continue ;; esac
-        g_x=${g_x:+$g_x,}${g_m#*:}
-        m "damage_${g_k}_${g_m#*:}" "bash checks/damage_all.sh $g_k --only ${g_m#*:}"
+        case " $* " in *" ${g_m#*:} "*) g_x=${g_x:+$g_x,}${g_m#*:} ;; esac
     done
     c "damage_$g_k" "bash checks/damage_all.sh $g_k${g_x:+ --except $g_x}"
+    for g_m in ${g_x//,/ }; do m "damage_${g_k}_$g_m" "bash checks/damage_all.sh $g_k --only $g_m"; done
 done
 # a Liberty value changed on every cell: fault_char_spot (tests/checks.d/char.sh)
 unset -v g_comb g_c g_k g_x g_m g_miss

@@ -732,7 +732,9 @@ For every cell:
 Each check has a planted fault that must make it fail (exit code 1, not a tool error). Every
 damage runs on every cell it applies to, on every run (`checks/damage_all.sh KIND`, one check
 a kind and check, `damage_<kind>_<check>`); a cell the damage does not apply to is named with
-the reason. `checks/damage.sh KIND CELL` does the same on one cell.
+the reason. Each simulation check is also run on the clean cell, which must pass it
+(`damage_clean_ref`, listed first, keeps these references for the `damage_*_sim` checks).
+`checks/damage.sh KIND CELL` does the same on one cell.
 
 | planted fault | cells | caught by |
 |---|---|---|
@@ -745,6 +747,7 @@ the reason. `checks/damage.sh KIND CELL` does the same on one cell.
 | VDDL carried onto the VPWR rail | the 6 up-shifters | LVS, simulation, `guard_audit` |
 | the pattern checked against its inverse | the 8 flops | the pattern checker |
 | every cell's delay tables halved in a copy of the tt Liberty | all 52 with an arc | the spot re-simulation (`fault_char_spot`) |
+| a tie cell's leakage one digit off in a copy of the tt Liberty | `yafl__tielo_1` (both tie cells are re-characterised at every corner, `char_rechar_<tie>_all`) | the re-characterisation compare (`fault_char_rechar_tie`) |
 | one character changed in a copy of the committed LEF | all 54 | the LEF compare (`fault_lef`) |
 
 For the up-shifters (`tests/checks.d/crossing.sh`): the extracted bench at tt and ss
