@@ -74,6 +74,23 @@ case $kind in
   lef)    view_cmp cells/$cell/$cell.lef $B/cells/$cell/$cell.lef ;;
   originality_report)   # the committed report equals the one the build wrote (mk/guards.mk)
           view_cmp checks/guard_originality.md $B/guards/originality.md ;;
+  fault_taps_magic|fault_taps_klayout)
+          # the batched taps DRC (checks/damage_all.sh taps_*) in a scratch tree whose built
+          # layout of the first cell carries the met1 spacing fault: that cell alone must be
+          # named (exit 1), the second must pass beside it
+          cell=$(cd cells && ls -d yafl__* | sort | head -1); other=$(cd cells && ls -d yafl__* | sort | sed -n 2p)
+          damage spacing
+          t=$out/tree; mkdir -p "$t/build/cells"
+          cp -r checks cells tests "$t/" || exit 2
+          for c in $(cd cells && ls -d yafl__*); do [ $c = $cell ] || ln -s "$root/$B/cells/$c" "$t/build/cells/$c"; done
+          mkdir -p "$t/build/cells/$cell"; cp $B/cells/$cell/* "$t/build/cells/$cell/" && cp "$out/cell/$cell".{mag,gds} "$t/build/cells/$cell/" || exit 2
+          ln -s "$root/$B/ext" "$root/$B/models" "$t/build/"
+          bash "$t/checks/damage_all.sh" ${kind#fault_} $cell $other >"$out/taps.log" 2>&1; st=$?
+          cat "$out/taps.log" | grep -E "^damage_all: (${kind#fault_}|summary)"
+          [ $st = 1 ] && grep -q "^damage_all: ${kind#fault_} $cell: FAILS" "$out/taps.log" \
+              && grep -q "^damage_all: ${kind#fault_} $other: passes" "$out/taps.log" \
+              && { echo "fault caught: $cell alone named"; exit 0; }
+          echo "fault NOT caught (exit $st)"; exit 1 ;;
   fault_lef|fault_originality_report)
           # a copy of each committed view with one character changed must fail the compare:
           # every cell's LEF (fault_lef), the originality report

@@ -38,6 +38,9 @@
 #                        the clean LEFs, which must not) / each damaged LEF compared with the
 #                        LEF Magic regenerates (the lef_<cell> compare; the clean committed
 #                        LEF must equal it)
+#   taps_magic taps_klayout   no damage: every clean cell between kit taps in the grid of
+#                        the spacing kinds, one DRC run: each region must hold no error (a
+#                        cell with errors is named, exit 1)
 #   clean_ref            no damage: the simulation of every clean cell (pex netlists; the
 #                        up-shifters' LVS netlists too), kept for the sim kinds; a clean
 #                        cell that fails is named (exit 1), as a MISSED line
@@ -83,11 +86,13 @@ export OMP_NUM_THREADS=1
 VDD=0.5 PERIOD=4e-6 PATTERN=tests/cases/pattern32.txt
 GAP=20        # um between grid regions: far above any DRC rule's reach
 
+clean_only=0
 case $kind in
   spacing_magic|spacing_klayout) dmg=spacing checks=${kind#spacing_} ;;
   lefpin_audit|lefpin_compare)   dmg=lefpin checks=${kind#lefpin_} ;;
   pattern)                       dmg=pattern checks=pattern ;;
   clean_ref)                     dmg=clean checks=ref ;;
+  taps_magic|taps_klayout)       dmg=spacing checks=${kind#taps_} clean_only=1 ;;
   contact|swap|lkp|dclk)         dmg=$kind checks="lvs sim" ;;
   vddlrail)                      dmg=$kind checks="lvs sim audit" ;;
   contact_lvs|contact_sim|swap_lvs|swap_sim|lkp_lvs|lkp_sim|dclk_lvs|dclk_sim|vddlrail_lvs|vddlrail_sim|vddlrail_audit)
@@ -189,7 +194,7 @@ verdict() {   # LABEL CELL CLASS TEXT; CLASS caught|missed|na|noplant|broke
 }
 # the words of a verdict: a damage is caught or MISSED; a clean reference passes or FAILS
 W_OK=caught W_BAD=MISSED
-[ "$dmg" = clean ] && W_OK=passes W_BAD=FAILS
+[ "$dmg" = clean ] || [ $clean_only = 1 ] && W_OK=passes W_BAD=FAILS
 GLOBAL_FAIL=""   # a failure of the whole batch (clean construction, unattributed errors)
 finish() {
     local st=0 l n
@@ -203,9 +208,9 @@ finish() {
     done
     [ -n "$GLOBAL_FAIL" ] && { echo "damage_all: $kind: $GLOBAL_FAIL"; st=2; }
     case $st in
-      0) [ "$dmg" = clean ] && echo "damage_all: $kind: PASS: every clean cell passes its simulation" \
+      0) [ "$dmg" = clean ] || [ $clean_only = 1 ] && echo "damage_all: $kind: PASS: every clean cell passes its $checks check" \
              || echo "damage_all: $kind: PASS: every damaged copy rejected by its check" ;;
-      1) [ "$dmg" = clean ] && echo "damage_all: $kind: FAIL: a clean cell fails its simulation" \
+      1) [ "$dmg" = clean ] || [ $clean_only = 1 ] && echo "damage_all: $kind: FAIL: a clean cell fails its $checks check" \
              || echo "damage_all: $kind: FAIL: a damaged copy passed its check" ;;
       2) echo "damage_all: $kind: could not run to the end (exit 2)" ;;
     esac
@@ -608,7 +613,8 @@ check_drc() {
     planted_cells $l; ok=("${OK_CELLS[@]}")
     [ ${#ok[@]} -gt 0 ] || return 0
     declare -A CNT_damaged CNT_clean OUTSIDE
-    for t in clean damaged; do
+    local sets="clean damaged"; [ $clean_only = 1 ] && sets=clean
+    for t in $sets; do
         mkdir -p "$o/$t"
         if [ "$checks" = magic ]; then
             rm -f "$o/$t/drc.boxes"
@@ -646,6 +652,17 @@ check_drc() {
     [ "${OUTSIDE[clean]:-0}" = 0 ] || bad="the clean grid has ${OUTSIDE[clean]} error(s) outside the regions of the cells: the construction is not clean; "
     [ "${OUTSIDE[damaged]:-0}" = 0 ] || bad+="the damaged grid has ${OUTSIDE[damaged]} error(s) in no region of a cell (see $o/damaged/regions.err)"
     [ -z "$bad" ] || GLOBAL_FAIL=$bad
+    if [ $clean_only = 1 ]; then
+        # the clean cells between taps: each region must be free of errors
+        for c in "${ok[@]}"; do
+            case ${CNT_clean[$c]:-x} in
+              0) verdict $l $c caught "0 errors between kit taps" ;;
+              x) verdict $l $c broke "no count for its region" ;;
+              *) verdict $l $c missed "${CNT_clean[$c]} DRC error(s) between kit taps ($o/clean)" ;;
+            esac
+        done
+        return
+    fi
     for c in "${ok[@]}"; do
         if [ "${CNT_clean[$c]:-x}" != 0 ]; then
             verdict $l $c broke "the clean cell between taps already has ${CNT_clean[$c]:-?} DRC error(s)"

@@ -61,7 +61,7 @@ one() {
 }
 export -f one
 kinds=$([ "$what" = both ] && echo "pattern reset" || echo "$what")
-# DFR_CORNERS="tt:25 ss:-40 ...": only these corners (CI re-runs a rotating share)
+# DFR_CORNERS="tt:25 ss:-40 ...": only these corners (CI re-runs a fixed set: tests/checks.d/flops.sh)
 pairs=${DFR_CORNERS:-$(for m in tt ss ff sf fs; do for t in -40 25 125; do echo -n "$m:$t "; done; done)}
 for k in $kinds; do for mt in $pairs; do echo "${mt%:*} ${mt#*:} $k"; done; done \
     | xargs -P 2 -n 3 bash -c 'one $0 $1 $2'

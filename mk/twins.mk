@@ -1,4 +1,4 @@
-# Our 0.5 V logic gates beside their sky130_fd_sc_hd twins (issue 13, item 1).
+# Our 0.5 V logic gates beside their sky130_fd_sc_hd twins.
 # checks/twin_deck.py maps each cell to its twin (yafl__X_N -> sky130_fd_sc_hd__X_N,
 # isolo/isohi -> lpflow_inputiso0p/1p; a cell without a twin is named in the report),
 # writes one ngspice session per corner (tt 25 C, ss 25 C, ss -40 C, all at 0.5 V)
@@ -6,7 +6,7 @@
 #   make twins       build/twins/<corner>/results.txt and reports/gates_twins.md
 #   make twins-ext   the kit twins' layouts extracted in place (part of ci-build: the
 #                    twins_report check hashes them)
-# A full run takes about 2 CPU minutes per corner.  CI re-runs a rotating share
+# A full run takes about 2 CPU minutes per corner.  CI re-runs a fixed set of gates
 # (tests/checks.d/twins.sh, checks/twin_check.sh).
 TWIN_CORNERS := tt ss ss_n40
 TWIN_MAP     := $(shell python3 checks/twin_deck.py map $(CELLS) 2>/dev/null | awk '$$2 != "-"')

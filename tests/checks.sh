@@ -25,8 +25,16 @@ if ls -d "$(dirname "$0")"/../wip/yafl__* >/dev/null 2>&1; then
 fi
 c drc_magic_array   "bash checks/check.sh drc_magic_array"
 c drc_klayout_array "bash checks/check.sh drc_klayout_array"
+# each cell between two kit taps: all cells in one layout (regions 20 um apart), one DRC
+# run a deck, each cell's region free of errors (checks/damage_all.sh taps_*; one run per
+# cell cost 54 times the deck's start-up); planted: the first cell's layout with a met1
+# spacing fault in a scratch tree, named alone beside a clean one
+for k in magic klayout; do
+    c "drc_${k}_taps" "bash checks/damage_all.sh taps_$k"
+    c "fault_drc_${k}_taps" "bash checks/check.sh fault_taps_$k"
+done
 for cell in "$@"; do
-    for k in drc_magic_taps drc_klayout_taps lvs lef; do c "${k}_$cell" "bash checks/check.sh $k $cell"; done
+    for k in lvs lef; do c "${k}_$cell" "bash checks/check.sh $k $cell"; done
 done
 # a committed LEF with one character changed fails its compare (every cell)
 c fault_lef "bash checks/check.sh fault_lef"

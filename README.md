@@ -715,9 +715,11 @@ chain pass. Max clock and power of the routed sr320 (OpenSTA, our Liberty):
 For every cell:
 
 - Magic DRC, `drc(full)` style, and the KLayout deck `sky130A_mr.drc` (feol, beol,
-  offgrid). Each runs on the cell between two `sky130_fd_sc_hd__tapvpwrvgnd_1` cells, and
-  on one abutment array of all cells in three rows (flipped rows above and below), beside
-  themselves, mirrored, and next to kit tap, fill, decap and inv cells.
+  offgrid). Each runs on the cell between two `sky130_fd_sc_hd__tapvpwrvgnd_1` cells (all
+  cells in one layout, 20 um apart, one run a deck, and each cell's region must be free of
+  errors: `drc_magic_taps`, `drc_klayout_taps`; `checks/check.sh drc_magic_taps CELL` runs
+  one cell alone), and on one abutment array of all cells in three rows (flipped rows above
+  and below), beside themselves, mirrored, and next to kit tap, fill, decap and inv cells.
 - netgen LVS of the extracted layout against the cell's CDL (written from the topology, never from the layout): circuits must match uniquely
   with no property errors.
 - ngspice on the Magic R+C extraction at 0.5 V, tt and ss, 25 °C, clocked at 250 kHz
