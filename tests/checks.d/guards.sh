@@ -45,16 +45,21 @@ fi
 # the tie cells (the cut gate held at 0 V by the bench's shunt: an undriven output reads as
 # a driven level).  LVS catches each of them.
 g_miss="contact_sim:yafl__nand2_4 contact_sim:yafl__nor2_2 contact_sim:yafl__nor2_4 swap_sim:yafl__tiehi_1 swap_sim:yafl__tielo_1"
-for g_k in spacing_magic spacing_klayout contact_lvs contact_sim swap_lvs swap_sim \
-           lefpin_audit lefpin_compare lkp_lvs lkp_sim dclk_lvs dclk_sim \
-           vddlrail_lvs vddlrail_sim vddlrail_audit pattern; do
+# Order: the LVS kind of each damage first (it plants the copies), then the simulation and
+# audit kinds, then the listed misses: a check that starts beside the one planting its
+# damage waits for the plant on its lock, an idle slot.
+g_ml=()
+for g_k in spacing_magic spacing_klayout contact_lvs swap_lvs lkp_lvs dclk_lvs vddlrail_lvs \
+           lefpin_audit lefpin_compare pattern contact_sim swap_sim lkp_sim dclk_sim \
+           vddlrail_sim vddlrail_audit; do
     g_x=
     for g_m in $g_miss; do
         [ "${g_m%%:*}" = $g_k ] || continue
         case " $* " in *" ${g_m#*:} "*) g_x=${g_x:+$g_x,}${g_m#*:} ;; esac
     done
     c "damage_$g_k" "bash checks/damage_all.sh $g_k${g_x:+ --except $g_x}"
-    for g_m in ${g_x//,/ }; do m "damage_${g_k}_$g_m" "bash checks/damage_all.sh $g_k --only $g_m"; done
+    for g_m in ${g_x//,/ }; do g_ml+=("damage_${g_k}_$g_m"$'\t'"bash checks/damage_all.sh $g_k --only $g_m"); done
 done
+for g_m in "${g_ml[@]}"; do m "${g_m%%$'\t'*}" "${g_m#*$'\t'}"; done
 # a Liberty value changed on every cell: fault_char_spot (tests/checks.d/char.sh)
-unset -v g_comb g_c g_k g_x g_m g_miss
+unset -v g_comb g_c g_k g_x g_m g_miss g_ml
