@@ -834,14 +834,30 @@ Apache-2.0 (`LICENSE`), as the SKY130 kit's own libraries.
 
 ## CI time
 
-This landing, clean clone with two cores (`CI=true taskset -c 0,1 ./.ci/run`, commit f45e28d, 501 checks): build 420 s, checks 1968.8 s, **total 2389.8 s (39.8 min), 500 passed, 1 failed** (`char_rotate`: its share held the ss 125 C gates, whose rise tables are 12-19 % off a re-simulation: a row of `reports/unmet.md`). In the working tree first: `JOBS=8 ./tests/test.sh` in the working tree on
-an 8-core machine, 501 checks: checks 597 s wall, **3617 s summed over the checks**, so about
-1810 s on two cores plus the build (382 s from a clean clone last time): about 37 min
-estimated before the two-core run above. The 16 flop faults now run in one flop of each kind per
-commit (about 15 CPU min less); new: router pin access (`pinaccess`, 60-120 s), the per-row
-stamp checks. The longest checks: `block_sr320_base_chain` 440 s, `guard_func_ss`/`_tt`
-275/246 s, the `corner_*` tt/ss 25 C re-runs 55-130 s. The previous landing's CI run took
-2798 s (46.6 min) on two cores.
+This landing, clean clone with two cores (`CI=true taskset -c 0,1 ./.ci/run`, 2026-12-17,
+commit d3332e0, the fixed list of 394 checks, sha256 62197a79d435a253): build 903 s, checks
+2384.5 s, **total 3287.7 s (54.8 min), 387 passed, 0 failed, 7 listed misses**. Every damage
+kind on every cell now runs on every run (the `damage_*` checks, 1 064 CPU s summed over 25
+checks, the clean references included), as does the spot re-simulation of every cell at every
+corner (211 CPU s) and the fixed regeneration sets; the truth-table check went from one deck of
+every cell to one deck per input count (`guard_func_tt` 31.7 s, was 373.7 s), and the taps DRC
+from 108 runs to 2 (8-9 s each, was 424 CPU s). Summed check time 4755 s. The longest checks:
+`block_sr320_base_chain` 667 s, `char_rechar_yafl__tspc17v2_1_ss_n40C` 218 s,
+`corner_tt_025_yafl__tspc17v2_1` 176 s, `damage_clean_ref` 175 s. The build took 903 s on this
+machine (382-420 s in the runs below: its ORFS runs of the blocks and examples, about 1 390 s of
+flow time two at a time, dominate it); 312 s of the 3600 s budget are left.
+The same list with the damage checks reordered (commit dc44459): see below.
+
+Before it, at commit b5bf74d (495 checks, sha256 818d679edc5ef70c, this tree's run beside a
+five-job run on the other cores): build 778 s, checks 2800.8 s, total 3579.9 s, 487 passed,
+1 failed (`fault_char_rechar`: a lock file in a corner folder a clean clone did not have yet;
+fixed), 7 listed misses.
+
+Earlier, with a rotating share of the faults and regenerations (one flop of each kind, one
+damaged cell of each family, 1/24 of the characterisation pairs, 1/4 of the corner pairs): commit
+f45e28d, 501 checks: build 420 s, checks 1968.8 s, total 2389.8 s, 500 passed, 1 failed
+(`char_rotate`: its share held the ss 125 C gates, now the listed misses `spot_ss_125C` and
+`char_resim_yafl__inv_4_ss_125C`).
 
 Earlier: measured on a clean clone with two cores (`CI=true taskset -c 0,1 ./.ci/run`, 2026-12-17,
 commit c585ab0, 531 checks): build (`make ci-build`) 382 s, checks 2060 s, **total 2442 s
