@@ -27,4 +27,4 @@ only when its command shows the goal met. No release is tagged while a row stand
 | island logic | always-on controller (examples/aon_ctrl: RTL mapped by flow/yafl.mk, routed in the island, CTS and repair with yafl cells; DRC both decks 0, LVS, domains, GLS, limits and timing at tt/ss, ngspice path vs Icarus pass): >= 1 MHz at tt; slack at 32.768 kHz ss 25 C > 50 %; STA vs ngspice on its critical path within 5 % | >= 1 MHz; > 50 %; 5 % | tt 0.277 MHz (register-to-register min period 3610.3 ns); ss slack 16872.7 ns = 55.3 % by OpenSTA (met); STA error on the simulated path's period -9.5 % at tt, -10.8 % at ss (OpenSTA optimistic at nearly every stage). Limits: tt: the flop alone takes about 715 of the 1000 ns (clk-to-Q + setup at the tree's slew), and the path is 17-19 cells (24-bit compare, then the FSM and counter next state, buffers from repair). STA: ngspice is slower than the tables at nearly every stage: they are right for the linear ramps the char benches drive, but not for real 0.5 V edges with their slow tail above 80 % (a buf_2 driven by the real edge of the buf_2 before it took 162.3 ns in ngspice against 147.3 ns by STA; the same buf_2 from a linear ramp of its in-place slew 147.7 ns). Next: characterise with a real driver's waveform. yafl__xor2_1 is now used (12 in this layout, router pin access fixed) and every LEF lists its mcons (no router mcon beside one); the flops with asynchronous reset/set wait in wip/ | `make example-report-aon_ctrl` -> reports/aon_ctrl.md |
 | harness | cells waiting in wip/: none of their checks runs (DRC, LVS, pattern, corners, characterisation, damage), and they are in no Liberty file | 0 cells in wip/ | 6: `yafl__tspc18_1`, `yafl__tspc18_2` (drawn, DRC/LVS clean, 15 corners pass on the extraction; no characterisation, no rows of reports/corners.md), `yafl__dfrtp_1`, `yafl__dfrtp_2`, `yafl__dfstp_1`, `yafl__dfstp_2` (drawn, DRC/LVS clean, 15 corners pass; no characterisation at six corners, no minimum-supply runs). `./tests/test.sh` names each on a "not run" line; the `wip_rows` check fails when a cell of wip/ has no row here | `ls -d wip/yafl__*` |
 | harness | damaged copies that their simulation check passes (every damage kind on every cell, `checks/damage_all.sh`) | 0 | 5 listed misses, each caught by LVS: the only contact of input A's gate node removed passes the truth-table test on `damage_contact_sim_yafl__nand2_4`, `damage_contact_sim_yafl__nor2_2`, `damage_contact_sim_yafl__nor2_4` (A runs on two or three poly islands; with one island cut the other fingers still switch, and every level stays within 10 % of its rail: nand2_4 low 12 mV, nor2_2 31 mV); an inner gate cut passes it on `damage_swap_sim_yafl__tiehi_1`, `damage_swap_sim_yafl__tielo_1` (the floating gate sits at 0 V through the bench's 1e-15 S shunt, and the truth-table test cannot tell an undriven output from a driven level). Next: a drive test (the output against a load) beside the truth table | `bash checks/damage_all.sh contact_sim --only yafl__nand2_4` (and the others by name) |
-| harness | a Liberty value changed, caught on every cell | every cell | 52 of 54: every cell with a timing arc (the spot re-simulation of its checked arc at every corner; planted: every cell's delay tables halved, `fault_char_spot`). The tie cells have no arc: a changed value of `yafl__tiehi_1` is caught at tt only (its re-characterisation, `char_rechar_yafl__tiehi_1_tt`), of `yafl__tielo_1` by no CI check (their stamps are checked; their leakage is not re-simulated). The spot check also sees only the four table entries around its point of one arc a cell | `bash char/check.sh spot tt` |
+| harness | a Liberty value changed anywhere in a cell's group, caught by CI on every cell | every value of every cell | a value near the re-simulation point of each cell's checked arc, at every corner (the spot re-simulation, 52 cells; planted: every cell's delay tables halved, `fault_char_spot`); every value of both tie cells at every corner and of the fixed pairs (the byte-for-byte re-characterisation, `char_rechar_*`; planted: a leakage digit, `fault_char_rechar`, `fault_char_rechar_tie`). A value elsewhere in a table, on another arc, or in the power and constraint tables of a cell outside the fixed pairs is caught only by `make char` (its input stamp is checked, its value is not) | `bash char/check.sh spot tt` |
