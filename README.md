@@ -846,7 +846,11 @@ from 108 runs to 2 (8-9 s each, was 424 CPU s). Summed check time 4755 s. The lo
 `corner_tt_025_yafl__tspc17v2_1` 176 s, `damage_clean_ref` 175 s. The build took 903 s on this
 machine (382-420 s in the runs below: its ORFS runs of the blocks and examples, about 1 390 s of
 flow time two at a time, dominate it); 312 s of the 3600 s budget are left.
-The same list with the damage checks reordered (commit dc44459): see below.
+The same checks with the damage checks reordered (commit dc44459, sha256 acc3f53399bcc511, the
+list of this landing): build 858 s, checks 2786.2 s, **total 3645.3 s (60.8 min), 387 passed,
+0 failed, 7 listed misses**: 45 s over the budget, with 5563 s summed check time against 4755 s
+for the same checks in the run above (the machine about 17 % slower then: `spot_ss_125C` 48.3 s
+against 32.4 s). The budget is a row of `reports/unmet.md`.
 
 Before it, at commit b5bf74d (495 checks, sha256 818d679edc5ef70c, this tree's run beside a
 five-job run on the other cores): build 778 s, checks 2800.8 s, total 3579.9 s, 487 passed,

@@ -28,3 +28,4 @@ only when its command shows the goal met. No release is tagged while a row stand
 | harness | cells waiting in wip/: none of their checks runs (DRC, LVS, pattern, corners, characterisation, damage), and they are in no Liberty file | 0 cells in wip/ | 6: `yafl__tspc18_1`, `yafl__tspc18_2` (drawn, DRC/LVS clean, 15 corners pass on the extraction; no characterisation, no rows of reports/corners.md), `yafl__dfrtp_1`, `yafl__dfrtp_2`, `yafl__dfstp_1`, `yafl__dfstp_2` (drawn, DRC/LVS clean, 15 corners pass; no characterisation at six corners, no minimum-supply runs). `./tests/test.sh` names each on a "not run" line; the `wip_rows` check fails when a cell of wip/ has no row here | `ls -d wip/yafl__*` |
 | harness | damaged copies that their simulation check passes (every damage kind on every cell, `checks/damage_all.sh`) | 0 | 5 listed misses, each caught by LVS: the only contact of input A's gate node removed passes the truth-table test on `damage_contact_sim_yafl__nand2_4`, `damage_contact_sim_yafl__nor2_2`, `damage_contact_sim_yafl__nor2_4` (A runs on two or three poly islands; with one island cut the other fingers still switch, and every level stays within 10 % of its rail: nand2_4 low 12 mV, nor2_2 31 mV); an inner gate cut passes it on `damage_swap_sim_yafl__tiehi_1`, `damage_swap_sim_yafl__tielo_1` (the floating gate sits at 0 V through the bench's 1e-15 S shunt, and the truth-table test cannot tell an undriven output from a driven level). Next: a drive test (the output against a load) beside the truth table | `bash checks/damage_all.sh contact_sim --only yafl__nand2_4` (and the others by name) |
 | harness | a Liberty value changed anywhere in a cell's group, caught by CI on every cell | every value of every cell | a value near the re-simulation point of each cell's checked arc, at every corner (the spot re-simulation, 52 cells; planted: every cell's delay tables halved, `fault_char_spot`); every value of both tie cells at every corner and of the fixed pairs (the byte-for-byte re-characterisation, `char_rechar_*`; planted: a leakage digit, `fault_char_rechar`, `fault_char_rechar_tie`). A value elsewhere in a table, on another arc, or in the power and constraint tables of a cell outside the fixed pairs is caught only by `make char` (its input stamp is checked, its value is not) | `bash char/check.sh spot tt` |
+| harness | `.ci/run` on a clean clone with two cores, wall time | <= 3600 s | 3287.7 s at d3332e0 and 3645.3 s at dc44459 (the same checks; 4755 s against 5563 s summed check time: the machine slower in the second run); the build alone 858-903 s (the ORFS runs of the blocks and examples, about 1 390 s of flow time two at a time; 382-420 s in earlier runs). Next: cut the build's flow time, and the longest checks (`block_sr320_base_chain` 495-667 s) | `CI=true taskset -c 0,1 ./.ci/run` |
