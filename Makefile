@@ -63,7 +63,7 @@ ext: $(foreach c,$(CELLS),$(B)/ext/$(c)/$(c).done)
 # .done marks the extraction run; the netlists keep their time when a rebuilt
 # layout extracts the same (checks/extract.sh), so characterisation and the
 # benches that read them are not re-run for a layout that did not change
-$(B)/ext/%.done: $(B)/cells/%.gds checks/extract.sh checks/extract.tcl
+$(B)/ext/%.done: $(B)/cells/%.gds checks/extract.sh checks/extract.tcl checks/extract_steps.tcl
 	@c=$(notdir $*); echo "[ext] $$c"; \
 	bash checks/extract.sh $(B)/cells/$$c $$c $(B)/ext/$$c >/dev/null && touch $@
 $(B)/ext/%.pex.spice $(B)/ext/%.lvs.spice: $(B)/ext/%.done ;

@@ -287,7 +287,7 @@ stamp_of() {   # every input of the plant step
     {
         echo "dmg=$dmg gap=$GAP"
         for c in "${cells[@]}"; do echo "$c $(fault "$c" | tr '\n' ' ')"; sha256sum $B/cells/$c/$c.mag $B/cells/$c/$c.lef; done
-        sha256sum checks/damage_all.sh checks/damage_all.tcl checks/plant_fault.tcl checks/damage_plant.tcl \
+        sha256sum checks/damage_all.sh checks/damage_all.tcl checks/plant_fault.tcl checks/damage_plant.tcl checks/extract_steps.tcl \
                   "$MAGICRC" "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech"
         magic --version 2>&1 | head -1
     } | sha256sum | cut -d' ' -f1

@@ -29,6 +29,7 @@ set here [file dirname [file normalize [info script]]]
 set ::plant_lib 1
 source $here/plant_fault.tcl
 source $here/damage_plant.tcl
+source $here/extract_steps.tcl
 proc die {msg {code 1}} {
     if {[info exists ::tmp]} { file delete -force $::tmp ; unset ::tmp }
     return -code error -errorcode [list PLANT $code] $msg
@@ -50,24 +51,8 @@ proc extract_one {magdir cell outdir mode} {
     select top cell
     # the cell before left resistance extraction on
     extract no resistance
-    extract do local
-    extract all
-    ext2spice lvs
-    ext2spice -o $cell.lvs.spice.tmp
-    if {$mode eq "both"} {
-        extract do resistance
-        extract all
-        ext2sim labels on
-        ext2sim
-        extresist tolerance 10
-        extresist all
-        ext2spice lvs
-        ext2spice format ngspice
-        ext2spice cthresh 0
-        ext2spice rthresh 0
-        ext2spice extresist on
-        ext2spice -o $cell.pex.spice.tmp
-    }
+    extract_lvs $cell
+    if {$mode eq "both"} { extract_pex $cell }
     cd $here
 }
 

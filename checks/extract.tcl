@@ -11,6 +11,7 @@ foreach v {EX_MAGDIR EX_CELL} {
     if {![info exists ::env($v)] || $::env($v) eq ""} { die "env $v not set" }
 }
 set cell $::env(EX_CELL)
+source [file join [file dirname [file normalize [info script]]] extract_steps.tcl]
 
 if {[catch {
     addpath [file normalize $::env(EX_MAGDIR)]
@@ -18,24 +19,7 @@ if {[catch {
     if {[property FIXED_BBOX] eq ""} { die "$cell not found (or has no FIXED_BBOX)" }
     select top cell
 
-    # ---- LVS netlist: devices and connectivity only, no parasitics
-    extract do local
-    extract all
-    ext2spice lvs
-    ext2spice -o $cell.lvs.spice.tmp
-
-    # ---- PEX netlist: R (extresist) and C, every value kept (thresholds 0)
-    extract do resistance
-    extract all
-    ext2sim labels on
-    ext2sim
-    extresist tolerance 10
-    extresist all
-    ext2spice lvs
-    ext2spice format ngspice
-    ext2spice cthresh 0
-    ext2spice rthresh 0
-    ext2spice extresist on
-    ext2spice -o $cell.pex.spice.tmp
+    extract_lvs $cell
+    extract_pex $cell
 } e]} { die $e }
 quit -noprompt

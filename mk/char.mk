@@ -54,7 +54,7 @@ $(foreach c,$(CHAR_CORNERS),$(foreach x,$(filter-out $(CHAR_TIES),$(CELLS)),$(ev
 $(foreach c,$(CHAR_CORNERS),$(foreach x,$(CHAR_TIES),$(eval $(call CHAR_TIE,$(c),$(x)))))
 
 # the kit's dfxtp_1: extracted with our R/C settings from the kit's mag, read in place
-$(CHAR)/ref/ext/$(CHAR_REF).pex.spice: checks/extract.sh checks/extract.tcl
+$(CHAR)/ref/ext/$(CHAR_REF).pex.spice: checks/extract.sh checks/extract.tcl checks/extract_steps.tcl
 	@echo "[ext] $(CHAR_REF) (kit layout, in place)"; \
 	bash checks/extract.sh $(CHAR_KITMAG) $(CHAR_REF) $(CHAR)/ref/ext >/dev/null
 define CHAR_REFCELL

@@ -24,7 +24,7 @@ twins-ext: $(TWIN_KITNETS)
 ci-build: twins-ext
 
 # the kit's layout, extracted in place with our R/C settings (as mk/char.mk does for dfxtp_1)
-$(TWIN_KITDIR)/%.pex.spice: checks/extract.sh checks/extract.tcl
+$(TWIN_KITDIR)/%.pex.spice: checks/extract.sh checks/extract.tcl checks/extract_steps.tcl
 	@echo "[ext] $* (kit layout, in place)"; \
 	bash checks/extract.sh $(TWIN_KITMAG) $* $(TWIN_KITDIR) >/dev/null
 

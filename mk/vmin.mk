@@ -23,7 +23,7 @@ vmin_net       = $(if $(filter $(CHAR_REF),$(1)),$(B)/char/ref/ext/$(1).pex.spic
 vmin: reports/vmin.md
 
 # the kit's gates, extracted in place like dfxtp_1 (mk/char.mk)
-$(VMIN)/kit/%.pex.spice: checks/extract.sh checks/extract.tcl
+$(VMIN)/kit/%.pex.spice: checks/extract.sh checks/extract.tcl checks/extract_steps.tcl
 	@bash checks/extract.sh $(CHAR_KITMAG) $* $(VMIN)/kit >/dev/null
 
 define VMIN_FLOP

@@ -6,13 +6,9 @@
 # topology of the kit's gates once or more (inverters, buffers and clock cells, nand, nor,
 # and/or, the and-or-inverts, xor/xnor, the mux, both isolation clamps), spread over the
 # three corners, with the two gates whose DC op once failed at ss -40 C there.
-twins_has() { case " $* " in *" yafl__inv_1 "*) return 0 ;; esac; return 1; }
-if twins_has "$@"; then
-    c twins_report "bash checks/twin_check.sh report"
-    c twins_rerun_tt     "bash checks/twin_check.sh rerun tt yafl__buf_4 yafl__a21oi_1 yafl__xor2_1 yafl__mux2_1 yafl__clkinv_8 yafl__isolo_1"
-    c twins_rerun_ss     "bash checks/twin_check.sh rerun ss yafl__nand3_1 yafl__nor2_4 yafl__clkbuf_8 yafl__and2_1 yafl__isohi_1 yafl__inv_4"
-    c twins_rerun_ss_n40 "bash checks/twin_check.sh rerun ss_n40 yafl__a22oi_1 yafl__o22ai_1 yafl__o21ai_1 yafl__xnor2_1 yafl__or2_1 yafl__buf_1"
-    c fault_twins_stamp "bash checks/twin_check.sh fault_stamp"
-    c fault_twins_rerun "bash checks/twin_check.sh fault_rerun"
-fi
-unset -f twins_has
+c twins_report "bash checks/twin_check.sh report"
+c twins_rerun_tt     "bash checks/twin_check.sh rerun tt yafl__buf_4 yafl__a21oi_1 yafl__xor2_1 yafl__mux2_1 yafl__clkinv_8 yafl__isolo_1"
+c twins_rerun_ss     "bash checks/twin_check.sh rerun ss yafl__nand3_1 yafl__nor2_4 yafl__clkbuf_8 yafl__and2_1 yafl__isohi_1 yafl__inv_4"
+c twins_rerun_ss_n40 "bash checks/twin_check.sh rerun ss_n40 yafl__a22oi_1 yafl__o22ai_1 yafl__o21ai_1 yafl__xnor2_1 yafl__or2_1 yafl__buf_1"
+c fault_twins_stamp "bash checks/twin_check.sh fault_stamp"
+c fault_twins_rerun "bash checks/twin_check.sh fault_rerun"
